@@ -1,0 +1,78 @@
+clock_gate testbench: open gate at 6.4 GHz into 100 fF, power, edges, latency, input load
+.include $ROOT/ip/clock_gate.spice
+.include $STDCELL
+
+.param freq=6.4g period={1/freq}
+
+* supply
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* clock through kit inverters, with a sense source for the input charge
+Vclock clock_source 0 pulse(0 {vdd} 0 20p 20p {period/2-20p} {period})
+Xclock1 clock_mid clock_source vdd vss sg13g2_inv_4
+Xclock2 clock_drive clock_mid vdd vss sg13g2_inv_8
+Vsense clock_drive clk_cmos 0
+XWclock clock_drive vss cparasitic c=10f
+XCdivider clock_drive vss cap_cmim w=2.3u l=2.3u
+
+* enable rises at 1.2 ns, reset for the first 0.5 ns
+Ven enable_source 0 pwl(0 0 1.2n 0 1.23n {vdd})
+Xenable out_en enable_source vdd vss sg13g2_buf_1
+Vreset reset_source 0 pwl(0 {vdd} 0.5n {vdd} 0.53n 0)
+Xreset reset reset_source vdd vss sg13g2_buf_1
+
+* block and load
+Xdut clk_cmos out_en reset out vdd vss clock_gate
+Xload out vss cap_cmim w=8.2u l=8.2u
+
+.option method=trap
+.csparam supply={vdd} period={period}
+.control
+tran 0.78125p 3.6n 0 0.78125p
+echo "measuring the open gate"
+let half = supply / 2
+let low = 0.2 * supply
+let high = 0.8 * supply
+
+* latency from out_en to the first output pulse
+meas tran enable_edge when v(out_en)=$&half rise=1
+meas tran first_pulse when v(out)=$&half rise=1
+let latency_cycles = (first_pulse - enable_edge) / period
+
+* output pulses and edges after 2.5 ns
+meas tran rise1 when v(out)=$&half rise=1 td=2.5n
+meas tran fall1 when v(out)=$&half fall=1 td=$&rise1
+meas tran rise5 when v(out)=$&half rise=5 td=2.5n
+meas tran rise_start when v(out)=$&low rise=1 td=2.5n
+meas tran rise_end when v(out)=$&high rise=1 td=$&rise_start
+meas tran fall_start when v(out)=$&high fall=1 td=$&rise_end
+meas tran fall_end when v(out)=$&low fall=1 td=$&fall_start
+let duty_pct = 100 * (fall1 - rise1) / period
+let out_period_ps = 1e12 * (rise5 - rise1) / 4
+let rise_ps = 1e12 * (rise_end - rise_start)
+let fall_ps = 1e12 * (fall_end - fall_start)
+
+* delay from clk_cmos to out, modulo one period
+meas tran clock_rise when v(clk_cmos)=$&half rise=1 td=2.5n
+let delay = rise1 - clock_rise
+let delay_ps = 1e12 * (delay - period * floor(delay / period))
+
+* supply current, gate closed and gate open, over four cycles
+meas tran closed_current avg i(vdd) from=0.6n to=1.225n
+meas tran open_current avg i(vdd) from=$&rise1 to=$&rise5
+let closed_ma = -closed_current * 1e3
+let open_ma = -open_current * 1e3
+let open_power_mw = open_ma * supply
+
+* charge into clk_cmos over one rising edge gives its input capacitance
+meas tran input_edge when v(clk_cmos)=$&half rise=1 td=2.5n
+let window_start = input_edge - period / 4
+let window_end = input_edge + period / 4
+meas tran input_charge integ i(vsense) from=$&window_start to=$&window_end
+let cin_ff = 1e15 * input_charge / supply
+
+print latency_cycles duty_pct out_period_ps rise_ps fall_ps delay_ps closed_ma open_ma open_power_mw cin_ff
+quit
+.endc
+.end

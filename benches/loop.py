@@ -1,0 +1,345 @@
+"""Whole-loop bench"""
+import argparse
+import os
+import re
+import sys
+import time as clock
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "sim"))
+import corners  # noqa: E402
+import measure  # noqa: E402
+import ngspice  # noqa: E402
+
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import vco as vco_bench  # noqa: E402
+
+F_REF = 200e6
+RATIO = 32
+F_OUT = F_REF * RATIO
+T_OUT = 1.0 / F_OUT
+T_REF = 1.0 / F_REF
+STEP = T_OUT / 50
+XO_AMPLITUDE = 0.4
+REFERENCE_EARLY = 5e-12
+REFERENCE_STEP = 10e-12
+LOCK_START = 12e-9
+COUNTED_CYCLES = 10
+FIT_STOP = 30e-9
+FIT_RUNS = 3
+FIT_TOLERANCE = 0.3e6
+SETTLE_STOP = 0.45e-6
+STEP_RUN = 0.5e-6
+SPREAD_CYCLES = 16
+PUMP_SIGN = 1
+# the switches open early in the reference edge, about 15 ps before its midpoint
+SAMPLING_LEAD = -15e-12
+CELLS = ["bias", "ref_buffer", "sampler", "pulser", "ss_pump", "loop_filter", "vco", "coil",
+         "pfd", "helper_pump", "tune_monitor", "output_buffer", "clock_gate", "tspc_stage",
+         "phase_monitor"]
+PARENTS = [os.path.join(ROOT, "ip", "divider.spice"), os.path.join(ROOT, "ip", "alsspll.spice")]
+BEHAVIOURAL = os.path.join(ROOT, "benches", "models", "oscillator.spice")
+SETTLING_DROPS = ("xvco", "xcoil", "xdivider", "xgate", "xphase")
+SETTLING_CELLS = ("bias", "ref_buffer", "sampler", "pulser", "ss_pump", "loop_filter", "pfd", "helper_pump",
+                  "tune_monitor", "output_buffer")
+
+
+class Setting:
+    """Corner, models and cells of this run"""
+
+    def __init__(self, corner=None, folder=None):
+        if corner is None:
+            with open(os.environ["SIGNOFF_HEADER"]) as handle:
+                self.header = handle.read()
+            self.netlist = [os.environ["SIGNOFF_NETLIST"]]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.corner = os.environ.get("SIGNOFF_CORNER", "signoff")
+            self.folder = os.environ["SIGNOFF_DIR"]
+        else:
+            self.header = corners.header(corner)
+            self.netlist = [os.path.join(ROOT, "ip", cell + ".spice") for cell in CELLS]
+            self.vdd = corners.CORNERS[corner][1]
+            self.corner = corner
+            self.folder = os.path.abspath(folder or os.path.join(ROOT, "runs", "loop", corner))
+        os.makedirs(self.folder, exist_ok=True)
+
+    def includes(self, parents=True, cells=None):
+        netlist = self.netlist
+        if cells is not None and len(netlist) > 1:
+            netlist = [path for path in netlist if os.path.basename(path)[:-6] in cells]
+        paths = [corners.STDCELL] + netlist + (PARENTS if parents else [])
+        return "\n".join(f".include {path}" for path in paths)
+
+
+def bits(band):
+    return [(band >> bit) & 1 for bit in range(4)]
+
+
+# oscillator tuning on its own
+def tune(setting):
+    """Band and control voltage for 6.4 GHz, gain and tank levels, from the oscillator bench's deck"""
+    vmid = setting.vdd / 2
+    netlist = setting.netlist if len(setting.netlist) == 1 else [
+        os.path.join(ROOT, "ip", "vco.spice"), os.path.join(ROOT, "ip", "coil.spice")]
+    middle = vco_bench.simulate(setting.header, netlist, [(band, vmid) for band in range(16)],
+                                setting.folder, "tuning_bands")
+    frequencies = np.array([row["frequency"] for row in middle])
+    band = int(np.argmin(np.abs(frequencies - F_OUT)))
+    print(f"band frequencies at {vmid:.3f} V (GHz): " + " ".join(f"{f / 1e9:.4f}" for f in frequencies))
+
+    # gain of the chosen band around mid window
+    ends = vco_bench.simulate(setting.header, netlist, [(band, vmid - 0.05), (band, vmid + 0.05)],
+                              setting.folder, "tuning_slope")
+    gain = (ends[1]["frequency"] - ends[0]["frequency"]) / 0.1
+    if gain == 0:
+        raise measure.MeasureError("the oscillator does not tune")
+    vctrl = vmid + (F_OUT - frequencies[band]) / gain
+    common, amplitude = middle[band]["common_mode"], middle[band]["amplitude"]
+    print(f"band {band}, Kvco {gain / 1e6:.1f} MHz/V, vctrl {vctrl:.4f} V for 6.4 GHz, "
+          f"tank common mode {common:.3f} V, amplitude {amplitude:.3f} V")
+    return band, vctrl, gain, common, amplitude
+
+
+# whole transistor loop
+def transistor_deck(setting, band, vctrl, delay, stop, ss_on, name):
+    levels = ["{vdd}" if bit else "0" for bit in bits(band)]
+    phase = -360.0 * F_REF * delay
+    ss_level = f"pwl(0 0 {LOCK_START - 2e-9:.6g} 0 {LOCK_START - 1.97e-9:.6g} {{vdd}})" if ss_on else "0"
+    lines = [
+        f"loop bench, {name}", setting.header.rstrip(), setting.includes(),
+        ".option method=trap",
+        "* supply through the package",
+        "VSUP vsup 0 {vdd}",
+        "LSUP vsup vsup_r 1n",
+        "RSUP vsup_r vdd 0.2",
+        "* crystal through 50 Ohm",
+        f"VXO xo_src 0 sin(0 {XO_AMPLITUDE} {F_REF:.6g} 0 0 {phase:.6f})",
+        "RXO xo_src xo 50",
+        "* logic stand-ins",
+        "VEN en 0 {vdd}",
+        f"VB0 b0 0 {levels[0]}", f"VB1 b1 0 {levels[1]}", f"VB2 b2 0 {levels[2]}", f"VB3 b3 0 {levels[3]}",
+        f"VSS_EN ss_en 0 {ss_level}",
+        "VHE helper_en 0 0", "VME monitor_en 0 0", "VPR preset 0 0", "VOE out_en 0 {vdd}", "VGR gate_reset 0 0",
+        "XDUT xo en out b0 b1 b2 b3 ss_en helper_en monitor_en preset out_en gate_reset clk100 ref_slow "
+        "ref_missing in_window above_mid out_of_window vdd 0 alsspll",
+        "XOUT out 0 cap_cmim w=8.1u l=8.1u",
+        "* start the tank with a short kick",
+        "IKICK xdut.tank_p xdut.tank_n pulse(0 1m 0 10p 10p 50p 1)",
+        f".ic v(xdut.vctrl)={vctrl:.6f} v(xdut.xfilter.plate)={vctrl:.6f}",
+    ]
+    vectors = ("v(xdut.tank_p) v(xdut.tank_n) v(xdut.ref) v(xdut.sample_p) v(xdut.sample_n) "
+               "v(xdut.xfilter.plate) v(xdut.vctrl) i(VSUP) v(out) v(xdut.fb)")
+    lines += [".control", f"save {vectors}", f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
+              "rusage totcputime", f"wrdata {name}.txt {vectors}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+TRANSISTOR_VECTORS = ["tank_p", "tank_n", "ref", "sample_p", "sample_n", "plate", "vctrl", "supply", "out", "fb"]
+
+
+def stable_crossings(time, difference, gain):
+    """Crossings of the tank difference that the sub-sampling loop locks to"""
+    falling = PUMP_SIGN * np.sign(gain) > 0
+    return measure.crossings(time, difference, 0.0, rising=not falling)
+
+
+def sampling_instants(data, vdd, start, stop):
+    """Reference edges in [start, stop) and the times the held value was taken"""
+    time = data["time"]
+    difference = data["tank_p"] - data["tank_n"]
+    edges = measure.crossings(time, data["ref"], vdd / 2, rising=True)
+    edges = edges[(edges >= start) & (edges < stop)]
+    if edges.size < 2:
+        raise measure.MeasureError("fewer than two reference edges in the window")
+    held = np.interp(edges + 1e-9, time, data["sample_p"] - data["sample_n"])
+    instants = []
+    for edge, value in zip(edges, held):
+        window = (time > edge - 60e-12) & (time < edge + 120e-12)
+        candidates = measure.crossings(time[window], difference[window], value, rising=True)
+        candidates = np.concatenate((candidates, measure.crossings(time[window], difference[window], value,
+                                                                    rising=False)))
+        if candidates.size == 0:
+            raise measure.MeasureError(f"held value {value:.3f} V not met near {edge:g} s")
+        instants.append(candidates[np.argmin(np.abs(candidates - edge - SAMPLING_LEAD))])
+    return edges, np.array(instants), held
+
+
+def phase_offsets(data, vdd, gain, start, stop):
+    """Time from each sampling instant to the nearest stable tank crossing"""
+    edges, instants, held = sampling_instants(data, vdd, start, stop)
+    lock = stable_crossings(data["time"], data["tank_p"] - data["tank_n"], gain)
+    offsets = []
+    for instant in instants:
+        nearest = lock[np.argmin(np.abs(lock - instant))]
+        offsets.append(nearest - instant)
+    return edges, instants, held, np.array(offsets)
+
+
+def transistor_fit(setting, band, vctrl, gain):
+    """Open-loop runs: control voltage for 6.4 GHz and the crystal delay that puts the reference 5 ps early.
+
+    Returns the control voltage, the crystal delay, and the first sampling
+    instant of the last run with the delay that run had.
+    """
+    delay = 0.0
+    for attempt in range(FIT_RUNS):
+        name = f"fit{attempt}"
+        ngspice.run(transistor_deck(setting, band, vctrl, delay, FIT_STOP, False, name), setting.folder, name)
+        data = measure.read_wrdata(os.path.join(setting.folder, name + ".txt"), TRANSISTOR_VECTORS)
+        difference = data["tank_p"] - data["tank_n"]
+        frequency = measure.frequency(data["time"], difference, 0.0, start=LOCK_START - 4e-9)
+        edges, instants, held, offsets = phase_offsets(data, setting.vdd, gain, LOCK_START - 1e-9, FIT_STOP - 1e-9)
+        print(f"{name}: vctrl {vctrl:.5f} V, {frequency / 1e9:.6f} GHz, sampling {np.mean(instants - edges) * 1e12:.1f} ps "
+              f"after the reference edge, stable crossing {offsets[0] * 1e12:.1f} ps after it")
+        error = F_OUT - frequency
+        measured = (delay, instants[0])
+
+        # place the first counted reference edge 5 ps before its crossing
+        delay += offsets[0] - REFERENCE_EARLY
+        if abs(error) < FIT_TOLERANCE:
+            return vctrl, delay, measured
+        vctrl += error / gain
+    raise measure.MeasureError(f"the oscillator is still {error / 1e6:.2f} MHz off after {FIT_RUNS} fits")
+
+
+def behavioural_delay(measured, gain):
+    """Crystal delay that puts a sampling instant on a stable crossing of the behavioural tank"""
+    delay, instant = measured
+    falling = PUMP_SIGN * np.sign(gain) > 0
+    cycles = instant * F_OUT - (0.5 if falling else 0.0)
+    return delay + (np.round(cycles) - cycles) * T_OUT
+
+
+def transistor_run(setting, band, vctrl, delay, gain):
+    stop = LOCK_START + (COUNTED_CYCLES + 1) * T_REF
+    name = "transistor"
+    started = clock.process_time()
+    log = ngspice.run(transistor_deck(setting, band, vctrl, delay, stop, True, name), setting.folder, name)
+    data = measure.read_wrdata(os.path.join(setting.folder, name + ".txt"), TRANSISTOR_VECTORS)
+    edges = measure.crossings(data["time"], data["ref"], setting.vdd / 2, rising=True)
+    edges = edges[edges >= LOCK_START - 1e-9]
+    if edges.size < COUNTED_CYCLES + 1:
+        raise measure.MeasureError(f"only {edges.size} reference edges in the counted window")
+    first, last = edges[0], edges[COUNTED_CYCLES]
+    difference = data["tank_p"] - data["tank_n"]
+    count = measure.count_edges(data["time"], difference, 0.0, first, last)
+    out_count = measure.count_edges(data["time"], data["out"], setting.vdd / 2, first, last)
+    _, _, held, offsets = phase_offsets(data, setting.vdd, gain, first - 1e-12, last)
+    change = float(np.interp(last, data["time"], data["plate"]) - np.interp(first, data["time"], data["plate"]))
+    correction = measure.correction_sign(change, int(np.sign(gain)), reference_early=True)
+    power = measure.mean_power(data["time"], np.full_like(data["time"], setting.vdd), -data["supply"],
+                               edges[COUNTED_CYCLES - 5], last)
+    cpu = re.findall(r"Total CPU time[^=]*=\s*([0-9.eE+-]+)", log)
+    print(f"transistor run: held {held[0] * 1e3:.1f} mV at the first counted edge, crossing offsets (ps) "
+          + " ".join(f"{value * 1e12:.1f}" for value in offsets))
+    print(f"transistor run: C1 moved {change * 1e3:.3f} mV, {count} tank cycles and {out_count} output cycles "
+          f"in {COUNTED_CYCLES} reference cycles, {clock.process_time() - started:.0f} s here")
+    if cpu:
+        print(f"transistor_cpu_s = {float(cpu[-1]):.1f}")
+    print(f"transistor_points = {data['time'].size}")
+    print(f"transistor_count_error = {abs(count - RATIO * COUNTED_CYCLES)}")
+    print(f"transistor_output_count_error = {abs(out_count - RATIO * COUNTED_CYCLES)}")
+    print(f"transistor_correction = {correction}")
+    print(f"transistor_power_mw = {power * 1e3:.3f}")
+
+
+# settling run with behavioural oscillator and dividers
+def settling_top(vdd, values):
+    """The top level with the oscillator, coil, divider, gate and phase monitor replaced"""
+    with open(PARENTS[1]) as handle:
+        text = handle.read()
+    kept = []
+    for line in text.splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        if word in SETTLING_DROPS:
+            continue
+        kept.append(line.replace(".subckt alsspll ", ".subckt alsspll_settling ")
+                    .replace(".ends alsspll", ".ends alsspll_settling"))
+    oscillator = ("Xosc tank_p tank_n vctrl div800 div400 fb vss behavioural_oscillator "
+                  + " ".join(f"{key}={value:.9g}" for key, value in values.items()))
+    index = next(i for i, line in enumerate(kept) if line.startswith(".ends"))
+    kept.insert(index, "XWctl clk100 vss cparasitic c=1f\nXWrs ref_slow vss cparasitic c=1f\n"
+                "XWrm ref_missing vss cparasitic c=1f\nXWiw in_window vss cparasitic c=1f\nXWo out vss cparasitic c=1f\n"
+                + oscillator)
+    return "\n".join(kept) + "\n"
+
+
+def settling_deck(setting, band, values, delay, name):
+    levels = ["{vdd}" if bit else "0" for bit in bits(band)]
+    stop = SETTLE_STOP + STEP_RUN
+    phase = -360.0 * F_REF * delay
+    step_phase = -360.0 * F_REF * (delay - REFERENCE_STEP)
+    top = os.path.join(setting.folder, "settling_top.spice")
+    with open(top, "w") as handle:
+        handle.write(settling_top(setting.vdd, values))
+    # the crystal source switches its phase at a peak, where the step moves the sine least
+    step_time = (np.floor(SETTLE_STOP * F_REF) + 0.25) / F_REF - delay
+    lines = [
+        f"loop bench, {name}", setting.header.rstrip(), setting.includes(parents=False, cells=SETTLING_CELLS),
+        f".include {BEHAVIOURAL}", f".include {top}",
+        ".option method=trap",
+        "VSUP vsup 0 {vdd}", "LSUP vsup vsup_r 1n", "RSUP vsup_r vdd 0.2",
+        f"BXO xo_src 0 v=time < {step_time:.9g} ? {XO_AMPLITUDE}*sin(2*pi*{F_REF:.6g}*time+{np.radians(phase):.9f})"
+        f" : {XO_AMPLITUDE}*sin(2*pi*{F_REF:.6g}*time+{np.radians(step_phase):.9f})",
+        "RXO xo_src xo 50",
+        "VEN en 0 {vdd}",
+        f"VB0 b0 0 {levels[0]}", f"VB1 b1 0 {levels[1]}", f"VB2 b2 0 {levels[2]}", f"VB3 b3 0 {levels[3]}",
+        "VSS_EN ss_en 0 {vdd}", "VHE helper_en 0 0", "VME monitor_en 0 0", "VPR preset 0 0", "VOE out_en 0 0",
+        "VGR gate_reset 0 {vdd}",
+        "XDUT xo en out b0 b1 b2 b3 ss_en helper_en monitor_en preset out_en gate_reset clk100 ref_slow "
+        "ref_missing in_window above_mid out_of_window vdd 0 alsspll_settling",
+        f".ic v(xdut.vctrl)={values['v0']:.6f} v(xdut.xfilter.plate)={values['v0']:.6f}",
+    ]
+    vectors = "v(xdut.tank_p) v(xdut.tank_n) v(xdut.ref) v(xdut.vctrl)"
+    lines += [".control", f"save {vectors}", f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
+              "rusage totcputime", f"wrdata {name}.txt {vectors}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", step_time
+
+
+def settling_run(setting, band, vctrl, gain, common, amplitude, delay, divider_delay):
+    values = {"f0": F_OUT, "kvco": gain, "v0": vctrl, "cm": common, "amp": amplitude, "rs": 150.0,
+              "vhigh": setting.vdd, "delay": divider_delay}
+    name = "settling"
+    deck, step_time = settling_deck(setting, band, values, delay, name)
+    ngspice.run(deck, setting.folder, name)
+    data = measure.read_wrdata(os.path.join(setting.folder, name + ".txt"), ["tank_p", "tank_n", "ref", "vctrl"])
+    reference = measure.crossings(data["time"], data["ref"], setting.vdd / 2, rising=True)
+    output = measure.crossings(data["time"], data["tank_p"] - data["tank_n"], 0.0, rising=True)
+    before = reference[(reference > step_time - (SPREAD_CYCLES + 1) * T_REF) & (reference < step_time)]
+    after = reference[(reference > step_time) & (reference < data["time"][-1] - 2 * T_REF)]
+    settled = measure.spread(measure.edge_delays(before, output, RATIO), SPREAD_CYCLES)
+    delays = measure.edge_delays(after, output, RATIO)
+    final = measure.spread(delays, SPREAD_CYCLES)
+    np.savetxt(os.path.join(setting.folder, "step_response.txt"),
+               np.column_stack((after - step_time, delays)), header="time after step (s), reference to output (s)")
+    print(f"settling run: spread {settled * 1e12:.3f} ps over the {SPREAD_CYCLES} cycles before the step, "
+          f"{final * 1e12:.3f} ps over the last {SPREAD_CYCLES}; vctrl at the end {data['vctrl'][-1]:.4f} V")
+    print(f"settling_before_step_ps = {settled * 1e12:.4f}")
+    print(f"settling_error_ps = {final * 1e12:.4f}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", choices=sorted(corners.CORNERS), help="run outside signoff at this corner")
+    parser.add_argument("--folder")
+    parser.add_argument("--only", choices=["transistor", "settling"])
+    args = parser.parse_args()
+    try:
+        setting = Setting(args.corner, args.folder)
+        print(f"loop bench at {setting.corner}", flush=True)
+        band, vctrl, gain, common, amplitude = tune(setting)
+        vctrl, delay, measured = transistor_fit(setting, band, vctrl, gain)
+        print(f"fitted: band {band}, vctrl {vctrl:.5f} V, crystal delay {delay * 1e12:.2f} ps")
+        if args.only != "settling":
+            transistor_run(setting, band, vctrl, delay, gain)
+        if args.only != "transistor":
+            settling_run(setting, band, vctrl, gain, common, amplitude, behavioural_delay(measured, gain), 0.0)
+    except (ngspice.SimulationError, measure.MeasureError, OSError, KeyError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,99 @@
+* alsspll helper charge pump
+.subckt helper_pump up dn helper_en ibias vctrl vdd vss
+
+* enable and clamp timing
+* The clamps follow en by two more stages, so they never pull on vctrl through a switch
+* that is still turning off.
+Xen_b en_b helper_en vdd vss sg13g2_inv_1
+Xen en en_b vdd vss sg13g2_inv_1
+Xclamp_d clamp_d en vdd vss sg13g2_inv_1
+Xclamp_b clamp_b clamp_d vdd vss sg13g2_inv_1
+Xclamp clamp clamp_b vdd vss sg13g2_inv_1
+
+* up steering drives
+* The switches are large, so they get inv_4 drivers to keep a 100 ps pulse from being
+* swallowed. The up dump drive and the dn vctrl drive pass one extra inverter for polarity.
+Xup_nand up_nand up en vdd vss sg13g2_nand2_1
+Xup_n up_n up vdd vss sg13g2_inv_1
+Xup_dump_nand up_dump_nand up_n en vdd vss sg13g2_nand2_1
+Xup_on_d up_on_d up_nand vdd vss sg13g2_inv_2
+Xup_on up_on_b up_on_d vdd vss sg13g2_inv_4
+Xup_dump_d up_dump_d up_dump_nand vdd vss sg13g2_inv_2
+Xup_dump up_dump_b up_dump_d vdd vss sg13g2_inv_4
+
+* down steering drives
+Xdn_n dn_n dn vdd vss sg13g2_inv_1
+Xdn_nor dn_nor dn_n en_b vdd vss sg13g2_nor2_1
+Xdn_dump_nor dn_dump_nor dn en_b vdd vss sg13g2_nor2_1
+Xdn_on_d dn_on_d dn_nor vdd vss sg13g2_inv_2
+Xdn_on dn_on dn_on_d vdd vss sg13g2_inv_4
+Xdn_dump_d dn_dump_d dn_dump_nor vdd vss sg13g2_inv_2
+Xdn_dump dn_dump dn_dump_d vdd vss sg13g2_inv_4
+
+* bias input, cut while disabled
+XMBS ibias en nbias vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; opens the bias path while disabled
+XMBC nbias bias_cn nbias_ref vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; low-voltage cascode, same as the outputs
+XMB0 nbias_ref nbias vss vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 20 uA, Vds about 0.17 V
+XMBO nbias en_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; holds the NMOS mirrors off
+
+* cascode gate biases
+XMGN bias_cn pbias vdd vdd sg13_lv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; 20 uA into the cascode diode
+XMGND bias_cn bias_cn vss vss sg13_lv_nmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; long diode, main Vds 0.14 to 0.22 V
+XMGP bias_cp nbias vss vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 20 uA into the cascode diode
+XMGPD bias_cp bias_cp vdd vdd sg13_lv_pmos w=12u l=2u as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; wide diode, main Vsd about 0.18 V at slow
+
+* PMOS reference
+XMPN pbias_ncas nbias vss vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 20 uA copy for the PMOS side
+XMPNC pbias bias_cn pbias_ncas vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPC pbias bias_cp pbias_ref vdd sg13_lv_pmos w=24u l=0.3u as=8.16p ad=8.16p ps=48.68u pd=48.68u  ; short L for headroom at the window top
+XMPD pbias_ref pbias vdd vdd sg13_lv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; Vsg about 0.55 V at 20 uA
+XMPO pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; holds the PMOS mirrors off
+
+* pump sources
+XMUP up_cas pbias vdd vdd sg13_lv_pmos w=16u l=1u m=10 as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; 200 uA, x10 of the reference
+XMUPC source_out bias_cp up_cas vdd sg13_lv_pmos w=24u l=0.3u m=10 as=8.16p ad=8.16p ps=48.68u pd=48.68u  ; low Vdsat inside the 0.3 V headroom
+XMDN dn_cas nbias vss vss sg13_lv_nmos w=8u l=1u m=10 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 200 uA, x10 of the reference
+XMDNC sink_out bias_cn dn_cas vss sg13_lv_nmos w=8u l=0.5u m=10 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; low Vdsat inside the 0.3 V headroom
+
+* steering switches
+XSUV source_out up_on_b vctrl vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; headroom at the window top against junction leakage into vctrl
+XSUD source_out up_dump_b dump vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; same as the vctrl switch
+XSDV sink_out dn_on vctrl vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; only 0.3 V of Vgs at the window top
+XSDD sink_out dn_dump dump vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; same as the vctrl switch
+
+* park the source nodes while disabled
+* Source_out goes to vss and sink_out to vdd, so both vctrl switches see their gate rail
+* 0.3 V or more beyond either terminal and leak far below 1 nA at 125 C.
+XCLU source_out clamp vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; leakage only
+XCLD sink_out clamp_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; leakage only
+
+* dump follower, NMOS half
+XMFT tail_fn nbias vss vss sg13_lv_nmos w=8u l=1u m=5 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 100 uA tail
+XMF1 load_fn vctrl tail_fn vss sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMF2 dump dump tail_fn vss sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMF3 load_fn load_fn vdd vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMF4 dump load_fn vdd vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* dump follower, PMOS half
+XMPT tail_fp pbias vdd vdd sg13_lv_pmos w=16u l=1u m=5 as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; 100 uA tail
+XMF5 load_fp vctrl tail_fp vdd sg13_lv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XMF6 dump dump tail_fp vdd sg13_lv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XMF7 load_fp load_fp vss vss sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMF8 dump load_fp vss vss sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XCD dump vss cap_cmim w=37u l=37u  ; 2 pF, carries a 1 ns pulse with 0.1 V of droop
+
+* wire loads
+XW1 up vss cparasitic c=1f
+XW2 dn vss cparasitic c=1f
+XW3 helper_en vss cparasitic c=1f
+XW4 nbias vss cparasitic c=5f
+XW5 pbias vss cparasitic c=5f
+XW6 source_out vss cparasitic c=3f
+XW7 sink_out vss cparasitic c=3f
+XW8 dump vss cparasitic c=3f
+XW9 vctrl vss cparasitic c=5f  ; run to the loop filter
+XW10 up_on_b vss cparasitic c=1f
+XW11 up_dump_b vss cparasitic c=1f
+XW12 dn_on vss cparasitic c=1f
+XW13 dn_dump vss cparasitic c=1f
+.ends helper_pump

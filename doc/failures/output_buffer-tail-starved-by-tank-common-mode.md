@@ -1,0 +1,3 @@
+# output_buffer: tail starved by the tank common mode
+
+With the tank driving the first pair directly, a 0.6 V common mode left the tail at 0.04 to 0.14 V. The tail sat in triode, so the CML current and swing followed the tank common mode and the corner. The tank is now AC coupled through 54 fF, and the gates are biased at a replica Vgs plus 0.3 V (20 uA through 15.6 kOhm of `rppd`), which keeps the tail near 0.2 to 0.35 V.
