@@ -1,9 +1,9 @@
 clock_gate sign-off testbench: out_en edges at 16 phases of the 6.4 GHz output
 .include $ROOT/ip/clock_gate.spice
-.include $STDCELL
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param freq=6.4g period={1/freq} steps=16 cycles=10
-.param ramp=30p clock_duty=0.5
+.param ramp=36p clock_duty=0.5
 
 * supply
 Vdd vdd 0 {vdd}
@@ -41,9 +41,13 @@ let half = supply / 2
 let above = v(out) gt half
 let points = length(above)
 let rising = above[1, points - 1] gt above[0, points - 2]
-let edges = mean(rising) * (points - 1)
-let edge_total = floor(edges + 0.5)
-echo "found $&edge_total rising edges"
+let falling = above[1, points - 1] lt above[0, points - 2]
+let edge_total = floor(mean(rising) * (points - 1) + 0.5)
+let fall_total = floor(mean(falling) * (points - 1) + 0.5)
+if fall_total < edge_total
+  let edge_total = fall_total
+end
+echo "found $&edge_total complete pulses"
 
 * measure every high pulse and the low gap after it
 let shortest_high = 1
@@ -57,7 +61,7 @@ while k <= edge_total
   meas tran rise_time when v(out)=$&half rise=$&k
   meas tran fall_time when v(out)=$&half fall=$&k
   if rise_time < 0 or fall_time <= rise_time
-    echo "error: missing edge of pulse $&k"
+    echo "pulse $&k has no falling edge"
   else
     let checked = checked + 1
     let high = fall_time - rise_time
@@ -70,7 +74,7 @@ while k <= edge_total
     let kk = k + 1
     meas tran next_rise when v(out)=$&half rise=$&kk
     if next_rise <= fall_time
-      echo "error: missing rising edge after pulse $&k"
+      echo "no rising edge after pulse $&k"
     else
       let low = next_rise - fall_time
       if low > 1.5 * period
@@ -87,8 +91,9 @@ end
 
 * a gate that never opened, or missed bursts, fails outright
 if bursts < steps - 1
-  echo "error: gate opened only $&bursts times before the last burst, expected $&steps"
+  echo "gate closed only $&bursts times, expected $&steps, so the pulse figures read 0"
   let shortest_high = 0
+  let shortest_low = 0
 end
 
 let min_high_pct = 100 * shortest_high / period

@@ -25,15 +25,18 @@ STEP = T_OUT / 50
 XO_AMPLITUDE = 0.4
 REFERENCE_EARLY = 5e-12
 REFERENCE_STEP = 10e-12
-LOCK_START = 12e-9
+LOCK_START = 8e-9
 COUNTED_CYCLES = 10
-FIT_STOP = 30e-9
+FIT_STOP = LOCK_START + 3 * T_REF + 1e-9
 FIT_RUNS = 3
 FIT_TOLERANCE = 0.3e6
-SETTLE_STOP = 0.45e-6
-STEP_RUN = 0.5e-6
+SETTLE_STOP = 0.2e-6
+STEP_RUN = 0.4e-6
 SPREAD_CYCLES = 16
 PUMP_SIGN = 1
+# Hold, filter and coupling nodes float in the operating point; 1 TOhm to ground
+# gives them a DC path and leaks under 1 pA.
+OPTIONS = ".option method=trap rshunt=1e12"
 # the switches open early in the reference edge, about 15 ps before its midpoint
 SAMPLING_LEAD = -15e-12
 CELLS = ["bias", "ref_buffer", "sampler", "pulser", "ss_pump", "loop_filter", "vco", "coil",
@@ -41,9 +44,16 @@ CELLS = ["bias", "ref_buffer", "sampler", "pulser", "ss_pump", "loop_filter", "v
          "phase_monitor"]
 PARENTS = [os.path.join(ROOT, "ip", "divider.spice"), os.path.join(ROOT, "ip", "alsspll.spice")]
 BEHAVIOURAL = os.path.join(ROOT, "benches", "models", "oscillator.spice")
-SETTLING_DROPS = ("xvco", "xcoil", "xdivider", "xgate", "xphase")
-SETTLING_CELLS = ("bias", "ref_buffer", "sampler", "pulser", "ss_pump", "loop_filter", "pfd", "helper_pump",
-                  "tune_monitor", "output_buffer")
+# The settling run replaces the oscillator and dividers, and leaves out the
+# blocks that do nothing in lock and touch no loop node but through a disabled
+# pump or a gate (pfd, tune_monitor), the output gate and the phase monitor.
+SETTLING_DROPS = ("xvco", "xcoil", "xdivider", "xgate", "xphase", "xpfd", "xmonitor")
+SETTLING_CELLS = ("bias", "ref_buffer", "sampler", "pulser", "ss_pump", "loop_filter", "helper_pump",
+                  "output_buffer")
+# The open-loop fits measure frequency and sampling phase, which the idle
+# helper loop and monitors do not touch, so they run without them.
+FIT_DROPS = ("xphase", "xpfd", "xmonitor", "xhelper")
+FIT_CELLS = tuple(cell for cell in CELLS if cell not in ("phase_monitor", "pfd", "tune_monitor", "helper_pump"))
 
 
 class Setting:
@@ -103,36 +113,55 @@ def tune(setting):
 
 
 # whole transistor loop
-def transistor_deck(setting, band, vctrl, delay, stop, ss_on, name):
+def hold_control(vctrl):
+    """Set both filter nodes in the operating point and let go at the first step.
+
+    A .ic on these nodes made the operating point fail at some control
+    voltages; a conductance that exists only at time zero does not.
+    """
+    return [f"BHOLD{index} {node} 0 i=time > 0 ? 0 : 1e-2*(v({node})-{vctrl:.6f})"
+            for index, node in enumerate(("xdut.vctrl", "xdut.xfilter.plate"))]
+
+
+def transistor_deck(setting, band, vctrl, delay, stop, ss_on, name, reduced=False):
     levels = ["{vdd}" if bit else "0" for bit in bits(band)]
-    phase = -360.0 * F_REF * delay
+    if reduced:
+        top = reduced_top("alsspll_fit", FIT_DROPS, [], setting.folder)
+        includes = setting.includes(parents=False, cells=FIT_CELLS) + f"\n.include {PARENTS[0]}\n.include {top}"
+        instance = ("XDUT xo en out b0 b1 b2 b3 ss_en helper_en monitor_en preset out_en gate_reset clk100 0 "
+                    "0 0 0 0 vdd 0 alsspll_fit")
+    else:
+        includes = setting.includes()
+        instance = ("XDUT xo en out b0 b1 b2 b3 ss_en helper_en monitor_en preset out_en gate_reset clk100 ref_slow "
+                    "ref_missing in_window above_mid out_of_window vdd 0 alsspll")
+    start = delay % T_REF
     ss_level = f"pwl(0 0 {LOCK_START - 2e-9:.6g} 0 {LOCK_START - 1.97e-9:.6g} {{vdd}})" if ss_on else "0"
     lines = [
-        f"loop bench, {name}", setting.header.rstrip(), setting.includes(),
-        ".option method=trap",
+        f"loop bench, {name}", setting.header.rstrip(), includes,
+        OPTIONS,
         "* supply through the package",
         "VSUP vsup 0 {vdd}",
         "LSUP vsup vsup_r 1n",
         "RSUP vsup_r vdd 0.2",
         "* crystal through 50 Ohm",
-        f"VXO xo_src 0 sin(0 {XO_AMPLITUDE} {F_REF:.6g} 0 0 {phase:.6f})",
+        "* the crystal starts at a rising zero crossing, so every run has the same operating point",
+        f"VXO xo_src 0 sin(0 {XO_AMPLITUDE} {F_REF:.6g} {start:.9g} 0 0)",
         "RXO xo_src xo 50",
         "* logic stand-ins",
         "VEN en 0 {vdd}",
         f"VB0 b0 0 {levels[0]}", f"VB1 b1 0 {levels[1]}", f"VB2 b2 0 {levels[2]}", f"VB3 b3 0 {levels[3]}",
         f"VSS_EN ss_en 0 {ss_level}",
         "VHE helper_en 0 0", "VME monitor_en 0 0", "VPR preset 0 0", "VOE out_en 0 {vdd}", "VGR gate_reset 0 0",
-        "XDUT xo en out b0 b1 b2 b3 ss_en helper_en monitor_en preset out_en gate_reset clk100 ref_slow "
-        "ref_missing in_window above_mid out_of_window vdd 0 alsspll",
+        instance,
         "XOUT out 0 cap_cmim w=8.1u l=8.1u",
         "* start the tank with a short kick",
         "IKICK xdut.tank_p xdut.tank_n pulse(0 1m 0 10p 10p 50p 1)",
-        f".ic v(xdut.vctrl)={vctrl:.6f} v(xdut.xfilter.plate)={vctrl:.6f}",
-    ]
+        f".nodeset v(xdut.tank_p)={setting.vdd * 0.57:.4f} v(xdut.tank_n)={setting.vdd * 0.57:.4f}",
+    ] + hold_control(vctrl)
     vectors = ("v(xdut.tank_p) v(xdut.tank_n) v(xdut.ref) v(xdut.sample_p) v(xdut.sample_n) "
                "v(xdut.xfilter.plate) v(xdut.vctrl) i(VSUP) v(out) v(xdut.fb)")
     lines += [".control", f"save {vectors}", f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
-              "rusage totcputime", f"wrdata {name}.txt {vectors}", ".endc", ".end"]
+              "rusage time tranpoints", f"wrdata {name}.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -186,7 +215,8 @@ def transistor_fit(setting, band, vctrl, gain):
     delay = 0.0
     for attempt in range(FIT_RUNS):
         name = f"fit{attempt}"
-        ngspice.run(transistor_deck(setting, band, vctrl, delay, FIT_STOP, False, name), setting.folder, name)
+        ngspice.run(transistor_deck(setting, band, vctrl, delay, FIT_STOP, False, name, reduced=True),
+                    setting.folder, name)
         data = measure.read_wrdata(os.path.join(setting.folder, name + ".txt"), TRANSISTOR_VECTORS)
         difference = data["tank_p"] - data["tank_n"]
         frequency = measure.frequency(data["time"], difference, 0.0, start=LOCK_START - 4e-9)
@@ -231,7 +261,7 @@ def transistor_run(setting, band, vctrl, delay, gain):
     correction = measure.correction_sign(change, int(np.sign(gain)), reference_early=True)
     power = measure.mean_power(data["time"], np.full_like(data["time"], setting.vdd), -data["supply"],
                                edges[COUNTED_CYCLES - 5], last)
-    cpu = re.findall(r"Total CPU time[^=]*=\s*([0-9.eE+-]+)", log)
+    cpu = re.findall(r"Total analysis time \(seconds\) =\s*([0-9.eE+-]+)", log)
     print(f"transistor run: held {held[0] * 1e3:.1f} mV at the first counted edge, crossing offsets (ps) "
           + " ".join(f"{value * 1e12:.1f}" for value in offsets))
     print(f"transistor run: C1 moved {change * 1e3:.3f} mV, {count} tank cycles and {out_count} output cycles "
@@ -246,55 +276,52 @@ def transistor_run(setting, band, vctrl, delay, gain):
 
 
 # settling run with behavioural oscillator and dividers
-def settling_top(vdd, values):
-    """The top level with the oscillator, coil, divider, gate and phase monitor replaced"""
+def reduced_top(name, drops, extra, folder):
+    """The top level less the instances in drops, plus extra lines, as subcircuit name"""
     with open(PARENTS[1]) as handle:
         text = handle.read()
     kept = []
     for line in text.splitlines():
         word = line.split()[0].lower() if line.split() else ""
-        if word in SETTLING_DROPS:
+        if word in drops:
             continue
-        kept.append(line.replace(".subckt alsspll ", ".subckt alsspll_settling ")
-                    .replace(".ends alsspll", ".ends alsspll_settling"))
-    oscillator = ("Xosc tank_p tank_n vctrl div800 div400 fb vss behavioural_oscillator "
-                  + " ".join(f"{key}={value:.9g}" for key, value in values.items()))
+        kept.append(line.replace(".subckt alsspll ", f".subckt {name} ").replace(".ends alsspll", f".ends {name}"))
     index = next(i for i, line in enumerate(kept) if line.startswith(".ends"))
-    kept.insert(index, "XWctl clk100 vss cparasitic c=1f\nXWrs ref_slow vss cparasitic c=1f\n"
-                "XWrm ref_missing vss cparasitic c=1f\nXWiw in_window vss cparasitic c=1f\nXWo out vss cparasitic c=1f\n"
-                + oscillator)
-    return "\n".join(kept) + "\n"
+    kept[index:index] = extra
+    path = os.path.join(folder, name + ".spice")
+    with open(path, "w") as handle:
+        handle.write("\n".join(kept) + "\n")
+    return path
 
 
 def settling_deck(setting, band, values, delay, name):
     levels = ["{vdd}" if bit else "0" for bit in bits(band)]
     stop = SETTLE_STOP + STEP_RUN
-    phase = -360.0 * F_REF * delay
-    step_phase = -360.0 * F_REF * (delay - REFERENCE_STEP)
-    top = os.path.join(setting.folder, "settling_top.spice")
-    with open(top, "w") as handle:
-        handle.write(settling_top(setting.vdd, values))
-    # the crystal source switches its phase at a peak, where the step moves the sine least
-    step_time = (np.floor(SETTLE_STOP * F_REF) + 0.25) / F_REF - delay
+    oscillator = ("Xosc tank_p tank_n vctrl div800 div400 fb vss behavioural_oscillator "
+                  + " ".join(f"{key}={value:.9g}" for key, value in values.items()))
+    top = reduced_top("alsspll_settling", SETTLING_DROPS, [oscillator], setting.folder)
+    start = delay % T_REF
+    # the crystal steps its phase at a peak, where the step moves the sine least
+    step_time = start + (np.floor((SETTLE_STOP - start) * F_REF) + 0.25) / F_REF
     lines = [
         f"loop bench, {name}", setting.header.rstrip(), setting.includes(parents=False, cells=SETTLING_CELLS),
         f".include {BEHAVIOURAL}", f".include {top}",
-        ".option method=trap",
+        OPTIONS,
         "VSUP vsup 0 {vdd}", "LSUP vsup vsup_r 1n", "RSUP vsup_r vdd 0.2",
-        f"BXO xo_src 0 v=time < {step_time:.9g} ? {XO_AMPLITUDE}*sin(2*pi*{F_REF:.6g}*time+{np.radians(phase):.9f})"
-        f" : {XO_AMPLITUDE}*sin(2*pi*{F_REF:.6g}*time+{np.radians(step_phase):.9f})",
+        f"BXO xo_src 0 v=time < {start:.9g} ? 0 : {XO_AMPLITUDE}*sin({2 * np.pi * F_REF:.9g}*(time-{start:.9g}"
+        f"+(time > {step_time:.9g} ? {REFERENCE_STEP:.3g} : 0)))",
         "RXO xo_src xo 50",
         "VEN en 0 {vdd}",
         f"VB0 b0 0 {levels[0]}", f"VB1 b1 0 {levels[1]}", f"VB2 b2 0 {levels[2]}", f"VB3 b3 0 {levels[3]}",
         "VSS_EN ss_en 0 {vdd}", "VHE helper_en 0 0", "VME monitor_en 0 0", "VPR preset 0 0", "VOE out_en 0 0",
         "VGR gate_reset 0 {vdd}",
-        "XDUT xo en out b0 b1 b2 b3 ss_en helper_en monitor_en preset out_en gate_reset clk100 ref_slow "
-        "ref_missing in_window above_mid out_of_window vdd 0 alsspll_settling",
-        f".ic v(xdut.vctrl)={values['v0']:.6f} v(xdut.xfilter.plate)={values['v0']:.6f}",
-    ]
+        "* outputs of the replaced blocks are grounded",
+        "XDUT xo en 0 b0 b1 b2 b3 ss_en helper_en monitor_en preset out_en gate_reset 0 0 "
+        "0 0 above_mid out_of_window vdd 0 alsspll_settling",
+    ] + hold_control(values["v0"])
     vectors = "v(xdut.tank_p) v(xdut.tank_n) v(xdut.ref) v(xdut.vctrl)"
     lines += [".control", f"save {vectors}", f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
-              "rusage totcputime", f"wrdata {name}.txt {vectors}", ".endc", ".end"]
+              "rusage time tranpoints", f"wrdata {name}.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n", step_time
 
 

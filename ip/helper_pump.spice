@@ -2,8 +2,8 @@
 .subckt helper_pump up dn helper_en ibias vctrl vdd vss
 
 * enable and clamp timing
-* The clamps follow en by two more stages, so they never pull on vctrl through a switch
-* that is still turning off.
+* The clamps close in the same stage as the vctrl switches open. Drop helper_en only
+* while up and dn are low, because a clamp closing during a pulse pulls on vctrl.
 Xen_b en_b helper_en vdd vss sg13g2_inv_1
 Xen en en_b vdd vss sg13g2_inv_1
 Xclamp_d clamp_d en vdd vss sg13g2_inv_1

@@ -41,8 +41,8 @@ Xhold missing_d full_b missing_n vdd vss sg13g2_nand2_1
 Xmissing missing missing_n clock400 missing_d clear_b vdd vss sg13g2_dfrbp_1
 
 * lock window, three delay cells a side
-* The window is set by the number of cells in the two matched lines (0.36 ns each at typical).
-* Both edges move together over the corners, by about 1.45 at slow and 0.74 at fast.
+* The window is the delay of three cells (0.36 ns each at typical) in each of two matched
+* lines, so it grows to about 1.5 ns at slow. It must stay below the 2.5 ns high time of fb.
 Xref_delay1 ref_delay1 ref_int vdd vss sg13g2_dlygate4sd3_1
 Xref_delay2 ref_delay2 ref_delay1 vdd vss sg13g2_dlygate4sd3_1
 Xref_delay3 ref_late ref_delay2 vdd vss sg13g2_dlygate4sd3_1
@@ -50,14 +50,19 @@ Xfb_delay1 fb_delay1 fb_int vdd vss sg13g2_dlygate4sd3_1
 Xfb_delay2 fb_delay2 fb_delay1 vdd vss sg13g2_dlygate4sd3_1
 Xfb_delay3 fb_late fb_delay2 vdd vss sg13g2_dlygate4sd3_1
 
-* early flop samples fb a window ahead of ref, late flop a window after it
+* sample fb a window ahead of ref, at ref, and a window after it
 Xearly early early_n ref_int fb_late high vdd vss sg13g2_dfrbp_1
+Xcenter center center_n ref_int fb_int high vdd vss sg13g2_dfrbp_1
 Xlate late late_n ref_late fb_int high vdd vss sg13g2_dfrbp_1
 
+* pick the half of the window that fb rose in
+* The center flop sees fb edges right at ref once the loop is locked and can settle either
+* way. Both mux inputs are high then, so its state does not change the result.
+Xinside inside late early_n center vdd vss sg13g2_mux2_1
+
 * resample on the falling ref edge
-* The early and late results settle at different times, so the combined level is taken once
-* a cycle, on the falling edge, to give the logic a clean level.
-Xinside inside late early_n vdd vss sg13g2_and2_1
+* The three samples settle at different times, so the result is taken once a cycle, on the
+* falling edge, to give the logic a clean level.
 Xref_inv ref_fall ref_int vdd vss sg13g2_inv_1
 Xwindow window window_n ref_fall inside high vdd vss sg13g2_dfrbp_1
 

@@ -29,9 +29,8 @@ XCDP dummy_p vss cap_cmim w=1.775u l=1.775u
 XCDN dummy_n vss cap_cmim w=1.775u l=1.775u
 
 * ss_pump input copy on the dummies
-* 3 fF estimate of the pump input; resize when ss_pump reports its own figure.
-XCPP dummy_p vss cap_cmim w=1.365u l=1.365u
-XCPN dummy_n vss cap_cmim w=1.365u l=1.365u
+XCPP dummy_p vss cap_cmim w=1.81u l=1.81u  ; 5.2 fF, the pump input at 1 GHz
+XCPN dummy_n vss cap_cmim w=1.81u l=1.81u
 
 * wire estimates
 XW1 gate_s vss cparasitic c=1f

@@ -82,6 +82,7 @@ XMc7 mid_stage en_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=
 XMc8 high_stage en_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMc9 low_stage en_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMc10 bias_ramp en_b vss vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 0.3 uA, empties XCb in about 1 us
+XMc11 pbias monitor_en vdd vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak, shuts the PMOS tails fully once nbias is down
 
 * blank the outputs while the currents ramp
 XRr monitor_en ready_rc vss rhigh w=0.5u l=150u ; 450k

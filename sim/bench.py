@@ -14,6 +14,7 @@ def expand(deck_text, corner):
     """Put the corner header under the title line and resolve $ROOT, $STDCELL"""
     title, _, body = deck_text.partition("\n")
     body = body.replace("$ROOT", ROOT).replace("$STDCELL", corners.STDCELL)
+    body = body.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
     return title + "\n" + corners.header(corner) + body
 
 

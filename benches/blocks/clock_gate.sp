@@ -2,16 +2,15 @@ clock_gate testbench: open gate at 6.4 GHz into 100 fF, power, edges, latency, i
 .include $ROOT/ip/clock_gate.spice
 .include $STDCELL
 
-.param freq=6.4g period={1/freq}
+.param freq=6.4g period={1/freq} ramp=36p clock_duty=0.5
 
 * supply
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* clock through kit inverters, with a sense source for the input charge
-Vclock clock_source 0 pulse(0 {vdd} 0 20p 20p {period/2-20p} {period})
-Xclock1 clock_mid clock_source vdd vss sg13g2_inv_4
-Xclock2 clock_drive clock_mid vdd vss sg13g2_inv_8
+* clock like the output buffer, with a sense source for the input charge
+Vclock clock_source 0 pulse(0 {vdd} 0 {ramp} {ramp} {clock_duty*period-ramp} {period})
+Rclock clock_source clock_drive 200
 Vsense clock_drive clk_cmos 0
 XWclock clock_drive vss cparasitic c=10f
 XCdivider clock_drive vss cap_cmim w=2.3u l=2.3u
@@ -72,7 +71,15 @@ let window_end = input_edge + period / 4
 meas tran input_charge integ i(vsense) from=$&window_start to=$&window_end
 let cin_ff = 1e15 * input_charge / supply
 
-print latency_cycles duty_pct out_period_ps rise_ps fall_ps delay_ps closed_ma open_ma open_power_mw cin_ff
+* duty and 20 to 80% rise time of the drive itself
+meas tran clock_fall when v(clk_cmos)=$&half fall=1 td=$&clock_rise
+meas tran clock_next when v(clk_cmos)=$&half rise=2 td=2.5n
+meas tran clock_start when v(clk_cmos)=$&low rise=1 td=2.5n
+meas tran clock_end when v(clk_cmos)=$&high rise=1 td=$&clock_start
+let clock_duty_pct = 100 * (clock_fall - clock_rise) / (clock_next - clock_rise)
+let clock_rise_ps = 1e12 * (clock_end - clock_start)
+
+print clock_duty_pct clock_rise_ps latency_cycles duty_pct out_period_ps rise_ps fall_ps delay_ps closed_ma open_ma open_power_mw cin_ff
 quit
 .endc
 .end

@@ -27,7 +27,7 @@ Xdut clk_cmos out_en reset out vdd vss clock_gate
 Xload out vss cap_cmim w=8.2u l=8.2u
 
 * stored open state at power-up
-.ic v(xdut.enable)={vdd} v(xdut.second_qb)=0 v(xdut.first_q)={vdd}
+.ic v(xdut.gate_x)={vdd} v(xdut.second_q)=0 v(xdut.first_q)={vdd}
 
 .option method=trap
 .csparam supply={vdd}
@@ -39,7 +39,20 @@ foreach case 0 1
   tran 0.78125p 5.5n 0 0.78125p
   meas tran peak max v(out) from=0 to=4.2n
   let half = supply / 2
-  meas tran opened when v(out)=$&half rise=1 td=4n
+  * An output that never opens after out_en reads -1 ns.
+  let opened = -1e-9
+  let late = v(out) gt half
+  let points = length(late)
+  let times = time
+  let index = points - 1
+  while index > 0
+    if late[index] > late[index - 1]
+      if times[index] > 4n
+        let opened = times[index]
+      end
+    end
+    let index = index - 1
+  end
   if $case = 1
     let out_peak_reset_v = peak
     let opened_after_reset_ns = opened * 1e9

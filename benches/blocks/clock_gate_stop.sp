@@ -68,6 +68,10 @@ foreach case 1 2 3
     end
     let k = k + 1
   end
+  * no pulse at all reads 0, a failing value
+  if edge_total < 1
+    let shortest = 0
+  end
   let shortest_pct = 100 * shortest / period
   echo "case $case: $&edge_total pulses, shortest $&shortest_pct %"
   if $case = 1

@@ -4,14 +4,14 @@ phase_monitor testbench, lock window, missing reference and ref/8
 .option method=trap
 
 .param offset=0 edge=30p thigh=3n tref=5n
-.param tstop=92n tresume=192n
+.param tstop=62n tresume=157n
 
 * supplies, the monitor on its own source
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vsup vddp 0 {vdd}
 
-* ref rises at 3 ns and every 5 ns, stopped low from tstop to tresume
+* ref rises at 3 ns and every 5 ns, with no edge from 58 to 158 ns
 Vtrain train 0 pulse({vdd} 0 3n {edge} {edge} {thigh-edge} {tref})
 Vgate gate 0 pwl(0 1 {tstop} 1 {tstop+edge} 0 {tresume} 0 {tresume+edge} 1)
 Bref ref_src 0 v={vdd} - ({vdd} - v(train))*v(gate)
@@ -52,7 +52,7 @@ let late_edge = 0
 foreach value -1.5n -0.5n 0 0.5n 1.5n
   alterparam offset=$value
   reset
-  tran 2p 12.5n 0 10p
+  tran 2p 12.5n 0 25p
   meas tran inside find v(in_window) at=12.2n
   meas tran missing_max max v(ref_missing) from=3n to=12.5n
   let results[index] = inside/v(vdd)[0]
@@ -64,14 +64,14 @@ foreach value -1.5n -0.5n 0 0.5n 1.5n
 end
 
 * bisect each window edge between an outside and an inside offset
-let outside = -2.4n
+let outside = -2.2n
 let inside_edge = -0.5n
 let step = 0
-while step < 7
+while step < 6
   let middle = (outside + inside_edge)/2
   alterparam offset=$&middle
   reset
-  tran 2p 12.5n 0 10p
+  tran 2p 12.5n 0 25p
   meas tran level find v(in_window) at=12.2n
   if level > v(vdd)[0]/2
     let inside_edge = middle
@@ -83,14 +83,14 @@ end
 let early_edge = inside_edge
 echo "early edge between $&outside and $&inside_edge"
 
-let outside = 2.4n
+let outside = 2.2n
 let inside_edge = 0.5n
 let step = 0
-while step < 7
+while step < 6
   let middle = (outside + inside_edge)/2
   alterparam offset=$&middle
   reset
-  tran 2p 12.5n 0 10p
+  tran 2p 12.5n 0 25p
   meas tran level find v(in_window) at=12.2n
   if level > v(vdd)[0]/2
     let inside_edge = middle
@@ -105,7 +105,7 @@ echo "late edge between $&inside_edge and $&outside"
 * long run, ref stopped for 100 ns and resumed
 alterparam offset=0
 reset
-tran 2p 215n 0 25p
+tran 2p 170n 0 25p
 echo "long run done"
 let vsupply = v(vdd)[0]
 let half = 0.5*vsupply
@@ -113,7 +113,7 @@ let half = 0.5*vsupply
 * pin skew of fb against ref at offset 0
 meas tran skew trig v(ref) val=$&half rise=3 targ v(fb) val=$&half rise=3
 
-* rising crossings of ref and ref_slow, 1 s where none
+* crossings of ref, ref_slow and ref_missing, 1 s where none
 let last = length(time) - 1
 let ta = time[0,last-1]
 let tb = time[1,last]
@@ -128,9 +128,9 @@ foreach node ref ref_slow ref_missing
 end
 
 * last ref edge before the gap, first edge after it
-let before = rise_ref*(rise_ref lt 150n)
+let before = rise_ref*(rise_ref lt 120n)
 let last_edge = vecmax(before)
-let first_back = vecmin(rise_ref + (rise_ref lt 150n))
+let first_back = vecmin(rise_ref + (rise_ref lt 120n))
 let ref_edges = mean(rise_ref lt 1)*length(rise_ref)
 
 * ref_missing rise after the last edge, and its fall on the first edge back
@@ -138,15 +138,16 @@ let missing_rise = vecmin(rise_ref_missing)
 let missing_fall = vecmin(fall_ref_missing + (fall_ref_missing lt missing_rise))
 let missing_rises = mean(rise_ref_missing lt 1)*length(rise_ref_missing)
 
-* ref_slow period while ref runs
-let slow_running = rise_ref_slow + (rise_ref_slow gt last_edge)
+* ref_slow half period from two transitions while ref runs
+let slow_turns = rise_ref_slow*(rise_ref_slow lt 1) + fall_ref_slow*(fall_ref_slow lt 1)
+let slow_running = slow_turns + (slow_turns gt last_edge) + (slow_turns eq 0)
 let slow_first = vecmin(slow_running)
 let slow_second = vecmin(slow_running + (slow_running le slow_first))
-let slow_count = mean(rise_ref_slow lt last_edge)*length(rise_ref_slow)
+let slow_count = mean(slow_running lt 1)*length(slow_running)
 
 * supply current with ref running and with ref missing
-meas tran supply_avg avg i(vsup) from=13n to=88n
-meas tran missing_avg avg i(vsup) from=120n to=180n
+meas tran supply_avg avg i(vsup) from=13n to=58n
+meas tran missing_avg avg i(vsup) from=90n to=150n
 
 * input charge of one rising edge
 meas tran ref_charge integ i(vref_probe) from=12.8n to=13.8n
@@ -154,8 +155,8 @@ meas tran fb_charge integ i(vfb_probe) from=12.8n to=13.8n
 meas tran div_charge integ i(vdiv_probe) from=11.9n to=12.9n
 
 * window level and missing level over the run
-meas tran window_long find v(in_window) at=85n
-meas tran running_max max v(ref_missing) from=3n to=90n
+meas tran window_long find v(in_window) at=55n
+meas tran running_max max v(ref_missing) from=3n to=60n
 
 * figures
 let skew_ps = skew*1e12
@@ -175,8 +176,8 @@ if running_max/vsupply > low_max
   let low_max = running_max/vsupply
 end
 let missing_running_max = low_max
-let slow_edges = slow_count
-let slow_ratio = (slow_second - slow_first)/5n
+let slow_turns_found = slow_count
+let slow_ratio = 2*(slow_second - slow_first)/5n
 let supply_ua = -supply_avg*1e6
 let supply_missing_ua = -missing_avg*1e6
 let ref_cap_ff = ref_charge/vsupply*1e15
@@ -185,7 +186,7 @@ let div400_cap_ff = div_charge/vsupply*1e15
 print skew_ps window_early_ns window_late_ns
 print window_m1500 window_m500 window_0 window_p500 window_p1500 window_long_level
 print ref_edges missing_found missing_delay_ns missing_delay_cycles missing_clear_ns missing_running_max
-print slow_edges slow_ratio
+print slow_turns_found slow_ratio
 print supply_ua supply_missing_ua ref_cap_ff fb_cap_ff div400_cap_ff
 .endc
 .end

@@ -81,8 +81,10 @@ XP7 sp7 sn7 vdd 0 ib7 c7 vdd 0 ss_pump
 * figures
 .meas tran gm_early_ua_per_v param='(q3-q1)/(0.625n*(held_high-held_low))*1e6'
 .meas tran gm_late_ua_per_v param='(q6-q4)/(0.625n*(held_high-held_low))*1e6'
-.meas tran offset_early_na param='(q2-(q3+q1)/2)/0.625n*1e9'
-.meas tran offset_late_na param='(q5-(q6+q4)/2)/0.625n*1e9'
+.meas tran offset_early_na param='q2/0.625n*1e9'
+.meas tran offset_late_na param='q5/0.625n*1e9'
+.meas tran offset_early_mv param='q2/(0.625n*gm_early_ua_per_v*1e-6)*1e3'
+.meas tran offset_late_mv param='q5/(0.625n*gm_late_ua_per_v*1e-6)*1e3'
 .meas tran charge_zero_early_fc param='q2*1e15'
 .meas tran charge_zero_late_fc param='q5*1e15'
 .meas tran settle_0p3_pct param='(i_0p3/i_3p0-1)*100'
