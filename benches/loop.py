@@ -36,7 +36,22 @@ SPREAD_CYCLES = 16
 PUMP_SIGN = 1
 # Hold, filter and coupling nodes float in the operating point; 1 TOhm to ground
 # gives them a DC path and leaks under 1 pA.
-OPTIONS = ".option method=trap rshunt=1e12"
+OPTIONS = ".option method=trap rshunt=1e12 noopiter"
+# The operating point of the whole loop fails at some bias points with one
+# homotopy and not with another; these are tried in turn, and the log says which served.
+FALLBACKS = (".option method=trap rshunt=1e12 reltol=1e-4", ".option method=trap rshunt=1e12")
+
+
+def simulate(deck, folder, name):
+    """Run a loop deck, trying the other operating-point settings when the first fails"""
+    for options in (OPTIONS,) + FALLBACKS:
+        try:
+            return ngspice.run(deck.replace(OPTIONS, options), folder, name)
+        except ngspice.SimulationError as error:
+            if "operating point" not in str(error) and "initial timepoint" not in str(error):
+                raise
+            print(f"{name}: no operating point with '{options}'", flush=True)
+    raise ngspice.SimulationError(f"{name}: no operating point with any setting")
 # the switches open early in the reference edge, about 15 ps before its midpoint
 SAMPLING_LEAD = -15e-12
 CELLS = ["bias", "ref_buffer", "sampler", "pulser", "ss_pump", "loop_filter", "vco", "coil",
@@ -113,6 +128,17 @@ def tune(setting):
 
 
 # whole transistor loop
+def hold_divider():
+    """Hold the oscillator clock and the TSPC stage outputs low in the operating point.
+
+    With the clock at mid-supply the TSPC loops have only a metastable DC
+    solution, which the operating point did not find once the phase monitor
+    hung on the divider. The holds vanish at the first step.
+    """
+    nodes = ["xdut.clk_cmos"] + [f"xdut.xdivider.d{rate}" for rate in (3200, 1600, 800, 400)]
+    return [f"BSTART{index} {node} 0 i=time > 0 ? 0 : v({node})" for index, node in enumerate(nodes)]
+
+
 def hold_control(vctrl):
     """Set both filter nodes in the operating point and let go at the first step.
 
@@ -157,7 +183,7 @@ def transistor_deck(setting, band, vctrl, delay, stop, ss_on, name, reduced=Fals
         "* start the tank with a short kick",
         "IKICK xdut.tank_p xdut.tank_n pulse(0 1m 0 10p 10p 50p 1)",
         f".nodeset v(xdut.tank_p)={setting.vdd * 0.57:.4f} v(xdut.tank_n)={setting.vdd * 0.57:.4f}",
-    ] + hold_control(vctrl)
+    ] + hold_control(vctrl) + hold_divider()
     vectors = ("v(xdut.tank_p) v(xdut.tank_n) v(xdut.ref) v(xdut.sample_p) v(xdut.sample_n) "
                "v(xdut.xfilter.plate) v(xdut.vctrl) i(VSUP) v(out) v(xdut.fb)")
     lines += [".control", f"save {vectors}", f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
@@ -215,8 +241,8 @@ def transistor_fit(setting, band, vctrl, gain):
     delay = 0.0
     for attempt in range(FIT_RUNS):
         name = f"fit{attempt}"
-        ngspice.run(transistor_deck(setting, band, vctrl, delay, FIT_STOP, False, name, reduced=True),
-                    setting.folder, name)
+        simulate(transistor_deck(setting, band, vctrl, delay, FIT_STOP, False, name, reduced=True),
+                 setting.folder, name)
         data = measure.read_wrdata(os.path.join(setting.folder, name + ".txt"), TRANSISTOR_VECTORS)
         difference = data["tank_p"] - data["tank_n"]
         frequency = measure.frequency(data["time"], difference, 0.0, start=LOCK_START - 4e-9)
@@ -246,7 +272,7 @@ def transistor_run(setting, band, vctrl, delay, gain):
     stop = LOCK_START + (COUNTED_CYCLES + 1) * T_REF
     name = "transistor"
     started = clock.process_time()
-    log = ngspice.run(transistor_deck(setting, band, vctrl, delay, stop, True, name), setting.folder, name)
+    log = simulate(transistor_deck(setting, band, vctrl, delay, stop, True, name), setting.folder, name)
     data = measure.read_wrdata(os.path.join(setting.folder, name + ".txt"), TRANSISTOR_VECTORS)
     edges = measure.crossings(data["time"], data["ref"], setting.vdd / 2, rising=True)
     edges = edges[edges >= LOCK_START - 1e-9]
@@ -262,17 +288,32 @@ def transistor_run(setting, band, vctrl, delay, gain):
     power = measure.mean_power(data["time"], np.full_like(data["time"], setting.vdd), -data["supply"],
                                edges[COUNTED_CYCLES - 5], last)
     cpu = re.findall(r"Total analysis time \(seconds\) =\s*([0-9.eE+-]+)", log)
+    points = re.findall(r"Transient timepoints =\s*([0-9]+)", log)
     print(f"transistor run: held {held[0] * 1e3:.1f} mV at the first counted edge, crossing offsets (ps) "
           + " ".join(f"{value * 1e12:.1f}" for value in offsets))
     print(f"transistor run: C1 moved {change * 1e3:.3f} mV, {count} tank cycles and {out_count} output cycles "
           f"in {COUNTED_CYCLES} reference cycles, {clock.process_time() - started:.0f} s here")
-    if cpu:
-        print(f"transistor_cpu_s = {float(cpu[-1]):.1f}")
-    print(f"transistor_points = {data['time'].size}")
+    if not cpu or not points:
+        raise measure.MeasureError("ngspice printed no analysis time or time points")
+    print(f"transistor_cpu_s = {float(cpu[-1]):.1f}")
+    print(f"transistor_points = {int(points[-1])}")
     print(f"transistor_count_error = {abs(count - RATIO * COUNTED_CYCLES)}")
     print(f"transistor_output_count_error = {abs(out_count - RATIO * COUNTED_CYCLES)}")
     print(f"transistor_correction = {correction}")
     print(f"transistor_power_mw = {power * 1e3:.3f}")
+
+
+def cpu_probe(setting, band, vctrl):
+    """20 ns of the whole transistor loop, closed from the start"""
+    name = "cpu_probe"
+    log = simulate(transistor_deck(setting, band, vctrl, 0.0, 20e-9, True, name), setting.folder, name)
+    seconds = re.findall(r"Total analysis time \(seconds\) =\s*([0-9.eE+-]+)", log)
+    points = re.findall(r"Transient timepoints =\s*([0-9]+)", log)
+    if not seconds or not points:
+        raise measure.MeasureError("ngspice printed no analysis time or time points")
+    print(f"cpu_probe_s = {float(seconds[-1]):.1f}")
+    print(f"cpu_probe_points = {int(points[-1])}")
+    print(f"cpu_probe_ms_per_point = {1e3 * float(seconds[-1]) / int(points[-1]):.2f}")
 
 
 # settling run with behavioural oscillator and dividers
@@ -330,7 +371,7 @@ def settling_run(setting, band, vctrl, gain, common, amplitude, delay, divider_d
               "vhigh": setting.vdd, "delay": divider_delay}
     name = "settling"
     deck, step_time = settling_deck(setting, band, values, delay, name)
-    ngspice.run(deck, setting.folder, name)
+    simulate(deck, setting.folder, name)
     data = measure.read_wrdata(os.path.join(setting.folder, name + ".txt"), ["tank_p", "tank_n", "ref", "vctrl"])
     reference = measure.crossings(data["time"], data["ref"], setting.vdd / 2, rising=True)
     output = measure.crossings(data["time"], data["tank_p"] - data["tank_n"], 0.0, rising=True)
@@ -352,11 +393,15 @@ def main():
     parser.add_argument("--corner", choices=sorted(corners.CORNERS), help="run outside signoff at this corner")
     parser.add_argument("--folder")
     parser.add_argument("--only", choices=["transistor", "settling"])
+    parser.add_argument("--cpu-probe", action="store_true", help="20 ns of the whole transistor loop, for its CPU time")
     args = parser.parse_args()
     try:
         setting = Setting(args.corner, args.folder)
         print(f"loop bench at {setting.corner}", flush=True)
         band, vctrl, gain, common, amplitude = tune(setting)
+        if args.cpu_probe:
+            cpu_probe(setting, band, vctrl)
+            return
         vctrl, delay, measured = transistor_fit(setting, band, vctrl, gain)
         print(f"fitted: band {band}, vctrl {vctrl:.5f} V, crystal delay {delay * 1e12:.2f} ps")
         if args.only != "settling":

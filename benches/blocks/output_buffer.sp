@@ -1,4 +1,4 @@
-output_buffer testbench: tank sine through 50 Ohm, clk_cmos into 46 fF
+output_buffer testbench: tank sine through 50 Ohm, clk_cmos into 71 fF
 .include $ROOT/ip/output_buffer.spice
 
 .param freq=6.4g amp=0.5 common=0.65 rsource=50
@@ -19,7 +19,7 @@ Vsn sense_n tank_n 0
 * block and loads: first tspc_stage, clock_gate, wire
 Xdut tank_p tank_n ibias clk_cmos vdd vss output_buffer
 XLtspc clk_cmos vss cap_cmim w=3.75u l=3.75u
-XLgate clk_cmos vss cap_cmim w=3.15u l=3.15u
+XLgate clk_cmos vss cap_cmim w=5.1u l=5.1u
 XLwire clk_cmos vss cparasitic c=10f
 
 .option method=trap
