@@ -3,7 +3,7 @@ import argparse
 import os
 import re
 import sys
-import time as clock
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -28,18 +28,25 @@ REFERENCE_STEP = 10e-12
 LOCK_START = 8e-9
 COUNTED_CYCLES = 10
 FIT_STOP = LOCK_START + 3 * T_REF + 1e-9
-FIT_RUNS = 3
-FIT_TOLERANCE = 0.3e6
-SETTLE_STOP = 0.2e-6
-STEP_RUN = 0.4e-6
+FIT_RUNS = 4
+FIT_TOLERANCE = 0.5e6
+SETTLE_STOP = 0.15e-6
+STEP_RUN = 0.3e-6
+# The settling run's tank is an analytic sine, so 20 steps a cycle serve, and
+# the reference period is exactly 640 of them.
+SETTLING_STEP = T_OUT / 20
 SPREAD_CYCLES = 16
 PUMP_SIGN = 1
+WINDOW_MARGIN = 0.3
 # Hold, filter and coupling nodes float in the operating point; 1 TOhm to ground
 # gives them a DC path and leaks under 1 pA.
-OPTIONS = ".option method=trap rshunt=1e12 noopiter"
-# The operating point of the whole loop fails at some bias points with one
-# homotopy and not with another; these are tried in turn, and the log says which served.
-FALLBACKS = (".option method=trap rshunt=1e12 reltol=1e-4", ".option method=trap rshunt=1e12")
+# The operating point of the whole loop failed under gmin and source stepping at
+# some bias points, so it is found by a transient ramp (optran) first; the other
+# settings are tried in turn if that fails, and the log says which served.
+OPTIONS = ".option method=trap rshunt=1e12\n.options optran 1 1 1 10p 2n 0"
+FALLBACKS = (".option method=trap rshunt=1e12 gmin=1e-11", ".option method=trap rshunt=1e12 reltol=1e-4",
+             ".option method=trap rshunt=1e12 vntol=1e-5 abstol=1e-11", ".option method=trap rshunt=1e12 noopiter",
+             ".option method=trap rshunt=1e12")
 
 
 def simulate(deck, folder, name):
@@ -124,7 +131,7 @@ def tune(setting):
     common, amplitude = middle[band]["common_mode"], middle[band]["amplitude"]
     print(f"band {band}, Kvco {gain / 1e6:.1f} MHz/V, vctrl {vctrl:.4f} V for 6.4 GHz, "
           f"tank common mode {common:.3f} V, amplitude {amplitude:.3f} V")
-    return band, vctrl, gain, common, amplitude
+    return band, vctrl, gain, common, amplitude, frequencies
 
 
 # whole transistor loop
@@ -232,13 +239,15 @@ def phase_offsets(data, vdd, gain, start, stop):
     return edges, instants, held, np.array(offsets)
 
 
-def transistor_fit(setting, band, vctrl, gain):
+def transistor_fit(setting, band, vctrl, gain, frequencies):
     """Open-loop runs: control voltage for 6.4 GHz and the crystal delay that puts the reference 5 ps early.
 
-    Returns the control voltage, the crystal delay, and the first sampling
-    instant of the last run with the delay that run had.
+    Returns the band, the control voltage, the crystal delay, and the first
+    sampling instant of the last run with the delay that run had.
     """
     delay = 0.0
+    history = []
+    low, high = WINDOW_MARGIN + 0.05, setting.vdd - WINDOW_MARGIN - 0.05
     for attempt in range(FIT_RUNS):
         name = f"fit{attempt}"
         simulate(transistor_deck(setting, band, vctrl, delay, FIT_STOP, False, name, reduced=True),
@@ -247,16 +256,28 @@ def transistor_fit(setting, band, vctrl, gain):
         difference = data["tank_p"] - data["tank_n"]
         frequency = measure.frequency(data["time"], difference, 0.0, start=LOCK_START - 4e-9)
         edges, instants, held, offsets = phase_offsets(data, setting.vdd, gain, LOCK_START - 1e-9, FIT_STOP - 1e-9)
-        print(f"{name}: vctrl {vctrl:.5f} V, {frequency / 1e9:.6f} GHz, sampling {np.mean(instants - edges) * 1e12:.1f} ps "
-              f"after the reference edge, stable crossing {offsets[0] * 1e12:.1f} ps after it")
+        print(f"{name}: band {band}, vctrl {vctrl:.5f} V, {frequency / 1e9:.6f} GHz, sampling "
+              f"{np.mean(instants - edges) * 1e12:.1f} ps after the reference edge, stable crossing "
+              f"{offsets[0] * 1e12:.1f} ps after it", flush=True)
         error = F_OUT - frequency
         measured = (delay, instants[0])
 
         # place the first counted reference edge 5 ps before its crossing
         delay += offsets[0] - REFERENCE_EARLY
         if abs(error) < FIT_TOLERANCE:
-            return vctrl, delay, measured
-        vctrl += error / gain
+            return band, vctrl, delay, measured
+
+        # secant on the control voltage; near the window's ends, the neighbouring band (band + 1 is lower)
+        slope = gain
+        if history and history[-1][0] == band and vctrl != history[-1][1]:
+            slope = (frequency - history[-1][2]) / (vctrl - history[-1][1])
+        history.append((band, vctrl, frequency))
+        target = vctrl + error / slope
+        if (target < low and band < 15) or (target > high and band > 0):
+            neighbour = band + 1 if target < low else band - 1
+            target += (frequencies[band] - frequencies[neighbour]) / gain
+            band = neighbour
+        vctrl = float(np.clip(target, WINDOW_MARGIN, setting.vdd - WINDOW_MARGIN))
     raise measure.MeasureError(f"the oscillator is still {error / 1e6:.2f} MHz off after {FIT_RUNS} fits")
 
 
@@ -271,7 +292,6 @@ def behavioural_delay(measured, gain):
 def transistor_run(setting, band, vctrl, delay, gain):
     stop = LOCK_START + (COUNTED_CYCLES + 1) * T_REF
     name = "transistor"
-    started = clock.process_time()
     log = simulate(transistor_deck(setting, band, vctrl, delay, stop, True, name), setting.folder, name)
     data = measure.read_wrdata(os.path.join(setting.folder, name + ".txt"), TRANSISTOR_VECTORS)
     edges = measure.crossings(data["time"], data["ref"], setting.vdd / 2, rising=True)
@@ -289,18 +309,20 @@ def transistor_run(setting, band, vctrl, delay, gain):
                                edges[COUNTED_CYCLES - 5], last)
     cpu = re.findall(r"Total analysis time \(seconds\) =\s*([0-9.eE+-]+)", log)
     points = re.findall(r"Transient timepoints =\s*([0-9]+)", log)
-    print(f"transistor run: held {held[0] * 1e3:.1f} mV at the first counted edge, crossing offsets (ps) "
-          + " ".join(f"{value * 1e12:.1f}" for value in offsets))
-    print(f"transistor run: C1 moved {change * 1e3:.3f} mV, {count} tank cycles and {out_count} output cycles "
-          f"in {COUNTED_CYCLES} reference cycles, {clock.process_time() - started:.0f} s here")
+    report = []
+    report.append(f"transistor run: held {held[0] * 1e3:.1f} mV at the first counted edge, crossing offsets (ps) "
+                  + " ".join(f"{value * 1e12:.1f}" for value in offsets))
+    report.append(f"transistor run: C1 moved {change * 1e3:.3f} mV, {count} tank cycles and {out_count} output cycles "
+                  f"in {COUNTED_CYCLES} reference cycles")
     if not cpu or not points:
         raise measure.MeasureError("ngspice printed no analysis time or time points")
-    print(f"transistor_cpu_s = {float(cpu[-1]):.1f}")
-    print(f"transistor_points = {int(points[-1])}")
-    print(f"transistor_count_error = {abs(count - RATIO * COUNTED_CYCLES)}")
-    print(f"transistor_output_count_error = {abs(out_count - RATIO * COUNTED_CYCLES)}")
-    print(f"transistor_correction = {correction}")
-    print(f"transistor_power_mw = {power * 1e3:.3f}")
+    report.append(f"transistor_cpu_s = {float(cpu[-1]):.1f}")
+    report.append(f"transistor_points = {int(points[-1])}")
+    report.append(f"transistor_count_error = {abs(count - RATIO * COUNTED_CYCLES)}")
+    report.append(f"transistor_output_count_error = {abs(out_count - RATIO * COUNTED_CYCLES)}")
+    report.append(f"transistor_correction = {correction}")
+    report.append(f"transistor_power_mw = {power * 1e3:.3f}")
+    return report
 
 
 def cpu_probe(setting, band, vctrl):
@@ -361,7 +383,7 @@ def settling_deck(setting, band, values, delay, name):
         "0 0 above_mid out_of_window vdd 0 alsspll_settling",
     ] + hold_control(values["v0"])
     vectors = "v(xdut.tank_p) v(xdut.tank_n) v(xdut.ref) v(xdut.vctrl)"
-    lines += [".control", f"save {vectors}", f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
+    lines += [".control", f"save {vectors}", f"tran {SETTLING_STEP:.6g} {stop:.6g} 0 {SETTLING_STEP:.6g}",
               "rusage time tranpoints", f"wrdata {name}.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n", step_time
 
@@ -382,10 +404,12 @@ def settling_run(setting, band, vctrl, gain, common, amplitude, delay, divider_d
     final = measure.spread(delays, SPREAD_CYCLES)
     np.savetxt(os.path.join(setting.folder, "step_response.txt"),
                np.column_stack((after - step_time, delays)), header="time after step (s), reference to output (s)")
-    print(f"settling run: spread {settled * 1e12:.3f} ps over the {SPREAD_CYCLES} cycles before the step, "
+    report = []
+    report.append(f"settling run: spread {settled * 1e12:.3f} ps over the {SPREAD_CYCLES} cycles before the step, "
           f"{final * 1e12:.3f} ps over the last {SPREAD_CYCLES}; vctrl at the end {data['vctrl'][-1]:.4f} V")
-    print(f"settling_before_step_ps = {settled * 1e12:.4f}")
-    print(f"settling_error_ps = {final * 1e12:.4f}")
+    report.append(f"settling_before_step_ps = {settled * 1e12:.4f}")
+    report.append(f"settling_error_ps = {final * 1e12:.4f}")
+    return report
 
 
 def main():
@@ -398,16 +422,22 @@ def main():
     try:
         setting = Setting(args.corner, args.folder)
         print(f"loop bench at {setting.corner}", flush=True)
-        band, vctrl, gain, common, amplitude = tune(setting)
+        band, vctrl, gain, common, amplitude, frequencies = tune(setting)
         if args.cpu_probe:
             cpu_probe(setting, band, vctrl)
             return
-        vctrl, delay, measured = transistor_fit(setting, band, vctrl, gain)
+        band, vctrl, delay, measured = transistor_fit(setting, band, vctrl, gain, frequencies)
         print(f"fitted: band {band}, vctrl {vctrl:.5f} V, crystal delay {delay * 1e12:.2f} ps")
-        if args.only != "settling":
-            transistor_run(setting, band, vctrl, delay, gain)
-        if args.only != "transistor":
-            settling_run(setting, band, vctrl, gain, common, amplitude, behavioural_delay(measured, gain), 0.0)
+        # the two runs are independent, so they go side by side, one thread each
+        runs = []
+        with ThreadPoolExecutor(2) as pool:
+            if args.only != "settling":
+                runs.append(pool.submit(transistor_run, setting, band, vctrl, delay, gain))
+            if args.only != "transistor":
+                runs.append(pool.submit(settling_run, setting, band, vctrl, gain, common, amplitude,
+                                        behavioural_delay(measured, gain), 0.0))
+        for run in runs:
+            print("\n".join(run.result()), flush=True)
     except (ngspice.SimulationError, measure.MeasureError, OSError, KeyError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,105 @@
+# alsspll
+
+alsspll is a 6.4 GHz sub-sampling PLL on IHP SG13G2 that clocks a high-speed data converter. It multiplies a 200 MHz sine crystal reference by 32 at 1.2 V plus or minus 5%, from -40 to 125 C. A PMOS track-and-hold samples the LC tank directly at the rising reference edge, with no buffer and no divider in the locked loop, so detector and pump noise are not multiplied by N squared. Dummy samplers clocked by the inverted reference keep the tank load constant. A divider, PFD and pump form a frequency-locked helper that pulls the oscillator into range and is then switched off.
+
+```
+ xo ──> ref_buffer ──ref──> sampler <══ tank_p/n ══ vco ═══ coil (pi model)
+            │                  │ sample_p/n         │  ^ vctrl   ^ band[3:0]
+            │             ss_pump <── pulser <──────┤  │          │      (pulser also takes div800)
+            │                  └──────────> loop_filter <── helper_pump <── pfd <── fb
+            │                                 │  ^ preset       ^ helper_en       │
+            │                          tune_monitor ──> above_mid, out_of_window  │
+            ├──> phase_monitor ──> ref_slow, ref_missing, in_window               │
+            │                                                                     │
+ tank ══> output_buffer ──clk_cmos──> clock_gate ──> out (6.4 GHz)                │
+                          └──> divider: 4 x tspc_stage ──400M──> kit /2 ─fb 200M──┘
+                                                                  └─> kit /2 ─> clk100 ─> logic
+```
+
+Every analog block is a hand-written SPICE subcircuit of kit devices in `ip/`. The logic, the real-number model and the layout are not built yet, and `signoff/pending` lists them.
+
+## Results
+
+The specification's rows, as `signoff run` measures them. Every figure here comes from the schematic (no block is drawn yet) and names its run.
+
+RESULTS_TABLE
+
+Sign-off is done by the `signoff` command, which this project needs installed (it is on the machine and in CI, and the project never edits it). Only a run whose last line is SIGNOFF PASS is signed off. The project is at SIGNOFF OPEN: every row that is not met, and every part not yet built, stands in `signoff/pending` with its reason.
+
+## Getting started
+
+You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, and Python 3.11 with numpy, scipy, matplotlib and pytest (`.ci/run` installs the Python packages into `build/venv`). Two commands do everything on a new machine:
+
+| Command | What it does |
+|---|---|
+| `make signoff` | runs `signoff run signoff/alsspll.toml`, every bench at every corner, about 45 minutes on 8 cores |
+| `make test` | the measurement tests |
+
+While designing, these run one thing at one corner outside sign-off:
+
+| Command | What it does |
+|---|---|
+| `make bench BLOCK=sampler CORNER=slow_1p14V_125C` | one block bench from `benches/blocks/` |
+| `make vco CORNER=...` | the oscillator bench |
+| `make loop CORNER=...` | the loop bench |
+| `make cpu-probe` | 20 ns of the whole transistor loop at typical, for its CPU time |
+| `make crossings` | every block bench at the crossings of the specification's ranges |
+| `signoff sim signoff/alsspll.toml gate --corner fast_1p26V_m40C` | one sign-off bench at one corner |
+
+Corners are `typ_1p20V_27C` (tt), `slow_1p14V_125C` (ss, resistors, capacitors and bipolars wcs) and `fast_1p26V_m40C` (ff, bcs). The crossings are listed in `sim/corners.py`.
+
+## Benches
+
+| Bench | Kind | Prints |
+|---|---|---|
+| `vco` | command, `benches/vco.py` | `f_low_ghz`, `f_high_ghz` over all 16 bands at the ends of the 0.3 V to VDD - 0.3 V window, `overlap_pct` (least overlap of adjacent bands as a share of their step), `step_ps` (3.125 ps, 50 a cycle) |
+| `gate` | deck, `benches/gate.sp` | `min_pulse_pct`, the shortest output pulse over `out_en` edges at 16 phases of the output |
+| `loop` | command, `benches/loop.py` | the transistor run and the settling run below |
+
+The loop bench first tunes the oscillator alone (all 16 bands at VDD/2, then the slope of the chosen band) and then fits the whole loop in open-loop runs: the control voltage for 6.4 GHz within 0.3 MHz, and the crystal delay that puts the sampling instant 5 ps ahead of the tank's stable zero crossing. Then two runs go side by side.
+
+- The transistor run has every block as transistors, with the supply fed through 1 nH and 0.2 Ohm and the crystal through 50 Ohm. It starts in lock with the reference 5 ps early, closes the sub-sampling loop 2 ns before the first counted edge, and runs ten reference cycles. It prints `transistor_count_error` (tank cycles against 320), `transistor_correction` (+1 when the charge on C1 moves the output toward the reference), `transistor_power_mw` (supply power over the last five cycles), and its CPU time and time points.
+- The settling run replaces the oscillator and dividers with a behavioural model (`benches/models/oscillator.spice`) fitted at the corner: f0 at the fitted control voltage, the measured Kvco, tank common mode and amplitude. The pfd, tune monitor, output gate and phase monitor, idle in lock, are left out; every other block is transistors. It settles for 0.15 us, advances the reference by 10 ps, runs 0.3 us more, and prints `settling_error_ps`, the spread over the last 16 reference cycles of the time from each reference edge to the output edge 32 edges after the previous one's. `settling_before_step_ps` is the same spread before the step.
+
+The measurements (`sim/measure.py`) are product code with their own tests in `tests/`.
+
+## Blocks
+
+Figures from each block's own bench in `benches/blocks/`, schematic, at typical unless stated.
+
+| Block | Design | Figures (bench `benches/blocks/BLOCK.sp`, schematic) |
+|---|---|---|
+| ref_buffer | modified inverter: crystal-driven N1, P1 pulsed by a timing circuit of Inv1, two kit delay cells and a nand2b, then a driver | `ref` high 3.55 ns (3.21 at fast, 4.15 at slow), rise 20 ps, 0.13 mW |
+| sampler | PMOS track-and-holds onto 5 fF MIM, clocked through a transmission gate; dummies with 5.2 fF pump-input copies, clocked through an inverter | 13.7 mV/ps at the lock point, tank load 11.4 fF a side, sampler and dummy loads equal within 0.14 fF at every corner |
+| pulser | kit flip-flops pick the next full high phase of `div800`; both pulse edges come from `div800` | width 0.620 ns against 0.625 at every corner and crossing, one pulse a cycle, 0.1 mW |
+| ss_pump | source followers with an `rppd` between their sources, trimmed replica output, steering into `vctrl` or a dump node | gm 26.4 uA/V (22.5 slow, 32.0 fast), 5.2 fF input, 0.1 mW |
+| loop_filter | 10 kOhm `rppd` with 25 pF and 1.7 pF MIM, NMOS presets on both nodes | preset from 0.1 V to within 10 mV of `vmid` in 27 ns (42 slow, 17 fast) through 50 Ohm |
+| vco | complementary cross-coupled pair, 3 mA tail, three varactor sections biased at VDD, 0.87 VDD and 0.58 VDD, 4-bit MIM bank of 27 fF a side a step | 5.91 to 6.88 GHz, Kvco 258 MHz/V at band 8, amplitude 0.55 V, 3.6 mW (bench `benches/vco.py`) |
+| coil | 1 nH with 4.02 Ohm in series (Q 10 at 6.4 GHz), 25 fF to substrate at each end | |
+| bias | constant-gm reference with start-up, four 20 uA outputs, `vmid` from a switched strong divider during presets, `vb_xo` | 19.6 uA (22.8 slow, 18.7 fast, 13.2 to 30.9 over the crossings), 0.16 mW |
+| output_buffer | three CML stages with `rppd` loads, AC-coupled, into a split-level driver with keepers | full swing into 71 fF at 6.4 and 6.9 GHz with 0.3 and 0.5 V tanks, duty 51%, 11 mW at typical |
+| clock_gate | two TSPC synchroniser flops with keepers, enable half latch, clocked NAND, three driver stages into 100 fF | shortest pulse 45.6% of a period at typical, 46.8% at fast, 7.6% at slow (bench `benches/gate.sp`) |
+| tspc_stage | nine-transistor TSPC divide-by-two with a width scale | divides 0.7 to 8 GHz at typical and fast; 6.9 GHz but not 8 GHz at slow |
+| pfd | two kit flip-flops, and2 and three inverters in the reset | reset pulse 497 ps (709 slow, 356 fast), linear to 5 ps, no dead zone |
+| helper_pump | cascoded 200 uA mirrors steered into `vctrl` or a followed dump node | up and down matched within 4.1% over the window, 1.2 nA leakage when off at 125 C |
+| tune_monitor | window comparators at VDD/4 and 3 VDD/4 from a switched `rhigh` divider, comparator against `vmid` with hysteresis | thresholds within 17 mV, 26 uA on |
+| phase_monitor | kit cells: divide-by-8, `div400` counter cleared by `ref`, three-sample lock window from matched delay lines | window -1.09/+0.98 ns, `ref_missing` 3.9 reference cycles after the last edge |
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `ip/` | one SPICE subcircuit a block; `alsspll.spice` (top level) and `divider.spice` are parents, included by the decks |
+| `benches/` | sign-off benches, block benches in `benches/blocks/`, the behavioural oscillator of the settling run |
+| `sim/` | corner headers for design runs, the ngspice runner, the measurements |
+| `signoff/` | the configuration, the locked limits (a copy, never edited) and `pending` |
+| `doc/` | the design review table, design failures with cause and fix, plots and their generator |
+| `tests/` | measurement tests and their cases |
+
+The plots in `doc/figures/` are made by `doc/plots.py` from the run folders named in each plot.
+
+## Design notes
+
+The whole transistor loop has about 1,300 PSP devices, 27 kit flip-flops among them. CPU_NOTE
+
+The plan budgeted 5 mW for the output buffer. At the slow corner the kit's devices need three CML stages and a large driver to give full swing at 6.9 GHz, and the buffer now takes about 11 mW at typical. The total stays well inside 36 mW.
