@@ -304,7 +304,8 @@ def transistor_run(setting, band, vctrl, delay, gain):
     out_count = measure.count_edges(data["time"], data["out"], setting.vdd / 2, first, last)
     _, _, held, offsets = phase_offsets(data, setting.vdd, gain, first - 1e-12, last)
     change = float(np.interp(last, data["time"], data["plate"]) - np.interp(first, data["time"], data["plate"]))
-    correction = measure.correction_sign(change, int(np.sign(gain)), reference_early=True)
+    # judge the correction against where the reference really stood at the first counted edge
+    correction = measure.correction_sign(change, int(np.sign(gain)), reference_early=bool(offsets[0] > 0))
     power = measure.mean_power(data["time"], np.full_like(data["time"], setting.vdd), -data["supply"],
                                edges[COUNTED_CYCLES - 5], last)
     cpu = re.findall(r"Total analysis time \(seconds\) =\s*([0-9.eE+-]+)", log)
@@ -316,6 +317,7 @@ def transistor_run(setting, band, vctrl, delay, gain):
                   f"in {COUNTED_CYCLES} reference cycles")
     if not cpu or not points:
         raise measure.MeasureError("ngspice printed no analysis time or time points")
+    report.append(f"transistor_start_offset_ps = {offsets[0] * 1e12:.2f}")
     report.append(f"transistor_cpu_s = {float(cpu[-1]):.1f}")
     report.append(f"transistor_points = {int(points[-1])}")
     report.append(f"transistor_count_error = {abs(count - RATIO * COUNTED_CYCLES)}")

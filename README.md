@@ -102,4 +102,8 @@ The plots in `doc/figures/` are made by `doc/plots.py` from the run folders name
 
 The whole transistor loop has about 1,300 PSP devices, 27 kit flip-flops among them. CPU_NOTE
 
+The output gate has a `reset` input (active high, asynchronous), driven from the top-level port `gate_reset`, so that a stored 1 can't open it while the oscillation grows after `en` rises. The logic must drop `out_en` at least 1 ns before it asserts `gate_reset` or lets `en` fall.
+
+The lock window of the phase monitor is about 1 ns each side of the reference edge (-1.09/+0.98 ns at typical), because after hand-over the loop holds the tank edge and `fb` drifts with the divider delay over temperature.
+
 The plan budgeted 5 mW for the output buffer. At the slow corner the kit's devices need three CML stages and a large driver to give full swing at 6.9 GHz, and the buffer now takes about 11 mW at typical. The total stays well inside 36 mW.
