@@ -22,7 +22,29 @@ Every analog block is a hand-written SPICE subcircuit of kit devices in `ip/`. T
 
 The specification's rows, as `signoff run` measures them. Every figure here comes from the schematic (no block is drawn yet) and names its run.
 
-RESULTS_TABLE
+| Row | Limit | typical | slow | fast | Source and run | State |
+|---|---|---|---|---|---|---|
+| band_low, GHz | at most 6.304 | 5.913 | 5.931 | 5.870 | schematic, `vco` bench | met |
+| band_high, GHz | at least 6.496 | 6.884 | 7.007 | 6.731 | schematic, `vco` bench | met |
+| band_overlap, % | at least 30 | 130.3 | 96.2 | 172.6 | schematic, `vco` bench | met |
+| gate_pulse, % | at least 40 | 45.6 | 7.6 | 46.8 | schematic, `gate` bench | pending (slow) |
+| power, mW | at most 36, typical | 18.7 | 15.1 | 21.7 | schematic, `loop` transistor run | met |
+| lock_typical, cycles | 0 | 1 | | | schematic, `loop` transistor run | pending |
+| lock, cycles | 0 | 1 | 0 | 1 | schematic, `loop` transistor run | pending |
+| lock_correction | at least 1 | -1 | -1 | 1 | schematic, `loop` transistor run | pending |
+| settling, ps | at most 1 | 2.77 | 0.17 | 2.71 | schematic with behavioural oscillator and dividers, `loop` settling run | pending |
+| model_agreement, % | at most 20 | | | | needs the real-number model | pending |
+| spur, dBc | at most -40 | | | | needs the spur bench and layout | pending |
+| jitter, lock_time, loss_of_reference, phase_margin, bandwidth | | | | | need the model bench | pending |
+| logic_bench, reset_test, setup_slack, hold_slack, routing | | | | | need the logic and its flow | pending |
+
+The loop does not hold lock yet. In the typical transistor run charge reaches `vctrl` as the sampler first tracks the tank, the run starts about 11 MHz off, and the tank slips half a period in ten cycles (`doc/failures/loop-pump-charge-against-held-value.md`). The output `out` still counted 320 cycles in that window at typical, but the row is held on the tank and reads 1. At slow the tank counted 320 while `out` never toggled, because the output gate fails there. The slow settling run met 0.17 ps, and typical and fast did not.
+
+The loop figures come from the `signoff run` of `.ci/run` on a clean clone (run folder `build/signoff/alsspll/spec/loop/CORNER`), whose whole run took 2,004 s on 8 cores.
+
+![Oscillator bands](doc/figures/tuning_curves.png)
+
+![Lock transient](doc/figures/lock_transient.png)
 
 Sign-off is done by the `signoff` command, which this project needs installed (it is on the machine and in CI, and the project never edits it). Only a run whose last line is SIGNOFF PASS is signed off. The project is at SIGNOFF OPEN: every row that is not met, and every part not yet built, stands in `signoff/pending` with its reason.
 
@@ -32,7 +54,7 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, and Python
 
 | Command | What it does |
 |---|---|
-| `make signoff` | runs `signoff run signoff/alsspll.toml`, every bench at every corner, about 45 minutes on 8 cores |
+| `make signoff` | runs `signoff run signoff/alsspll.toml`, every bench at every corner, about 33 minutes on 8 cores |
 | `make test` | the measurement tests |
 
 While designing, these run one thing at one corner outside sign-off:
@@ -100,7 +122,7 @@ The plots in `doc/figures/` are made by `doc/plots.py` from the run folders name
 
 ## Design notes
 
-The whole transistor loop has about 1,300 PSP devices, 27 kit flip-flops among them. CPU_NOTE
+The whole transistor loop has about 1,300 PSP devices, 27 kit flip-flops among them. A 20 ns run of all of it at typical (`make cpu-probe`, run folder `runs/loop/cpu_probe`) took 425 s of analysis for 6,433 time points, 66 ms a point, on a machine shared with three other loop runs. The ten-cycle transistor run at typical took 1,109 s for 20,202 points. A 1 us settling run on all transistors would take about five hours a corner at that rate, which is why the loop bench uses the two runs above.
 
 The output gate has a `reset` input (active high, asynchronous), driven from the top-level port `gate_reset`, so that a stored 1 can't open it while the oscillation grows after `en` rises. The logic must drop `out_en` at least 1 ns before it asserts `gate_reset` or lets `en` fall.
 
