@@ -40,7 +40,7 @@ The specification's rows, as `signoff run` measures them. Every figure here come
 
 The loop does not hold lock yet. In the typical transistor run charge reaches `vctrl` as the sampler first tracks the tank, the run starts about 11 MHz off, and the tank slips half a period in ten cycles (`doc/failures/loop-pump-charge-against-held-value.md`). The output `out` still counted 320 cycles in that window at typical, but the row is held on the tank and reads 1. At slow the tank counted 320 while `out` never toggled, because the output gate fails there. The slow settling run met 0.17 ps, and typical and fast did not.
 
-The loop figures come from the `signoff run` of `.ci/run` on a clean clone (run folder `build/signoff/alsspll/spec/loop/CORNER`), whose whole run took 2,004 s on 8 cores.
+The loop figures come from the `signoff run` of `.ci/run` on a clean clone (run folder `build/signoff/alsspll/spec/loop/CORNER`), whose whole run took 2,034 s on 8 cores and ended SIGNOFF OPEN.
 
 ![Oscillator bands](doc/figures/tuning_curves.png)
 
@@ -54,7 +54,7 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, and Python
 
 | Command | What it does |
 |---|---|
-| `make signoff` | runs `signoff run signoff/alsspll.toml`, every bench at every corner, about 33 minutes on 8 cores |
+| `make signoff` | runs `signoff run signoff/alsspll.toml`, every bench at every corner, about 34 minutes on 8 cores |
 | `make test` | the measurement tests |
 
 While designing, these run one thing at one corner outside sign-off:
