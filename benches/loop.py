@@ -135,6 +135,15 @@ def tune(setting):
 
 
 # whole transistor loop
+def analysis_cost(log):
+    """Analysis seconds and transient time points that ngspice's rusage printed"""
+    seconds = re.findall(r"Total analysis time \(seconds\) =\s*([0-9.eE+-]+)", log)
+    points = re.findall(r"Transient timepoints =\s*([0-9]+)", log)
+    if not seconds or not points:
+        raise measure.MeasureError("ngspice printed no analysis time or time points")
+    return float(seconds[-1]), int(points[-1])
+
+
 def hold_divider():
     """Hold the oscillator clock and the TSPC stage outputs low in the operating point.
 
@@ -308,18 +317,15 @@ def transistor_run(setting, band, vctrl, delay, gain):
     correction = measure.correction_sign(change, int(np.sign(gain)), reference_early=bool(offsets[0] > 0))
     power = measure.mean_power(data["time"], np.full_like(data["time"], setting.vdd), -data["supply"],
                                edges[COUNTED_CYCLES - 5], last)
-    cpu = re.findall(r"Total analysis time \(seconds\) =\s*([0-9.eE+-]+)", log)
-    points = re.findall(r"Transient timepoints =\s*([0-9]+)", log)
+    seconds, points = analysis_cost(log)
     report = []
     report.append(f"transistor run: held {held[0] * 1e3:.1f} mV at the first counted edge, crossing offsets (ps) "
                   + " ".join(f"{value * 1e12:.1f}" for value in offsets))
     report.append(f"transistor run: C1 moved {change * 1e3:.3f} mV, {count} tank cycles and {out_count} output cycles "
                   f"in {COUNTED_CYCLES} reference cycles")
-    if not cpu or not points:
-        raise measure.MeasureError("ngspice printed no analysis time or time points")
     report.append(f"transistor_start_offset_ps = {offsets[0] * 1e12:.2f}")
-    report.append(f"transistor_cpu_s = {float(cpu[-1]):.1f}")
-    report.append(f"transistor_points = {int(points[-1])}")
+    report.append(f"transistor_cpu_s = {seconds:.1f}")
+    report.append(f"transistor_points = {points}")
     report.append(f"transistor_count_error = {abs(count - RATIO * COUNTED_CYCLES)}")
     report.append(f"transistor_output_count_error = {abs(out_count - RATIO * COUNTED_CYCLES)}")
     report.append(f"transistor_correction = {correction}")
@@ -331,13 +337,10 @@ def cpu_probe(setting, band, vctrl):
     """20 ns of the whole transistor loop, closed from the start"""
     name = "cpu_probe"
     log = simulate(transistor_deck(setting, band, vctrl, 0.0, 20e-9, True, name), setting.folder, name)
-    seconds = re.findall(r"Total analysis time \(seconds\) =\s*([0-9.eE+-]+)", log)
-    points = re.findall(r"Transient timepoints =\s*([0-9]+)", log)
-    if not seconds or not points:
-        raise measure.MeasureError("ngspice printed no analysis time or time points")
-    print(f"cpu_probe_s = {float(seconds[-1]):.1f}")
-    print(f"cpu_probe_points = {int(points[-1])}")
-    print(f"cpu_probe_ms_per_point = {1e3 * float(seconds[-1]) / int(points[-1]):.2f}")
+    seconds, points = analysis_cost(log)
+    print(f"cpu_probe_s = {seconds:.1f}")
+    print(f"cpu_probe_points = {points}")
+    print(f"cpu_probe_ms_per_point = {1e3 * seconds / points:.2f}")
 
 
 # settling run with behavioural oscillator and dividers
