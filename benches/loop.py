@@ -25,7 +25,9 @@ STEP = T_OUT / 50
 XO_AMPLITUDE = 0.4
 REFERENCE_EARLY = 5e-12
 REFERENCE_STEP = 10e-12
-LOCK_START = 8e-9
+# The oscillator's tail bias settles from start-up with about 8 ns, so the
+# fit and the counted cycles begin after it.
+LOCK_START = 16e-9
 COUNTED_CYCLES = 10
 FIT_STOP = LOCK_START + 3 * T_REF + 1e-9
 FIT_RUNS = 4

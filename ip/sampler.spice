@@ -29,8 +29,8 @@ XCDP dummy_p vss cap_cmim w=1.775u l=1.775u
 XCDN dummy_n vss cap_cmim w=1.775u l=1.775u
 
 * ss_pump input copy on the dummies
-XCPP dummy_p vss cap_cmim w=1.81u l=1.81u  ; 5.2 fF, the pump input at 1 GHz
-XCPN dummy_n vss cap_cmim w=1.81u l=1.81u
+XCPP dummy_p vss cap_cmim w=1.855u l=1.855u  ; 5.44 fF, the pump input at 1 GHz
+XCPN dummy_n vss cap_cmim w=1.855u l=1.855u
 
 * wire estimates
 XW1 gate_s vss cparasitic c=1f

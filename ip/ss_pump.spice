@@ -2,106 +2,87 @@
 
 .subckt ss_pump sample_p sample_n pulse pulse_b ibias vctrl vdd vss
 
-* bias diodes
-XMB0 ibias ibias vss vss sg13_lv_nmos w=2u l=1u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 20 uA in, 5 uA a unit
-XMPB bias_p ibias vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 5 uA into the PMOS diode
-XMPD bias_p bias_p vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* references
+* Each reference device sits under a cascode like its copies, so it copies at
+* the copies' drain voltage (about 0.25 V under the NMOS cascodes and over the
+* PMOS ones) and the fold, tail and sink currents balance without a trim.
+XMBC ibias casn ref_n vss sg13_lv_nmos w=4u l=0.5u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA in
+XMB0 ref_n ibias vss vss sg13_lv_nmos w=4u l=2u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 5 uA a unit, 2u against channel-length modulation
+XMPB pref_n ibias vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 5 uA into the PMOS reference
+XMPK bias_p casn pref_n vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPC bias_p casp ref_p vdd sg13_lv_pmos w=1.33u l=0.3u as=0.45p ad=0.45p ps=3.34u pd=3.34u ; a third of the fold cascode at a third of its current
+XMPD ref_p bias_p vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 5 uA a PMOS unit, small for a light fold node
 
-* flipped followers onto the degeneration
-* The input device runs at a constant 10 uA, so its source copies the held input
-* and the whole signal current vd/R flows in the feedback device below it.
-XMSP follow_p bias_p vdd vdd sg13_lv_pmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 10 uA
-XMSN follow_n bias_p vdd vdd sg13_lv_pmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMIP follow_p sample_p source_p vss sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 0.3u against DIBL
-XMIN follow_n sample_n source_n vss sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMFP source_p follow_p vss vss sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; Vgs 0.5 V keeps the input device out of triode
-XMFN source_n follow_n vss vss sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRD source_p source_n vss rppd w=0.5u l=40u ; 21 kOhm, gm 26 uA/V through the quarter-size outputs
+* cascode gates
+* Weak diodes put casp about 0.8 V under vdd and casn about 0.6 V over vss.
+XMCB casp ibias vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 5 uA
+XMCD casp casp vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCCB casp vdd cap_cmim w=5u l=5u ; 40 fF, holds the gate against the fold nodes
+XMNB casn bias_p vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 5 uA
+XMND casn casn vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCNB casn vss cap_cmim w=5u l=5u ; 40 fF
 
-* n side copy into the PMOS load, p side copy into vdd
-* Both copies sit under a device gated by the input, so their drains follow the
-* feedback device drains and both inputs see the same capacitance.
-XMCN drain_n sample_n copy_n vss sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMGN copy_n follow_n vss vss sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCP vdd sample_p copy_p vss sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMGP copy_p follow_p vss vss sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMLN drain_n drain_n vdd vdd sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; short for a fast load pole
+* degenerated input pair
+* The tails run all the time, so the pair has settled from tracking before the
+* pulse, and the sum of both drain currents never carries the signal.
+XM1 fold_p sample_p source_p vss sg13_lv_nmos w=4u l=0.3u ng=2 as=0.76p ad=0.68p ps=4.76u pd=4.68u ; bootstrapped, small input capacitance
+XM2 fold_n sample_n source_n vss sg13_lv_nmos w=4u l=0.3u ng=2 as=0.76p ad=0.68p ps=4.76u pd=4.68u
+XRD source_p source_n vss rppd w=0.5u l=60u ; 32 kOhm, sets gm near 20 uA/V with the pair's 1/gm
+XMT1 source_p ibias vss vss sg13_lv_nmos w=4u l=2u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 10 uA
+XMT2 source_n ibias vss vss sg13_lv_nmos w=4u l=2u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* outputs, a quarter of the follower current
-XMOP source_out drain_n vdd vdd sg13_lv_pmos w=0.65u l=0.2u as=0.221p ad=0.221p ps=1.98u pd=1.98u ; width sets equal signal gain on both sides
-XMON sink_out follow_p vss vss sg13_lv_nmos w=0.25u l=0.3u as=0.085p ad=0.085p ps=1.18u pd=1.18u ; 2.5 uA sink
+* folded cascodes
+* Folding keeps the pair's drains near vdd, because its sources sit only about
+* 0.25 V above vss and vctrl goes down to 0.3 V.
+XMF1 fold_p bias_p vdd vdd sg13_lv_pmos w=20u l=1u ng=5 as=4.08p ad=2.72p ps=8.16u pd=5.44u ; 25 uA, 15 uA left with the pair balanced; 4u fingers as the reference
+XMF2 fold_n bias_p vdd vdd sg13_lv_pmos w=20u l=1u ng=5 as=4.08p ad=2.72p ps=8.16u pd=5.44u
+XMC1 out_p casp fold_p vdd sg13_lv_pmos w=4u l=0.3u ng=2 as=0.76p ad=0.68p ps=4.76u pd=4.68u
+XMC2 out_n casp fold_n vdd sg13_lv_pmos w=4u l=0.3u ng=2 as=0.76p ad=0.68p ps=4.76u pd=4.68u
+XMS1 sink_p ibias vss vss sg13_lv_nmos w=4u l=2u m=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 15 uA, balances the cascode
+XMS2 sink_n ibias vss vss sg13_lv_nmos w=4u l=2u m=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMK1 out_p casn sink_p vss sg13_lv_nmos w=4u l=0.5u m=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; the sinks see vctrl, 0.3 to 0.9 V
+XMK2 out_n casn sink_n vss sg13_lv_nmos w=4u l=0.5u m=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* replica output held at vctrl
-* Its source and sink both carry the n side current, so the balance it finds
-* carries no signal, and the same trim is applied to the real output.
-XMKP replica_p drain_n vdd vdd sg13_lv_pmos w=0.65u l=0.2u as=0.221p ad=0.221p ps=1.98u pd=1.98u
-XKSP replica_p vss replica vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies the on switch
-XMKN replica_n follow_n vss vss sg13_lv_nmos w=0.25u l=0.3u as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XKSN replica_n vdd replica vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRR replica replica_rc vss rhigh w=0.5u l=11u ; 30 kOhm lead for the trim loop
-XCR replica_rc vctrl cap_cmim w=36u l=36u ; 1.9 pF, blocks DC so the amplifier offset sees no resistor
-
-* trim sources, same on replica and output
-XTPO source_out trim_p vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XTPK replica_p trim_p vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XTNO sink_out trim_n vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XTNK replica_n trim_n vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* trim amplifier, NMOS input half
-* Each half covers one end of the control window. A half whose tail starves
-* turns its trim source off, because its output runs to the rail.
-XANT tail_an ibias vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 5 uA
-XAN1 load_an replica tail_an vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XAN2 trim_p vctrl tail_an vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XAN3 load_an load_an vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XAN4 trim_p load_an vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XCTP trim_p vdd cap_cmim w=10u l=10u ; 150 fF, trim loop pole
-
-* trim amplifier, PMOS input half
-XAPT tail_ap bias_p vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 5 uA
-XAP1 load_ap replica tail_ap vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XAP2 trim_n vctrl tail_ap vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XAP3 load_ap load_ap vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XAP4 trim_n load_ap vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XCTN trim_n vss cap_cmim w=10u l=10u
-
-* steering switches
-XSPC source_out pulse_b vctrl vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; narrow to keep feedthrough low
-XSPD source_out pulse dump vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSNC sink_out pulse vctrl vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSND sink_out pulse_b dump vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* steering
+* out_n carries +gm (sample_p - sample_n) and goes to vctrl for the pulse alone.
+* out_p carries the opposite current and stays on dump.
+XSCN out_n pulse vctrl vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small, charge injection under 0.1 fC
+XSCP out_n pulse_b vctrl vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSDN out_n pulse_b dump vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSDP out_n pulse dump vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSKN out_p vdd dump vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; always on, loads out_p as out_n
+XSKP out_p vss dump vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * dump follower, NMOS half
-* The dump node must sit on vctrl within a few mV, because the steered nodes
-* carry their dump voltage into vctrl at each pulse edge.
-XMFT tail_fn ibias vss vss sg13_lv_nmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 10 uA
-XMF1 load_fn vctrl tail_fn vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMF2 dump dump tail_fn vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMF3 load_fn load_fn vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMF4 dump load_fn vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* dump must sit on vctrl within a few mV, because out_n carries the dump
+* voltage into vctrl at each pulse edge.
+XMFT tail_fn ibias vss vss sg13_lv_nmos w=4u l=2u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 10 uA
+XMD1 load_fn vctrl tail_fn vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD2 dump dump tail_fn vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD3 load_fn load_fn vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD4 dump load_fn vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * dump follower, PMOS half
-XMPT tail_fp bias_p vdd vdd sg13_lv_pmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 10 uA
-XMF5 load_fp vctrl tail_fp vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMF6 dump dump tail_fp vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMF7 load_fp load_fp vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMF8 dump load_fp vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCD dump vss cap_cmim w=8u l=8u ; 96 fF, absorbs switching kicks
+XMPT tail_fp bias_p vdd vdd sg13_lv_pmos w=4u l=1u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 10 uA
+XMD5 load_fp vctrl tail_fp vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMD6 dump dump tail_fp vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMD7 load_fp load_fp vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMD8 dump load_fp vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCD dump vss cap_cmim w=12u l=12u ; 0.22 pF, takes a pulse's charge with a few mV
 
 * wire loads
 XW1 sample_p vss cparasitic c=0.5f
 XW2 sample_n vss cparasitic c=0.5f
-XW3 follow_p vss cparasitic c=1f
-XW4 follow_n vss cparasitic c=1f
-XW5 source_p vss cparasitic c=1f
-XW6 source_n vss cparasitic c=1f
-XW7 drain_n vss cparasitic c=1f
-XW8 replica vss cparasitic c=1f
-XW9 source_out vss cparasitic c=1f
-XW10 sink_out vss cparasitic c=1f
-XW11 dump vss cparasitic c=1f
-XW12 vctrl vss cparasitic c=2f
-XW13 pulse vss cparasitic c=1f
-XW14 pulse_b vss cparasitic c=1f
-
+XW3 source_p vss cparasitic c=1f
+XW4 source_n vss cparasitic c=1f
+XW5 fold_p vss cparasitic c=1f
+XW6 fold_n vss cparasitic c=1f
+XW7 out_p vss cparasitic c=1f
+XW8 out_n vss cparasitic c=1f
+XW9 dump vss cparasitic c=1f
+XW10 vctrl vss cparasitic c=2f
+XW11 pulse vss cparasitic c=1f
+XW12 pulse_b vss cparasitic c=1f
+XW13 casp vss cparasitic c=1f
+XW14 casn vss cparasitic c=1f
 .ends
