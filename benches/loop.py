@@ -30,7 +30,7 @@ REFERENCE_STEP = 10e-12
 LOCK_START = 16e-9
 COUNTED_CYCLES = 10
 FIT_STOP = LOCK_START + 3 * T_REF + 1e-9
-FIT_RUNS = 4
+FIT_RUNS = 5
 FIT_TOLERANCE = 0.5e6
 SETTLE_STOP = 0.15e-6
 STEP_RUN = 0.3e-6
@@ -258,7 +258,7 @@ def transistor_fit(setting, band, vctrl, gain, frequencies):
     """
     delay = 0.0
     history = []
-    low, high = WINDOW_MARGIN + 0.05, setting.vdd - WINDOW_MARGIN - 0.05
+    low, high = WINDOW_MARGIN, setting.vdd - WINDOW_MARGIN
     for attempt in range(FIT_RUNS):
         name = f"fit{attempt}"
         simulate(transistor_deck(setting, band, vctrl, delay, FIT_STOP, False, name, reduced=True),

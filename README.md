@@ -20,27 +20,27 @@ Every analog block is a hand-written SPICE subcircuit of kit devices in `ip/`. T
 
 ## Results
 
-The specification's rows, as `signoff run` measures them. Every figure here comes from the schematic (no block is drawn yet) and names its run.
+The specification's rows, as `signoff run` measures them. Every figure here comes from the schematic (no block is drawn yet). Typical and slow come from the `signoff run` of `.ci/run` on a clean clone (run folders `build/signoff/alsspll/spec/BENCH/CORNER`). In that run the loop bench's fit failed at fast, because it refused control voltages under 0.35 V, so the fast loop figures come from the same bench with the fit corrected, run outside sign-off (`benches/loop.py --corner fast_1p26V_m40C`).
 
 | Row | Limit | typical | slow | fast | Source and run | State |
 |---|---|---|---|---|---|---|
-| band_low, GHz | at most 6.304 | 5.913 | 5.931 | 5.870 | schematic, `vco` bench | met |
-| band_high, GHz | at least 6.496 | 6.884 | 7.007 | 6.731 | schematic, `vco` bench | met |
-| band_overlap, % | at least 30 | 130.3 | 96.2 | 172.6 | schematic, `vco` bench | met |
+| band_low, GHz | at most 6.304 | 5.931 | 5.940 | 5.899 | schematic, `vco` bench | met |
+| band_high, GHz | at least 6.496 | 6.902 | 7.015 | 6.764 | schematic, `vco` bench | met |
+| band_overlap, % | at least 30 | 125.7 | 95.8 | 161.6 | schematic, `vco` bench | met |
 | gate_pulse, % | at least 40 | 45.6 | 7.6 | 46.8 | schematic, `gate` bench | pending (slow) |
-| power, mW | at most 36, typical | 18.7 | 15.1 | 21.7 | schematic, `loop` transistor run | met |
-| lock_typical, cycles | 0 | 1 | | | schematic, `loop` transistor run | pending |
-| lock, cycles | 0 | 1 | 0 | 1 | schematic, `loop` transistor run | pending |
-| lock_correction | at least 1 | -1 | -1 | 1 | schematic, `loop` transistor run | pending |
-| settling, ps | at most 1 | 2.77 | 0.17 | 2.71 | schematic with behavioural oscillator and dividers, `loop` settling run | pending |
+| power, mW | at most 36, typical | 18.5 | 15.0 | 21.5 | schematic, `loop` transistor run | met |
+| lock_typical, cycles | 0 | 0 | | | schematic, `loop` transistor run | met |
+| lock, cycles | 0 | 0 | 0 | 0 | schematic, `loop` transistor run | met |
+| lock_correction | at least 1 | 1 | -1 | -1 | schematic, `loop` transistor run | pending (slow, fast) |
+| settling, ps | at most 1 | 0.56 | 0.12 | 0.27 | schematic with behavioural oscillator and dividers, `loop` settling run | met |
 | model_agreement, % | at most 20 | | | | needs the real-number model | pending |
 | spur, dBc | at most -40 | | | | needs the spur bench and layout | pending |
 | jitter, lock_time, loss_of_reference, phase_margin, bandwidth | | | | | need the model bench | pending |
 | logic_bench, reset_test, setup_slack, hold_slack, routing | | | | | need the logic and its flow | pending |
 
-The loop does not hold lock yet. In the typical transistor run charge reaches `vctrl` as the sampler first tracks the tank, the run starts about 11 MHz off, and the tank slips half a period in ten cycles (`doc/failures/loop-pump-charge-against-held-value.md`). The output `out` still counted 320 cycles in that window at typical, but the row is held on the tank and reads 1. At slow the tank counted 320 while `out` never toggled, because the output gate fails there. The slow settling run met 0.17 ps, and typical and fast did not.
+The loop holds lock on transistors. In the ten-cycle transistor run at typical the tank counts exactly 320 cycles against the reference, `out` counts 320, and the charge on C1 moves the output toward the reference, which started 6.3 ps early. At slow the tank counts 320 while `out` never toggles, because the output gate fails there (`gate_pulse`). The correction reads -1 at slow and fast, for two reasons that lie in how the run is started. At slow the fit places the reference against the tank's zero crossing, while the pump's offset moves the loop's own lock point several picoseconds away, so the run started near that lock point and C1 moved only 0.1 mV. At fast C1 first rose 0.2 mV in four cycles, but the oscillator was still settling from start-up and ran up to 3.8 MHz faster than in the fit's window, so the tank ran ahead of the reference and C1 ended 0.47 mV lower (`doc/failures/vco-tail-bias-settling.md`). The settling run meets its row at every corner, but at typical the spread before the step is still 5.0 ps, because the step comes after a fixed 0.15 us rather than after the loop has settled.
 
-The loop figures come from the `signoff run` of `.ci/run` on a clean clone (run folder `build/signoff/alsspll/spec/loop/CORNER`), whose whole run took 2,034 s on 8 cores and ended SIGNOFF OPEN.
+That CI run took 1,754 s on 8 cores and ended SIGNOFF FAIL on the fast fit alone. The corrected fast loop bench took 37 minutes on its own, which sets the length of a whole run.
 
 ![Oscillator bands](doc/figures/tuning_curves.png)
 
