@@ -20,7 +20,7 @@ Every analog block is a hand-written SPICE subcircuit of kit devices in `ip/`. T
 
 ## Results
 
-The specification's rows, as `signoff run` measures them. Every figure here comes from the schematic (no block is drawn yet). Typical and slow come from the `signoff run` of `.ci/run` on a clean clone (run folders `build/signoff/alsspll/spec/BENCH/CORNER`). In that run the loop bench's fit failed at fast, because it refused control voltages under 0.35 V, so the fast loop figures come from the same bench with the fit corrected, run outside sign-off (`benches/loop.py --corner fast_1p26V_m40C`).
+The specification's rows, as `signoff run` measures them. Every figure here comes from the schematic (no block is drawn yet). They come from the `signoff run` of `.ci/run` on a clean clone (run folders `build/signoff/alsspll/spec/BENCH/CORNER`).
 
 | Row | Limit | typical | slow | fast | Source and run | State |
 |---|---|---|---|---|---|---|
@@ -40,7 +40,7 @@ The specification's rows, as `signoff run` measures them. Every figure here come
 
 The loop holds lock on transistors. In the ten-cycle transistor run at typical the tank counts exactly 320 cycles against the reference, `out` counts 320, and the charge on C1 moves the output toward the reference, which started 6.3 ps early. At slow the tank counts 320 while `out` never toggles, because the output gate fails there (`gate_pulse`). The correction reads -1 at slow and fast, for two reasons that lie in how the run is started. At slow the fit places the reference against the tank's zero crossing, while the pump's offset moves the loop's own lock point several picoseconds away, so the run started near that lock point and C1 moved only 0.1 mV. At fast C1 first rose 0.2 mV in four cycles, but the oscillator was still settling from start-up and ran up to 3.8 MHz faster than in the fit's window, so the tank ran ahead of the reference and C1 ended 0.47 mV lower (`doc/failures/vco-tail-bias-settling.md`). The settling run meets its row at every corner, but at typical the spread before the step is still 5.0 ps, because the step comes after a fixed 0.15 us rather than after the loop has settled.
 
-That CI run took 1,754 s on 8 cores and ended SIGNOFF FAIL on the fast fit alone. The corrected fast loop bench took 37 minutes on its own, which sets the length of a whole run.
+That CI run took 1,485 s on 8 cores and ended SIGNOFF OPEN, with 7 of the 21 specification items met and every other one in `signoff/pending`.
 
 ![Oscillator bands](doc/figures/tuning_curves.png)
 
@@ -54,7 +54,7 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, and Python
 
 | Command | What it does |
 |---|---|
-| `make signoff` | runs `signoff run signoff/alsspll.toml`, every bench at every corner, about 34 minutes on 8 cores |
+| `make signoff` | runs `signoff run signoff/alsspll.toml`, every bench at every corner, about 25 minutes on 8 cores |
 | `make test` | the measurement tests |
 
 While designing, these run one thing at one corner outside sign-off:
@@ -122,7 +122,7 @@ The plots in `doc/figures/` are made by `doc/plots.py` from the run folders name
 
 ## Design notes
 
-The whole transistor loop has about 1,300 PSP devices, 27 kit flip-flops among them. A 20 ns run of all of it at typical (`make cpu-probe`, deck `cpu_probe` in run folder `runs/loop/typ_1p20V_27C`) took 327 s of analysis for 6,435 time points, 51 ms a point, on a machine shared with three other loop runs. The ten-cycle transistor run at typical took 1,238 s for 22,763 points (`benches/loop.py` at typical outside sign-off). A 1 us settling run on all transistors would take about five hours a corner at that rate, which is why the loop bench uses the two runs above.
+The whole transistor loop has about 1,300 PSP devices, 27 kit flip-flops among them. A 20 ns run of all of it at typical (`make cpu-probe`, deck `cpu_probe` in run folder `runs/loop/typ_1p20V_27C`) took 327 s of analysis for 6,435 time points, 51 ms a point, on a machine shared with three other loop runs. The ten-cycle transistor run at typical took 867 s for 22,761 points in the CI run above. A 1 us settling run on all transistors would take about five hours a corner at that rate, which is why the loop bench uses the two runs above.
 
 The output gate has a `reset` input (active high, asynchronous), driven from the top-level port `gate_reset`, so that a stored 1 can't open it while the oscillation grows after `en` rises. The logic must drop `out_en` at least 1 ns before it asserts `gate_reset` or lets `en` fall.
 
