@@ -40,7 +40,7 @@ The specification's rows, as `signoff run` measures them. Every figure here come
 
 The loop holds lock on transistors. In the ten-cycle transistor run at typical the tank counts exactly 320 cycles against the reference, `out` counts 320, and the charge on C1 moves the output toward the reference, which started 6.3 ps early. At slow the tank counts 320 while `out` never toggles, because the output gate fails there (`gate_pulse`). The correction reads -1 at slow and fast, for two reasons that lie in how the run is started. At slow the fit places the reference against the tank's zero crossing, while the pump's offset moves the loop's own lock point several picoseconds away, so the run started near that lock point and C1 moved only 0.1 mV. At fast C1 first rose 0.2 mV in four cycles, but the oscillator was still settling from start-up and ran up to 3.8 MHz faster than in the fit's window, so the tank ran ahead of the reference and C1 ended 0.47 mV lower (`doc/failures/vco-tail-bias-settling.md`). The settling run meets its row at every corner, but at typical the spread before the step is still 5.0 ps, because the step comes after a fixed 0.15 us rather than after the loop has settled.
 
-That CI run took 1,485 s on 8 cores and ended SIGNOFF OPEN, with 7 of the 21 specification items met and every other one in `signoff/pending`.
+The clean-clone CI run took 1,485 s on 8 cores and ended SIGNOFF OPEN, with 7 of the 21 specification items met and every other one in `signoff/pending`.
 
 ![Oscillator bands](doc/figures/tuning_curves.png)
 
