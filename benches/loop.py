@@ -25,8 +25,8 @@ STEP = T_OUT / 50
 XO_AMPLITUDE = 0.4
 REFERENCE_EARLY = 5e-12
 REFERENCE_STEP = 10e-12
-# The oscillator's tail bias settles from start-up with about 8 ns, so the
-# fit and the counted cycles begin after it.
+# The oscillator's tail bias settles from start-up with about 8 ns at typical,
+# so the fit and the counted cycles begin two time constants later.
 LOCK_START = 16e-9
 COUNTED_CYCLES = 10
 FIT_STOP = LOCK_START + 3 * T_REF + 1e-9
@@ -288,7 +288,7 @@ def transistor_fit(setting, band, vctrl, gain, frequencies):
             neighbour = band + 1 if target < low else band - 1
             target += (frequencies[band] - frequencies[neighbour]) / gain
             band = neighbour
-        vctrl = float(np.clip(target, WINDOW_MARGIN, setting.vdd - WINDOW_MARGIN))
+        vctrl = float(np.clip(target, low, high))
     raise measure.MeasureError(f"the oscillator is still {error / 1e6:.2f} MHz off after {FIT_RUNS} fits")
 
 

@@ -6,7 +6,7 @@ XMD ibias ibias vss vss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68
 * The tail gate sits only 1 kOhm from the diode, because behind 30 kOhm its
 * 1 pF took 50 ns to recover from the growing oscillation's kick.
 XRF ibias bias_gate vss rppd w=1u l=3.8u  ; about 1 kOhm, keeps the tail's 12.8 GHz ripple off the bias line
-XCF bias_gate vss cap_cmim w=10u l=10u  ; 150 fF, with the tail gate a pole near 25 MHz
+XCF bias_gate vss cap_cmim w=10u l=10u  ; 150 fF, with the tail gate and the diode a pole near 20 MHz
 XMT tail bias_gate vss vss sg13_lv_nmos w=10u l=0.26u ng=5 m=30 as=2.2p ad=2.2p ps=14.2u pd=14.2u  ; 150 x diode, 3 mA at 0.17 V
 XW1 tail vss cparasitic c=5f
 
