@@ -5,7 +5,7 @@ PYTHON ?= python3
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 CROSSINGS := slow_1p14V_m40C fast_1p14V_125C fast_wcs_1p14V_125C slow_bcs_1p14V_125C
 
-.PHONY: all signoff test bench loop vco cpu-probe crossings clean
+.PHONY: all signoff test bench loop model vco pump-tracking divider-margin kpd logic synth cpu-probe crossings clean
 
 all: test
 
@@ -27,6 +27,28 @@ loop:
 
 vco:
 	$(PYTHON) benches/vco.py --corner $(CORNER)
+
+# model fitted at one corner, and its rows
+model:
+	$(PYTHON) benches/loop.py --model --corner $(CORNER)
+
+pump-tracking:
+	$(PYTHON) benches/pump_tracking.py --corner $(CORNER)
+
+divider-margin:
+	$(PYTHON) benches/divider_margin.py --corner $(CORNER)
+
+# detector gain on the real oscillator, at a corner and optionally another temperature: make kpd TEMP=-40
+kpd:
+	$(PYTHON) benches/sampler_kpd.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))
+
+# logic bench and reset test under Icarus
+logic:
+	$(PYTHON) benches/logic.py --folder runs/logic
+
+# synthesis check of the logic, no latch allowed
+synth:
+	yosys -q -p "read_slang rtl/*.sv; synth -top alsspll_control; select -assert-none t:\$$dlatch t:\$$_DLATCH_*; stat"
 
 # 20 ns of the whole transistor loop at typical, for its CPU time
 cpu-probe:

@@ -32,8 +32,14 @@ COUNTED_CYCLES = 10
 FIT_STOP = LOCK_START + 3 * T_REF + 1e-9
 FIT_RUNS = 5
 FIT_TOLERANCE = 0.5e6
-SETTLE_STOP = 0.15e-6
-STEP_RUN = 0.3e-6
+# The settling run steps the reference once the edge spread has stayed within
+# SETTLED_SPREAD for SPREAD_CYCLES reference cycles, checked every CHECK_CYCLES,
+# or at WAIT_LIMIT, and then runs STEP_RUN more.
+SETTLED_SPREAD = 0.3e-12
+WAIT_FIRST = 0.1e-6
+WAIT_LIMIT = 1.0e-6
+CHECK_CYCLES = 2
+STEP_RUN = 0.5e-6
 # The settling run's tank is an analytic sine, so 20 steps a cycle serve, and
 # the reference period is exactly 640 of them.
 SETTLING_STEP = T_OUT / 20
@@ -112,20 +118,33 @@ def bits(band):
 
 
 # oscillator tuning on its own
+TUNING_THREADS = 4
+
+
+def parallel_tuning(setting, netlist, points, name):
+    """The oscillator bench's points in TUNING_THREADS decks side by side, results in the order given"""
+    parts = [points[index::TUNING_THREADS] for index in range(TUNING_THREADS)]
+    with ThreadPoolExecutor(TUNING_THREADS) as pool:
+        jobs = [pool.submit(vco_bench.simulate, setting.header, netlist, part, setting.folder, f"{name}{index}_")
+                for index, part in enumerate(parts) if part]
+        results = [job.result() for job in jobs]
+    ordered = []
+    for position in range(len(points)):
+        ordered.append(results[position % TUNING_THREADS][position // TUNING_THREADS])
+    return ordered
+
+
 def tune(setting):
     """Band and control voltage for 6.4 GHz, gain and tank levels, from the oscillator bench's deck"""
     vmid = setting.vdd / 2
-    netlist = setting.netlist if len(setting.netlist) == 1 else [
-        os.path.join(ROOT, "ip", "vco.spice"), os.path.join(ROOT, "ip", "coil.spice")]
-    middle = vco_bench.simulate(setting.header, netlist, [(band, vmid) for band in range(16)],
-                                setting.folder, "tuning_bands")
+    netlist = list(setting.netlist)
+    middle = parallel_tuning(setting, netlist, [(band, vmid) for band in range(16)], "tuning_bands")
     frequencies = np.array([row["frequency"] for row in middle])
     band = int(np.argmin(np.abs(frequencies - F_OUT)))
     print(f"band frequencies at {vmid:.3f} V (GHz): " + " ".join(f"{f / 1e9:.4f}" for f in frequencies))
 
     # gain of the chosen band around mid window
-    ends = vco_bench.simulate(setting.header, netlist, [(band, vmid - 0.05), (band, vmid + 0.05)],
-                              setting.folder, "tuning_slope")
+    ends = parallel_tuning(setting, netlist, [(band, vmid - 0.05), (band, vmid + 0.05)], "tuning_slope")
     gain = (ends[1]["frequency"] - ends[0]["frequency"]) / 0.1
     if gain == 0:
         raise measure.MeasureError("the oscillator does not tune")
@@ -157,6 +176,16 @@ def hold_divider():
     return [f"BSTART{index} {node} 0 i=time > 0 ? 0 : v({node})" for index, node in enumerate(nodes)]
 
 
+def hold_power():
+    """Hold the joined power enable high in the operating point.
+
+    The gate's open latch feeds the OR that powers the bias and divider, and
+    the operating point of that loop did not converge with the full top
+    level. en is high in every run, so the join is high anyway.
+    """
+    return ["BPOWER xdut.power_en 0 i=time > 0 ? 0 : 1e-2*(v(xdut.power_en)-{vdd})"]
+
+
 def hold_control(vctrl):
     """Set both filter nodes in the operating point and let go at the first step.
 
@@ -167,17 +196,30 @@ def hold_control(vctrl):
             for index, node in enumerate(("xdut.vctrl", "xdut.xfilter.plate"))]
 
 
+def top_instance(name, overrides):
+    """XDUT line of the top level, its ports named by the bench's nets unless overridden"""
+    with open(PARENTS[1]) as handle:
+        text = handle.read().replace("\n+", " ")
+    header = next(line for line in text.splitlines() if line.lower().startswith(".subckt alsspll "))
+    ports = header.split()[2:]
+    nets = {port: overrides.get(port, port) for port in ports}
+    nets.update({"band0": overrides.get("band0", "b0"), "band1": overrides.get("band1", "b1"),
+                 "band2": overrides.get("band2", "b2"), "band3": overrides.get("band3", "b3"),
+                 "vss": "0"})
+    return "XDUT " + " ".join(nets[port] for port in ports) + f" {name}"
+
+
 def transistor_deck(setting, band, vctrl, delay, stop, ss_on, name, reduced=False):
     levels = ["{vdd}" if bit else "0" for bit in bits(band)]
     if reduced:
         top = reduced_top("alsspll_fit", FIT_DROPS, [], setting.folder)
         includes = setting.includes(parents=False, cells=FIT_CELLS) + f"\n.include {PARENTS[0]}\n.include {top}"
-        instance = ("XDUT xo en out b0 b1 b2 b3 ss_en helper_en monitor_en preset out_en gate_reset clk100 0 "
-                    "0 0 0 0 vdd 0 alsspll_fit")
+        # the dropped blocks' outputs are grounded
+        instance = top_instance("alsspll_fit", {"ref_slow": "0", "ref_missing": "0", "in_window": "0",
+                                                "above_mid": "0", "out_of_window": "0"})
     else:
         includes = setting.includes()
-        instance = ("XDUT xo en out b0 b1 b2 b3 ss_en helper_en monitor_en preset out_en gate_reset clk100 ref_slow "
-                    "ref_missing in_window above_mid out_of_window vdd 0 alsspll")
+        instance = top_instance("alsspll", {})
     start = delay % T_REF
     ss_level = f"pwl(0 0 {LOCK_START - 2e-9:.6g} 0 {LOCK_START - 1.97e-9:.6g} {{vdd}})" if ss_on else "0"
     lines = [
@@ -196,20 +238,22 @@ def transistor_deck(setting, band, vctrl, delay, stop, ss_on, name, reduced=Fals
         f"VB0 b0 0 {levels[0]}", f"VB1 b1 0 {levels[1]}", f"VB2 b2 0 {levels[2]}", f"VB3 b3 0 {levels[3]}",
         f"VSS_EN ss_en 0 {ss_level}",
         "VHE helper_en 0 0", "VME monitor_en 0 0", "VPR preset 0 0", "VOE out_en 0 {vdd}", "VGR gate_reset 0 0",
+        "VKEEP keep_on 0 {vdd}",
         instance,
         "XOUT out 0 cap_cmim w=8.1u l=8.1u",
         "* start the tank with a short kick",
         "IKICK xdut.tank_p xdut.tank_n pulse(0 1m 0 10p 10p 50p 1)",
         f".nodeset v(xdut.tank_p)={setting.vdd * 0.57:.4f} v(xdut.tank_n)={setting.vdd * 0.57:.4f}",
-    ] + hold_control(vctrl) + hold_divider()
+    ] + hold_control(vctrl) + hold_divider() + hold_power()
     vectors = ("v(xdut.tank_p) v(xdut.tank_n) v(xdut.ref) v(xdut.sample_p) v(xdut.sample_n) "
-               "v(xdut.xfilter.plate) v(xdut.vctrl) i(VSUP) v(out) v(xdut.fb)")
+               "v(xdut.xfilter.plate) v(xdut.vctrl) i(VSUP) v(out) v(xdut.fb) v(vdd)")
     lines += [".control", f"save {vectors}", f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
               "rusage time tranpoints", f"wrdata {name}.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-TRANSISTOR_VECTORS = ["tank_p", "tank_n", "ref", "sample_p", "sample_n", "plate", "vctrl", "supply", "out", "fb"]
+TRANSISTOR_VECTORS = ["tank_p", "tank_n", "ref", "sample_p", "sample_n", "plate", "vctrl", "supply", "out", "fb",
+                      "vdd"]
 
 
 def stable_crossings(time, difference, gain):
@@ -250,7 +294,7 @@ def phase_offsets(data, vdd, gain, start, stop):
     return edges, instants, held, np.array(offsets)
 
 
-def transistor_fit(setting, band, vctrl, gain, frequencies):
+def transistor_fit(setting, band, vctrl, gain, frequencies, on_first=None):
     """Open-loop runs: control voltage for 6.4 GHz and the crystal delay that puts the reference 5 ps early.
 
     Returns the band, the control voltage, the crystal delay, and the first
@@ -272,6 +316,8 @@ def transistor_fit(setting, band, vctrl, gain, frequencies):
               f"{offsets[0] * 1e12:.1f} ps after it", flush=True)
         error = F_OUT - frequency
         measured = (delay, instants[0])
+        if attempt == 0 and on_first is not None:
+            on_first(measured)
 
         # place the first counted reference edge 5 ps before its crossing
         delay += offsets[0] - REFERENCE_EARLY
@@ -319,6 +365,8 @@ def transistor_run(setting, band, vctrl, delay, gain):
     correction = measure.correction_sign(change, int(np.sign(gain)), reference_early=bool(offsets[0] > 0))
     power = measure.mean_power(data["time"], np.full_like(data["time"], setting.vdd), -data["supply"],
                                edges[COUNTED_CYCLES - 5], last)
+    inside = (data["time"] >= edges[COUNTED_CYCLES - 5]) & (data["time"] <= last)
+    ripple = float(np.ptp(data["vdd"][inside]))
     seconds, points = analysis_cost(log)
     report = []
     report.append(f"transistor run: held {held[0] * 1e3:.1f} mV at the first counted edge, crossing offsets (ps) "
@@ -332,6 +380,7 @@ def transistor_run(setting, band, vctrl, delay, gain):
     report.append(f"transistor_output_count_error = {abs(out_count - RATIO * COUNTED_CYCLES)}")
     report.append(f"transistor_correction = {correction}")
     report.append(f"transistor_power_mw = {power * 1e3:.3f}")
+    report.append(f"transistor_vdd_ripple_mv = {ripple * 1e3:.3f}")
     return report
 
 
@@ -364,88 +413,261 @@ def reduced_top(name, drops, extra, folder):
     return path
 
 
-def settling_deck(setting, band, values, delay, name):
+def settling_control(start, stable_falling):
+    """Control lines that wait for the spread to settle, step the reference and run on.
+
+    The run stops every CHECK_CYCLES reference cycles at a crystal peak, where a
+    phase step moves the sine least, measures the delay from each of the last
+    SPREAD_CYCLES reference edges to the next output edge of the other slope
+    than the stable crossing (so a delay never wraps near zero), and steps the
+    reference through VSTEP once their spread is within SETTLED_SPREAD.
+    """
+    first = start + (np.ceil((WAIT_FIRST - start) * F_REF) + 0.25) / F_REF
+    edge = "fall" if not stable_falling else "rise"
+    stop = WAIT_LIMIT + STEP_RUN + 2 * T_REF
+    return [
+        "let half = supply / 2",
+        f"let tref = {T_REF:.9g}",
+        f"let boundary = {first:.12g}",
+        "let stepped = 0",
+        "stop when time > $&boundary",
+        f"tran {SETTLING_STEP:.6g} {stop:.6g} 0 {SETTLING_STEP:.6g}",
+        "while stepped = 0",
+        "  let k = 0",
+        "  let low = 1",
+        "  let high = -1",
+        f"  while k < {SPREAD_CYCLES}",
+        f"    let from = boundary - ({SPREAD_CYCLES} + 0.5 - k) * tref",
+        "    meas tran refedge when v(xdut.ref)=$&half rise=1 td=$&from",
+        f"    meas tran outedge when v(xdut.tank_p)=v(xdut.tank_n) {edge}=1 td=$&refedge",
+        "    let delay = outedge - refedge",
+        "    if delay < low",
+        "      let low = delay",
+        "    end",
+        "    if delay > high",
+        "      let high = delay",
+        "    end",
+        "    let k = k + 1",
+        "  end",
+        "  let spread = high - low",
+        "  let now = time[length(time) - 1]",
+        "  echo settling check at $&now s: spread $&spread s",
+        "  delete all",
+        f"  if spread < {SETTLED_SPREAD:.3g}",
+        "    let stepped = 1",
+        "  end",
+        f"  if boundary > {WAIT_LIMIT:.6g}",
+        "    let stepped = 1",
+        "  end",
+        "  if stepped = 1",
+        "    alter VSTEP dc = 1",
+        "    echo settling_step_time = $&now",
+        f"    let finish = now + {STEP_RUN:.6g}",
+        "    stop when time > $&finish",
+        "  else",
+        f"    let boundary = boundary + {CHECK_CYCLES} * tref",
+        "    stop when time > $&boundary",
+        "  end",
+        "  resume",
+        "end",
+    ]
+
+
+def settling_deck(setting, band, values, delay, name, stable_falling):
     levels = ["{vdd}" if bit else "0" for bit in bits(band)]
-    stop = SETTLE_STOP + STEP_RUN
     oscillator = ("Xosc tank_p tank_n vctrl div800 div400 fb vss behavioural_oscillator "
                   + " ".join(f"{key}={value:.9g}" for key, value in values.items()))
-    top = reduced_top("alsspll_settling", SETTLING_DROPS, [oscillator], setting.folder)
+    # the dropped gate's open latch is held closed
+    top = reduced_top("alsspll_settling", SETTLING_DROPS, [oscillator, "VOPEN gate_open vss 0"], setting.folder)
     start = delay % T_REF
-    # the crystal steps its phase at a peak, where the step moves the sine least
-    step_time = start + (np.floor((SETTLE_STOP - start) * F_REF) + 0.25) / F_REF
     lines = [
         f"loop bench, {name}", setting.header.rstrip(), setting.includes(parents=False, cells=SETTLING_CELLS),
         f".include {BEHAVIOURAL}", f".include {top}",
         OPTIONS,
         "VSUP vsup 0 {vdd}", "LSUP vsup vsup_r 1n", "RSUP vsup_r vdd 0.2",
+        "* the reference's phase step, applied from the control lines",
+        "VSTEP reference_step 0 0",
         f"BXO xo_src 0 v=time < {start:.9g} ? 0 : {XO_AMPLITUDE}*sin({2 * np.pi * F_REF:.9g}*(time-{start:.9g}"
-        f"+(time > {step_time:.9g} ? {REFERENCE_STEP:.3g} : 0)))",
+        f"+{REFERENCE_STEP:.3g}*v(reference_step)))",
         "RXO xo_src xo 50",
         "VEN en 0 {vdd}",
         f"VB0 b0 0 {levels[0]}", f"VB1 b1 0 {levels[1]}", f"VB2 b2 0 {levels[2]}", f"VB3 b3 0 {levels[3]}",
         "VSS_EN ss_en 0 {vdd}", "VHE helper_en 0 0", "VME monitor_en 0 0", "VPR preset 0 0", "VOE out_en 0 0",
-        "VGR gate_reset 0 {vdd}",
+        "VGR gate_reset 0 {vdd}", "VKEEP keep_on 0 {vdd}",
         "* outputs of the replaced blocks are grounded",
-        "XDUT xo en 0 b0 b1 b2 b3 ss_en helper_en monitor_en preset out_en gate_reset 0 0 "
-        "0 0 above_mid out_of_window vdd 0 alsspll_settling",
+        top_instance("alsspll_settling", {"out": "0", "clk100": "0", "ref_slow": "0", "ref_missing": "0",
+                                          "in_window": "0"}),
+        ".csparam supply={vdd}",
     ] + hold_control(values["v0"])
     vectors = "v(xdut.tank_p) v(xdut.tank_n) v(xdut.ref) v(xdut.vctrl)"
-    lines += [".control", f"save {vectors}", f"tran {SETTLING_STEP:.6g} {stop:.6g} 0 {SETTLING_STEP:.6g}",
-              "rusage time tranpoints", f"wrdata {name}.txt {vectors}", ".endc", ".end"]
-    return "\n".join(lines) + "\n", step_time
+    lines += [".control", f"save {vectors}"] + settling_control(start, stable_falling) + [
+        "rusage time tranpoints", f"wrdata {name}.txt {vectors}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def settling_run(setting, band, vctrl, gain, common, amplitude, delay, divider_delay):
     values = {"f0": F_OUT, "kvco": gain, "v0": vctrl, "cm": common, "amp": amplitude, "rs": 150.0,
               "vhigh": setting.vdd, "delay": divider_delay}
     name = "settling"
-    deck, step_time = settling_deck(setting, band, values, delay, name)
-    simulate(deck, setting.folder, name)
+    falling = PUMP_SIGN * np.sign(gain) > 0
+    log = simulate(settling_deck(setting, band, values, delay, name, falling), setting.folder, name)
+    found = re.findall(r"^settling_step_time = ([0-9.eE+-]+)", log, re.MULTILINE)
+    if len(found) != 1:
+        raise measure.MeasureError(f"the settling run stepped the reference {len(found)} times")
+    step_time = float(found[0])
     data = measure.read_wrdata(os.path.join(setting.folder, name + ".txt"), ["tank_p", "tank_n", "ref", "vctrl"])
+    if data["time"][-1] < step_time + STEP_RUN - T_REF:
+        raise measure.MeasureError(f"the settling run ended at {data['time'][-1]:g} s, before its step run")
     reference = measure.crossings(data["time"], data["ref"], setting.vdd / 2, rising=True)
     output = measure.crossings(data["time"], data["tank_p"] - data["tank_n"], 0.0, rising=True)
     before = reference[(reference > step_time - (SPREAD_CYCLES + 1) * T_REF) & (reference < step_time)]
     after = reference[(reference > step_time) & (reference < data["time"][-1] - 2 * T_REF)]
-    settled = measure.spread(measure.edge_delays(before, output, RATIO), SPREAD_CYCLES)
+    before_delays = measure.edge_delays(before, output, RATIO)
+    settled = measure.spread(before_delays, SPREAD_CYCLES)
     delays = measure.edge_delays(after, output, RATIO)
     final = measure.spread(delays, SPREAD_CYCLES)
+    seconds, points = analysis_cost(log)
     np.savetxt(os.path.join(setting.folder, "step_response.txt"),
                np.column_stack((after - step_time, delays)), header="time after step (s), reference to output (s)")
     report = []
-    report.append(f"settling run: spread {settled * 1e12:.3f} ps over the {SPREAD_CYCLES} cycles before the step, "
-          f"{final * 1e12:.3f} ps over the last {SPREAD_CYCLES}; vctrl at the end {data['vctrl'][-1]:.4f} V")
+    report.append(f"settling run: stepped at {step_time * 1e9:.1f} ns with {settled * 1e12:.3f} ps of spread over "
+                  f"the {SPREAD_CYCLES} cycles before, {final * 1e12:.3f} ps over the last {SPREAD_CYCLES}; "
+                  f"vctrl at the end {data['vctrl'][-1]:.4f} V; {seconds:.0f} s for {points} points")
+    report.append(f"settling_wait_ns = {step_time * 1e9:.1f}")
     report.append(f"settling_before_step_ps = {settled * 1e12:.4f}")
     report.append(f"settling_error_ps = {final * 1e12:.4f}")
-    return report
+    return report, (after - step_time, delays), float(np.mean(before_delays[-SPREAD_CYCLES:]))
+
+
+# real-number model and loop equations
+def model_modules():
+    """model/fit.py, model/loop.py, model/run.py and model/noise_budget.py, loaded by path.
+
+    model/loop.py shares this script's name, so none of them is imported by name.
+    """
+    import importlib.util
+
+    modules = {}
+    for name in ("fit", "loop", "run", "noise_budget"):
+        spec = importlib.util.spec_from_file_location(f"model_{name}", os.path.join(ROOT, "model", name + ".py"))
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        modules[name] = module
+    return modules
+
+
+def model_bench(setting, modules):
+    """Fit the model at the corner and print its rows"""
+    fit, equations, runner, noise = (modules[name] for name in ("fit", "loop", "run", "noise_budget"))
+    folder = os.path.join(setting.folder, "model")
+    parameters = fit.measure(setting, folder)
+    path = os.path.join(folder, "parameters.txt")
+    fit.write(parameters, path, setting.corner)
+    print(f"model parameters in {path}", flush=True)
+
+    # margin and bandwidth at both ends of the lock range
+    for end, vctrl in zip(("low", "high"), equations.lock_range_ends(parameters)):
+        loop = equations.from_parameters(parameters, vctrl)
+        pm, unity = equations.margin(loop)
+        print(f"lock range {end} end: vctrl {vctrl:.3f} V, Kvco {loop.kvco / 1e6:.1f} MHz/V, "
+              f"unity gain {unity / 1e6:.2f} MHz", flush=True)
+        print(f"pm_deg = {pm:.2f}")
+        print(f"bw_mhz = {equations.bandwidth(loop) / 1e6:.3f}", flush=True)
+
+    # sequencer around the model
+    print(f"lock_time_us = {runner.lock_time(path, os.path.join(folder, 'lock')):.3f}", flush=True)
+    print(f"lor_cycles = {runner.lor_cycles(path, os.path.join(folder, 'lor')):.2f}", flush=True)
+
+    # jitter, an estimate from .noise and the oscillator's impulse sensitivity
+    budget = noise.budget(setting, parameters, os.path.join(folder, "noise"))
+    for source in noise.SOURCES:
+        print(f"jitter of {source}: {budget[source] * 1e15:.0f} fs rms (estimate)")
+    print(f"jitter_ps = {budget['total'] * 1e12:.4f}", flush=True)
+
+
+def loop_gain_parameters(setting, modules, band, vctrl, gain):
+    """The factors of the loop gain at the fitted band and vctrl, from the model's block runs"""
+    fit = modules["fit"]
+    folder = os.path.join(setting.folder, "model")
+    os.makedirs(folder, exist_ok=True)
+    with ThreadPoolExecutor(2) as pool:
+        detector = pool.submit(fit.detector, setting, folder, band, vctrl)
+        pump = pool.submit(fit.pump, setting, folder)
+        pulser = fit.pulser(setting, folder)
+        resistance, c1, c2, _ = fit.loop_filter(setting, folder)
+        kpd, _ = detector.result()
+        gm, _ = pump.result()
+    width, delay = pulser
+    return modules["loop"].Loop(kpd=kpd, gm=gm, pulse_width=width, t_ref=T_REF, kvco=gain, r=resistance,
+                                c1=c1, c2=c2, delay=delay + width / 2)
+
+
+def step_error(loop, modules, response, settled):
+    """Largest difference between the model's and the settling run's step responses, share of the step"""
+    times, delays = response
+    if len(times) < SPREAD_CYCLES:
+        raise measure.MeasureError("the settling run recorded too few cycles after the step")
+    # the settling run's change against its delay over the cycles before the step, within half an output period
+    change = np.mod(np.asarray(delays) - settled + T_OUT / 2, T_OUT) - T_OUT / 2
+    model = modules["loop"].step(loop, np.asarray(times) - times[0], REFERENCE_STEP)
+    return float(np.max(np.abs(model - change)) / REFERENCE_STEP), change, model
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", choices=sorted(corners.CORNERS), help="run outside signoff at this corner")
     parser.add_argument("--folder")
+    parser.add_argument("--model", action="store_true", help="the model bench: fit the model and print its rows")
     parser.add_argument("--only", choices=["transistor", "settling"])
     parser.add_argument("--cpu-probe", action="store_true", help="20 ns of the whole transistor loop, for its CPU time")
     args = parser.parse_args()
     try:
         setting = Setting(args.corner, args.folder)
+        modules = model_modules()
+        if args.model:
+            print(f"model bench at {setting.corner}", flush=True)
+            model_bench(setting, modules)
+            return
         print(f"loop bench at {setting.corner}", flush=True)
         band, vctrl, gain, common, amplitude, frequencies = tune(setting)
         if args.cpu_probe:
             cpu_probe(setting, band, vctrl)
             return
-        band, vctrl, delay, measured = transistor_fit(setting, band, vctrl, gain, frequencies)
-        print(f"fitted: band {band}, vctrl {vctrl:.5f} V, crystal delay {delay * 1e12:.2f} ps")
-        # the two runs are independent, so they go side by side, one thread each
-        runs = []
-        with ThreadPoolExecutor(2) as pool:
-            if args.only != "settling":
-                runs.append(pool.submit(transistor_run, setting, band, vctrl, delay, gain))
+        transistor = settling = gain_factors = None
+        with ThreadPoolExecutor(3) as pool:
+            # The behavioural oscillator runs at 6.4 GHz at the tuned vctrl by construction, so
+            # the settling run needs only the sampling instant of the first open-loop run and
+            # goes beside the rest of the fit and the transistor run, one thread each.
+            def start_settling(measured):
+                nonlocal settling
+                if args.only != "transistor":
+                    settling = pool.submit(settling_run, setting, band, vctrl, gain, common, amplitude,
+                                           behavioural_delay(measured, gain), 0.0)
+
             if args.only != "transistor":
-                runs.append(pool.submit(settling_run, setting, band, vctrl, gain, common, amplitude,
-                                        behavioural_delay(measured, gain), 0.0))
-        for run in runs:
-            print("\n".join(run.result()), flush=True)
-    except (ngspice.SimulationError, measure.MeasureError, OSError, KeyError) as error:
+                gain_factors = pool.submit(loop_gain_parameters, setting, modules, band, vctrl, gain)
+            fitted_band, fitted_vctrl, delay, _ = transistor_fit(setting, band, vctrl, gain, frequencies,
+                                                                 start_settling)
+            print(f"fitted: band {fitted_band}, vctrl {fitted_vctrl:.5f} V, crystal delay {delay * 1e12:.2f} ps")
+            if args.only != "settling":
+                transistor = pool.submit(transistor_run, setting, fitted_band, fitted_vctrl, delay, gain)
+        if transistor is not None:
+            print("\n".join(transistor.result()), flush=True)
+        if settling is not None:
+            report, response, settled = settling.result()
+            print("\n".join(report), flush=True)
+
+            # the model's answer to the same step, from the loop equations with the measured factors
+            loop = gain_factors.result()
+            print(f"model loop: Kpd {loop.kpd * 1e-9:.2f} mV/ps, gm {loop.gm * 1e6:.2f} uA/V, pulse "
+                  f"{loop.pulse_width * 1e12:.0f} ps, Kvco {loop.kvco / 1e6:.1f} MHz/V, R {loop.r / 1e3:.2f} kOhm, "
+                  f"C1 {loop.c1 * 1e12:.2f} pF, C2 {loop.c2 * 1e12:.3f} pF", flush=True)
+            error, change, model = step_error(loop, modules, response, settled)
+            np.savetxt(os.path.join(setting.folder, "step_comparison.txt"),
+                       np.column_stack((response[0], change, model)),
+                       header="time after step (s), settling run change (s), model change (s)")
+            print(f"step_error_pct = {error * 100:.2f}", flush=True)
+    except (ngspice.SimulationError, measure.MeasureError, OSError, KeyError, ValueError, RuntimeError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
 

@@ -1,6 +1,7 @@
 """Oscillator band and tuning bench"""
 import argparse
 import os
+import re
 import sys
 
 import numpy as np
@@ -13,12 +14,24 @@ import ngspice  # noqa: E402
 
 F_NOMINAL = 6.4e9
 STEP = 1.0 / F_NOMINAL / 50
-T_STOP = 4.0e-9
-T_SETTLE = 2.0e-9
+F_REFERENCE = 200e6
+T_REFERENCE = 1.0 / F_REFERENCE
+REFERENCE_HIGH = 3.5e-9
+REFERENCE_EDGE = 30e-12
+# The varactor bias nodes sit behind 60 kOhm and the tail gate behind its
+# diode, and both settle from start-up for tens of nanoseconds. Frequencies
+# are taken over the last two whole reference cycles, which read about 2 MHz
+# below the settled frequency at typical.
+T_SETTLE = 12e-9
+T_STOP = T_SETTLE + 2 * T_REFERENCE
 MIN_SWING = 0.2
 WINDOW_MARGIN = 0.3
-SAMPLER_LOAD = "15f"
-BUFFER_LOAD = "25f"
+STATE_GUARD = 100e-12
+LOAD_CELLS = ("bias", "sampler", "output_buffer")
+REFERENCE_START = 2e-9
+# Start the tank near its running common mode, so the varactor bias nodes
+# take little of the start-up step.
+COMMON_START = 0.59
 
 
 def signoff_setting():
@@ -40,23 +53,55 @@ def oscillator(index, band, vctrl):
         f"* oscillator {index}, band {band}, vctrl {vctrl:.4f}",
         f"VSUPPLY{index} vdd vdd{index} 0",
         f"VCTRL{index} vctrl{index} 0 {vctrl:.6f}",
-        f"IBIAS{index} vdd ibias{index} 20u",
+        "* bias block, on and not presetting, its pump outputs into diodes like the pumps' own",
+        f"XBIAS{index} vdd 0 ibias{index} ibuffer{index} ibias_ss{index} ibias_helper{index} vmid{index} vb_xo{index} "
+        f"vdd 0 bias",
+        f"XDSS{index} ibias_ss{index} ibias_ss{index} 0 0 sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+        f"XDHE{index} ibias_helper{index} ibias_helper{index} 0 0 sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p "
+        f"ps=4.68u pd=4.68u",
         f"XVCO{index} {p} {n} vctrl{index} {bits} ibias{index} vdd{index} 0 vco",
         f"XCOIL{index} {p} {n} 0 coil",
-        f"XSAMPLER_LOAD_P{index} {p} 0 cparasitic c={SAMPLER_LOAD}",
-        f"XSAMPLER_LOAD_N{index} {n} 0 cparasitic c={SAMPLER_LOAD}",
-        f"XBUFFER_LOAD_P{index} {p} 0 cparasitic c={BUFFER_LOAD}",
-        f"XBUFFER_LOAD_N{index} {n} 0 cparasitic c={BUFFER_LOAD}",
-        f".ic v({p})={{vdd/2+0.02}} v({n})={{vdd/2-0.02}}",
+        f"XWTP{index} {p} 0 cparasitic c=8f",
+        f"XWTN{index} {n} 0 cparasitic c=8f",
+        "* sampler with its dummies, clocked through a kit inverter",
+        f"XREF{index} ref{index} clock vdd 0 sg13g2_inv_8",
+        f"XWREF{index} ref{index} 0 cparasitic c=20f",
+        f"XSAMPLER{index} ref{index} {p} {n} sample_p{index} sample_n{index} vdd 0 sampler",
+        f"XPUMP_P{index} sample_p{index} 0 cap_cmim w=1.855u l=1.855u",
+        f"XPUMP_N{index} sample_n{index} 0 cap_cmim w=1.855u l=1.855u",
+        "* output buffer into the stand-ins of its own bench for the divider and the clock gate",
+        f"XBUFFER{index} {p} {n} ibuffer{index} clk{index} vdd 0 output_buffer",
+        f"XTSPC{index} clk{index} 0 cap_cmim w=3.75u l=3.75u",
+        f"XGATE{index} clk{index} 0 cap_cmim w=5.1u l=5.1u",
+        f"XWCLK{index} clk{index} 0 cparasitic c=10f",
+        f".ic v({p})={{{COMMON_START}*vdd+0.02}} v({n})={{{COMMON_START}*vdd-0.02}}",
         "",
     ])
 
 
-def deck(header, netlist, points, name):
+def includes(netlist):
+    """Include lines; a design run's list of cell files gets the load cells it lacks"""
+    paths = [corners.STDCELL] + list(netlist)
+    if len(netlist) > 1:
+        present = {os.path.basename(path) for path in netlist}
+        paths += [os.path.join(ROOT, "ip", cell + ".spice") for cell in LOAD_CELLS
+                  if cell + ".spice" not in present]
+    return [f".include {path}" for path in paths]
+
+
+def deck(header, netlist, points, name, stop=None):
     """One transient deck for a list of (band, vctrl) points"""
+    stop = stop or T_STOP
     lines = [f"vco bench, {len(points)} oscillators", header.rstrip()]
-    lines += [f".include {path}" for path in netlist]
-    lines += ["", "VDD vdd 0 {vdd}", ""]
+    lines += includes(netlist)
+    lines += [
+        "",
+        "VDD vdd 0 {vdd}",
+        "* 200 MHz reference, inverted by each sampler's kit driver",
+        f"VCLOCK clock 0 pulse({{vdd}} 0 {REFERENCE_START - REFERENCE_EDGE / 2:.6g} {REFERENCE_EDGE:.6g} "
+        f"{REFERENCE_EDGE:.6g} {REFERENCE_HIGH - REFERENCE_EDGE:.6g} {T_REFERENCE:.6g})",
+        "",
+    ]
     for index, (band, vctrl) in enumerate(points):
         lines.append(oscillator(index, band, vctrl))
     tanks = " ".join(f"v(tank_p{i}) v(tank_n{i})" for i in range(len(points)))
@@ -64,42 +109,98 @@ def deck(header, netlist, points, name):
     lines += [
         ".option method=trap",
         ".control",
-        f"save {tanks} {supplies}",
-        f"tran {STEP:.6g} {T_STOP:.6g} 0 {STEP:.6g}",
+        f"save {tanks} {supplies} v(ref0)",
+        f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
+        "rusage time tranpoints",
         f"wrdata {name}_tank.txt {tanks}",
         f"wrdata {name}_supply.txt {supplies}",
+        f"wrdata {name}_reference.txt v(ref0)",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def simulate(header, netlist, points, folder, name):
-    """Run one deck and measure every oscillator in it"""
-    print(f"{name}: {len(points)} oscillators, step {STEP * 1e12:.4g} ps, {T_STOP * 1e9:.3g} ns", flush=True)
-    ngspice.run(deck(header, netlist, points, name), folder, name)
-    names = [f"{side}{i}" for i in range(len(points)) for side in ("p", "n")]
-    tank = measure.read_wrdata(os.path.join(folder, f"{name}_tank.txt"), names)
-    supply = measure.read_wrdata(os.path.join(folder, f"{name}_supply.txt"),
-                                 [f"i{i}" for i in range(len(points))])
-    time = tank["time"]
-    late = time >= T_SETTLE
+def state_windows(reference_time, reference, level, start, stop, guard=STATE_GUARD):
+    """Spans of [start, stop) with the reference high (hold) or low (track), kept guard clear of its edges"""
+    rises = measure.crossings(reference_time, reference, level, rising=True)
+    falls = measure.crossings(reference_time, reference, level, rising=False)
+    edges = sorted([(time, "hold") for time in rises] + [(time, "track") for time in falls])
+    before = [state for time, state in edges if time <= start]
+    if not before:
+        raise measure.MeasureError(f"no reference edge before {start:g} s")
+    state = before[-1]
+    windows = {"hold": [], "track": []}
+    low = start
+    for time, following in edges:
+        if start < time < stop:
+            if time - guard > low:
+                windows[state].append((low, time - guard))
+            low, state = time + guard, following
+    if stop > low:
+        windows[state].append((low, stop))
+    return windows
+
+
+def windowed_frequency(edges, windows, minimum_cycles=6):
+    """Mean frequency from rising edges inside the windows, each window counted on its own"""
+    cycles, span = 0, 0.0
+    edges = np.asarray(edges, dtype=float)
+    for low, high in windows:
+        inside = edges[(edges >= low) & (edges < high)]
+        if inside.size >= 2:
+            cycles += inside.size - 1
+            span += inside[-1] - inside[0]
+    if cycles < minimum_cycles:
+        raise measure.MeasureError(f"only {cycles} whole cycles inside the windows")
+    return cycles / span
+
+
+def measure_point(folder, name, point, stop):
+    """Frequency, tank levels and supply current of one oscillator deck's run"""
+    band, vctrl = point
+    start = stop - 2 * T_REFERENCE
+    tank = measure.read_wrdata(os.path.join(folder, f"{name}_tank.txt"), ["p0", "n0"])
+    supply = measure.read_wrdata(os.path.join(folder, f"{name}_supply.txt"), ["i0"])
+    reference = measure.read_wrdata(os.path.join(folder, f"{name}_reference.txt"), ["ref"])
+    time, p, n = tank["time"], tank["p0"], tank["n0"]
+    level = 0.5 * (np.max(reference["ref"]) + np.min(reference["ref"]))
+    windows = state_windows(reference["time"], reference["ref"], level, start, stop)
+    late = time >= start
+    swing = np.max(np.abs(p[late] - n[late]))
+    if swing < MIN_SWING:
+        raise measure.MeasureError(f"{name} (band {band}, vctrl {vctrl:.3f}) "
+                                   f"did not start: {swing:.3f} V peak differential")
+    edges = measure.crossings(time, p - n, 0.0, rising=True)
+    return {
+        "band": band, "vctrl": vctrl,
+        "frequency": measure.frequency(time, p - n, 0.0, start=start),
+        "frequency_track": windowed_frequency(edges, windows["track"]),
+        "frequency_hold": windowed_frequency(edges, windows["hold"]),
+        "amplitude": 0.25 * (np.max(p[late]) - np.min(p[late]) + np.max(n[late]) - np.min(n[late])),
+        "common_mode": float(np.mean(0.5 * (p[late] + n[late]))),
+        "supply_current": float(np.mean(supply["i0"][supply["time"] >= start])),
+    }
+
+
+def simulate(header, netlist, points, folder, name, stop=None):
+    """Run each oscillator in a deck of its own and measure it.
+
+    One deck for all of them would run every oscillator at the time steps of
+    every other one's buffer edges, which made the 32-point deck many times
+    slower than 32 decks of one.
+    """
+    stop = stop or T_STOP
+    print(f"{name}: {len(points)} oscillators, step {STEP * 1e12:.4g} ps, {stop * 1e9:.3g} ns", flush=True)
     results = []
-    for index, (band, vctrl) in enumerate(points):
-        p, n = tank[f"p{index}"], tank[f"n{index}"]
-        swing = np.max(np.abs(p[late] - n[late]))
-        if swing < MIN_SWING:
-            raise measure.MeasureError(f"oscillator {index} (band {band}, vctrl {vctrl:.3f}) "
-                                       f"did not start: {swing:.3f} V peak differential")
-        frequency = measure.frequency(time, p - n, 0.0, start=T_SETTLE)
-        stime = supply["time"]
-        current = np.mean(supply[f"i{index}"][stime >= T_SETTLE])
-        results.append({
-            "band": band, "vctrl": vctrl, "frequency": frequency,
-            "amplitude": 0.25 * (np.max(p[late]) - np.min(p[late]) + np.max(n[late]) - np.min(n[late])),
-            "common_mode": float(np.mean(0.5 * (p[late] + n[late]))),
-            "supply_current": float(current),
-        })
+    seconds = 0.0
+    for index, point in enumerate(points):
+        run_name = f"{name}{index}"
+        log = ngspice.run(deck(header, netlist, [point], run_name, stop), folder, run_name)
+        found = re.findall(r"Total analysis time \(seconds\) =\s*([0-9.eE+-]+)", log)
+        seconds += float(found[-1]) if found else float("nan")
+        results.append(measure_point(folder, run_name, point, stop))
+    print(f"{name}: analysis {seconds:.0f} s", flush=True)
     return results
 
 
@@ -147,6 +248,7 @@ def main():
     parser.add_argument("--bands", help="comma list of bands (default all 16)")
     parser.add_argument("--characterize", action="store_true",
                         help="also measure the gain at mid window and the bias figures")
+    parser.add_argument("--points", help="comma list of band:vctrl points to measure as well, e.g. 7:0.3627")
     args = parser.parse_args()
 
     signoff = signoff_setting()
@@ -173,6 +275,12 @@ def main():
         overlap = measure.band_overlap_pct(low, high) if len(bands) > 1 else float("nan")
         if args.characterize:
             characterize(header, netlist, vdd, folder, results)
+        if args.points:
+            points = [(int(band), float(vctrl)) for band, vctrl in
+                      (point.split(":") for point in args.points.split(","))]
+            for row in simulate(header, netlist, points, folder, "points"):
+                print(f"band {row['band']:2d} at {row['vctrl']:.4f} V: {row['frequency'] / 1e9:.4f} GHz "
+                      f"(tracking {row['frequency_track'] / 1e9:.4f}, holding {row['frequency_hold'] / 1e9:.4f})")
     except (ngspice.SimulationError, measure.MeasureError) as error:
         sys.exit(f"vco bench failed: {error}")
 

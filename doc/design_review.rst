@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and hand calculation against the specification. Each finding below held for the plan. The table gives the failing case, its severity, the fix now in the design, and the test or run that covers it. A run named in the last column that is not built yet says so.
+The plan was reviewed twice before design work, by reading and hand calculation against the specification, and the first loop was reviewed as built. Each finding below held. The table gives the failing case, its severity, the fix now in the design, and the test or run that covers it. A run named in the last column that is not built yet says so.
 
 First review
 ------------
@@ -19,17 +19,17 @@ First review
      - The loop-gain spread of gate-timed pump pulses and an unshaped varactor moves the bandwidth from 1.7 to 7.9 MHz over corners and the Kvco range, with 48 degrees of margin at the top.
      - serious
      - The pump pulse is one high phase of ``div800`` (``pulser``). Pump degeneration and filter resistor are both ``rppd``. The varactor is split into sections biased at different levels. Nominal gain cut to 3.4 MHz.
-     - ``pulser`` block bench prints the pulse width at each corner. The ``model`` bench (bw_mhz, pm_deg at both ends of the lock range) is not built yet.
+     - ``pulser`` block bench prints the pulse width at each corner. The ``model`` bench prints bw_mhz and pm_deg at both ends of the lock range at every corner.
    * - R2
      - Loss of reference counted on ``ref_slow`` in ``clk100`` takes 16 to 18.5 reference cycles.
      - serious
      - ``phase_monitor`` counts ``div400`` between reference edges and raises ``ref_missing`` after 8 counts.
-     - ``phase_monitor`` block bench prints the delay in reference cycles. The model case (lor_cycles) is not built yet.
+     - ``phase_monitor`` block bench prints the delay in reference cycles. The ``model`` bench stops the reference at 8 phases in LOCKED, HELPER and SEARCH at bands 0 and 15 and prints the worst as lor_cycles.
    * - R3
      - A target between two bands at slow never leaves SEARCH, and a dropout during a trial cycles HELPER, HANDOVER and LOCKED forever.
      - serious
      - Successive approximation on one comparator, one neighbour trial, then FAIL. HOLD returns to SEARCH unless lock had been reached. Every state that can stall has a timeout.
-     - Logic bench cases, not built yet.
+     - Logic bench cases: a target between two bands, a target no band reaches (ends in ``cal_fail``), and a dropout in every state.
    * - R4
      - ``cap_wcs`` grows the bank LSB while the varactor does not, and the 0.54 V window at 1.14 V leaves 6 to 23% overlap.
      - serious
@@ -77,7 +77,7 @@ Second review
      - After a reference dropout HELPER lasts 0.5 us, which leaves C1 about 30 MHz off, so hand-over fails twice and SEARCH follows: 11.5 us to lock.
      - serious
      - HELPER lasts 1.5 us after HOLD and after a lost lock. The lock time is taken as the worst of cold start and relock at several reference phases.
-     - Logic bench and ``model`` lock_time_us, not built yet.
+     - Logic bench, and ``model`` lock_time_us over cold starts and relocks at 8 reference phases.
    * - S2
      - ``en`` switches bias and oscillator directly while ``out_en`` still passes the synchroniser, so runt pulses can reach ``out`` on either ``en`` edge.
      - serious
@@ -87,14 +87,82 @@ Second review
      - After hand-over the loop holds the tank edge, and the divider delay drifts about 150 ps from -40 to 125 C, so a 200 ps lock window drops a good lock.
      - moderate
      - The lock window of ``phase_monitor`` is about 1 ns each side. A wrong ratio still leaves it within about seven reference cycles.
-     - ``phase_monitor`` block bench prints the window edges. A model case with a drifting divider delay is not built yet.
+     - ``phase_monitor`` block bench prints the window edges. A model case with a drifting divider delay is not written yet.
    * - S4
      - A timeout in REFERENCE leads to FAIL, so a crystal that starts late never locks.
      - serious
      - REFERENCE and HOLD wait without a timeout, with ``lor`` set.
-     - Logic bench cases with the reference arriving and returning after the longest timeout, not built yet.
+     - Logic bench cases with the reference arriving and returning after the longest timeout.
    * - S5
      - A constant-gm tail current follows 1/(mobility R^2), so the oscillator amplitude and Kpd fall to about 0.68 times at -40 C.
      - serious
-     - Open. The bias bench measures the current from 0.67 to 1.58 times typical over the corners and crossings.
-     - ``bias`` block bench. The bandwidth at both temperature ends with typical and opposite resistors needs the ``model`` bench, not built yet.
+     - Partly. The sampler's switches now take the tank through 150 fF couplings and sit at 0.78 vdd, so their gate drive no longer follows the tank common mode. Kpd moves by -18 % at slow and +9 % at fast, and by -33 % at slow and -40 C, where the tail current itself falls to 0.62 of typical. The tail bias is unchanged.
+     - ``benches/sampler_kpd.py`` on the real oscillator at every corner, crossing and temperature end. The ``model`` bench prints bw_mhz and pm_deg at the corners; the rows at -40 C and 125 C are not in the configuration yet.
+
+Review of the first loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With the pulses off the pump charged ``vctrl`` while the sampler tracked, and its gain with tracked inputs was a fraction of its gain with held ones.
+     - serious
+     - The pump keeps tails that are always on, now cascoded, because the held common mode moves about 8 mV/ps with the tank phase and plain tails turned it into output current. The plain form with tails switched by the pulse was built and measured worse (gm ratio 0.83 at typical), because its sources float between pulses. There is no trim loop.
+     - ``pump_tracking`` bench and the rows ``pump_tracking_charge`` (at most 0.5 fC) and ``pump_tracking_gm`` (0.9 to 1.1) at every corner. The planted fault ``pump_steering_swapped`` is caught by the first.
+   * - L2
+     - The divider fails below the oscillator's top frequency at slow.
+     - serious
+     - Open. With the output buffer's real clock the first TSPC stage divides to 5.97 GHz at slow against 7.07 GHz at band 0 with ``vctrl`` at vdd. With an ideal full-swing clock it reaches 7.0 GHz, still short of 7.78 GHz, and a lower top band cannot close a gap that size. A current-mode first stage is the remaining remedy.
+     - ``divider_margin`` bench and its row (at least 10 %) at every corner. Logic bench case with ``out_of_window`` raised during a trial.
+   * - L3
+     - At slow the first pulses after the gate opens shrink to 7.6 % of a period, and the bench drove the gate from an ideal clock.
+     - serious
+     - The gate bench now drives ``clk_cmos`` from the real output buffer on a tank-like source, with both ``en`` edges. The gate's driver was resized for that clock.
+     - ``gate`` bench at every corner.
+   * - L4
+     - The oscillator bench loaded the tank unlike the loop, which ran 25 to 113 MHz higher.
+     - moderate
+     - The bench carries the real sampler with its dummies and reference, the output buffer's input and the wire loads, with its bias from the bias block. It now reads within 5 MHz of the loop bench's fitted points at every corner.
+     - ``vco`` bench at every corner.
+   * - L5
+     - The settling run stepped the reference before the loop had settled.
+     - moderate
+     - The settling run stops every two reference cycles and steps the reference once the spread has stayed within 0.3 ps for 16 reference cycles, or at 1 us.
+     - ``loop`` bench prints ``settling_wait_ns`` and ``settling_before_step_ps``, and ``step_error_pct`` against the model's answer to the same step.
+   * - L6
+     - The package and the decoupling resonate near 500 MHz with a Q near 16.
+     - moderate
+     - Half of the 100 pF of decoupling sits behind 3 Ohm of ``rppd``.
+     - The transistor run prints ``transistor_vdd_ripple_mv``.
+   * - L7
+     - The loop gain was centred on the planned Kvco and Kpd, not on the measured ones.
+     - serious
+     - The pump's gm is re-centred on the Kpd measured on the real oscillator.
+     - ``model`` bench: bw_mhz and pm_deg at both ends of the lock range, at every corner.
+   * - L8
+     - Regulating the tail current does not hold Kpd, because the switch's Ron C sets the held swing as much as the tank amplitude does.
+     - serious
+     - Partly, as S5. The switches' gate drive no longer follows the tank common mode. The cold slow crossing still loses a third of Kpd through the tail current.
+     - ``benches/sampler_kpd.py`` at every corner, crossing and temperature end.
+   * - L9
+     - The spur bench could not start close enough to lock.
+     - serious
+     - Belongs to the spur bench, which comes with the layout of the sampler and reference buffer.
+     - Not built yet.
+   * - L10
+     - ``rst_n`` bypassed the shut-down order, so ``gate_reset`` could cut the output at any phase.
+     - serious
+     - ``gate_reset`` closes the gate through the synchroniser's input, exactly as a falling ``out_en`` does, and clears the stored state directly only while the clock is stopped. Power is held by ``en``, ``keep_on`` or the gate's open latch through a kit OR gate.
+     - ``gate`` bench applies ``gate_reset`` with and without ``en`` at 16 output phases; the logic bench checks the order of ``out_en``, ``gate_reset`` and ``keep_on``, and the planted fault ``logic_gate_reset_early`` is caught there.
+   * - L11
+     - The spur bench overran CI.
+     - moderate
+     - Belongs to the spur bench.
+     - Not built yet.

@@ -1,6 +1,6 @@
 * alsspll analog top level
 .subckt alsspll xo en out band0 band1 band2 band3 ss_en helper_en monitor_en preset out_en
-+ gate_reset clk100 ref_slow ref_missing in_window above_mid out_of_window vdd vss
++ gate_reset clk100 ref_slow ref_missing in_window above_mid out_of_window keep_on vdd vss
 
 * logic output drivers
 Xbuf_b0 band0_d band0 vdd vss sg13g2_buf_1
@@ -14,8 +14,13 @@ Xbuf_pr preset_d preset vdd vss sg13g2_buf_1
 Xbuf_oe out_en_d out_en vdd vss sg13g2_buf_1
 Xbuf_gr gate_reset_d gate_reset vdd vss sg13g2_buf_1
 
+* analog power enable
+* The open output gate holds power on its own, so the gate always closes before
+* the clock stops.
+Xpower power_en en keep_on gate_open vdd vss sg13g2_or3_1
+
 * bias and reference
-Xbias en preset_d ibias_vco ibias_buffer ibias_ss ibias_helper vmid vb_xo vdd vss bias
+Xbias power_en preset_d ibias_vco ibias_buffer ibias_ss ibias_helper vmid vb_xo vdd vss bias
 Xref xo ref vb_xo vdd vss ref_buffer
 
 * sub-sampling path
@@ -35,8 +40,8 @@ Xmonitor vctrl vmid monitor_en_d above_mid out_of_window vdd vss tune_monitor
 
 * output and divider
 Xoutbuf tank_p tank_n ibias_buffer clk_cmos vdd vss output_buffer
-Xgate clk_cmos out_en_d gate_reset_d out vdd vss clock_gate
-Xdivider clk_cmos en div800 div400 fb clk100 vdd vss divider
+Xgate clk_cmos out_en_d gate_reset_d out gate_open vdd vss clock_gate
+Xdivider clk_cmos power_en div800 div400 fb clk100 vdd vss divider
 Xphase ref fb div400 ref_slow ref_missing in_window vdd vss phase_monitor
 
 * supply decoupling, 100 pF
@@ -50,16 +55,20 @@ XCd7 vdd vss cap_cmim w=58u l=58u
 XCd8 vdd vss cap_cmim w=58u l=58u
 XCd9 vdd vss cap_cmim w=58u l=58u
 XCd10 vdd vss cap_cmim w=58u l=58u
-XCd11 vdd vss cap_cmim w=58u l=58u
-XCd12 vdd vss cap_cmim w=58u l=58u
-XCd13 vdd vss cap_cmim w=58u l=58u
-XCd14 vdd vss cap_cmim w=58u l=58u
-XCd15 vdd vss cap_cmim w=58u l=58u
-XCd16 vdd vss cap_cmim w=58u l=58u
-XCd17 vdd vss cap_cmim w=58u l=58u
-XCd18 vdd vss cap_cmim w=58u l=58u
-XCd19 vdd vss cap_cmim w=58u l=58u
-XCd20 vdd vss cap_cmim w=58u l=58u
+
+* Half the decoupling sits behind 3 Ohm, about sqrt(L/C) of the 1 nH package
+* against 100 pF, so the supply resonance near 500 MHz is damped.
+XRdamp vdd vdd_damped vss rppd w=50u l=0.58u  ; 3.0 Ohm
+XCd11 vdd_damped vss cap_cmim w=58u l=58u
+XCd12 vdd_damped vss cap_cmim w=58u l=58u
+XCd13 vdd_damped vss cap_cmim w=58u l=58u
+XCd14 vdd_damped vss cap_cmim w=58u l=58u
+XCd15 vdd_damped vss cap_cmim w=58u l=58u
+XCd16 vdd_damped vss cap_cmim w=58u l=58u
+XCd17 vdd_damped vss cap_cmim w=58u l=58u
+XCd18 vdd_damped vss cap_cmim w=58u l=58u
+XCd19 vdd_damped vss cap_cmim w=58u l=58u
+XCd20 vdd_damped vss cap_cmim w=58u l=58u
 
 * wire loads
 XWref ref vss cparasitic c=20f  ; reference to sampler, pulser, pfd and monitor

@@ -15,8 +15,8 @@ XC1e plate vss cap_cmim w=58u l=58u
 XC2 vctrl vss cap_cmim w=33.6u l=33.6u  ; 1.7 pF, pole at 10 MHz
 
 * preset switches to vmid
-XMp1 plate preset vmid vss sg13_lv_nmos w=20u l=0.13u ng=4 as=3.4p ad=3.4p ps=28u pd=28u  ; C1 to vmid in 50 ns at Vgs 0.57 V
-XMp2 vctrl preset vmid vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; C2 alone, small off leakage
+XMp1 plate preset vmid vss sg13_lv_nmos w=60u l=0.13u ng=12 as=10.2p ad=10.2p ps=84u pd=84u  ; C1 to vmid within 50 ns at Vgs 0.57 V, slow and cold included
+XMp2 vctrl preset vmid vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u  ; C2 alone, small off leakage
 
 * wire loads
 XW1 vctrl vss cparasitic c=15f  ; run to the varactor and both pumps

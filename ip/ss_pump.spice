@@ -23,17 +23,25 @@ XMND casn casn vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.
 XCNB casn vss cap_cmim w=5u l=5u ; 40 fF
 
 * degenerated input pair
-* The tails run all the time, so the pair has settled from tracking before the
-* pulse, and the sum of both drain currents never carries the signal.
+* The tails run all the time, so the sources never float and the pair has
+* settled from tracking before the pulse.
 XM1 fold_p sample_p source_p vss sg13_lv_nmos w=4u l=0.3u ng=2 as=0.76p ad=0.68p ps=4.76u pd=4.68u ; bootstrapped, small input capacitance
 XM2 fold_n sample_n source_n vss sg13_lv_nmos w=4u l=0.3u ng=2 as=0.76p ad=0.68p ps=4.76u pd=4.68u
-XRD source_p source_n vss rppd w=0.5u l=60u ; 32 kOhm, sets gm near 20 uA/V with the pair's 1/gm
-XMT1 source_p ibias vss vss sg13_lv_nmos w=4u l=2u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 10 uA
-XMT2 source_n ibias vss vss sg13_lv_nmos w=4u l=2u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRD source_p source_n vss rppd w=0.5u l=107u ; 55 kOhm, about 12.5 uA/V with the pair's 2/gm, so the loop is centred on the 27.5 mV/ps that the detector gives in the loop
+
+* cascoded tails
+* The output is one side's current, so a tail that moves with its drain turns
+* the held common mode into output current. The held common mode sits near
+* 0.95 V and moves about 8 mV/ps with the tank phase. Plain 2u tails turned it
+* into 3.5 uA/V of output current, the cascodes into about 0.2 uA/V. They need
+* about 0.85 V of input common mode at slow.
+XMT1 tail_p ibias vss vss sg13_lv_nmos w=4u l=2u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 10 uA
+XMT2 tail_n ibias vss vss sg13_lv_nmos w=4u l=2u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMKT1 source_p casn tail_p vss sg13_lv_nmos w=4u l=0.5u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as the sink cascodes
+XMKT2 source_n casn tail_n vss sg13_lv_nmos w=4u l=0.5u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * folded cascodes
-* Folding keeps the pair's drains near vdd, because its sources sit only about
-* 0.25 V above vss and vctrl goes down to 0.3 V.
+* Folding keeps the pair's drains near vdd, because vctrl goes down to 0.3 V.
 XMF1 fold_p bias_p vdd vdd sg13_lv_pmos w=20u l=1u ng=5 as=4.08p ad=2.72p ps=8.16u pd=5.44u ; 25 uA, 15 uA left with the pair balanced; 4u fingers as the reference
 XMF2 fold_n bias_p vdd vdd sg13_lv_pmos w=20u l=1u ng=5 as=4.08p ad=2.72p ps=8.16u pd=5.44u
 XMC1 out_p casp fold_p vdd sg13_lv_pmos w=4u l=0.3u ng=2 as=0.76p ad=0.68p ps=4.76u pd=4.68u

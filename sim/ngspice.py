@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import corners  # noqa: E402
@@ -17,9 +18,13 @@ class SimulationError(RuntimeError):
 
 
 def prepare(folder):
+    # Runs share a folder from several threads, so the file is replaced whole.
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+    path = os.path.join(folder, ".spiceinit")
+    staged = f"{path}.{os.getpid()}.{threading.get_ident()}"
+    with open(staged, "w") as handle:
         handle.write(corners.spiceinit())
+    os.replace(staged, path)
 
 
 def run(deck_text, folder, name="deck", timeout=3600):

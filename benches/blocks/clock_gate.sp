@@ -22,7 +22,7 @@ Vreset reset_source 0 pwl(0 {vdd} 0.5n {vdd} 0.53n 0)
 Xreset reset reset_source vdd vss sg13g2_buf_1
 
 * block and load
-Xdut clk_cmos out_en reset out vdd vss clock_gate
+Xdut clk_cmos out_en reset out open vdd vss clock_gate
 Xload out vss cap_cmim w=8.2u l=8.2u
 
 .option method=trap

@@ -23,7 +23,7 @@ Vreset reset_source 0 pwl(0 {held*vdd} 3n {held*vdd} 3.03n 0)
 Xreset reset reset_source vdd vss sg13g2_buf_1
 
 * block and load
-Xdut clk_cmos out_en reset out vdd vss clock_gate
+Xdut clk_cmos out_en reset out open vdd vss clock_gate
 Xload out vss cap_cmim w=8.2u l=8.2u
 
 * stored open state at power-up

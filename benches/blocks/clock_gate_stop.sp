@@ -24,7 +24,7 @@ Vreset reset_source 0 pwl(0 {vdd} 0.3n {vdd} 0.33n 0 {reset_rise} 0 {reset_rise+
 Xreset reset reset_source vdd vss sg13g2_buf_1
 
 * block and load
-Xdut clk_cmos out_en reset out vdd vss clock_gate
+Xdut clk_cmos out_en reset out open vdd vss clock_gate
 Xload out vss cap_cmim w=8.2u l=8.2u
 
 .option method=trap

@@ -1,7 +1,7 @@
-output_buffer testbench: tank sine through 50 Ohm, clk_cmos into 71 fF
+output_buffer testbench: tank sine through 50 Ohm, clk_cmos into the gate, first tspc_stage and wire
 .include $ROOT/ip/output_buffer.spice
 
-.param freq=6.4g amp=0.5 common=0.65 rsource=50
+.param freq=6.4g amp=0.55 rsource=50
 
 * supply and bias
 Vdd vdd 0 {vdd}
@@ -9,8 +9,8 @@ Vss vss 0 0
 Ibias 0 ibias 20u
 
 * tank stand-in, sensed at the pins
-Vtp source_p 0 sin({common} {amp} {freq})
-Vtn source_n 0 sin({common} {-amp} {freq})
+Vtp source_p 0 sin({0.57*vdd} {amp} {freq})
+Vtn source_n 0 sin({0.57*vdd} {-amp} {freq})
 Rtp source_p sense_p {rsource}
 Rtn source_n sense_n {rsource}
 Vsp sense_p tank_p 0
@@ -19,7 +19,7 @@ Vsn sense_n tank_n 0
 * block and loads: first tspc_stage, clock_gate, wire
 Xdut tank_p tank_n ibias clk_cmos vdd vss output_buffer
 XLtspc clk_cmos vss cap_cmim w=3.75u l=3.75u
-XLgate clk_cmos vss cap_cmim w=5.1u l=5.1u
+XLgate clk_cmos vss cap_cmim w=7u l=7u
 XLwire clk_cmos vss cparasitic c=10f
 
 .option method=trap
@@ -31,12 +31,12 @@ let high = 0.9 * supply
 let level20 = 0.2 * supply
 let level80 = 0.8 * supply
 
-* cases: 6.4 GHz at 0.5 and 0.3 V, then 6.9 GHz
+* cases: 6.4 GHz at 0.55 and 0.3 V, then 7.1 GHz
 foreach case 1 2 3 4
   if $case = 1
     let f = 6.4e9
-    let a = 0.5
-    set tag = f6400_a500
+    let a = 0.55
+    set tag = f6400_a550
   end
   if $case = 2
     let f = 6.4e9
@@ -44,22 +44,25 @@ foreach case 1 2 3 4
     set tag = f6400_a300
   end
   if $case = 3
-    let f = 6.9e9
-    let a = 0.5
-    set tag = f6900_a500
+    let f = 7.1e9
+    let a = 0.55
+    set tag = f7100_a550
   end
   if $case = 4
-    let f = 6.9e9
+    let f = 7.1e9
     let a = 0.3
-    set tag = f6900_a300
+    set tag = f7100_a300
   end
   alterparam freq = $&f
   alterparam amp = $&a
   reset
   let period = 1 / f
-  let step = period / 200
-  let stop = 24 * period
-  let start = 14 * period
+  let step = period / 100
+
+  * Measure only after 25 ns, because the AC-coupled driver and output
+  * inverter settle their bias with time constants of 10 to 15 ns.
+  let start = 25e-9
+  let stop = start + 11 * period
   echo "running $tag"
   tran $&step $&stop 0 $&step
 

@@ -36,16 +36,16 @@ Rtn1 srcn1 tank_n1 {rtank}
 Rtp2 srcp2 tank_p2 {rtank}
 Rtn2 srcn2 tank_n2 {rtank}
 
-* load the samplers with the pump input
+* load the samplers with the pump input, as the dummies copy it
 X0 ref0 tank_p0 tank_n0 sample_p0 sample_n0 vdd0 0 sampler
 X1 ref1 tank_p1 tank_n1 sample_p1 sample_n1 vdd1 0 sampler
 X2 ref2 tank_p2 tank_n2 sample_p2 sample_n2 vdd1 0 sampler
-XLP0 sample_p0 0 cap_cmim w=1.365u l=1.365u
-XLN0 sample_n0 0 cap_cmim w=1.365u l=1.365u
-XLP1 sample_p1 0 cap_cmim w=1.365u l=1.365u
-XLN1 sample_n1 0 cap_cmim w=1.365u l=1.365u
-XLP2 sample_p2 0 cap_cmim w=1.365u l=1.365u
-XLN2 sample_n2 0 cap_cmim w=1.365u l=1.365u
+XLP0 sample_p0 0 cap_cmim w=1.855u l=1.855u
+XLN0 sample_n0 0 cap_cmim w=1.855u l=1.855u
+XLP1 sample_p1 0 cap_cmim w=1.855u l=1.855u
+XLN1 sample_n1 0 cap_cmim w=1.855u l=1.855u
+XLP2 sample_p2 0 cap_cmim w=1.855u l=1.855u
+XLN2 sample_n2 0 cap_cmim w=1.855u l=1.855u
 
 * start copy 0 from a full-scale held value to show settling
 .ic v(sample_p0)=1.05 v(sample_n0)=0.25

@@ -2,7 +2,8 @@ ss_pump block testbench
 .include $ROOT/ip/ss_pump.spice
 .include $STDCELL
 .option method=trap
-.param cm=0.65 vhigh={vdd-0.3}
+* held common mode of the real sampler (pump_tracking bench)
+.param cm=0.95 vhigh={vdd-0.3}
 
 * pulse and pulse_b through two kit inverters each
 .subckt drive pulse pulse_b vdd vss
@@ -105,8 +106,11 @@ XC12 c12 0 cap_cmim w=129u l=129u
 
 .control
 run
-ac lin 1 1g 1g
-let cin_ff = -imag(i(vp3))/(2*pi*1e9)*1e15
+* input load at the tank frequency, which the sampler's dummies copy
+ac lin 1 6.4g 6.4g
+let cin_ff = -imag(i(vp3))/(2*pi*6.4e9)*1e15
+let gin_us = -real(i(vp3))*1e6
 echo "cin_ff = $&cin_ff"
+echo "gin_us = $&gin_us"
 .endc
 .end

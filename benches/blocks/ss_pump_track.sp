@@ -2,7 +2,8 @@ ss_pump tracked tank input testbench
 .include $ROOT/ip/ss_pump.spice
 .include $STDCELL
 .option method=trap
-.param cm=0.65 amplitude=0.4 ftank=6.4g hold=3.125n period=5n start=1n
+* held common mode of the real sampler, peaks at 1.2 V
+.param cm=0.95 amplitude=0.25 ftank=6.4g hold=3.125n period=5n start=1n
 
 * tank sine that freezes for the hold
 * Hold starts at start + k period and lasts 20 tank cycles, so the track phase
@@ -39,7 +40,7 @@ XP sample_p sample_n pulse pulse_b ibias vctrl vdd vss ss_pump
 Vdd vdd 0 {vdd}
 Vbias vdd_bias 0 {vdd}
 
-* held differential -20, 0, +20 mV, pulse 0.3 ns after the hold starts
+* held differential -12.5, 0, +12.5 mV, pulse 0.3 ns after the hold starts
 X1 c1 vdd 0 vdd_bias cell angle=-0.025 delay=0.3n
 X2 c2 vdd 0 vdd_bias cell angle=0 delay=0.3n
 X3 c3 vdd 0 vdd_bias cell angle=0.025 delay=0.3n
@@ -49,7 +50,7 @@ X4 c4 vdd 0 vdd_bias cell angle=-0.025 delay=1.25n
 X5 c5 vdd 0 vdd_bias cell angle=0 delay=1.25n
 X6 c6 vdd 0 vdd_bias cell angle=0.025 delay=1.25n
 
-* output always on vctrl, held +20 mV, for the settling waveform
+* output always on vctrl, held +12.5 mV, for the settling waveform
 XT7 sp7 sn7 0 tank_hold angle=0.025
 Ib7 vdd_bias ib7 20u
 Vc7 c7 0 0.6

@@ -1,0 +1,270 @@
+"""Divider margin over the oscillator's top frequency"""
+import argparse
+import os
+import re
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "sim"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import corners  # noqa: E402
+import measure  # noqa: E402
+import ngspice  # noqa: E402
+import vco as vco_bench  # noqa: E402
+
+# The oscillator runs until its varactor and tail bias have settled, so the
+# top frequency is the one the loop holds, not the start-up one.
+OSCILLATOR_STOP = 42e-9
+# The output buffer's AC-coupled driver sets its duty cycle over about 25 ns,
+# so the count starts after 30 ns.
+WARM_TIME = 30e-9
+COUNTED_CYCLES = 64
+RATIOS = {"div400": 16, "fb": 32}
+STEPS_PER_CYCLE = 50
+BISECTION_STEPS = 7
+BRACKET = (0.6, 1.4)
+F_NOMINAL = 6.4e9
+CELLS = ("bias", "output_buffer", "tspc_stage")
+DIVIDER = os.path.join(ROOT, "ip", "divider.spice")
+STAGE_NODES = ("d3200", "d1600", "d800", "d400")
+
+
+def setting(args):
+    """Corner, header, netlist, vdd and run folder, under signoff or from the command line"""
+    signoff = vco_bench.signoff_setting()
+    if signoff:
+        return signoff
+    corner = args.corner
+    netlist = [os.path.join(ROOT, "ip", cell + ".spice") for cell in ("vco", "coil", "sampler") + CELLS]
+    folder = os.path.abspath(args.folder or os.path.join(ROOT, "runs", "divider_margin", corner))
+    return corner, corners.header(corner), netlist, corners.CORNERS[corner][1], folder
+
+
+def divider_deck(header, netlist, frequency, common, amplitude, name):
+    """Tank-like sines through the output buffer into the divider and the clock gate"""
+    period = 1.0 / frequency
+    stop = (warm_cycles(frequency) + COUNTED_CYCLES + 2 * max(RATIOS.values()) + 1) * period
+    step = period / STEPS_PER_CYCLE
+    paths = [corners.STDCELL] + list(netlist) + [DIVIDER]
+    holds = ["clk_cmos"] + [f"xdivider.{node}" for node in STAGE_NODES]
+    lines = [f"divider margin, {frequency / 1e9:.4f} GHz", header.rstrip()]
+    lines += [f".include {path}" for path in paths]
+    lines += [
+        "",
+        "* supplies, the divider on its own",
+        "VDD vdd 0 {vdd}",
+        "VDIVIDER vdivider 0 {vdd}",
+        "",
+        "* tank stand-in at the oscillator's common mode and swing, 50 Ohm a side",
+        f"VTP source_p 0 sin({common:.4f} {amplitude:.4f} {frequency:.6g} 0 0 0)",
+        f"VTN source_n 0 sin({common:.4f} {-amplitude:.4f} {frequency:.6g} 0 0 0)",
+        "XRP source_p tank_p 0 rppd w=10u l=1.8u",
+        "XRN source_n tank_n 0 rppd w=10u l=1.8u",
+        "XWTP tank_p 0 cparasitic c=8f",
+        "XWTN tank_n 0 cparasitic c=8f",
+        "",
+        "* bias block, its other outputs into diodes like their consumers' own",
+        "XBIAS vdd 0 ibias_vco ibuffer ibias_ss ibias_helper vmid vb_xo vdd 0 bias",
+    ]
+    lines += [f"XD{index} {node} {node} 0 0 sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u"
+              for index, node in enumerate(("ibias_vco", "ibias_ss", "ibias_helper"))]
+    lines += [
+        "",
+        "* output buffer into the divider, the clock gate's input and their wire",
+        "XBUFFER tank_p tank_n ibuffer clk_cmos vdd 0 output_buffer",
+        "XWCLK clk_cmos 0 cparasitic c=10f",
+        "XGATE clk_cmos 0 cap_cmim w=5.1u l=5.1u",
+        "VEN en_source 0 pwl(0 0 0.2n 0 0.22n {vdd})",
+        "XEN en en_source vdd 0 sg13g2_buf_1",
+        "XDIVIDER clk_cmos en div800 div400 fb clk100 vdivider 0 divider",
+        "",
+        "* loads of the divider outputs",
+        "XL800 l800 div800 vdd 0 sg13g2_inv_1",
+        "XL400 l400 div400 vdd 0 sg13g2_inv_1",
+        "XLFB1 lfb1 fb vdd 0 sg13g2_inv_1",
+        "XLFB2 lfb2 fb vdd 0 sg13g2_inv_1",
+        "XL100 l100 clk100 vdd 0 sg13g2_inv_1",
+        "XW800 div800 0 cparasitic c=10f",
+        "XW400 div400 0 cparasitic c=10f",
+        "XWFB fb 0 cparasitic c=10f",
+        "XW100 clk100 0 cparasitic c=10f",
+        "",
+        "* Hold the clock and the stage outputs low in the operating point only,",
+        "* because a clock at mid-supply leaves the TSPC loops metastable.",
+    ]
+    lines += [f"BSTART{index} {node} 0 i=time > 0 ? 0 : v({node})" for index, node in enumerate(holds)]
+    vectors = "v(clk_cmos) v(div400) v(fb) i(VDIVIDER)"
+    lines += [
+        ".option method=trap",
+        ".control",
+        f"save {vectors}",
+        f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+        "rusage time tranpoints",
+        f"wrdata {name}.txt {vectors}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", stop
+
+
+def warm_cycles(frequency):
+    return int(np.ceil(WARM_TIME * frequency))
+
+
+def cycles_between(output_edges, period):
+    """Input cycles in each interval between successive output edges.
+
+    The input runs at a fixed frequency, so each interval is rounded to whole
+    input periods. Counting clock edges inside each interval instead misread
+    an output edge that sat within a few picoseconds of a clock edge, as the
+    output's delay drifted while the buffer settled.
+    """
+    output_edges = np.asarray(output_edges, dtype=float)
+    if not period > 0:
+        raise measure.MeasureError("the input period must be above zero")
+    return [int(count) for count in np.rint(np.diff(output_edges) / period)]
+
+
+def count_outputs(data, vdd, period, warm):
+    """Clock edges over the counted cycles, and input cycles in each period of the divided outputs.
+
+    The count starts half a period before the first clock edge after the
+    warm-up, so no clock edge sits on its bounds. Each output is judged over
+    COUNTED_CYCLES / ratio of its own periods, from its first rising edge in
+    the window.
+    """
+    time = data["time"]
+    clock = measure.crossings(time, data["clk_cmos"], vdd / 2, rising=True)
+    later = clock[clock >= warm * period]
+    if later.size == 0:
+        raise measure.MeasureError("the clock has no edge after the warm-up")
+    start = later[0] - 0.5 * period
+    stop = start + COUNTED_CYCLES * period
+    counts = {"clk_cmos": measure.count_edges(time, data["clk_cmos"], vdd / 2, start, stop)}
+    for name, ratio in RATIOS.items():
+        edges = measure.crossings(time, data[name], vdd / 2, rising=True)
+        edges = edges[edges >= start][:COUNTED_CYCLES // ratio + 1]
+        counts[name] = cycles_between(edges, period)
+    return counts
+
+
+def divides(counts, cycles=COUNTED_CYCLES):
+    """True when the clock shows every input cycle and each output period holds exactly its ratio of them"""
+    missing = [name for name in ("clk_cmos",) + tuple(RATIOS) if name not in counts]
+    if missing:
+        raise measure.MeasureError("no count for " + ", ".join(missing))
+    if any(cycles % ratio for ratio in RATIOS.values()):
+        raise measure.MeasureError(f"{cycles} cycles is not a whole number of output cycles")
+    if counts["clk_cmos"] != cycles:
+        return False
+    return all(list(counts[name]) == [ratio] * (cycles // ratio) for name, ratio in RATIOS.items())
+
+
+def bisect(works, low, high, steps):
+    """Highest working frequency found by a bisection of fixed length.
+
+    works(low) is taken as true and works(high) as false; the result is the
+    last working midpoint, or low when none worked, with every trial made.
+    """
+    if not 0 < low < high:
+        raise measure.MeasureError(f"bisection needs 0 < low < high, got {low:g} and {high:g}")
+    if steps < 1 or int(steps) != steps:
+        raise measure.MeasureError("the bisection needs a whole number of steps, at least one")
+    trials = []
+    for _ in range(int(steps)):
+        middle = 0.5 * (low + high)
+        passed = bool(works(middle))
+        trials.append((middle, passed))
+        if passed:
+            low = middle
+        else:
+            high = middle
+    return low, high, trials
+
+
+def margin_pct(f_divider, f_oscillator):
+    if not (np.isfinite(f_divider) and np.isfinite(f_oscillator)) or f_oscillator <= 0 or f_divider < 0:
+        raise measure.MeasureError("frequencies must be finite, the oscillator's above zero")
+    return 100.0 * (f_divider / f_oscillator - 1.0)
+
+
+def analysis_seconds(log):
+    found = re.findall(r"Total analysis time \(seconds\) =\s*([0-9.eE+-]+)", log)
+    if not found:
+        raise measure.MeasureError("ngspice printed no analysis time")
+    return float(found[-1])
+
+
+class Divider:
+    """Runs of the divider path at one corner"""
+
+    def __init__(self, header, netlist, vdd, folder, common, amplitude):
+        self.header, self.netlist, self.vdd, self.folder = header, netlist, vdd, folder
+        self.common, self.amplitude = common, amplitude
+        self.runs = 0
+        self.seconds = 0.0
+
+    def run(self, frequency):
+        name = f"divider{self.runs}"
+        self.runs += 1
+        text, stop = divider_deck(self.header, self.netlist, frequency, self.common, self.amplitude, name)
+        log = ngspice.run(text, self.folder, name)
+        self.seconds += analysis_seconds(log)
+        data = measure.read_wrdata(os.path.join(self.folder, name + ".txt"),
+                                   ["clk_cmos", "div400", "fb", "current"])
+        period = 1.0 / frequency
+        warm = warm_cycles(frequency)
+        counts = count_outputs(data, self.vdd, period, warm)
+        start = warm * period
+        power = -measure.mean_power(data["time"], np.full(data["time"].shape, self.vdd), data["current"],
+                                    start, start + COUNTED_CYCLES * period)
+        passed = divides(counts)
+        print(f"{name}: {frequency / 1e9:.4f} GHz, clk_cmos {counts['clk_cmos']} edges in {COUNTED_CYCLES} cycles, "
+              f"clock cycles in each div400 period {counts['div400']}, in each fb period {counts['fb']}, "
+              f"{'divides' if passed else 'fails'}, divider {power * 1e3:.2f} mW", flush=True)
+        return passed, power
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="typ_1p20V_27C", choices=sorted(corners.CORNERS))
+    parser.add_argument("--folder", help="run folder (default runs/divider_margin/CORNER)")
+    args = parser.parse_args()
+    corner, header, netlist, vdd, folder = setting(args)
+    os.makedirs(folder, exist_ok=True)
+    print(f"corner {corner}, vdd {vdd:.3f} V", flush=True)
+
+    try:
+        # run the oscillator at its top: band 0, vctrl at vdd, the loop's loads
+        top = vco_bench.simulate(header, [path for path in netlist if "tspc_stage" not in path],
+                                 [(0, vdd)], folder, "oscillator", OSCILLATOR_STOP)[0]
+        f_oscillator = top["frequency"]
+        print(f"oscillator at band 0, vctrl {vdd:.3f} V: {f_oscillator / 1e9:.4f} GHz, "
+              f"common mode {top['common_mode']:.3f} V, amplitude {top['amplitude']:.3f} V", flush=True)
+
+        # measure the divider's power at 6.4 GHz, then bisect for its top
+        divider = Divider(header, netlist, vdd, folder, top["common_mode"], top["amplitude"])
+        nominal, power = divider.run(F_NOMINAL)
+        if not nominal:
+            print("the divider fails at 6.4 GHz", flush=True)
+        low, high = BRACKET[0] * f_oscillator, BRACKET[1] * f_oscillator
+        f_divider, f_failed, trials = bisect(lambda frequency: divider.run(frequency)[0], low, high,
+                                             BISECTION_STEPS)
+        if not any(passed for _, passed in trials) and not divider.run(low)[0]:
+            raise measure.MeasureError(f"the divider fails at {low / 1e9:.3f} GHz, the bottom of the bracket")
+        margin = margin_pct(f_divider, f_oscillator)
+    except (ngspice.SimulationError, measure.MeasureError) as error:
+        sys.exit(f"divider_margin bench failed: {error}")
+
+    print(f"divider analysis {divider.seconds:.0f} s over {divider.runs} runs")
+    print(f"f_osc_ghz = {f_oscillator / 1e9:.4f}")
+    print(f"f_div_ghz = {f_divider / 1e9:.4f}")
+    print(f"f_div_fail_ghz = {f_failed / 1e9:.4f}")
+    print(f"divider_power_mw = {power * 1e3:.3f}")
+    print(f"divider_margin_pct = {margin:.2f}")
+
+
+if __name__ == "__main__":
+    main()

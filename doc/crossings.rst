@@ -1,0 +1,122 @@
+Crossings
+=========
+
+Each block's own bench in ``benches/blocks/`` was run once outside CI at the four crossings of the specification's ranges that the sign-off corners leave out: slow transistors at -40 C, fast transistors at 125 C and 1.14 V, and the passives against the transistors at 125 C and 1.14 V. ``make crossings`` runs them. The figures below are from the schematic, from one run of each bench at each crossing with the commands of ``make crossings`` (run folders ``runs/me/crossings/BLOCK/CORNER``). The sampler's detector gain on the real oscillator comes from ``benches/sampler_kpd.py`` (run folders ``runs/kpd/final``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 15 15 15 15
+
+   * - Block
+     - Figure
+     - slow, -40 C
+     - fast, 125 C
+     - fast, wcs passives
+     - slow, bcs passives
+   * - ref_buffer
+     - delay from the crystal's crossing at 0.6 V pp, ps
+     - 600
+     - -137
+     - -129
+     - 292
+   * - ref_buffer
+     - ``ref`` rise, ps / high time, ns
+     - 23 / 3.57
+     - 27 / 4.11
+     - 27 / 4.11
+     - 28 / 4.14
+   * - sampler
+     - slope at lock on an ideal tank, mV/ps
+     - 18.4
+     - 22.0
+     - 21.6
+     - 19.8
+   * - sampler
+     - Kpd on the real oscillator, mV/ps (typical 36.1)
+     - 24.3
+     - 35.3
+     - 32.5
+     - 35.0
+   * - pulser
+     - pulse width, ns (0.625 nominal)
+     - 0.622
+     - 0.618
+     - 0.618
+     - 0.621
+   * - loop_filter
+     - preset from 0.1 V to ``vmid`` minus 10 mV, ns
+     - 35.5
+     - 9.4
+     - 11.4
+     - 14.5
+   * - vco
+     - band 8 at mid-window, GHz / tail, mA
+     - 6.410 / 2.45
+     - 6.292 / 2.99
+     - 6.112 / 3.07
+     - 6.590 / 2.49
+   * - bias
+     - output current, uA (typical 19.6)
+     - 13.2
+     - 30.9
+     - 23.3
+     - 30.1
+   * - tspc_stage
+     - divides 8 GHz
+     - no
+     - yes
+     - yes
+     - no
+   * - divider
+     - tank edge to ``fb``, ps
+     - 1234
+     - 777
+     - 793
+     - 1188
+   * - clock_gate
+     - first pulse on the block bench's kit-inverter clock, % of a period
+     - 31.8
+     - 46.6
+     - 46.5
+     - 41.7
+   * - pfd
+     - reset pulse, ps / gain at 5 ps
+     - 688 / 0.98
+     - 455 / 1.01
+     - 459 / 1.01
+     - 701 / 0.99
+   * - helper_pump
+     - up and down mismatch, % / leakage off, pA
+     - 4.3 / 1.5
+     - 3.6 / 1229
+     - 3.6 / 1230
+     - 4.1 / 975
+   * - helper_pump
+     - charge error of a 100 ps pulse, %
+     - 103
+     - 37
+     - 37
+     - 104
+   * - tune_monitor
+     - window trips, V / slowest response, ns
+     - 0.287, 0.854 / 27
+     - 0.286, 0.852 / 16
+     - 0.286, 0.853 / 20
+     - 0.286, 0.851 / 16
+   * - phase_monitor
+     - lock window, ns / ``ref_missing`` after the last edge, reference cycles
+     - -1.22, +1.06 / 3.92
+     - -1.19, +1.08 / 3.89
+     - -1.19, +1.08 / 3.89
+     - -1.56, +1.40 / 3.92
+
+What the crossings found
+------------------------
+
+The loop filter's preset missed its 50 ns at slow and -40 C (96 ns), because the NMOS preset switches see only ``vdd - vmid`` of gate drive. The switches were widened, and the table shows the mended figure (``doc/failures/loop_filter-preset-slow-cold.md``).
+
+The detector gain falls to 24.3 mV/ps at slow and -40 C, a third below typical, because the constant-gm tail current falls to 0.62 of typical there and the tank amplitude with it. This is the open part of the Kpd row (``doc/failures/bias-vco-tail-at-cold-slow.md``).
+
+These are listed in ``signoff/pending`` and were known before: the first TSPC stage misses 8 GHz at both slow crossings (``tspc_8ghz_slow``), the helper pump leaks 1.2 nA at 125 C with fast transistors and swallows 100 ps pulses with slow ones (``helper_pump_leakage``), and the reference buffer's delay moves from -137 to +600 ps (``ref_buffer_supply_sensitivity``). The gate's first pulse on its block bench's ideal clock is 31.8 % at slow and -40 C, which belongs to the open ``gate_pulse`` row.
+
+The pump and the output buffer changed after this run and were not run at the crossings again.

@@ -1,0 +1,198 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+from model import fit  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+# parameter file
+def test_round_trip_keeps_every_value():
+    print("parameter file round trip")
+    parameters = fit.read(case("fit_valid.txt"))
+    assert parameters["pump_gm"] == pytest.approx(21.2e-6)
+    assert parameters["vco_v"] == [0.0, 0.3, 0.6, 0.9, 1.2]
+    assert len(parameters["vco_f_15"]) == 5
+
+
+def test_write_then_read_gives_the_same_parameters(tmp_path):
+    parameters = fit.read(case("fit_valid.txt"))
+    parameters["pump_offset_a"] = -6.31234567e-8
+    path = tmp_path / "parameters.txt"
+    fit.write(parameters, str(path), "typ_1p20V_27C")
+    first = path.read_text().splitlines()[0]
+    assert first.startswith("#") and "model/fit.py" in first and "typ_1p20V_27C" in first
+    again = fit.read(str(path))
+    assert again.keys() == parameters.keys()
+    for name, value in parameters.items():
+        assert np.allclose(again[name], value, rtol=1e-9, atol=0), name
+
+
+@pytest.mark.parametrize("name, words", [
+    ("fit_missing.txt", "filter_c2"),
+    ("fit_garbled.txt", "pump_gm"),
+    ("fit_short_band.txt", "vco_f_3"),
+])
+def test_a_bad_file_raises_and_names_the_line(name, words):
+    print(f"bad parameter file {name}")
+    with pytest.raises(fit.FitError, match=words):
+        fit.read(case(name))
+
+
+@pytest.mark.parametrize("line", ["pump_gm", "pump_gm 1e-5 2e-5", "pump_gm nan", "pumpgm 1e-5", "vdd 1.2"])
+def test_a_garbled_or_repeated_line_raises(tmp_path, line):
+    text = open(case("fit_valid.txt")).read()
+    text = text.replace("pump_gm 2.12e-05\n", line + "\n" if line != "vdd 1.2" else "pump_gm 2.12e-05\nvdd 1.2\n")
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(fit.FitError):
+        fit.read(str(path))
+
+
+def test_missing_file_raises():
+    with pytest.raises(OSError):
+        fit.read(case("fit_none.txt"))
+
+
+def test_write_refuses_a_missing_or_unfinished_value(tmp_path):
+    parameters = fit.read(case("fit_valid.txt"))
+    del parameters["in_window_s"]
+    with pytest.raises(fit.FitError, match="in_window_s"):
+        fit.write(parameters, str(tmp_path / "p.txt"))
+    parameters = fit.read(case("fit_valid.txt"))
+    parameters["kpd_v_per_s"] = float("nan")
+    with pytest.raises(fit.FitError):
+        fit.write(parameters, str(tmp_path / "p.txt"))
+
+
+def test_table_voltages_are_the_window_ends_and_middle():
+    for vdd in (1.14, 1.2, 1.26):
+        voltages = fit.control_voltages(vdd)
+        assert len(voltages) == 3
+        assert voltages[0] == 0.3 and abs(voltages[-1] - (vdd - 0.3)) < 1e-12
+        assert abs(voltages[1] - vdd / 2) < 1e-12
+        assert np.all(np.diff(voltages) > 0)
+
+
+# filter
+def network(frequencies, r, c1, c2):
+    s = 2j * np.pi * np.asarray(frequencies)
+    return 1 / (s * c2 + s * c1 / (1 + s * r * c1))
+
+
+@pytest.mark.parametrize("r, c1, c2", [(10e3, 25e-12, 1.7e-12), (11e3, 27.5e-12, 1.87e-12), (10e3, 3e-12, 9e-12)])
+def test_filter_values_from_an_ideal_network(r, c1, c2):
+    print(f"filter of {r:g} Ohm, {c1:g} F, {c2:g} F")
+    frequencies = np.logspace(4, 8, 41)
+    found = fit.filter_values(frequencies, network(frequencies, r, c1, c2))
+    assert found == pytest.approx((r, c1, c2), rel=1e-4)
+
+
+def test_filter_without_a_series_branch_raises():
+    frequencies = np.logspace(4, 8, 41)
+    capacitor = 1 / (2j * np.pi * frequencies * 25e-12)
+    with pytest.raises(fit.FitError):
+        fit.filter_values(frequencies, capacitor)
+
+
+# detector
+def held(leads, amplitude=0.3, zero=-15e-12):
+    return amplitude * np.sin(2 * np.pi * 6.4e9 * (np.asarray(leads) - zero))
+
+
+def test_detector_slope_and_limit_of_a_line():
+    print("detector slope of a straight held characteristic")
+    leads = [-9e-12, 1e-12, 11e-12, 40e-12, -38e-12]
+    helds = [19.2e9 * (lead - 0.5e-12) for lead in leads[:3]] + [0.32, -0.30]
+    slope, zero, limit = fit.detector_figures(leads, helds, 3)
+    assert slope == pytest.approx(19.2e9, rel=1e-9)
+    assert zero == pytest.approx(0.5e-12, abs=1e-15)
+    assert limit == pytest.approx(0.32)
+
+
+def test_detector_slope_of_a_sine_reads_the_chord():
+    # a line over +-10 ps of the 6.4 GHz sine reads 2.7 % under its tangent
+    leads = [-10e-12, 0.0, 10e-12, 39e-12, -39e-12]
+    slope, zero, _ = fit.detector_figures(leads, held(leads, zero=0.0), 3)
+    tangent = 0.3 * 2 * math.pi * 6.4e9
+    assert slope == pytest.approx(tangent * math.sin(tangent / 0.3 * 10e-12) / (tangent / 0.3 * 10e-12), rel=1e-3)
+    assert zero == pytest.approx(0.0, abs=1e-15)
+
+
+def test_detector_limit_takes_the_larger_peak_in_either_order():
+    near = [-10e-12, 0.0, 10e-12]
+    for peaks in ([0.31, -0.28], [0.28, -0.31]):
+        helds = list(held(near, zero=0.0)) + peaks
+        assert fit.detector_figures(near + [39e-12, -39e-12], helds, 3)[2] == pytest.approx(0.31)
+
+
+def test_detector_with_the_held_falling_raises():
+    leads = [-25e-12, -15e-12, -5e-12, 24e-12, -54e-12]
+    with pytest.raises(fit.FitError, match="falls"):
+        fit.detector_figures(leads, -held(leads), 3)
+
+
+def test_detector_with_the_zero_outside_the_offsets_raises():
+    leads = [-25e-12, -15e-12, -5e-12, 24e-12, -54e-12]
+    with pytest.raises(fit.FitError, match="outside"):
+        fit.detector_figures(leads, held(leads, zero=10e-12), 3)
+
+
+# divider and window
+def test_highest_dividing_frequency_in_either_order():
+    trials = [6.4e9, 7e9, 8e9, 9e9]
+    assert fit.highest_dividing(trials, [True, True, False, False]) == 7e9
+    assert fit.highest_dividing(trials[::-1], [False, False, True, True]) == 7e9
+    # a pass above a failure does not count
+    assert fit.highest_dividing(trials, [True, False, True, False]) == 6.4e9
+
+
+def test_divider_failing_everywhere_or_nowhere_raises():
+    with pytest.raises(fit.FitError):
+        fit.highest_dividing([6.4e9, 7e9], [False, False])
+    with pytest.raises(fit.FitError):
+        fit.highest_dividing([6.4e9, 7e9], [True, True])
+
+
+def test_window_takes_the_narrower_side_in_either_order():
+    assert fit.narrower_side(-1.09e-9, 0.98e-9) == pytest.approx(0.98e-9)
+    assert fit.narrower_side(-0.95e-9, 1.2e-9) == pytest.approx(0.95e-9)
+    with pytest.raises(fit.FitError):
+        fit.narrower_side(0.1e-9, 1e-9)
+
+
+# decks
+class Setting:
+    header = "* nokit header\n.param vdd=1.2\n"
+    netlist = ["/netlist/all_blocks.spice"]
+    vdd = 1.2
+    corner = "test"
+
+
+def test_block_deck_swaps_leaf_includes_for_the_netlist():
+    text = fit.block_deck(Setting(), "divider")
+    assert "* nokit header" in text
+    assert ".include /netlist/all_blocks.spice" in text
+    assert "ip/tspc_stage.spice" not in text
+    assert "ip/divider.spice" in text
+    assert "$ROOT" not in text and "$STDCELL" not in text
+
+
+def test_block_deck_edit_that_does_not_match_raises():
+    with pytest.raises(fit.FitError, match="exactly once"):
+        fit.block_deck(Setting(), "tspc_stage", [("set freqs = ( 1 2 )", "set freqs = ( 3 )")])
+
+
+def test_figures_lose_their_plot_names_but_keep_dotted_names():
+    log = "const.early_edge = -9.75e-10\ntran6.skew = -1.019e-12\ndivides_6.4 = 1\ndelay_fb_ps = 852.1\n"
+    figures = fit.plain_figures(log)
+    assert figures == {"early_edge": -9.75e-10, "skew": -1.019e-12, "divides_6.4": 1.0, "delay_fb_ps": 852.1}
