@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import run  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-TYPICAL = ROOT / "model" / "params" / "typical.txt"
+TYPICAL = ROOT / "tests" / "cases" / "model_params_known.txt"
 
 PROBE = """
 `timescale 1ps / 1fs
