@@ -486,7 +486,7 @@ def divider(setting, folder):
     return buffer + chain
 
 
-DIVIDER_TRIALS_GHZ = (6.4, 6.7, 7, 7.5, 8, 9, 10, 12)
+DIVIDER_TRIALS_GHZ = (6.4, 6.7, 7, 7.5, 8, 9, 10, 12, 14, 16, 20)
 
 
 def first_stage(setting, folder):

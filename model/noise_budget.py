@@ -321,8 +321,13 @@ def hold_lines(values):
 
 
 def noise_header(setting):
-    """Corner header without KLU, which breaks .noise"""
-    return re.sub(r"(?im)\bklu\b", "", setting.header).rstrip()
+    """Corner header without KLU, which breaks .noise.
+
+    1 TOhm from every node to ground gives the sampler's coupled bias node a
+    path in the first operating-point step, which otherwise reports a singular
+    matrix; its noise is far below every source here.
+    """
+    return re.sub(r"(?im)\bklu\b", "", setting.header).rstrip() + "\n.option rshunt=1e12"
 
 
 def read_noise(path, columns=2):
@@ -356,7 +361,7 @@ def oscillator_netlist(setting):
 def oscillator_prefix(setting):
     """Header, includes, supply and reference clock of the oscillator bench"""
     text = vco_bench.deck(noise_header(setting), oscillator_netlist(setting), [], "prefix")
-    prefix = text.split("\n.option", 1)[0]
+    prefix = text.split("\n.option method=trap", 1)[0]
     return prefix.split("\n", 1)[1]
 
 
