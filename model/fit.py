@@ -486,7 +486,7 @@ def divider(setting, folder):
     return buffer + chain
 
 
-DIVIDER_TRIALS_GHZ = (6.4, 6.7, 7, 7.5, 8, 9, 10, 12, 14, 16, 20)
+DIVIDER_TRIALS_GHZ = (6.4, 6.7, 7, 7.5, 8, 9, 10, 12)
 
 
 def first_stage(setting, folder):
@@ -498,6 +498,11 @@ def first_stage(setting, folder):
     divides = [figure(figures, f"divides_{value:g}", "fit_tspc") == 1 for value in DIVIDER_TRIALS_GHZ]
     print("fit_tspc: " + ", ".join(f"{value:g} GHz {'divides' if ok else 'fails'}"
                                    for value, ok in zip(DIVIDER_TRIALS_GHZ, divides)), flush=True)
+    # The bench's clock edges do not fit a period above 12 GHz, so a stage that divides
+    # every trial is given the highest trial as its top, a lower bound.
+    if all(divides):
+        print(f"fit_tspc: divides every trial, top taken as {max(DIVIDER_TRIALS_GHZ):g} GHz", flush=True)
+        return max(DIVIDER_TRIALS_GHZ) * 1e9
     return highest_dividing([value * 1e9 for value in DIVIDER_TRIALS_GHZ], divides)
 
 

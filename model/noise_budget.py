@@ -729,13 +729,38 @@ def plot(result, title, path):
     plt.close(figure)
 
 
+def saved_result(path):
+    """Spectra and jitter of each source from a run's phase_noise.txt"""
+    data = np.loadtxt(path)
+    names = SOURCES + ("total",)
+    if data.ndim != 2 or data.shape[1] != len(names) + 1:
+        raise NoiseError(f"{path}: expected {len(names) + 1} columns")
+    offsets = data[:, 0]
+    spectra = {name: 2 * 10 ** (data[:, index + 1] / 10) for index, name in enumerate(names)}
+    result = {name: jitter(offsets, spectra[name], phase_loop.F_OUT) for name in names}
+    result["spectra"] = spectra
+    return result
+
+
 def main():
     parser = argparse.ArgumentParser(description="jitter budget from .noise and the oscillator's ISF")
     parser.add_argument("--corner", choices=sorted(corners.CORNERS), help="run outside signoff at this corner")
-    parser.add_argument("--params", required=True, help="parameter file written by model/fit.py")
+    parser.add_argument("--params", help="parameter file written by model/fit.py")
+    parser.add_argument("--replot", metavar="FOLDER", help="draw doc/figures/phase_noise.png from a run's phase_noise.txt")
     parser.add_argument("--folder", help="run folder (default runs/noise/CORNER)")
     parser.add_argument("--plot", action="store_true", help="draw doc/figures/phase_noise.png")
     args = parser.parse_args()
+    if args.replot:
+        try:
+            result = saved_result(os.path.join(args.replot, "phase_noise.txt"))
+        except (NoiseError, OSError, ValueError) as error:
+            sys.exit(f"noise budget replot failed: {error}")
+        title = f"Phase noise by source, {os.path.relpath(os.path.abspath(args.replot), ROOT)} (estimate)"
+        plot(result, title, os.path.join(ROOT, "doc", "figures", "phase_noise.png"))
+        print(f"jitter_ps = {result['total'] * 1e12:.4f} (from the saved spectra)")
+        return
+    if not args.params:
+        parser.error("--params is needed unless --replot is given")
     try:
         setting = loop_bench.Setting(args.corner, args.folder or os.path.join(ROOT, "runs", "noise", args.corner or ""))
         parameters = read_parameters(args.params)

@@ -176,3 +176,24 @@ def test_subcircuit_nodes():
     assert inner == ["tail", "gate"]
     with pytest.raises(budget.NoiseError):
         budget.subckt_nodes([os.path.join(CASES, "noise_subckt.spice")], "nokit")
+
+
+# saved spectra
+def test_saved_spectra_give_the_jitter_of_a_flat_floor(tmp_path):
+    offsets = budget.OFFSETS
+    floor = -120.0
+    columns = [offsets] + [np.full_like(offsets, floor - 10.0)] * len(budget.SOURCES) + [np.full_like(offsets, floor)]
+    path = tmp_path / "phase_noise.txt"
+    np.savetxt(path, np.column_stack(columns))
+    result = budget.saved_result(str(path))
+    # L = -120 dBc/Hz is 2e-12 rad^2/Hz one-sided over 10 kHz to 100 MHz
+    expected = np.sqrt(2e-12 * (100e6 - 10e3)) / (2 * np.pi * 6.4e9)
+    assert result["total"] == pytest.approx(expected, rel=1e-3)
+    assert result["vco"] == pytest.approx(expected / np.sqrt(10), rel=1e-3)
+
+
+def test_saved_spectra_with_a_missing_column_fail(tmp_path):
+    path = tmp_path / "phase_noise.txt"
+    np.savetxt(path, np.column_stack([budget.OFFSETS, budget.OFFSETS]))
+    with pytest.raises(budget.NoiseError):
+        budget.saved_result(str(path))
