@@ -244,6 +244,9 @@ def transistor_deck(setting, band, vctrl, delay, stop, ss_on, name, reduced=Fals
         "* start the tank with a short kick",
         "IKICK xdut.tank_p xdut.tank_n pulse(0 1m 0 10p 10p 50p 1)",
         f".nodeset v(xdut.tank_p)={setting.vdd * 0.57:.4f} v(xdut.tank_n)={setting.vdd * 0.57:.4f}",
+        "* the supply nodes behind the package and the damped decoupling start at vdd, without which",
+        "* the full top level found no operating point under any of the settings below",
+        ".nodeset v(vdd)={vdd} v(vsup_r)={vdd} v(xdut.vdd_damped)={vdd}",
     ] + hold_control(vctrl) + hold_divider() + hold_power()
     vectors = ("v(xdut.tank_p) v(xdut.tank_n) v(xdut.ref) v(xdut.sample_p) v(xdut.sample_n) "
                "v(xdut.xfilter.plate) v(xdut.vctrl) i(VSUP) v(out) v(xdut.fb) v(vdd)")
