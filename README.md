@@ -36,8 +36,8 @@ The specification's rows and the project's own. The `vco`, `gate`, `pump_trackin
 | phase_margin, deg | at least 50 | 59.7, 59.6 | 59.5, 58.2 | 59.3, 59.3 | model, both ends of the lock range, `model` | met |
 | bandwidth, MHz | 2 to 6 | 3.93, 3.46 | 2.48, 2.06 | 4.80, 4.84 | model, both ends of the lock range, `model` | met |
 | lock_time, us | at most 10 | 4.83 | 4.99 | 5.04 | model, `model` | met |
-| loss_of_reference, cycles | at most 16 | 10.5 | MODELSLOWLOR | 10.3 | model, `model` | MODELLORSTATE |
-| jitter, ps | at most 1.5, typical | JITTER | | | estimate from `.noise` and the impulse sensitivity, `model` | pending |
+| loss_of_reference, cycles | at most 16 | 10.5 | | 10.3 | model, `model` | met at typical and fast; slow not yet read |
+| jitter, ps | at most 1.5, typical | 2.42 | | 2.40 | estimate from `.noise` and the impulse sensitivity, `model` (typical: runs/me/m2_typ) | pending |
 | pump_tracking_charge, fC | at most 0.5 | 0.024 | 0.002 | 0.005 | schematic, `pump_tracking` | met |
 | pump_tracking_gm | 0.9 to 1.1 | 0.965 | 0.945 | 0.944 | schematic, `pump_tracking` | met |
 | divider_margin, % | at least 10 | 19.4 | -15.6 | 39.4 | schematic, `divider_margin` (runs/oscillator/final) | pending at slow |
@@ -46,7 +46,7 @@ The specification's rows and the project's own. The `vco`, `gate`, `pump_trackin
 | spur, dBc | at most -40 | | | | needs the layout and the spur bench | pending |
 | setup_slack, hold_slack, routing | | | | | need the OpenROAD flow of the logic | pending |
 
-The model's lock time is the worst of cold starts at 8 reference phases and relocks after a dropout in LOCKED with the reference returning at 8 phases. Its loss-of-reference figure is the worst of the reference stopped at 8 phases in LOCKED, HELPER and SEARCH at bands 0 and 15. The jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient, and assumes the crystal's phase noise; the bias current's noise pushing the oscillator through its tail dominates it (see the design notes).
+The model's lock time is the worst of cold starts at 8 reference phases and relocks after a dropout in LOCKED with the reference returning at 8 phases. Its loss-of-reference figure is the worst of the reference stopped at 8 phases in LOCKED, HELPER and SEARCH at bands 0 and 15. The jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient, and assumes the crystal's phase noise; the bias current's noise pushing the oscillator through its tail dominates it (2.41 ps of the 2.42 at typical; the reference buffer gives 193 fs, the oscillator's own devices 126, the pump 69, the filter 60, the crystal 27 and the sampler 9).
 
 The model's figures at slow come from the model bench run outside CI on the same design (`make model`, run folder runs/me/m2_slow), because that CI run's model bench stopped in its first-stage fit at typical and slow; the fit now takes the highest trial as the stage's top when every trial divides, and the same run at typical (runs/me/m2_typ) repeats the CI figures above. The pump's fast figures come from runs/pumpgain, with the degeneration at 87 kOhm before it was set to 55 kOhm. The divider margins come from the oscillator bench's designer's runs (runs/oscillator/final).
 
