@@ -29,10 +29,10 @@ The specification's rows and the project's own. The `vco`, `gate`, `pump_trackin
 | band_overlap, % | at least 30 | 120.4 | 90.4 | 155.1 | schematic, `vco` | met |
 | gate_pulse, % | at least 40 | 43.1 | 3.6 | 48.6 | schematic, `gate` | pending at slow |
 | lock_typical, lock, cycles | 0 | 0 | 0 | 0 | schematic, `loop` transistor run (see below) | met |
-| lock_correction | at least 1 | 1 | -1 | -1 | schematic, `loop` transistor run (see below) | pending at slow and fast |
-| power, mW | at most 36, typical | 21.2 | | | schematic, `loop` transistor run (see below) | met |
-| settling, ps | at most 1 | 0.09 | 0.12 | 0.27 | settling run, `loop` (see below) | met |
-| model_agreement, % | at most 20 | 7.6 | | | model against the settling run, `loop` (see below) | met at typical |
+| lock_correction | at least 1 | 1 | 1 | 1 | schematic, `loop` transistor run (see below) | met |
+| power, mW | at most 36, typical | 21.2 | 17.4 | 24.7 | schematic, `loop` transistor run (see below) | met |
+| settling, ps | at most 1 | 0.09 | 0.10 | 0.12 | settling run, `loop` (see below) | met |
+| model_agreement, % | at most 20 | 7.6 | 111 | 1.9 | model against the settling run, `loop` (see below) | pending at slow |
 | phase_margin, deg | at least 50 | 59.7, 59.6 | 59.5, 58.2 | 59.3, 59.3 | model, both ends of the lock range, `model` | met |
 | bandwidth, MHz | 2 to 6 | 3.93, 3.46 | 2.48, 2.06 | 4.80, 4.84 | model, both ends of the lock range, `model` | met |
 | lock_time, us | at most 10 | 4.83 | 4.99 | 5.04 | model, `model` | met |
@@ -50,7 +50,7 @@ The model's lock time is the worst of cold starts at 8 reference phases and relo
 
 The model's figures at slow come from the model bench run outside CI on the same design (`make model`, run folder runs/me/m2_slow), because that CI run's model bench stopped in its first-stage fit at typical and slow; the fit now takes the highest trial as the stage's top when every trial divides, and the same run at typical (runs/me/m2_typ) repeats the CI figures above. The pump's fast figures come from runs/pumpgain, with the degeneration at 87 kOhm before it was set to 55 kOhm. The divider margins come from the oscillator bench's designer's runs (runs/oscillator/final).
 
-The loop rows at typical come from a loop bench run on this design before the pump's degeneration was set to 55 kOhm (runs/me/loop_typ, 22.5 uA/V): the tank counted exactly 320 cycles and `out` 320, the charge on C1 moved the output toward the reference, the supply rippled 10.3 mV peak to peak in lock, the settling run stepped the reference after 286 ns with 0.20 ps of spread and ended at 0.09 ps, and the loop equations with the measured factors answered the 10 ps step within 7.6% of the settling run. At slow and fast the figures are those of the previous clean-clone run (commit aced0ca), whose correction read -1 at both, because the run's start is placed against the tank's zero crossing while the pump's offset moves the loop's own lock point, and at fast the oscillator is still settling from start-up in the counted cycles.
+The loop rows at typical come from a loop bench run on this design before the pump's degeneration was set to 55 kOhm (runs/me/loop_typ, 22.5 uA/V): the tank counted exactly 320 cycles and `out` 320, the charge on C1 moved the output toward the reference, the supply rippled 10.3 mV peak to peak in lock, the settling run stepped the reference after 286 ns with 0.20 ps of spread and ended at 0.09 ps, and the loop equations with the measured factors answered the 10 ps step within 7.6% of the settling run. At slow and fast the loop figures come from the CI run of commit 942f89c: the tank counted 320 cycles at both and the correction read +1 at both, with 17.4 and 24.7 mW and 5.9 and 12.6 mV of supply ripple; `out` counted 34 cycles short at slow, where the gate fails. The settling run stepped after 286 ns at slow and 351 ns at fast. At fast the loop equations answered the step within 1.9%. At slow the settling run's delay fell only from 9.8 to 8.9 ps in the 0.45 us after the step, while the equations settle in about 0.15 us: the transistor loop barely corrects there, most likely because the pulser stops after its first pulse at that divider phase (`pulser_phase_at_slow` in `signoff/pending`). The settling row reads 0.10 ps at slow only because the delay moves so slowly.
 
 The whole `.ci/run` of commit 942f89c was still running after 55 minutes on 8 cores, against the 45 minutes aimed at: its three loop benches, with the oscillator bench's 18 loaded tuning runs, the settling run that waits for the loop to settle, and several operating-point settings tried in turn at typical, set its length, beside three model benches of about 25 CPU minutes each. The supply nodes now start the transistor run's operating point at VDD, which found it on the first setting in a trial at typical.
 
