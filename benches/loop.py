@@ -118,33 +118,19 @@ def bits(band):
 
 
 # oscillator tuning on its own
-TUNING_THREADS = 4
-
-
-def parallel_tuning(setting, netlist, points, name):
-    """The oscillator bench's points in TUNING_THREADS decks side by side, results in the order given"""
-    parts = [points[index::TUNING_THREADS] for index in range(TUNING_THREADS)]
-    with ThreadPoolExecutor(TUNING_THREADS) as pool:
-        jobs = [pool.submit(vco_bench.simulate, setting.header, netlist, part, setting.folder, f"{name}{index}_")
-                for index, part in enumerate(parts) if part]
-        results = [job.result() for job in jobs]
-    ordered = []
-    for position in range(len(points)):
-        ordered.append(results[position % TUNING_THREADS][position // TUNING_THREADS])
-    return ordered
-
-
 def tune(setting):
     """Band and control voltage for 6.4 GHz, gain and tank levels, from the oscillator bench's deck"""
     vmid = setting.vdd / 2
     netlist = list(setting.netlist)
-    middle = parallel_tuning(setting, netlist, [(band, vmid) for band in range(16)], "tuning_bands")
+    middle = vco_bench.simulate_parallel(setting.header, netlist, [(band, vmid) for band in range(16)], setting.folder,
+                                         "tuning_bands")
     frequencies = np.array([row["frequency"] for row in middle])
     band = int(np.argmin(np.abs(frequencies - F_OUT)))
     print(f"band frequencies at {vmid:.3f} V (GHz): " + " ".join(f"{f / 1e9:.4f}" for f in frequencies))
 
     # gain of the chosen band around mid window
-    ends = parallel_tuning(setting, netlist, [(band, vmid - 0.05), (band, vmid + 0.05)], "tuning_slope")
+    ends = vco_bench.simulate_parallel(setting.header, netlist, [(band, vmid - 0.05), (band, vmid + 0.05)],
+                                       setting.folder, "tuning_slope")
     gain = (ends[1]["frequency"] - ends[0]["frequency"]) / 0.1
     if gain == 0:
         raise measure.MeasureError("the oscillator does not tune")

@@ -3,6 +3,7 @@ import argparse
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -202,6 +203,16 @@ def simulate(header, netlist, points, folder, name, stop=None):
         results.append(measure_point(folder, run_name, point, stop))
     print(f"{name}: analysis {seconds:.0f} s", flush=True)
     return results
+
+
+def simulate_parallel(header, netlist, points, folder, name, threads=4, stop=None):
+    """simulate() in up to threads decks side by side; results in the order of points"""
+    parts = [points[index::threads] for index in range(threads)]
+    with ThreadPoolExecutor(threads) as pool:
+        jobs = [pool.submit(simulate, header, netlist, part, folder, f"{name}{index}_", stop)
+                for index, part in enumerate(parts) if part]
+        results = [job.result() for job in jobs]
+    return [results[position % threads][position // threads] for position in range(len(points))]
 
 
 def write_table(path, results):

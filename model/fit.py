@@ -172,21 +172,14 @@ def control_voltages(vdd):
     return [WINDOW_MARGIN, vdd / 2, vdd - WINDOW_MARGIN]
 
 
-TABLE_DECKS = 4
-
-
-def tuning_table(setting, folder, pool):
-    """Frequency of every band at each table voltage, from the oscillator bench's deck, in TABLE_DECKS decks"""
+def tuning_table(setting, folder):
+    """Frequency of every band at each table voltage, from the oscillator bench's deck"""
     voltages = control_voltages(setting.vdd)
-    points = [(band, vctrl) for vctrl in voltages for band in range(16)]
-    parts = [points[index::TABLE_DECKS] for index in range(TABLE_DECKS)]
-    jobs = [pool.submit(vco_bench.simulate, setting.header, list(setting.netlist), part, folder, f"fit_tuning{index}")
-            for index, part in enumerate(parts)]
-    results = [row for job in jobs for row in job.result()]
+    points = [(band, vctrl) for band in range(16) for vctrl in voltages]
+    results = vco_bench.simulate_parallel(setting.header, list(setting.netlist), points, folder, "fit_tuning")
     table = {"vco_v": voltages}
     for band in range(16):
-        rows = sorted((row["vctrl"], row["frequency"]) for row in results if row["band"] == band)
-        table[f"vco_f_{band}"] = [frequency for _, frequency in rows]
+        table[f"vco_f_{band}"] = [row["frequency"] for row in results[band * len(voltages):(band + 1) * len(voltages)]]
     for band in range(16):
         if np.any(np.diff(table[f"vco_f_{band}"]) <= 0):
             raise FitError(f"band {band} does not tune upward over the table: {table[f'vco_f_{band}']}")
@@ -617,7 +610,7 @@ def measure(setting, folder):
     with ThreadPoolExecutor(MEASURE_WORKERS) as pool:
         print(f"fit at {setting.corner}: oscillator bands and {len(blocks)} block runs", flush=True)
         jobs = {names: pool.submit(function, setting, folder) for names, function in blocks.items()}
-        parameters.update(tuning_table(setting, folder, pool))
+        parameters.update(tuning_table(setting, folder))
         band, vctrl = lock_band(parameters)
         print(f"fit at {setting.corner}: detector on band {band} at {vctrl:.3f} V", flush=True)
         detector_job = pool.submit(detector, setting, folder, band, vctrl)

@@ -79,3 +79,20 @@ def test_the_deck_starts_with_its_title():
 def test_a_missing_run_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         vco.measure_point(str(tmp_path), "points0", (7, 0.3627), vco.T_STOP)
+
+
+def test_parallel_runs_keep_the_order_of_the_points(monkeypatch):
+    calls = []
+
+    def fake(header, netlist, points, folder, name, stop=None):
+        calls.append(name)
+        return [{"band": band, "vctrl": vctrl} for band, vctrl in points]
+
+    monkeypatch.setattr(vco, "simulate", fake)
+    points = [(band, 0.3 + 0.01 * band) for band in range(7)]
+    assert [(row["band"], row["vctrl"]) for row in vco.simulate_parallel("", [], points, "", "t", threads=3)] == points
+    assert sorted(calls) == ["t0_", "t1_", "t2_"]
+    # fewer points than threads leaves the empty decks out
+    calls.clear()
+    assert [row["band"] for row in vco.simulate_parallel("", [], points[:2], "", "t", threads=4)] == [0, 1]
+    assert sorted(calls) == ["t0_", "t1_"]
