@@ -23,7 +23,7 @@ WARM_TIME = 30e-9
 COUNTED_CYCLES = 64
 RATIOS = {"div400": 16, "fb": 32}
 STEPS_PER_CYCLE = 50
-BISECTION_STEPS = 7
+BISECTION_STEPS = 6
 BRACKET = (0.6, 1.4)
 F_NOMINAL = 6.4e9
 CELLS = ("bias", "output_buffer", "tspc_stage")
@@ -232,6 +232,7 @@ def main():
     parser.add_argument("--corner", default="typ_1p20V_27C", choices=sorted(corners.CORNERS))
     parser.add_argument("--folder", help="run folder (default runs/divider_margin/CORNER)")
     args = parser.parse_args()
+    ngspice.background_priority()
     corner, header, netlist, vdd, folder = setting(args)
     os.makedirs(folder, exist_ok=True)
     print(f"corner {corner}, vdd {vdd:.3f} V", flush=True)

@@ -96,11 +96,15 @@ class Setting:
             self.netlist = [os.environ["SIGNOFF_NETLIST"]]
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.corner = os.environ.get("SIGNOFF_CORNER", "signoff")
+            self.process = os.environ["SIGNOFF_PROCESS"]
+            self.temperature = float(os.environ["SIGNOFF_TEMP"])
             self.folder = os.environ["SIGNOFF_DIR"]
         else:
             self.header = corners.header(corner)
             self.netlist = [os.path.join(ROOT, "ip", cell + ".spice") for cell in CELLS]
             self.vdd = corners.CORNERS[corner][1]
+            self.process = corners.CORNERS[corner][0]
+            self.temperature = corners.CORNERS[corner][2]
             self.corner = corner
             self.folder = os.path.abspath(folder or os.path.join(ROOT, "runs", "loop", corner))
         os.makedirs(self.folder, exist_ok=True)
@@ -119,23 +123,45 @@ def bits(band):
 
 # oscillator tuning on its own
 def tune(setting):
-    """Band and control voltage for 6.4 GHz, gain and tank levels, from the oscillator bench's deck"""
+    """Band and control voltage for 6.4 GHz, gain and tank levels, from the oscillator bench's deck.
+
+    The bands fall in frequency with their index, so the band nearest 6.4 GHz at
+    mid window is found by bisection, and only it and its neighbours are kept.
+    """
     vmid = setting.vdd / 2
     netlist = list(setting.netlist)
-    middle = vco_bench.simulate_parallel(setting.header, netlist, [(band, vmid) for band in range(16)], setting.folder,
-                                         "tuning_bands")
-    frequencies = np.array([row["frequency"] for row in middle])
-    band = int(np.argmin(np.abs(frequencies - F_OUT)))
-    print(f"band frequencies at {vmid:.3f} V (GHz): " + " ".join(f"{f / 1e9:.4f}" for f in frequencies))
+    measured = {}
 
-    # gain of the chosen band around mid window
-    ends = vco_bench.simulate_parallel(setting.header, netlist, [(band, vmid - 0.05), (band, vmid + 0.05)],
-                                       setting.folder, "tuning_slope")
-    gain = (ends[1]["frequency"] - ends[0]["frequency"]) / 0.1
+    def run(points, name):
+        if not points:
+            return []
+        rows = vco_bench.simulate_parallel(setting.header, netlist, points, setting.folder, name,
+                                           threads=len(points))
+        for (band, vctrl), row in zip(points, rows):
+            if vctrl == vmid:
+                measured[band] = row
+        return rows
+
+    # bisect on the band at mid window
+    def at_middle(band):
+        run([(band, vmid)], f"tuning_band{band}_")
+        return measured[band]["frequency"]
+
+    low, high = vco_bench.bracket_band(at_middle, F_OUT)
+    run([(band, vmid) for band in (low, high) if band not in measured], "tuning_ends")
+    band = min((low, high), key=lambda index: abs(measured[index]["frequency"] - F_OUT))
+
+    # gain of the chosen band around mid window, and its neighbours
+    neighbours = [(index, vmid) for index in (band - 1, band + 1) if 0 <= index <= 15 and index not in measured]
+    rows = run([(band, vmid - 0.05), (band, vmid + 0.05)] + neighbours, "tuning_slope")
+    gain = (rows[1]["frequency"] - rows[0]["frequency"]) / 0.1
     if gain == 0:
         raise measure.MeasureError("the oscillator does not tune")
+    frequencies = {index: row["frequency"] for index, row in sorted(measured.items())}
+    print(f"band frequencies at {vmid:.3f} V (GHz): " +
+          " ".join(f"{index}: {value / 1e9:.4f}" for index, value in frequencies.items()))
     vctrl = vmid + (F_OUT - frequencies[band]) / gain
-    common, amplitude = middle[band]["common_mode"], middle[band]["amplitude"]
+    common, amplitude = measured[band]["common_mode"], measured[band]["amplitude"]
     print(f"band {band}, Kvco {gain / 1e6:.1f} MHz/V, vctrl {vctrl:.4f} V for 6.4 GHz, "
           f"tank common mode {common:.3f} V, amplitude {amplitude:.3f} V")
     return band, vctrl, gain, common, amplitude, frequencies
@@ -321,6 +347,8 @@ def transistor_fit(setting, band, vctrl, gain, frequencies, on_first=None):
         target = vctrl + error / slope
         if (target < low and band < 15) or (target > high and band > 0):
             neighbour = band + 1 if target < low else band - 1
+            if neighbour not in frequencies or band not in frequencies:
+                raise measure.MeasureError(f"band {neighbour} is needed but was not measured at mid window")
             target += (frequencies[band] - frequencies[neighbour]) / gain
             band = neighbour
         vctrl = float(np.clip(target, low, high))
@@ -545,6 +573,26 @@ def model_modules():
     return modules
 
 
+def print_margins(parameters, equations):
+    """Phase margin and bandwidth at both ends of the lock range"""
+    for end, vctrl in zip(("low", "high"), equations.lock_range_ends(parameters)):
+        loop = equations.from_parameters(parameters, vctrl)
+        pm, unity = equations.margin(loop)
+        print(f"lock range {end} end: vctrl {vctrl:.3f} V, Kvco {loop.kvco / 1e6:.1f} MHz/V, "
+              f"unity gain {unity / 1e6:.2f} MHz", flush=True)
+        print(f"pm_deg = {pm:.2f}")
+        print(f"bw_mhz = {equations.bandwidth(loop) / 1e6:.3f}", flush=True)
+
+
+def gain_bench(setting, modules):
+    """The loop's gain factors at the corner and temperature, and its margin and bandwidth"""
+    folder = os.path.join(setting.folder, "gain")
+    parameters = modules["fit"].loop_gain(setting, folder)
+    print(f"loop gain: Kpd {parameters['kpd_v_per_s'] * 1e-9:.2f} mV/ps, gm {parameters['pump_gm'] * 1e6:.2f} uA/V, "
+          f"pulse {parameters['pulse_width_s'] * 1e12:.0f} ps", flush=True)
+    print_margins(parameters, modules["loop"])
+
+
 def model_bench(setting, modules):
     """Fit the model at the corner and print its rows"""
     fit, equations, runner, noise = (modules[name] for name in ("fit", "loop", "run", "noise_budget"))
@@ -554,20 +602,18 @@ def model_bench(setting, modules):
     fit.write(parameters, path, setting.corner)
     print(f"model parameters in {path}", flush=True)
 
-    # margin and bandwidth at both ends of the lock range
-    for end, vctrl in zip(("low", "high"), equations.lock_range_ends(parameters)):
-        loop = equations.from_parameters(parameters, vctrl)
-        pm, unity = equations.margin(loop)
-        print(f"lock range {end} end: vctrl {vctrl:.3f} V, Kvco {loop.kvco / 1e6:.1f} MHz/V, "
-              f"unity gain {unity / 1e6:.2f} MHz", flush=True)
-        print(f"pm_deg = {pm:.2f}")
-        print(f"bw_mhz = {equations.bandwidth(loop) / 1e6:.3f}", flush=True)
+    print_margins(parameters, equations)
 
     # sequencer around the model
     print(f"lock_time_us = {runner.lock_time(path, os.path.join(folder, 'lock')):.3f}", flush=True)
     print(f"lor_cycles = {runner.lor_cycles(path, os.path.join(folder, 'lor')):.2f}", flush=True)
 
     # jitter, an estimate from .noise and the oscillator's impulse sensitivity
+    # The specification gives the jitter at the typical corner only, so the
+    # budget's runs are left out elsewhere.
+    if setting.process != "tt":
+        print(f"jitter: not estimated at {setting.corner}, the row is given at the typical corner only")
+        return
     budget = noise.budget(setting, parameters, os.path.join(folder, "noise"))
     for source in noise.SOURCES:
         print(f"jitter of {source}: {budget[source] * 1e15:.0f} fs rms (estimate)")
@@ -607,13 +653,25 @@ def main():
     parser.add_argument("--corner", choices=sorted(corners.CORNERS), help="run outside signoff at this corner")
     parser.add_argument("--folder")
     parser.add_argument("--model", action="store_true", help="the model bench: fit the model and print its rows")
+    parser.add_argument("--gain", action="store_true",
+                        help="the loop-gain bench: fit the loop's gain factors and print its margin and bandwidth")
+    parser.add_argument("--temp", type=float, help="outside signoff, run at this temperature in place of the corner's")
     parser.add_argument("--only", choices=["transistor", "settling"])
     parser.add_argument("--cpu-probe", action="store_true", help="20 ns of the whole transistor loop, for its CPU time")
     args = parser.parse_args()
     try:
         setting = Setting(args.corner, args.folder)
+        if args.temp is not None and args.corner:
+            setting.header = re.sub(r"^\.temp .*$", f".temp {args.temp:g}", setting.header, flags=re.MULTILINE)
+            setting.temperature = args.temp
         modules = model_modules()
+        if args.gain:
+            ngspice.background_priority()
+            print(f"loop-gain bench at {setting.corner}, {setting.temperature:g} C", flush=True)
+            gain_bench(setting, modules)
+            return
         if args.model:
+            ngspice.background_priority()
             print(f"model bench at {setting.corner}", flush=True)
             model_bench(setting, modules)
             return

@@ -271,6 +271,7 @@ def main():
     parser.add_argument("--pump", help="trial ss_pump netlist in place of ip/ss_pump.spice")
     args = parser.parse_args()
 
+    ngspice.background_priority()
     signoff = signoff_setting()
     if signoff:
         corner, header, netlist, vdd, folder = signoff

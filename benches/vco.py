@@ -21,10 +21,11 @@ REFERENCE_HIGH = 3.5e-9
 REFERENCE_EDGE = 30e-12
 # The varactor bias nodes sit behind 60 kOhm and the tail gate behind its
 # diode, and both settle from start-up for tens of nanoseconds. Frequencies
-# are taken over the last two whole reference cycles, which read about 2 MHz
-# below the settled frequency at typical.
+# are taken over the last whole reference cycle, one track and one hold phase,
+# which reads about 2 MHz below the settled frequency at typical.
 T_SETTLE = 12e-9
-T_STOP = T_SETTLE + 2 * T_REFERENCE
+MEASURE_CYCLES = 1
+T_STOP = T_SETTLE + MEASURE_CYCLES * T_REFERENCE
 MIN_SWING = 0.2
 WINDOW_MARGIN = 0.3
 STATE_GUARD = 100e-12
@@ -160,7 +161,7 @@ def windowed_frequency(edges, windows, minimum_cycles=6):
 def measure_point(folder, name, point, stop):
     """Frequency, tank levels and supply current of one oscillator deck's run"""
     band, vctrl = point
-    start = stop - 2 * T_REFERENCE
+    start = stop - MEASURE_CYCLES * T_REFERENCE
     tank = measure.read_wrdata(os.path.join(folder, f"{name}_tank.txt"), ["p0", "n0"])
     supply = measure.read_wrdata(os.path.join(folder, f"{name}_supply.txt"), ["i0"])
     reference = measure.read_wrdata(os.path.join(folder, f"{name}_reference.txt"), ["ref"])
@@ -215,6 +216,22 @@ def simulate_parallel(header, netlist, points, folder, name, threads=4, stop=Non
     return [results[position % threads][position // threads] for position in range(len(points))]
 
 
+def bracket_band(frequency, target=F_NOMINAL):
+    """Neighbouring bands (low, high) between which target lies, by bisection on frequency(band).
+
+    The bands fall in frequency with their index. A target beyond either end
+    gives the end band and its neighbour.
+    """
+    low, high = 0, 15
+    while high - low > 1:
+        middle = (low + high) // 2
+        if frequency(middle) >= target:
+            low = middle
+        else:
+            high = middle
+    return low, high
+
+
 def write_table(path, results):
     with open(path, "w") as handle:
         handle.write("band,vctrl,frequency_ghz\n")
@@ -262,6 +279,7 @@ def main():
     parser.add_argument("--points", help="comma list of band:vctrl points to measure as well, e.g. 7:0.3627")
     args = parser.parse_args()
 
+    ngspice.background_priority()
     signoff = signoff_setting()
     if signoff:
         corner, header, netlist, vdd, folder = signoff

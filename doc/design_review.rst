@@ -97,7 +97,7 @@ Second review
      - A constant-gm tail current follows 1/(mobility R^2), so the oscillator amplitude and Kpd fall to about 0.68 times at -40 C.
      - serious
      - Partly. The sampler's switches now take the tank through 150 fF couplings and sit at 0.78 vdd, so their gate drive no longer follows the tank common mode. Kpd moves by -18 % at slow and +9 % at fast, and by -33 % at slow and -40 C, where the tail current itself falls to 0.62 of typical. The tail bias is unchanged.
-     - ``benches/sampler_kpd.py`` on the real oscillator at every corner, crossing and temperature end. The ``model`` bench prints bw_mhz and pm_deg at the corners; the rows at -40 C and 125 C are not in the configuration yet.
+     - ``benches/sampler_kpd.py`` on the real oscillator at every corner, crossing and temperature end. The ``loop_gain`` bench fits the loop's gain factors at -40 C and 125 C at every corner, and the rows ``pm_temperature`` (at least 50 degrees) and ``bw_temperature`` (2 to 6 MHz) hold them.
 
 Review of the first loop
 ------------------------
@@ -150,7 +150,7 @@ Review of the first loop
      - Regulating the tail current does not hold Kpd, because the switch's Ron C sets the held swing as much as the tank amplitude does.
      - serious
      - Partly, as S5. The switches' gate drive no longer follows the tank common mode. The cold slow crossing still loses a third of Kpd through the tail current.
-     - ``benches/sampler_kpd.py`` at every corner, crossing and temperature end.
+     - ``benches/sampler_kpd.py`` at every corner, crossing and temperature end, and the ``loop_gain`` bench with the rows ``pm_temperature`` and ``bw_temperature`` at -40 C and 125 C.
    * - L9
      - The spur bench could not start close enough to lock.
      - serious

@@ -186,6 +186,71 @@ def tuning_table(setting, folder):
     return table
 
 
+def lock_table(setting, folder):
+    """Table rows of the bands that reach 6.4 GHz inside the window, and no others.
+
+    The bands fall in frequency with their index, so the band nearest 6.4 GHz at
+    mid window is found by bisection, and the bands beside it are added while one
+    end of the window still reaches 6.4 GHz.
+    """
+    voltages = control_voltages(setting.vdd)
+    rows = {}
+
+    def measure_points(points, name):
+        points = [point for point in points if point not in rows]
+        if points:
+            results = vco_bench.simulate_parallel(setting.header, list(setting.netlist), points, folder, name,
+                                                  threads=min(MEASURE_WORKERS, len(points)))
+            rows.update({point: row["frequency"] for point, row in zip(points, results)})
+
+    def frequency(band, vctrl):
+        measure_points([(band, vctrl)], f"fit_lock_band{band}_")
+        return rows[(band, vctrl)]
+
+    # bisect on the band at mid window
+    low, high = vco_bench.bracket_band(lambda band: frequency(band, voltages[1]), F_OUT)
+    measure_points([(low, voltages[1]), (high, voltages[1])], "fit_lock_pair")
+    nearest = min((low, high), key=lambda band: abs(rows[(band, voltages[1])] - F_OUT))
+
+    # add the bands beside it whose window still reaches 6.4 GHz
+    first = nearest
+    while first > 0 and frequency(first - 1, voltages[0]) <= F_OUT:
+        first -= 1
+    last = nearest
+    while last < 15 and frequency(last + 1, voltages[-1]) >= F_OUT:
+        last += 1
+    bands = range(first, last + 1)
+    measure_points([(band, vctrl) for band in bands for vctrl in voltages], "fit_lock_table")
+
+    table = {"vco_v": voltages}
+    for band in bands:
+        table[f"vco_f_{band}"] = [rows[(band, vctrl)] for vctrl in voltages]
+        if np.any(np.diff(table[f"vco_f_{band}"]) <= 0):
+            raise FitError(f"band {band} does not tune upward over the table: {table[f'vco_f_{band}']}")
+    print(f"lock table: bands {first} to {last}, {len(rows)} oscillator runs", flush=True)
+    return table
+
+
+def loop_gain(setting, folder):
+    """The loop's gain factors and the lock bands' table, without the logic's and the monitors' parameters"""
+    os.makedirs(folder, exist_ok=True)
+    start = cpu()
+    vdd = setting.vdd
+    parameters = {"vdd": vdd, "vmid": vdd / 2, "window_low": WINDOW_MARGIN, "window_high": vdd - WINDOW_MARGIN}
+    with ThreadPoolExecutor(MEASURE_WORKERS) as pool:
+        jobs = {("pump_gm", "pump_offset_a"): pool.submit(pump, setting, folder),
+                ("pulse_width_s", "pulse_delay_s"): pool.submit(pulser, setting, folder),
+                ("filter_r", "filter_c1", "filter_c2", "preset_tau_s"): pool.submit(loop_filter, setting, folder)}
+        parameters.update(lock_table(setting, folder))
+        band, vctrl = lock_band(parameters)
+        print(f"loop gain at {setting.corner}: detector on band {band} at {vctrl:.3f} V", flush=True)
+        parameters["kpd_v_per_s"], parameters["held_limit_v"] = detector(setting, folder, band, vctrl)
+        for names, job in jobs.items():
+            parameters.update(zip(names, job.result()))
+    print(f"loop gain at {setting.corner}: done, {cpu() - start:.0f} s of CPU", flush=True)
+    return parameters
+
+
 # detector on the real oscillator
 DETECTOR_STEP = T_OUT / 100
 # The sampling edge comes after the oscillator bench's settling time, because

@@ -264,9 +264,11 @@ def crossing(parameters, band, target=F_OUT):
 
 
 def lock_points(parameters):
-    """(band, vctrl) of every band that reaches 6.4 GHz inside the window, lowest vctrl first"""
+    """(band, vctrl) of every band in the table that reaches 6.4 GHz inside the window, lowest vctrl first"""
     points = []
     for band in range(16):
+        if f"vco_f_{band}" not in parameters:
+            continue
         vctrl = crossing(parameters, band)
         if vctrl is not None:
             points.append((band, vctrl))

@@ -13,8 +13,18 @@ FATAL = re.compile(r"(?i)^(error|.*fatal|.*singular matrix|.*timestep too small|
                    r".*simulation\(s\) aborted|.*measure .* failed)")
 
 
+# The loop bench's settling and transistor runs are long and sequential, and
+# set the length of a sign-off run, so the other benches run below them.
+BACKGROUND_NICE = 10
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def background_priority():
+    """Lower this process and the simulations it starts below the loop bench's runs"""
+    os.nice(BACKGROUND_NICE)
 
 
 def prepare(folder):

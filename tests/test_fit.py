@@ -196,3 +196,53 @@ def test_figures_lose_their_plot_names_but_keep_dotted_names():
     log = "const.early_edge = -9.75e-10\ntran6.skew = -1.019e-12\ndivides_6.4 = 1\ndelay_fb_ps = 852.1\n"
     figures = fit.plain_figures(log)
     assert figures == {"early_edge": -9.75e-10, "skew": -1.019e-12, "divides_6.4": 1.0, "delay_fb_ps": 852.1}
+
+
+# lock table
+class FakeOscillator:
+    """Bands 55 MHz apart, band 0 at 6.9 GHz at mid window, 250 MHz/V, counting its runs"""
+
+    def __init__(self, top=6.9e9, step=55e6, gain=250e6):
+        self.top, self.step, self.gain, self.runs = top, step, gain, []
+
+    def frequency(self, band, vctrl):
+        return self.top - self.step * band + self.gain * (vctrl - 0.6)
+
+    def simulate(self, header, netlist, points, folder, name, stop=None):
+        self.runs += points
+        return [{"frequency": self.frequency(band, vctrl)} for band, vctrl in points]
+
+    def simulate_parallel(self, header, netlist, points, folder, name, threads=4, stop=None):
+        return self.simulate(header, netlist, points, folder, name)
+
+
+class LockSetting:
+    vdd = 1.2
+    header = ""
+    netlist = []
+
+
+def lock_table_with(monkeypatch, oscillator):
+    monkeypatch.setattr(fit.vco_bench, "simulate", oscillator.simulate)
+    monkeypatch.setattr(fit.vco_bench, "simulate_parallel", oscillator.simulate_parallel)
+    return fit.lock_table(LockSetting(), "unused")
+
+
+def test_lock_table_holds_exactly_the_bands_that_reach_6p4_ghz(monkeypatch):
+    print("lock table of a synthetic oscillator")
+    oscillator = FakeOscillator()
+    table = lock_table_with(monkeypatch, oscillator)
+    # 6.9 GHz - 55 MHz x band reaches 6.4 GHz within +-75 MHz for bands 8 to 10
+    assert sorted(key for key in table if key.startswith("vco_f_")) == ["vco_f_10", "vco_f_8", "vco_f_9"]
+    assert table["vco_f_9"] == pytest.approx([oscillator.frequency(9, v) for v in (0.3, 0.6, 0.9)])
+    assert len(oscillator.runs) == len(set(oscillator.runs)) < 16
+    ends = fit.phase_loop.lock_range_ends(dict(table, window_low=0.3, window_high=0.9))
+    # band 8 is at 6.46 GHz at mid window and band 10 at 6.35 GHz
+    assert ends == pytest.approx((0.6 - 60e6 / 250e6, 0.6 + 50e6 / 250e6))
+
+
+def test_lock_table_with_a_band_that_tunes_down_raises(monkeypatch):
+    oscillator = FakeOscillator(gain=-250e6)
+    oscillator.frequency = lambda band, vctrl: 6.9e9 - 55e6 * band - 250e6 * (vctrl - 0.6)
+    with pytest.raises(fit.FitError):
+        lock_table_with(monkeypatch, oscillator)

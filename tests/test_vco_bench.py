@@ -96,3 +96,18 @@ def test_parallel_runs_keep_the_order_of_the_points(monkeypatch):
     calls.clear()
     assert [row["band"] for row in vco.simulate_parallel("", [], points[:2], "", "t", threads=4)] == [0, 1]
     assert sorted(calls) == ["t0_", "t1_"]
+
+
+# band bisection
+@pytest.mark.parametrize("target, pair", [(6.41e9, (8, 9)), (6.9e9, (0, 1)), (7.5e9, (0, 1)), (5.0e9, (14, 15)),
+                                          (6.08e9, (14, 15))])
+def test_bracket_band_finds_the_neighbours_around_the_target(target, pair):
+    print(f"band bisection for {target / 1e9:.2f} GHz")
+    asked = []
+
+    def frequency(band):
+        asked.append(band)
+        return 6.9e9 - 55e6 * band
+
+    assert vco.bracket_band(frequency, target) == pair
+    assert len(asked) <= 4
