@@ -40,9 +40,11 @@ WAIT_FIRST = 0.1e-6
 WAIT_LIMIT = 1.0e-6
 CHECK_CYCLES = 2
 STEP_RUN = 0.5e-6
-# The settling run's tank is an analytic sine, so 20 steps a cycle serve, and
-# the reference period is exactly 640 of them.
-SETTLING_STEP = T_OUT / 20
+# The settling run's tank is an analytic sine, so 16 steps a cycle serve, and
+# the reference period is exactly 512 of them. Against 20 a cycle at typical it
+# moved the settling error by 0.001 ps and the step error from 10.8 to 8.4 %
+# (runs/ci_time).
+SETTLING_STEP = T_OUT / 16
 SPREAD_CYCLES = 16
 PUMP_SIGN = 1
 WINDOW_MARGIN = 0.3
