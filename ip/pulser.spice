@@ -7,16 +7,30 @@ XW2 div800 vss cparasitic c=2f
 XW3 ss_en vss cparasitic c=2f
 
 * sampling clock, stopped while disabled
-* The flops sample about 0.1 ns after div800 falls, so a high phase is taken when it starts at least
-* 0.6 ns after ref rises. A later sampling edge would bring that closer, but at slow the select flop
-* already settles only 0.16 ns ahead of the rising edge it enables.
-Xclock_nand clock_b div800 ss_en vdd vss sg13g2_nand2_1
-Xclock_buf clock clock_b vdd vss sg13g2_buf_1
+* The flops sample about 0.1 ns after div800 falls and the arm flop sets 0.15 to 0.3 ns after ref rises,
+* so a high phase is taken when it starts at least 0.75 ns (fast) to 0.9 ns (slow) after ref rises.
+* A later sampling edge would bring that closer, but at slow the select flop already settles only
+* 0.16 ns ahead of the rising edge it enables.
+Xclock_nand clock_b div800 ss_en vdd vss sg13g2_nand2_1 ; smallest kit NAND, drives one buffer
+Xclock_buf clock clock_b vdd vss sg13g2_buf_1 ; smallest kit buffer, two flop clocks
 XW4 clock vss cparasitic c=1f
 
-* select the next high phase, then block the one after it
-Xselect select select_n clock ref ss_en vdd vss sg13g2_dfrbp_1
-Xdone done done_n clock select ss_en vdd vss sg13g2_dfrbp_1
+* arm on the rising edge of ref
+* Only the edge counts, because at slow ref is low for just 0.9 ns, less than a div800 period, and a
+* flop sampling ref itself missed that low phase at some div800 phases.
+Xarm arm arm_n ref vdd clear_b vdd vss sg13g2_dfrbp_1 ; kit flop, one clock input on ref
+Xclear clear_b select_n ss_en vdd vss sg13g2_and2_1 ; smallest kit AND, drives one reset input
+XW7 arm vss cparasitic c=1f
+XW8 clear_b vss cparasitic c=1f
+
+* select the next high phase
+* Select clears the arm flop, so it stays high for one div800 period only. The clear reaches the arm
+* flop at least 0.34 ns after the sampling edge, well past the select flop's hold time, and at least
+* 0.39 ns ahead of the next one, which it gets closest to when select resolves late at the threshold.
+* The clear is released at least 1.7 ns before the next ref edge.
+* Done still blocks the high phase after the selected one, in case the clear comes later still.
+Xselect select select_n clock arm ss_en vdd vss sg13g2_dfrbp_1 ; kit flop, drives XN2, XP2 and Xclear
+Xdone done done_n clock select ss_en vdd vss sg13g2_dfrbp_1 ; kit flop, drives XN3 and XP3
 
 * gate div800
 * Both pulse edges come from div800 alone, through XN1 and XP1, so the width follows the divider.

@@ -352,18 +352,39 @@ def detector(setting, folder, band, vctrl):
 
 
 def detector_figures(leads, helds, count):
-    """Slope of a line through the first count points, the lead of its zero, and the larger peak of the rest"""
+    """Slope at the held zero, the lead of that zero, and the larger peak of the points after the first count.
+
+    The first count points are fitted with a line, or with a parabola when there
+    are three or more, and the slope is taken at the zero, where the loop locks.
+    The held characteristic bends within +-10 ps, so a chord across the points
+    misreads the gain at a zero that lies off their middle.
+    """
     leads, helds = np.asarray(leads, dtype=float), np.asarray(helds, dtype=float)
     near, far = slice(0, count), slice(count, None)
     if count < 2 or np.ptp(leads[near]) <= 0:
         raise FitError("need two or more distinct leads near the crossing")
-    slope, intercept = np.polyfit(leads[near], helds[near], 1)
-    if slope <= 0:
+    line = np.polyfit(leads[near], helds[near], 1)
+    if line[0] <= 0:
         raise FitError("the held differential falls as the reference leads more; "
                        "the stable crossing is not where the loop expects it")
-    zero = -intercept / slope
+    zero = -line[1] / line[0]
     if abs(zero - np.mean(leads[near])) > 0.5 * np.ptp(leads[near]):
         raise FitError(f"the held zero at {zero * 1e12:.1f} ps lies outside the measured leads")
+    slope = line[0]
+    if count >= 3 and len(np.unique(leads[near])) >= 3:
+        # refine the zero on the parabola by Newton steps from the line's, in ps
+        centre, scale = np.mean(leads[near]), 1e-12
+        parabola = np.polynomial.Polynomial(np.polyfit((leads[near] - centre) / scale, helds[near], 2)[::-1])
+        gradient = parabola.deriv()
+        position = (zero - centre) / scale
+        for _ in range(8):
+            if gradient(position) <= 0:
+                raise FitError("the held differential falls at its zero")
+            position -= parabola(position) / gradient(position)
+        zero = centre + position * scale
+        slope = gradient(position) / scale
+        if abs(zero - centre) > 0.5 * np.ptp(leads[near]) or slope <= 0:
+            raise FitError(f"the held zero on the parabola, {zero * 1e12:.1f} ps, lies outside the measured leads")
     if helds[far].size == 0 or np.max(helds[far]) <= 0 or np.min(helds[far]) >= 0:
         raise FitError("the quarter-period runs do not give a positive and a negative peak")
     return float(slope), float(zero), float(np.max(np.abs(helds[far])))

@@ -128,6 +128,19 @@ def test_detector_slope_of_a_sine_reads_the_chord():
     assert zero == pytest.approx(0.0, abs=1e-15)
 
 
+def test_detector_slope_of_a_bent_characteristic_is_taken_at_its_zero():
+    # held = 20 mV/ps (x - x0) - 0.4 mV/ps^2 (x - x0)^2, zero at x0 = -4 ps
+    print("detector slope at the zero of a bent held characteristic")
+    leads = [-10e-12, 0.0, 10e-12, 39e-12, -39e-12]
+    bent = [20e9 * (lead + 4e-12) - 0.4e21 * (lead + 4e-12) ** 2 for lead in leads[:3]] + [0.33, -0.34]
+    slope, zero, _ = fit.detector_figures(leads, bent, 3)
+    assert zero == pytest.approx(-4e-12, abs=1e-16)
+    assert slope == pytest.approx(20e9, rel=1e-6)
+    # the chord across the three points reads about 16 % low here
+    chord = np.polyfit(leads[:3], bent[:3], 1)[0]
+    assert chord < 0.9 * slope
+
+
 def test_detector_limit_takes_the_larger_peak_in_either_order():
     near = [-10e-12, 0.0, 10e-12]
     for peaks in ([0.31, -0.28], [0.28, -0.31]):
