@@ -25,8 +25,9 @@ STEP = T_OUT / 50
 XO_AMPLITUDE = 0.4
 REFERENCE_EARLY = 5e-12
 REFERENCE_STEP = 10e-12
-# The oscillator's tail bias settles from start-up with about 8 ns at typical,
-# so the fit and the counted cycles begin two time constants later.
+# The oscillator's varactor bias settles from start-up over tens of ns, so the
+# fit and the counted cycles begin at 16 ns, where the drift left over moves the
+# frequency by a few MHz over the counted window.
 LOCK_START = 16e-9
 COUNTED_CYCLES = 10
 FIT_STOP = LOCK_START + 3 * T_REF + 1e-9

@@ -19,8 +19,9 @@ F_REFERENCE = 200e6
 T_REFERENCE = 1.0 / F_REFERENCE
 REFERENCE_HIGH = 3.5e-9
 REFERENCE_EDGE = 30e-12
-# The varactor bias nodes sit behind 60 kOhm and the tail gate behind its
-# diode, and both settle from start-up for tens of nanoseconds. Frequencies
+# The varactor bias nodes sit behind 60 kOhm and settle from start-up for tens
+# of nanoseconds. The tail gate starts at its operating point, and its 15 pF
+# filter keeps it within 1 mV while the oscillation grows. Frequencies
 # are taken over the last whole reference cycle, one track and one hold phase,
 # which reads about 2 MHz below the settled frequency at typical.
 T_SETTLE = 12e-9

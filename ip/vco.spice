@@ -3,10 +3,12 @@
 
 * mirror the bias into the tail
 XMD ibias ibias vss vss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 20 uA diode
-* The tail gate sits only 1 kOhm from the diode, because behind 30 kOhm its
-* 1 pF took 50 ns to recover from the growing oscillation's kick.
-XRF ibias bias_gate vss rppd w=1u l=3.8u  ; about 1 kOhm, keeps the tail's 12.8 GHz ripple off the bias line
-XCF bias_gate vss cap_cmim w=10u l=10u  ; 150 fF, with the tail gate and the diode a pole near 20 MHz
+* The tail gate is filtered at about 0.5 MHz, because the bias block's noise, 150 times
+* over in the tail, set the jitter through the former 20 MHz filter. After the bias turns
+* on, the gate then needs 1.5 to 2.5 us to settle, longer than the sequencer's BIAS state.
+XRF ibias bias_gate vss rppd w=1u l=61u  ; about 16 kOhm, adds a fifth to the bias noise power
+XCF bias_gate vss cap_cmim w=100u l=100u  ; 15 pF, 0.01 mm2, with the diode's 4 kOhm a 300 ns time constant
+XW9 bias_gate vss cparasitic c=20f  ; run to the filter capacitor
 XMT tail bias_gate vss vss sg13_lv_nmos w=10u l=0.26u ng=5 m=30 as=2.2p ad=2.2p ps=14.2u pd=14.2u  ; 150 x diode, 3 mA at 0.17 V
 XW1 tail vss cparasitic c=5f
 

@@ -254,7 +254,7 @@ def loop_gain(setting, folder):
 # detector on the real oscillator
 DETECTOR_STEP = T_OUT / 100
 # The sampling edge comes after the oscillator bench's settling time, because
-# the varactor bias and the tail gate settle from start-up for tens of ns.
+# the varactor bias settles from start-up for tens of ns.
 DETECTOR_EDGE = vco_bench.T_SETTLE
 DETECTOR_HOLD = 1.2e-9
 DETECTOR_OFFSETS = (-10e-12, 0.0, 10e-12)

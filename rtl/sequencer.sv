@@ -3,7 +3,9 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-  parameter int BIAS_CYCLES         = 32,
+  // The oscillator's tail gate sits behind a 0.5 MHz noise filter and needs
+  // about 2 us from the bias turning on, so BIAS holds the search off that long.
+  parameter int BIAS_CYCLES         = 192,
   parameter int PRESET_CYCLES       = 5,
   parameter int TRIAL_CYCLES        = 50,
   parameter int CHECK_CYCLES        = 25,

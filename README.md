@@ -72,7 +72,7 @@ The logic in `rtl/` runs on `clk100`, which the divider makes from the oscillato
 
 | State | Action | Leaves |
 |---|---|---|
-| BIAS | both filter nodes preset to `vmid`, band 8 | after 32 cycles |
+| BIAS | both filter nodes preset to `vmid`, band 8, while the oscillator's tail bias settles | after 192 cycles |
 | REFERENCE | waits for 8 `ref_slow` edges 2 plus or minus 1 cycles apart with `ref_missing` low, `lor` set | when the reference is valid; no timeout |
 | SEARCH | successive approximation from the MSB: each trial presets for 5 cycles, closes the helper loop for 50, then `above_mid` sets the bit | after 4 trials; a trial whose `out_of_window` holds for 20 cycles ends early |
 | CHECK | helper loop on the chosen band for 25 cycles; if `vctrl` is out of the window, one trial on the neighbour band | window clear: HELPER; else FAIL |
