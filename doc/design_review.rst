@@ -124,8 +124,8 @@ Review of the first loop
    * - L3
      - At slow the first pulses after the gate opens shrink to 7.6 % of a period, and the bench drove the gate from an ideal clock.
      - serious
-     - The gate bench now drives ``clk_cmos`` from the real output buffer on a tank-like source, with both ``en`` edges. The gate's driver was resized for that clock.
-     - ``gate`` bench at every corner.
+     - Open at slow. The gate bench now drives ``clk_cmos`` from the real output buffer on a tank-like source, with both ``en`` edges, and the gate's driver was resized for that clock (43.1 and 48.6 % at typical and fast, 3.6 % at slow). A full-swing 50 % buffer clock, and a plain latch-and-NAND gate with one output stage on it, were tried and not kept: the latch's enable settles too late on the buffer's clock at typical and slow.
+     - ``gate`` bench at every corner; ``gate_pulse`` and ``gate_crossings`` in ``signoff/pending``.
    * - L4
      - The oscillator bench loaded the tank unlike the loop, which ran 25 to 113 MHz higher.
      - moderate
