@@ -60,15 +60,27 @@ FALLBACKS = (".option method=trap rshunt=1e12 gmin=1e-11", ".option method=trap 
              ".option method=trap rshunt=1e12")
 
 
+# operating-point settings that found one, in the order found
+FOUND = []
+
+
 def simulate(deck, folder, name):
-    """Run a loop deck, trying the other operating-point settings when the first fails"""
-    for options in (OPTIONS,) + FALLBACKS:
+    """Run a loop deck, trying the other operating-point settings when the first fails.
+
+    A setting that found the operating point of an earlier deck of this run is
+    tried first, because the fits and the transistor run share most of their circuit.
+    """
+    settings = list(dict.fromkeys(FOUND[-1:] + [OPTIONS, *FALLBACKS]))
+    for options in settings:
         try:
-            return ngspice.run(deck.replace(OPTIONS, options), folder, name)
+            log = ngspice.run(deck.replace(OPTIONS, options), folder, name)
         except ngspice.SimulationError as error:
             if "operating point" not in str(error) and "initial timepoint" not in str(error):
                 raise
             print(f"{name}: no operating point with '{options}'", flush=True)
+            continue
+        FOUND.append(options)
+        return log
     raise ngspice.SimulationError(f"{name}: no operating point with any setting")
 # the switches open early in the reference edge, about 15 ps before its midpoint
 SAMPLING_LEAD = -15e-12

@@ -298,7 +298,7 @@ def main():
     # run both ends of the window for every band
     points = [(band, vctrl) for vctrl in window for band in bands]
     try:
-        results = simulate(header, netlist, points, folder, "tuning")
+        results = simulate_parallel(header, netlist, points, folder, "tuning")
         low = np.array([row["frequency"] for row in results if row["vctrl"] == window[0]])
         high = np.array([row["frequency"] for row in results if row["vctrl"] == window[1]])
         write_table(os.path.join(folder, "tuning.csv"), results)
