@@ -280,7 +280,6 @@ def main():
     parser.add_argument("--points", help="comma list of band:vctrl points to measure as well, e.g. 7:0.3627")
     args = parser.parse_args()
 
-    ngspice.background_priority()
     signoff = signoff_setting()
     if signoff:
         corner, header, netlist, vdd, folder = signoff

@@ -20,39 +20,39 @@ Every analog block is a hand-written SPICE subcircuit of kit devices in `ip/`. T
 
 ## Results
 
-The specification's rows and the project's own. The `vco`, `gate`, `pump_tracking` (typical and slow) and `model` (typical and fast) figures come from the `signoff run` in the `.ci/run` of commit 942f89c on a clean clone (run folders `build/signoff/alsspll/spec/BENCH/CORNER`); the others name their runs below. Every figure comes from the schematic, from the loop bench's settling run (transistors with a behavioural oscillator and dividers), or from the real-number model fitted at the corner, as the source column says. No block is drawn yet.
+The specification's rows and the project's own, from the `signoff run` in the `.ci/run` of commit d422f83 on a clean clone with an empty HOME (run folders `build/signoff/alsspll/spec/BENCH/CORNER`). Every figure comes from the schematic, from the loop bench's settling run (transistors with a behavioural oscillator and dividers), or from the real-number model and the loop equations fitted at the corner, as the source column says. No block is drawn yet.
 
 | Row | Limit | typical | slow | fast | Source, bench | State |
 |---|---|---|---|---|---|---|
-| band_low, GHz | at most 6.304 | 5.982 | 5.954 | 5.975 | schematic, `vco` | met |
-| band_high, GHz | at least 6.496 | 6.974 | 7.031 | 6.879 | schematic, `vco` | met |
-| band_overlap, % | at least 30 | 120.4 | 90.4 | 155.1 | schematic, `vco` | met |
+| band_low, GHz | at most 6.304 | 5.981 | 5.955 | 5.969 | schematic, `vco` | met |
+| band_high, GHz | at least 6.496 | 6.964 | 7.026 | 6.861 | schematic, `vco` | met |
+| band_overlap, % | at least 30 | 116.7 | 89.4 | 143.6 | schematic, `vco` | met |
 | gate_pulse, % | at least 40 | 43.1 | 3.6 | 48.6 | schematic, `gate` | pending at slow |
-| lock_typical, lock, cycles | 0 | 0 | 0 | 0 | schematic, `loop` transistor run (see below) | met |
-| lock_correction | at least 1 | 1 | 1 | 1 | schematic, `loop` transistor run (see below) | met |
-| power, mW | at most 36, typical | 21.2 | 17.4 | 24.7 | schematic, `loop` transistor run (see below) | met |
-| settling, ps | at most 1 | 0.09 | 0.10 | 0.12 | settling run, `loop` (see below) | met |
-| model_agreement, % | at most 20 | 7.6 | 111 | 1.9 | model against the settling run, `loop` (see below) | pending at slow |
-| phase_margin, deg | at least 50 | 59.7, 59.6 | 59.5, 58.2 | 59.3, 59.3 | model, both ends of the lock range, `model` | met |
-| bandwidth, MHz | 2 to 6 | 3.93, 3.46 | 2.48, 2.06 | 4.80, 4.84 | model, both ends of the lock range, `model` | met |
-| lock_time, us | at most 10 | 4.83 | 4.99 | 5.04 | model, `model` | met |
-| loss_of_reference, cycles | at most 16 | 10.5 | | 10.3 | model, `model` | met at typical and fast; slow not yet read |
-| jitter, ps | at most 1.5, typical | 2.42 | | 2.40 | estimate from `.noise` and the impulse sensitivity, `model` (typical: runs/me/m2_typ) | pending |
-| pump_tracking_charge, fC | at most 0.5 | 0.024 | 0.002 | 0.005 | schematic, `pump_tracking` | met |
-| pump_tracking_gm | 0.9 to 1.1 | 0.965 | 0.945 | 0.944 | schematic, `pump_tracking` | met |
-| divider_margin, % | at least 10 | 19.4 | -15.6 | 39.4 | schematic, `divider_margin` (runs/oscillator/final) | pending at slow |
+| lock_typical, lock, cycles | 0 | 0 | 0 | 0 | schematic, `loop` transistor run | met |
+| lock_correction | at least 1 | 1 | 1 | 1 | schematic, `loop` transistor run | met |
+| power, mW | at most 36, typical | 21.3 | 17.5 | 24.7 | schematic, `loop` transistor run | met |
+| settling, ps | at most 1 | 0.126 | 0.222 | 0.162 | settling run, `loop` | met |
+| model_agreement, % | at most 20 | 4.0 | 13.7 | 3.7 | loop equations against the settling run, `loop` | met |
+| phase_margin, deg | at least 50 | 59.4, 59.5 | 59.7, 58.8 | 59.3, 59.3 | loop equations, both ends of the lock range, `model` | met |
+| bandwidth, MHz | 2 to 6 | 4.24, 3.73 | 2.74, 2.26 | 4.59, 4.70 | loop equations, both ends of the lock range, `model` | met |
+| lock_time, us | at most 10 | 6.42 | 6.58 | 6.65 | model, `model` | met |
+| loss_of_reference, cycles | at most 16 | 10.6 | 6523 | 10.5 | model, `model` | pending at slow |
+| jitter, ps | at most 1.5, typical | 0.89 | | | estimate from `.noise` and the impulse sensitivity, `model` | met |
+| pm_temperature, deg, at -40 C / 125 C | at least 50 | 59.0 / 59.1 | 59.5 / 58.8 | 59.3 / 58.5 | loop equations with the gain factors fitted at the temperature, worst end, `loop_gain` | met |
+| bw_temperature, MHz, at -40 C / 125 C | 2 to 6 | 4.24 to 4.73 / 3.06 to 3.28 | 2.87 to 3.79 / 2.26 to 2.74 | 4.59 to 4.70 / 3.61 to 3.66 | the same, both ends, `loop_gain` | met |
+| pump_tracking_charge, fC | at most 0.5 | 0.024 | 0.002 | 0.006 | schematic, `pump_tracking` | met |
+| pump_tracking_gm | 0.9 to 1.1 | 0.967 | 0.946 | 0.969 | schematic, `pump_tracking` | met |
+| divider_margin, % | at least 10 | 12.5 | -16.3 | 38.8 | schematic, `divider_margin` | pending at slow |
 | logic_bench, failures | 0 | 0 | | | model with the fitted typical parameters, `logic` | met |
 | reset_test, unknown outputs | 0 | 0 | | | Icarus, `logic` | met |
 | spur, dBc | at most -40 | | | | needs the layout and the spur bench | pending |
 | setup_slack, hold_slack, routing | | | | | need the OpenROAD flow of the logic | pending |
 
-The model's lock time is the worst of cold starts at 8 reference phases and relocks after a dropout in LOCKED with the reference returning at 8 phases. Its loss-of-reference figure is the worst of the reference stopped at 8 phases in LOCKED, HELPER and SEARCH at bands 0 and 15. The jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient, and assumes the crystal's phase noise; the bias current's noise pushing the oscillator through its tail dominates it (2.41 ps of the 2.42 at typical; the reference buffer gives 193 fs, the oscillator's own devices 126, the pump 69, the filter 60, the crystal 27 and the sampler 9).
+The model's lock time is the worst of cold starts at 8 reference phases and relocks after a dropout in LOCKED with the reference returning at 8 phases; it includes the 1.92 us of BIAS in which the oscillator's tail filter settles. Its loss-of-reference figure is the worst of the reference stopped at 8 phases in LOCKED, HELPER and SEARCH at bands 0 and 15. At slow the centre of band 0 lies above the divider's top frequency, so those 24 cases cannot run and count as never flagged, while band 15 flags the loss within 10.1 reference cycles. The jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient, and assumes the crystal's phase noise. The transistor runs count the tank's cycles exactly at every corner. At slow `out` counts 36 cycles short, where the gate fails.
 
-The model's figures at slow come from the model bench run outside CI on the same design (`make model`, run folder runs/me/m2_slow), because that CI run's model bench stopped in its first-stage fit at typical and slow; the fit now takes the highest trial as the stage's top when every trial divides, and the same run at typical (runs/me/m2_typ) repeats the CI figures above. The pump's fast figures come from runs/pumpgain, with the degeneration at 87 kOhm before it was set to 55 kOhm. The divider margins come from the oscillator bench's designer's runs (runs/oscillator/final).
+The settling run stepped the reference after 256 ns at typical and 286 ns at slow (521 ns at fast), with 0.20, 0.19 and 0.19 ps of spread over the 16 cycles before the step.
 
-The loop rows at typical come from a loop bench run on this design before the pump's degeneration was set to 55 kOhm (runs/me/loop_typ, 22.5 uA/V): the tank counted exactly 320 cycles and `out` 320, the charge on C1 moved the output toward the reference, the supply rippled 10.3 mV peak to peak in lock, the settling run stepped the reference after 286 ns with 0.20 ps of spread and ended at 0.09 ps, and the loop equations with the measured factors answered the 10 ps step within 7.6% of the settling run. At slow and fast the loop figures come from the CI run of commit 942f89c: the tank counted 320 cycles at both and the correction read +1 at both, with 17.4 and 24.7 mW and 5.9 and 12.6 mV of supply ripple; `out` counted 34 cycles short at slow, where the gate fails. The settling run stepped after 286 ns at slow and 351 ns at fast. At fast the loop equations answered the step within 1.9%. At slow the settling run's delay fell only from 9.8 to 8.9 ps in the 0.45 us after the step, while the equations settle in about 0.15 us: the transistor loop barely corrects there, most likely because the pulser stops after its first pulse at that divider phase (`pulser_phase_at_slow` in `signoff/pending`). The settling row reads 0.10 ps at slow only because the delay moves so slowly.
-
-The whole `.ci/run` of commit 942f89c was still running after 55 minutes on 8 cores, against the 45 minutes aimed at: its three loop benches, with the oscillator bench's 18 loaded tuning runs, the settling run that waits for the loop to settle, and several operating-point settings tried in turn at typical, set its length, beside three model benches of about 25 CPU minutes each. The supply nodes now start the transistor run's operating point at VDD, which found it on the first setting in a trial at typical.
+The whole `.ci/run` of commit d422f83 took 5044 s (84 minutes) on this machine's 8 cores, against the 45 minutes aimed at (`ci_time` in `signoff/pending`): 72 minutes of benches, 12 of planted faults, and the installs and tests. The three loop benches set its length. Each tunes the oscillator, fits the loop in two or three open-loop runs of the whole loop, and then runs the ten-cycle transistor run (15 minutes of CPU) beside the settling run, which took 14 minutes at typical and 45 at fast, where it waited 521 ns for the loop to settle and its time step fell to 3.7 ps on average (278,487 points). Sign-off starts the fast corner's loop bench only when an earlier run's slot frees, about 17 minutes in. The model, pump and divider benches run at a lower priority than the loop bench. The oscillator bench, whose runs free that slot, now runs at the loop bench's priority; the time above was measured with it at the lower one.
 
 ![Oscillator bands](doc/figures/tuning_curves.png)
 
@@ -64,7 +64,7 @@ Sign-off is done by the `signoff` command, which this project needs installed (i
 
 ## The loop
 
-The sampler's PMOS switches take the tank through 150 fF couplings and sit at 0.78 VDD, set inside the cell, so their gate drive no longer follows the tank's common mode. The held differential drives a degenerated NMOS pair (55 kOhm of `rppd`) whose tails are cascoded and always on, folded into PMOS cascodes. One output is steered into `vctrl` for one high phase of `div800` (0.625 ns) and the other into a dump node that a follower holds at `vctrl`. The filter is 10 kOhm of `rppd` with 25 pF and 1.7 pF of MIM. The loop is centred on the factors that the model fit measures on the real blocks: the detector's 27.5 mV/ps in the loop, the pump's 12.5 uA/V and the oscillator's 210 to 270 MHz/V.
+The sampler's PMOS switches take the tank through 150 fF couplings and sit at 0.78 VDD, set inside the cell, so their gate drive no longer follows the tank's common mode. The held differential drives a degenerated NMOS pair (55 kOhm of `rppd`) whose tails are cascoded and always on, folded into PMOS cascodes. One output is steered into `vctrl` for one high phase of `div800` (0.625 ns) and the other into a dump node that a follower holds at `vctrl`. The filter is 10 kOhm of `rppd` with 25 pF and 1.7 pF of MIM. The loop is centred on the factors that the model fit measures on the real blocks: the detector's slope at its held zero, 29.9 mV/ps at typical (18.8 at slow, 36.4 at fast) in the model bench of the CI run above, the pump's 12.5 uA/V and the oscillator's 210 to 270 MHz/V.
 
 ## Start-up and logic
 
@@ -154,7 +154,7 @@ Figures from each block's own bench in `benches/blocks/`, schematic, at typical 
 | Block | Design | Figures (schematic) |
 |---|---|---|
 | ref_buffer | modified inverter: crystal-driven N1, P1 pulsed by a timing circuit of Inv1, two kit delay cells and a nand2b, then a driver | `ref` high 3.55 ns (3.21 at fast, 4.15 at slow), rise 20 ps, 0.13 mW |
-| sampler | PMOS track-and-holds on 5 fF MIM; the switches take the tank through 150 fF couplings and sit at 0.78 VDD from an `rhigh` divider; transmission gate to the sampler gates, inverter to the dummies, whose hold nodes carry 7.08 fF copies of the pump input | Kpd 36.1 mV/ps on the real oscillator (29.5 slow, 39.3 fast; `benches/sampler_kpd.py`, runs/kpd/final), 27.5 mV/ps in the model fit's detector run at the lock band |
+| sampler | PMOS track-and-holds on 5 fF MIM; the switches take the tank through 150 fF couplings and sit at 0.78 VDD from an `rhigh` divider; transmission gate to the sampler gates, inverter to the dummies, whose hold nodes carry 7.08 fF copies of the pump input | Kpd 36.1 mV/ps on the real oscillator (29.5 slow, 39.3 fast; `benches/sampler_kpd.py`, runs/kpd/final), 29.9 mV/ps at its held zero in the model fit's detector run at the lock band (18.8 slow, 36.4 fast) |
 | pulser | a kit flip-flop arms on the rising edge of `ref`, and two more pick the next full high phase of `div800`; both pulse edges come from `div800` | one pulse a reference cycle at every `div800` phase with `ref` high or low for as little as 0.9 ns, 1.0 to 2.35 ns after `ref` rises, width 0.607 to 0.622 ns against 0.625, 0.1 mW (runs/pulser_fix) |
 | ss_pump | NMOS pair degenerated by 55 kOhm of `rppd` with cascoded tails always on, folded into PMOS cascodes; one output steered into `vctrl` for the pulse, the other on a dump node that a follower holds at `vctrl`; no trim | gm 12.5 uA/V, 34 nA at zero input with `vctrl` at 0.6 V (0.48 uA at 0.3 V, -0.93 uA at 0.9 V), 7.08 fF input, 0.1 mW (runs/me/pump107) |
 | loop_filter | 10 kOhm `rppd` with 25 pF and 1.7 pF MIM, NMOS presets on both nodes | preset from 0.1 V to within 10 mV of `vmid` in 12.5 ns (35.5 at slow and -40 C) |
