@@ -637,19 +637,11 @@ def model_bench(setting, modules):
 
 def loop_gain_parameters(setting, modules, band, vctrl, gain):
     """The factors of the loop gain at the fitted band and vctrl, from the model's block runs"""
-    fit = modules["fit"]
-    folder = os.path.join(setting.folder, "model")
-    os.makedirs(folder, exist_ok=True)
-    with ThreadPoolExecutor(2) as pool:
-        detector = pool.submit(fit.detector, setting, folder, band, vctrl)
-        pump = pool.submit(fit.pump, setting, folder)
-        pulser = fit.pulser(setting, folder)
-        resistance, c1, c2, _ = fit.loop_filter(setting, folder)
-        kpd, _ = detector.result()
-        gm, _ = pump.result()
-    width, delay = pulser
-    return modules["loop"].Loop(kpd=kpd, gm=gm, pulse_width=width, t_ref=T_REF, kvco=gain, r=resistance,
-                                c1=c1, c2=c2, delay=delay + width / 2)
+    factors = modules["fit"].gain_factors(setting, os.path.join(setting.folder, "model"), band, vctrl)
+    return modules["loop"].Loop(kpd=factors["kpd_v_per_s"], gm=factors["pump_gm"],
+                                pulse_width=factors["pulse_width_s"], t_ref=T_REF, kvco=gain, r=factors["filter_r"],
+                                c1=factors["filter_c1"], c2=factors["filter_c2"],
+                                delay=factors["pulse_delay_s"] + factors["pulse_width_s"] / 2)
 
 
 def step_error(loop, modules, response, settled):

@@ -231,22 +231,27 @@ def lock_table(setting, folder):
     return table
 
 
+def gain_factors(setting, folder, band, vctrl):
+    """The loop gain's factors: the detector on band at vctrl, the pump, the pulse and the filter, side by side"""
+    os.makedirs(folder, exist_ok=True)
+    with ThreadPoolExecutor(4) as pool:
+        jobs = {("kpd_v_per_s", "held_limit_v"): pool.submit(detector, setting, folder, band, vctrl),
+                ("pump_gm", "pump_offset_a"): pool.submit(pump, setting, folder),
+                ("pulse_width_s", "pulse_delay_s"): pool.submit(pulser, setting, folder),
+                ("filter_r", "filter_c1", "filter_c2", "preset_tau_s"): pool.submit(loop_filter, setting, folder)}
+        return {name: value for names, job in jobs.items() for name, value in zip(names, job.result())}
+
+
 def loop_gain(setting, folder):
     """The loop's gain factors and the lock bands' table, without the logic's and the monitors' parameters"""
     os.makedirs(folder, exist_ok=True)
     start = cpu()
     vdd = setting.vdd
     parameters = {"vdd": vdd, "vmid": vdd / 2, "window_low": WINDOW_MARGIN, "window_high": vdd - WINDOW_MARGIN}
-    with ThreadPoolExecutor(MEASURE_WORKERS) as pool:
-        jobs = {("pump_gm", "pump_offset_a"): pool.submit(pump, setting, folder),
-                ("pulse_width_s", "pulse_delay_s"): pool.submit(pulser, setting, folder),
-                ("filter_r", "filter_c1", "filter_c2", "preset_tau_s"): pool.submit(loop_filter, setting, folder)}
-        parameters.update(lock_table(setting, folder))
-        band, vctrl = lock_band(parameters)
-        print(f"loop gain at {setting.corner}: detector on band {band} at {vctrl:.3f} V", flush=True)
-        parameters["kpd_v_per_s"], parameters["held_limit_v"] = detector(setting, folder, band, vctrl)
-        for names, job in jobs.items():
-            parameters.update(zip(names, job.result()))
+    parameters.update(lock_table(setting, folder))
+    band, vctrl = lock_band(parameters)
+    print(f"loop gain at {setting.corner}: detector on band {band} at {vctrl:.3f} V", flush=True)
+    parameters.update(gain_factors(setting, folder, band, vctrl))
     print(f"loop gain at {setting.corner}: done, {cpu() - start:.0f} s of CPU", flush=True)
     return parameters
 
