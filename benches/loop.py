@@ -52,36 +52,66 @@ WINDOW_MARGIN = 0.3
 # Hold, filter and coupling nodes float in the operating point; 1 TOhm to ground
 # gives them a DC path and leaks under 1 pA.
 # The operating point of the whole loop failed under gmin and source stepping at
-# some bias points, so it is found by a transient ramp (optran) first; the other
-# settings are tried in turn if that fails, and the log says which served.
+# some bias points, so it is found by a transient ramp (optran) first. Where that
+# fails too, an operating point alone is found under the other settings in turn,
+# and the deck runs again under the first setting with every node set to it.
+# A tighter reltol in the run itself tripled its time steps at the fast corner.
 OPTIONS = ".option method=trap rshunt=1e12\n.options optran 1 1 1 10p 2n 0"
 FALLBACKS = (".option method=trap rshunt=1e12 gmin=1e-11", ".option method=trap rshunt=1e12 reltol=1e-4",
              ".option method=trap rshunt=1e12 vntol=1e-5 abstol=1e-11", ".option method=trap rshunt=1e12 noopiter",
              ".option method=trap rshunt=1e12")
+NODE_VALUE = re.compile(r"^([A-Za-z_][\w.]*) = ([-+0-9.eE]+)$")
 
 
-# operating-point settings that found one, in the order found
-FOUND = []
+def no_operating_point(error):
+    return "operating point" in str(error) or "initial timepoint" in str(error)
+
+
+def operating_point(deck, folder, name):
+    """Node voltages of the deck's operating point under the first fallback setting that finds one"""
+    control = deck.index(".control")
+    finish = deck.index(".endc", control)
+    for options in FALLBACKS:
+        text = (deck[:control].replace(OPTIONS, options) + f".control\nop\nprint all > {name}_op.txt\n"
+                + deck[finish:])
+        try:
+            ngspice.run(text, folder, f"{name}_op")
+        except ngspice.SimulationError as error:
+            if not no_operating_point(error):
+                raise
+            continue
+        values = {}
+        with open(os.path.join(folder, f"{name}_op.txt")) as handle:
+            for line in handle:
+                match = NODE_VALUE.match(line.strip())
+                if match and "#" not in match.group(1):
+                    values[match.group(1)] = float(match.group(2))
+        if not values:
+            raise ngspice.SimulationError(f"{name}: the operating point printed no node voltages")
+        return options, values
+    raise ngspice.SimulationError(f"{name}: no operating point with any setting")
 
 
 def simulate(deck, folder, name):
-    """Run a loop deck, trying the other operating-point settings when the first fails.
+    """Run a loop deck; where its operating point fails, run it again from one found on its own"""
+    try:
+        return ngspice.run(deck, folder, name)
+    except ngspice.SimulationError as error:
+        if not no_operating_point(error):
+            raise
+    options, values = operating_point(deck, folder, name)
+    print(f"{name}: operating point found with '{options}', {len(values)} nodes set to it", flush=True)
+    nodesets = "\n".join(f".nodeset v({node})={value:.9g}" for node, value in values.items())
+    control = deck.index(".control")
+    try:
+        return ngspice.run(deck[:control] + nodesets + "\n" + deck[control:], folder, name)
+    except ngspice.SimulationError as error:
+        if not no_operating_point(error):
+            raise
+    print(f"{name}: no operating point from the set nodes, so the run takes '{options}'", flush=True)
+    return ngspice.run(deck.replace(OPTIONS, options), folder, name)
 
-    A setting that found the operating point of an earlier deck of this run is
-    tried first, because the fits and the transistor run share most of their circuit.
-    """
-    settings = list(dict.fromkeys(FOUND[-1:] + [OPTIONS, *FALLBACKS]))
-    for options in settings:
-        try:
-            log = ngspice.run(deck.replace(OPTIONS, options), folder, name)
-        except ngspice.SimulationError as error:
-            if "operating point" not in str(error) and "initial timepoint" not in str(error):
-                raise
-            print(f"{name}: no operating point with '{options}'", flush=True)
-            continue
-        FOUND.append(options)
-        return log
-    raise ngspice.SimulationError(f"{name}: no operating point with any setting")
+
 # the switches open early in the reference edge, about 15 ps before its midpoint
 SAMPLING_LEAD = -15e-12
 CELLS = ["bias", "ref_buffer", "sampler", "pulser", "ss_pump", "loop_filter", "vco", "coil",

@@ -3,6 +3,7 @@ import argparse
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -198,25 +199,28 @@ def run_deck(text, folder, name):
 
 
 def simulate(setting, copies, stop, folder, name):
-    """Run each copy in a deck of its own; return the waveforms of each copy and the CPU seconds.
+    """Run each copy in a deck of its own, side by side; return the waveforms of each copy and the CPU seconds.
 
     Decks of two or three copies found no operating point at fast, and with
     the sampler's coupled switch inputs at typical too, where one copy alone
     converged.
     """
     print(f"{name}: {len(copies)} copies, {stop * 1e9:.1f} ns", flush=True)
-    waves, cpu = [], 0.0
-    for index, options in enumerate(copies):
+
+    def one(index, options):
         deck_name = f"{name}_{index}"
         log = run_deck(deck(setting, [options], stop, deck_name), folder, deck_name)
         data = measure.read_wrdata(os.path.join(folder, deck_name + ".txt"), [f"{v}0" for v in COPY_VECTORS])
         seconds = re.findall(r"Total analysis time \(seconds\) =\s*([0-9.eE+-]+)", log)
         if not seconds:
             raise measure.MeasureError(f"{deck_name}: ngspice printed no analysis time")
-        cpu += float(seconds[-1])
-        waves.append({vector: data[f"{vector}0"] for vector in COPY_VECTORS})
-        waves[-1]["time"] = data["time"]
-    return waves, cpu
+        wave = {vector: data[f"{vector}0"] for vector in COPY_VECTORS}
+        wave["time"] = data["time"]
+        return wave, float(seconds[-1])
+
+    with ThreadPoolExecutor(len(copies)) as pool:
+        done = [job.result() for job in [pool.submit(one, index, options) for index, options in enumerate(copies)]]
+    return [wave for wave, _ in done], sum(seconds for _, seconds in done)
 
 
 def held_levels(setting, copies, vdd, folder, name):

@@ -1,5 +1,7 @@
 """Oscillator band and tuning bench"""
 import argparse
+import fcntl
+import hashlib
 import os
 import re
 import sys
@@ -82,14 +84,18 @@ def oscillator(index, band, vctrl):
     ])
 
 
-def includes(netlist):
-    """Include lines; a design run's list of cell files gets the load cells it lacks"""
+def includes_paths(netlist):
+    """Included files; a design run's list of cell files gets the load cells it lacks"""
     paths = [corners.STDCELL] + list(netlist)
     if len(netlist) > 1:
         present = {os.path.basename(path) for path in netlist}
         paths += [os.path.join(ROOT, "ip", cell + ".spice") for cell in LOAD_CELLS
                   if cell + ".spice" not in present]
-    return [f".include {path}" for path in paths]
+    return paths
+
+
+def includes(netlist):
+    return [f".include {path}" for path in includes_paths(netlist)]
 
 
 def deck(header, netlist, points, name, stop=None):
@@ -186,23 +192,89 @@ def measure_point(folder, name, point, stop):
     }
 
 
+def shared_folder():
+    """Folder where the benches of one sign-off run share their oscillator runs, or None outside sign-off"""
+    if "SIGNOFF_DIR" not in os.environ:
+        return None
+    run_root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(os.environ["SIGNOFF_DIR"]))))
+    return os.path.join(run_root, "oscillator_runs")
+
+
+# The kit's cells come from its own library, which every deck includes first.
+KIT_CELL_PREFIX = "sg13g2_"
+SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+)(.*?)^\.ends", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+
+
+def subcircuit_text(netlist, names=("vco", "coil") + LOAD_CELLS):
+    """Text of the named subcircuits and of every netlist subcircuit they call, in name order"""
+    found = {}
+    for path in includes_paths(netlist):
+        if path == corners.STDCELL:
+            continue
+        with open(path) as handle:
+            for match in SUBCIRCUIT.finditer(handle.read()):
+                if not match.group(1).lower().startswith(KIT_CELL_PREFIX):
+                    found.setdefault(match.group(1).lower(), match.group(0))
+    wanted, queue = set(), [name.lower() for name in names]
+    while queue:
+        name = queue.pop()
+        if name in wanted or name not in found:
+            continue
+        wanted.add(name)
+        for line in found[name].splitlines():
+            if line[:1].lower() == "x":
+                queue += [token.lower() for token in line.split() if "=" not in token]
+    missing = [name for name in names if name.lower() not in wanted]
+    if missing:
+        raise measure.MeasureError(f"oscillator deck: no subcircuit {', '.join(missing)} in {netlist}")
+    return "\n".join(found[name] for name in sorted(wanted))
+
+
+def run_shared(header, netlist, point, stop, shared):
+    """Run one oscillator deck once for every bench of a sign-off run; return its folder, name and log"""
+    os.makedirs(shared, exist_ok=True)
+    text = deck(header, netlist, [point], "oscillator", stop)
+    body = "\n".join(line for line in text.splitlines() if not line.startswith(".include"))
+    digest = hashlib.sha256((body + subcircuit_text(netlist)).encode()).hexdigest()[:20]
+    name = f"oscillator_{digest}"
+    with open(os.path.join(shared, name + ".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = os.path.join(shared, name + ".done")
+        if os.path.exists(done):
+            with open(os.path.join(shared, name + ".log")) as handle:
+                return name, handle.read(), True
+        log = ngspice.run(deck(header, netlist, [point], name, stop), shared, name)
+        open(done, "w").close()
+    return name, log, False
+
+
 def simulate(header, netlist, points, folder, name, stop=None):
     """Run each oscillator in a deck of its own and measure it.
 
     One deck for all of them would run every oscillator at the time steps of
     every other one's buffer edges, which made the 32-point deck many times
-    slower than 32 decks of one.
+    slower than 32 decks of one. Under sign-off, the oscillator, model and loop
+    benches ask for many of the same decks at a corner, so each deck runs once
+    in a folder they share, keyed by its text and the subcircuits it uses.
     """
     stop = stop or T_STOP
     print(f"{name}: {len(points)} oscillators, step {STEP * 1e12:.4g} ps, {stop * 1e9:.3g} ns", flush=True)
+    shared = shared_folder()
     results = []
     seconds = 0.0
     for index, point in enumerate(points):
         run_name = f"{name}{index}"
-        log = ngspice.run(deck(header, netlist, [point], run_name, stop), folder, run_name)
+        if shared:
+            shared_name, log, reused = run_shared(header, netlist, point, stop, shared)
+            print(f"{run_name}: {'the shared run' if reused else 'ran as'} {shared_name}", flush=True)
+            run_folder = shared
+        else:
+            log = ngspice.run(deck(header, netlist, [point], run_name, stop), folder, run_name)
+            run_folder, shared_name, reused = folder, run_name, False
         found = re.findall(r"Total analysis time \(seconds\) =\s*([0-9.eE+-]+)", log)
-        seconds += float(found[-1]) if found else float("nan")
-        results.append(measure_point(folder, run_name, point, stop))
+        if not reused:
+            seconds += float(found[-1]) if found else float("nan")
+        results.append(measure_point(run_folder, shared_name, point, stop))
     print(f"{name}: analysis {seconds:.0f} s", flush=True)
     return results
 

@@ -14,9 +14,10 @@ FATAL = re.compile(r"(?i)^(error|.*fatal|.*singular matrix|.*timestep too small|
 
 
 # The loop bench's settling and transistor runs are long and sequential, and
-# set the length of a sign-off run, so the model, pump and divider benches run
-# below them. The oscillator bench does not, because sign-off starts the fast
-# corner's loop bench only when one of the oscillator benches has finished.
+# set the length of a sign-off run, so the model, pump, divider and loop-gain
+# benches run below them. The oscillator bench does not, because sign-off
+# starts the fast corner's loop bench only when one of the oscillator benches
+# has finished.
 BACKGROUND_NICE = 10
 
 

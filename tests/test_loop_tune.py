@@ -45,3 +45,52 @@ def test_tune_of_an_oscillator_that_does_not_tune_raises(monkeypatch):
     monkeypatch.setattr(loop_bench.vco_bench, "simulate_parallel", simulate_parallel)
     with pytest.raises(loop_bench.measure.MeasureError):
         loop_bench.tune(Setting())
+
+
+# operating point found apart, then set on every node
+DECK = ("loop deck\n" + loop_bench.OPTIONS + "\nR1 a 0 1k\n.control\ntran 1p 1n\nwrdata out.txt v(a)\n.endc\n.end\n")
+
+
+def op_runner(tmp_path, fail_first_runs, printed):
+    calls = []
+
+    def run(text, folder, name):
+        calls.append((name, text))
+        if len(calls) <= fail_first_runs:
+            raise loop_bench.ngspice.SimulationError(f"{name}: no operating point (see log)")
+        if name.endswith("_op"):
+            with open(os.path.join(folder, f"{name}.txt"), "w") as handle:
+                handle.write(printed)
+        return "log"
+    return run, calls
+
+
+def test_operating_point_found_apart_sets_every_node(tmp_path, monkeypatch):
+    print("failing the deck and the first fallback, then setting the nodes found")
+    printed = "a = 6.0000000000e-01\nxdut.vctrl = 5.5e-01\nvsup#branch = -1.2e-02\n"
+    run, calls = op_runner(tmp_path, 2, printed)
+    monkeypatch.setattr(loop_bench.ngspice, "run", run)
+    loop_bench.simulate(DECK, str(tmp_path), "fit0")
+    names = [name for name, _ in calls]
+    assert names == ["fit0", "fit0_op", "fit0_op", "fit0"]
+    assert loop_bench.FALLBACKS[1] in calls[2][1] and "\nop\n" in calls[2][1]
+    last = calls[-1][1]
+    assert loop_bench.OPTIONS in last
+    assert ".nodeset v(a)=0.6\n" in last and ".nodeset v(xdut.vctrl)=0.55\n" in last
+    assert "branch" not in last
+    assert last.index(".nodeset") < last.index(".control")
+
+
+def test_operating_point_with_no_nodes_fails(tmp_path, monkeypatch):
+    print("an operating point that prints no node")
+    run, _ = op_runner(tmp_path, 1, "garbled line\n")
+    monkeypatch.setattr(loop_bench.ngspice, "run", run)
+    with pytest.raises(loop_bench.ngspice.SimulationError, match="no node"):
+        loop_bench.simulate(DECK, str(tmp_path), "fit0")
+
+
+def test_no_operating_point_anywhere_fails(tmp_path, monkeypatch):
+    run, _ = op_runner(tmp_path, 100, "")
+    monkeypatch.setattr(loop_bench.ngspice, "run", run)
+    with pytest.raises(loop_bench.ngspice.SimulationError, match="any setting"):
+        loop_bench.simulate(DECK, str(tmp_path), "fit0")
