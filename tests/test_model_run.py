@@ -89,3 +89,81 @@ def test_garbled_parameter_stops_the_run(tmp_path):
 def test_absent_parameter_file_fails(tmp_path):
     with pytest.raises(run.ModelError):
         run.run_bench("lock_time", tmp_path / "nokit.txt", tmp_path)
+
+
+# crystal and clk100 waits of the harness
+CRYSTAL_PROBE = CASES / "crystal_probe.sv"
+
+
+@pytest.fixture(scope="module")
+def crystal_image(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("crystal")
+    image = folder / "crystal_probe.vvp"
+    sources = [str(path) for path in run.sources("lor")[:-1]] + [str(CRYSTAL_PROBE)]
+    command = ["iverilog", "-g2012", "-I", str(run.RTL), "-s", "crystal_probe", "-o", str(image)]
+    result = subprocess.run(command + sources, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return image
+
+
+def run_probe(image, *arguments, params=TYPICAL):
+    """Output and exit code of one probe run"""
+    print(f"running {image.name} {' '.join(arguments)}", flush=True)
+    result = subprocess.run(["vvp", "-n", str(image), f"+params={params}"] + list(arguments),
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300)
+    return result.stdout + result.stderr, result.returncode
+
+
+def peak_memory(image, run_us):
+    """Peak resident memory in kB of a crystal run, read while the probe holds at its end"""
+    print(f"running {image.name} for {run_us} us", flush=True)
+    process = subprocess.Popen(["vvp", "-n", str(image), f"+params={TYPICAL}", f"+run_us={run_us}"],
+                               stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                               text=True)
+    try:
+        output = ""
+        for line in process.stdout:
+            output += line
+            if line.startswith("rises = "):
+                break
+        status = Path(f"/proc/{process.pid}/status").read_text()
+        process.stdin.close()
+        output += process.stdout.read()
+        assert process.wait(timeout=300) == 0, output
+    finally:
+        process.kill()
+    peak = [line.split()[1] for line in status.splitlines() if line.startswith("VmHWM:")]
+    assert peak, status
+    assert run.figure(output, "rises") == 200 * run_us
+    return int(peak[0])
+
+
+def test_crystal_edges_and_waits_give_known_answers(crystal_image):
+    output, code = run_probe(crystal_image)
+    assert code == 0, output
+    values = {name: run.figure(output, name) for name in
+              ("rises_20us", "first_rise_ps", "high_ps", "advanced_rise_ps", "rises_stopped",
+               "stopped_seen", "stopped_wait_ps", "running_seen", "running_wait_ps")}
+    # rises at 1 ns plus whole 5 ns periods, the one after 20 us moved 10 ps earlier
+    assert values["rises_20us"] == 4000
+    assert values["first_rise_ps"] == pytest.approx(1000.0, abs=1e-3)
+    assert values["high_ps"] == pytest.approx(2500.0, abs=1e-3)
+    assert values["advanced_rise_ps"] == pytest.approx(20001000.0 - 10.0, abs=1e-3)
+    assert values["rises_stopped"] == 0
+    assert values["stopped_seen"] == 0
+    assert values["stopped_wait_ps"] == pytest.approx(3000.0, abs=1e-3)
+    assert values["running_seen"] == 1
+    assert values["running_wait_ps"] == pytest.approx(700.0, abs=1e-3)
+
+
+def test_crystal_memory_stays_bounded(crystal_image):
+    # A killed event wait cost about 5 kB a reference cycle, 216 MB over the longer run
+    short = peak_memory(crystal_image, 20)
+    long = peak_memory(crystal_image, 220)
+    print(f"peak memory {short} kB after 20 us, {long} kB after 220 us", flush=True)
+    assert long - short < 20000
+
+
+def test_crystal_probe_without_parameters_fails(crystal_image, tmp_path):
+    output, code = run_probe(crystal_image, params=tmp_path / "nokit.txt")
+    assert code != 0, output

@@ -19,10 +19,16 @@ module lor;
   // Stop the crystal at a phase of clk100 and count reference periods from its last edge to lor
   task automatic stop_and_count(input string name, input int k);
     real last_edge, cycles, clk_period, t_clk;
-    bit seen;
-    @(posedge h.dut.clk100);
+    bit seen, first, second;
+    h.clk100_rise(LIMIT_PS, first);
     t_clk = $realtime;
-    @(posedge h.dut.clk100);
+    if (first) h.clk100_rise(LIMIT_PS, second);
+    if (!first || !second) begin
+      $display("%s, clk100 phase %0d/8: clk100 stopped, no lor", name, k);
+      misses++;
+      if (LIMIT_PS / h.period_ps > worst_cycles) worst_cycles = LIMIT_PS / h.period_ps;
+      return;
+    end
     clk_period = $realtime - t_clk;
     #(clk_period * k / 8.0);
     h.crystal_stop();

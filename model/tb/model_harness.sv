@@ -27,34 +27,38 @@ module model_harness;
   bit  crystal_on = 0;
   int  crystal_generation = 0;
 
-  // Each wait also ends when the crystal is started, stopped or moved
-  initial forever begin : crystal
-    int generation;
-    wait (crystal_on);
-    generation = crystal_generation;
-    fork
-      #(next_rise_ps - $realtime);
-      @(crystal_generation);
-    join_any
-    disable fork;
-    if (generation == crystal_generation && crystal_on) begin
-      xo = 1;
-      last_rise_ps = $realtime;
-      next_rise_ps += period_ps;
-      fork
-        #(period_ps / 2.0);
-        @(crystal_generation);
-      join_any
-      disable fork;
-      xo = 0;
-    end
-  end
+  // Schedule each edge as a thread stamped with the crystal's generation
+  // Starting, stopping or moving the crystal bumps the generation, so a stale edge does nothing.
+  // A fork that kills a thread waiting on an event (join_any, disable fork) leaves that thread
+  // on the event's list in Icarus until the event fires, about 2.7 kB a killed wait, so the
+  // crystal waits on delays alone.
+  task automatic schedule_rise();
+    fork rise(next_rise_ps - $realtime, crystal_generation); join_none
+  endtask
+
+  task automatic rise(input real delay_ps, input int generation);
+    #(delay_ps);
+    if (generation != crystal_generation || !crystal_on) return;
+    xo = 1;
+    last_rise_ps = $realtime;
+    next_rise_ps += period_ps;
+    fork fall(period_ps / 2.0, generation); join_none
+  endtask
+
+  task automatic fall(input real delay_ps, input int generation);
+    #(delay_ps);
+    if (generation != crystal_generation) return;
+    xo = 0;
+    schedule_rise();
+  endtask
 
   // Start the crystal with its first rising edge at an absolute time
   task automatic crystal_start(input real first_rise_ps);
     next_rise_ps = first_rise_ps;
     crystal_on = 1;
     crystal_generation++;
+    xo = 0;
+    schedule_rise();
   endtask
 
   task automatic crystal_stop();
@@ -68,6 +72,7 @@ module model_harness;
     if (xo === 1'b1) @(negedge xo);
     next_rise_ps -= shift_ps;
     crystal_generation++;
+    if (crystal_on) schedule_rise();
   endtask
 
   // Target frequency of the tank, 32 times the crystal
@@ -121,6 +126,21 @@ module model_harness;
       if (locked === 1'b1) waited_us = ($realtime - start) / 1e6;
       else #(1000);
     end
+  endtask
+
+  // Wait for a rising edge of clk100 or a time limit; returns 1 when the edge came
+  // The divider stops clk100 above its top frequency, so an unlimited wait never ends. A wait
+  // that times out stays on clk100's event list until its next edge, once a case at most.
+  task automatic clk100_rise(input real limit_ps, output bit seen);
+    seen = 0;
+    fork
+      begin
+        @(posedge dut.clk100);
+        seen = 1;
+      end
+      #(limit_ps);
+    join_any
+    disable fork;
   endtask
 
   // Set manual band mode before en rises
