@@ -110,17 +110,17 @@ Each block's own bench in ``benches/blocks/`` was run once outside CI at the fou
      - 459 / 1.01
      - 701 / 0.99
    * - helper_pump
-     - up and down mismatch, % / leakage off, pA
-     - 4.3 / 1.5
-     - 3.6 / 1229
-     - 3.6 / 1230
-     - 4.1 / 975
+     - up and down mismatch, % / leakage off, pA (``runs/helper_leak/final``)
+     - 5.2 / 1.7
+     - 3.5 / 836
+     - 3.5 / 836
+     - 7.2 / 649
    * - helper_pump
-     - charge error of a 100 ps pulse, %
-     - 103
-     - 37
-     - 37
-     - 104
+     - charge of a 100 ps pulse, % of the ideal, up / down
+     - 84 / 97
+     - 92 / 100
+     - 92 / 100
+     - 64 / 62
    * - tune_monitor
      - window trips, V / slowest response, ns
      - 0.287, 0.854 / 27
@@ -141,6 +141,6 @@ The loop filter's preset missed its 50 ns at slow and -40 C (96 ns), because the
 
 The detector gain falls to 24.3 mV/ps at slow and -40 C, a third below typical, because the constant-gm tail current falls to 0.62 of typical there and the tank amplitude with it. This is the open part of the Kpd row (``doc/failures/bias-vco-tail-at-cold-slow.md``).
 
-These are listed in ``signoff/pending`` and were known before: the first TSPC stage misses 8 GHz at both slow crossings (``tspc_8ghz_slow``), the helper pump leaks 1.2 nA at 125 C with fast transistors and swallows 100 ps pulses with slow ones (``helper_pump_leakage``), and the reference buffer's delay moves from -137 to +600 ps (``ref_buffer_supply_sensitivity``). The gate's first pulse on its block bench's ideal clock is 31.8 % at slow and -40 C, which belongs to the open ``gate_pulse`` row. On the output buffer's clock in ``benches/gate.sp`` the gate closed only 27 times of 48 at slow and -40 C and its shortest pulse was 36.4 % at fast, 125 C and 1.14 V (``gate_crossings``). The pulse width of the pulser at the crossings is in the pulser row above; its new arm flop was run at two crossings with the sign-off corners.
+These are listed in ``signoff/pending`` and were known before: the first TSPC stage misses 8 GHz at both slow crossings (``tspc_8ghz_slow``), the helper pump's 100 ps pulse delivers 55 to 64 % of its charge with slow transistors (``helper_pump_short_pulse``), and the reference buffer's delay moves from -137 to +600 ps (``ref_buffer_supply_sensitivity``). The gate's first pulse on its block bench's ideal clock is 31.8 % at slow and -40 C, which belongs to the open ``gate_pulse`` row. On the output buffer's clock in ``benches/gate.sp`` the gate closed only 27 times of 48 at slow and -40 C and its shortest pulse was 36.4 % at fast, 125 C and 1.14 V (``gate_crossings``). The pulse width of the pulser at the crossings is in the pulser row above; its new arm flop was run at two crossings with the sign-off corners.
 
 The pump's offset at the ends of the window reaches 1.8 uA at slow transistors with fast passives, 0.14 V of held differential at 12.5 uA/V, or about 5 ps of lock-point shift at 27.5 mV/ps. An offset only moves the lock point, so it is not trimmed.

@@ -11,24 +11,26 @@ Xclamp_b clamp_b clamp_d vdd vss sg13g2_inv_1
 Xclamp clamp clamp_b vdd vss sg13g2_inv_1
 
 * up steering drives
-* The switches are large, so they get inv_4 drivers to keep a 100 ps pulse from being
-* swallowed. The up dump drive and the dn vctrl drive pass one extra inverter for polarity.
-Xup_nand up_nand up en vdd vss sg13g2_nand2_1
-Xup_n up_n up vdd vss sg13g2_inv_1
-Xup_dump_nand up_dump_nand up_n en vdd vss sg13g2_nand2_1
-Xup_on_d up_on_d up_nand vdd vss sg13g2_inv_2
-Xup_on up_on_b up_on_d vdd vss sg13g2_inv_4
+* Each path starts on an inverter, because at slow a 100 ps pulse arrives as a triangle
+* that a nand2 stack only half follows; the enable nand2 then sees a full-swing edge.
+* The vctrl path is one stage longer than the dump path, so the source node is briefly
+* stranded at the leading edge and its charge goes to vctrl.
+Xup_n up_n up vdd vss sg13g2_inv_2  ; the only load on up, drives two nand2_2 inputs
+Xup_p up_p up_n vdd vss sg13g2_inv_2  ; restores polarity with a full-swing edge
+Xup_nand up_nand up_p en vdd vss sg13g2_nand2_2  ; x2 so its stacked pull-down keeps up with a 100 ps pulse
+Xup_on_d up_on_d up_nand vdd vss sg13g2_inv_2  ; fan-out of two into the inv_4
+Xup_on up_on_b up_on_d vdd vss sg13g2_inv_4  ; full swing on the 8 um switch gate within 40 ps at slow
+Xup_dump_nand up_dump_nand up_n en vdd vss sg13g2_nand2_2  ; same as the vctrl path
 Xup_dump_d up_dump_d up_dump_nand vdd vss sg13g2_inv_2
 Xup_dump up_dump_b up_dump_d vdd vss sg13g2_inv_4
 
 * down steering drives
-Xdn_n dn_n dn vdd vss sg13g2_inv_1
-Xdn_nor dn_nor dn_n en_b vdd vss sg13g2_nor2_1
-Xdn_dump_nor dn_dump_nor dn en_b vdd vss sg13g2_nor2_1
-Xdn_on_d dn_on_d dn_nor vdd vss sg13g2_inv_2
-Xdn_on dn_on dn_on_d vdd vss sg13g2_inv_4
-Xdn_dump_d dn_dump_d dn_dump_nor vdd vss sg13g2_inv_2
-Xdn_dump dn_dump dn_dump_d vdd vss sg13g2_inv_4
+Xdn_n dn_n dn vdd vss sg13g2_inv_2  ; the only load on dn, as on the up side
+Xdn_p dn_p dn_n vdd vss sg13g2_inv_2
+Xdn_nand dn_nand dn_p en vdd vss sg13g2_nand2_2
+Xdn_on dn_on dn_nand vdd vss sg13g2_inv_4  ; drives the 8 um NMOS switch
+Xdn_dump_nand dn_dump_nand dn_n en vdd vss sg13g2_nand2_2
+Xdn_dump dn_dump dn_dump_nand vdd vss sg13g2_inv_4
 
 * bias input, cut while disabled
 XMBS ibias en nbias vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; opens the bias path while disabled
@@ -56,14 +58,17 @@ XMDN dn_cas nbias vss vss sg13_lv_nmos w=8u l=1u m=10 as=2.72p ad=2.72p ps=16.68
 XMDNC sink_out bias_cn dn_cas vss sg13_lv_nmos w=8u l=0.5u m=10 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; low Vdsat inside the 0.3 V headroom
 
 * steering switches
-XSUV source_out up_on_b vctrl vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; headroom at the window top against junction leakage into vctrl
-XSUD source_out up_dump_b dump vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; same as the vctrl switch
+* The up switch's leakage into vctrl is the gate-edge junction to the n-well, about
+* 0.1 nA per um at 125 C and 0.3 V. It scales with width alone, so neither a smaller
+* drain nor shared drains help, and the width is set against it.
+XSUV source_out up_on_b vctrl vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 0.84 nA off at 0.3 V and 125 C; at slow the up current at the window top is 6% under mid-window
+XSUD source_out up_dump_b dump vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; same as the vctrl switch, so the source node holds its level when steered
 XSDV sink_out dn_on vctrl vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; only 0.3 V of Vgs at the window top
 XSDD sink_out dn_dump dump vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; same as the vctrl switch
 
 * park the source nodes while disabled
 * Source_out goes to vss and sink_out to vdd, so both vctrl switches see their gate rail
-* 0.3 V or more beyond either terminal and leak far below 1 nA at 125 C.
+* 0.3 V or more beyond either terminal and their channels leak far below 1 nA at 125 C.
 XCLU source_out clamp vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; leakage only
 XCLD sink_out clamp_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; leakage only
 

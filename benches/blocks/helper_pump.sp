@@ -96,10 +96,11 @@ XE9 en9 vdd 0 enable level={vdd}
 XB9 ib9 vdd_bias_on 0 bias_out
 XP9 up9 dn9 en9 ib9 c9 vdd_on 0 helper_pump
 
-* disabled, own supplies, and leakage at the window ends
+* disabled, own supplies, and leakage at 0.3 V, the window top and 0.9 V
 X10 vdd vdd_bias_off vdd_off 0 off_cell level=0.6
 X11 vdd vdd vdd 0 off_cell level=0.3
 X12 vdd vdd vdd 0 off_cell level={vhigh}
+X13 vdd vdd vdd 0 off_cell level=0.9
 
 .tran 2p 14n
 
@@ -141,6 +142,7 @@ X12 vdd vdd vdd 0 off_cell level={vhigh}
 .meas tran leak_low avg i(v.x11.vc) from=4n to=14n
 .meas tran leak_mid avg i(v.x10.vc) from=4n to=14n
 .meas tran leak_high avg i(v.x12.vc) from=4n to=14n
+.meas tran leak_0v9 avg i(v.x13.vc) from=4n to=14n
 
 * figures, currents positive into vctrl for up and out of it for dn
 .meas tran i_up_low_ua param='up_low*1e6'
@@ -161,6 +163,10 @@ X12 vdd vdd vdd 0 off_cell level={vhigh}
 .meas tran charge_error_dn_long_fc param='charge_dn_long_fc-i_dn_mid_ua*width_dn_long*1e9'
 .meas tran charge_error_up_short_fc param='charge_up_short_fc-i_up_mid_ua*width_up_short*1e9'
 .meas tran charge_error_dn_short_fc param='charge_dn_short_fc-i_dn_mid_ua*width_dn_short*1e9'
+.meas tran ideal_up_short_fc param='i_up_mid_ua*width_up_short*1e9'
+.meas tran ideal_dn_short_fc param='i_dn_mid_ua*width_dn_short*1e9'
+.meas tran delivered_up_short_pct param='100*charge_up_short_fc/ideal_up_short_fc'
+.meas tran delivered_dn_short_pct param='100*charge_dn_short_fc/ideal_dn_short_fc'
 .meas tran charge_error_short_pct param='100*max(abs(charge_error_up_short_fc)/(i_up_mid_ua*width_up_short*1e9),abs(charge_error_dn_short_fc)/(i_dn_mid_ua*width_dn_short*1e9))'
 .meas tran cap_up_long_fc param='(v_up_long-v_start)*25p*1e15'
 .meas tran cap_dn_long_fc param='(v_up_long-v_dn_long)*25p*1e15'
@@ -174,4 +180,6 @@ X12 vdd vdd vdd 0 off_cell level={vhigh}
 .meas tran leak_low_pa param='leak_low*1e12'
 .meas tran leak_mid_pa param='leak_mid*1e12'
 .meas tran leak_high_pa param='leak_high*1e12'
+.meas tran leak_0v9_pa param='leak_0v9*1e12'
+.meas tran leak_worst_pa param='max(max(abs(leak_low_pa),abs(leak_mid_pa)),max(abs(leak_high_pa),abs(leak_0v9_pa)))'
 .end

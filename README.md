@@ -165,7 +165,7 @@ Figures from each block's own bench in `benches/blocks/`, schematic, at typical 
 | clock_gate | two-flop synchroniser of `out_en`, enable latch open while the clock is low, clocked NAND and driver into 100 fF; `gate_reset` closes the gate through the synchroniser's input, a held reset clears the stored state while the clock is stopped, and the `open` output joins the power enable | 5.6 mW open (6.4 fast, 4.2 slow), 0.3 mW closed |
 | tspc_stage | nine-transistor TSPC divide-by-two with a width scale | divides to 8.4 GHz at typical and 9.7 at fast through the output buffer; 5.97 GHz at slow |
 | pfd | two kit flip-flops, and2 and three inverters in the reset | reset pulse 497 ps (709 slow, 356 fast), linear to 5 ps, no dead zone |
-| helper_pump | cascoded 200 uA mirrors steered into `vctrl` or a followed dump node | up and down matched within 4.1% over the window, 1.2 nA leakage when off at 125 C |
+| helper_pump | cascoded 200 uA mirrors steered into `vctrl` or a followed dump node | up and down matched within 3.1% over the window at typical (7.2% at slow), at most 0.84 nA leakage when off |
 | tune_monitor | window comparators at 0.3 V and VDD - 0.3 V from a switched `rhigh` divider, comparator against `vmid` with hysteresis | thresholds within 17 mV, 26 uA on |
 | phase_monitor | kit cells: divide-by-8, `div400` counter cleared by `ref`, three-sample lock window from matched delay lines | window -1.09/+0.98 ns, `ref_missing` 3.9 reference cycles after the last edge |
 
