@@ -55,10 +55,11 @@ WINDOW_MARGIN = 0.3
 # some bias points, so it is found by a transient ramp (optran) first. Where that
 # fails too, an operating point alone is found under the other settings in turn,
 # and the deck runs again under the first setting with every node set to it.
-# A tighter reltol in the run itself tripled its time steps at the fast corner.
+# Tighter tolerances in the run itself tripled its time steps at the fast corner,
+# but for the operating point alone they took seconds where gmin stepping took minutes.
 OPTIONS = ".option method=trap rshunt=1e12\n.options optran 1 1 1 10p 2n 0"
-FALLBACKS = (".option method=trap rshunt=1e12 gmin=1e-11", ".option method=trap rshunt=1e12 reltol=1e-4",
-             ".option method=trap rshunt=1e12 vntol=1e-5 abstol=1e-11", ".option method=trap rshunt=1e12 noopiter",
+FALLBACKS = (".option method=trap rshunt=1e12 vntol=1e-5 abstol=1e-11", ".option method=trap rshunt=1e12 reltol=1e-4",
+             ".option method=trap rshunt=1e12 gmin=1e-11", ".option method=trap rshunt=1e12 noopiter",
              ".option method=trap rshunt=1e12")
 NODE_VALUE = re.compile(r"^([A-Za-z_][\w.]*) = ([-+0-9.eE]+)$")
 
@@ -92,13 +93,23 @@ def operating_point(deck, folder, name):
     raise ngspice.SimulationError(f"{name}: no operating point with any setting")
 
 
+# set once a deck of this run found no operating point under the first setting
+SEARCH_FIRST = []
+
+
 def simulate(deck, folder, name):
-    """Run a loop deck; where its operating point fails, run it again from one found on its own"""
-    try:
-        return ngspice.run(deck, folder, name)
-    except ngspice.SimulationError as error:
-        if not no_operating_point(error):
-            raise
+    """Run a loop deck; where its operating point fails, run it again from one found on its own.
+
+    A failed operating point cost minutes, and the decks of a run share most
+    of their circuit, so after one failure the later decks search first.
+    """
+    if not SEARCH_FIRST:
+        try:
+            return ngspice.run(deck, folder, name)
+        except ngspice.SimulationError as error:
+            if not no_operating_point(error):
+                raise
+        SEARCH_FIRST.append(name)
     options, values = operating_point(deck, folder, name)
     print(f"{name}: operating point found with '{options}', {len(values)} nodes set to it", flush=True)
     nodesets = "\n".join(f".nodeset v({node})={value:.9g}" for node, value in values.items())

@@ -70,6 +70,7 @@ def test_operating_point_found_apart_sets_every_node(tmp_path, monkeypatch):
     printed = "a = 6.0000000000e-01\nxdut.vctrl = 5.5e-01\nvsup#branch = -1.2e-02\n"
     run, calls = op_runner(tmp_path, 2, printed)
     monkeypatch.setattr(loop_bench.ngspice, "run", run)
+    monkeypatch.setattr(loop_bench, "SEARCH_FIRST", [])
     loop_bench.simulate(DECK, str(tmp_path), "fit0")
     names = [name for name, _ in calls]
     assert names == ["fit0", "fit0_op", "fit0_op", "fit0"]
@@ -85,6 +86,7 @@ def test_operating_point_with_no_nodes_fails(tmp_path, monkeypatch):
     print("an operating point that prints no node")
     run, _ = op_runner(tmp_path, 1, "garbled line\n")
     monkeypatch.setattr(loop_bench.ngspice, "run", run)
+    monkeypatch.setattr(loop_bench, "SEARCH_FIRST", [])
     with pytest.raises(loop_bench.ngspice.SimulationError, match="no node"):
         loop_bench.simulate(DECK, str(tmp_path), "fit0")
 
@@ -92,5 +94,27 @@ def test_operating_point_with_no_nodes_fails(tmp_path, monkeypatch):
 def test_no_operating_point_anywhere_fails(tmp_path, monkeypatch):
     run, _ = op_runner(tmp_path, 100, "")
     monkeypatch.setattr(loop_bench.ngspice, "run", run)
+    monkeypatch.setattr(loop_bench, "SEARCH_FIRST", [])
     with pytest.raises(loop_bench.ngspice.SimulationError, match="any setting"):
         loop_bench.simulate(DECK, str(tmp_path), "fit0")
+
+
+def test_later_decks_search_first_after_a_failure(tmp_path, monkeypatch):
+    print("failing the first deck's operating point, then running two more decks")
+    run, calls = op_runner(tmp_path, 1, "a = 6.0e-01\n")
+    monkeypatch.setattr(loop_bench.ngspice, "run", run)
+    monkeypatch.setattr(loop_bench, "SEARCH_FIRST", [])
+    for name in ("fit0", "fit1", "transistor"):
+        loop_bench.simulate(DECK, str(tmp_path), name)
+    assert [name for name, _ in calls] == ["fit0", "fit0_op", "fit0", "fit1_op", "fit1", "transistor_op",
+                                           "transistor"]
+
+
+def test_decks_run_plain_while_none_failed(tmp_path, monkeypatch):
+    run, calls = op_runner(tmp_path, 0, "a = 6.0e-01\n")
+    monkeypatch.setattr(loop_bench.ngspice, "run", run)
+    monkeypatch.setattr(loop_bench, "SEARCH_FIRST", [])
+    for name in ("fit0", "fit1"):
+        loop_bench.simulate(DECK, str(tmp_path), name)
+    assert [name for name, _ in calls] == ["fit0", "fit1"]
+    assert all(".nodeset" not in text for _, text in calls)

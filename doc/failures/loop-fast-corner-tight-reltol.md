@@ -13,3 +13,5 @@ The bench now keeps the tighter settings to the operating point alone. When a de
 | transistor_count_error | 0 | 0 |
 
 The CI figure was taken under the load of a whole sign-off run, and the new one on a machine shared with two block runs.
+
+The full transistor deck at typical then found no operating point under the transient ramp once the helper pump had its longer full-swing gate chains (helper_pump-short-pulse-gate-stages.md). Gmin stepping and `reltol=1e-4` each failed on the operating point alone after about 7 minutes, and `vntol=1e-5 abstol=1e-11` found it in 37 s (runs/fastconv/optest_typ, schematic). The operating-point search therefore tries the tighter absolute tolerances first, and once a deck of a run has needed the search, the later decks of that run go straight to it instead of failing for minutes under the ramp.
