@@ -44,7 +44,7 @@ First review
      - Charge sharing of the holds at the falling reference edge was missing from the spur budget (-52 dBc with 15 fF holds).
      - moderate
      - 5 fF holds, dummy hold nodes copy the pump input, sampler and dummy loads equal within 0.25 fF.
-     - ``sampler`` block bench prints the sampler and dummy loads. The ``spur`` bench is not built yet.
+     - ``sampler_balance`` block bench prints ``load_difference_ff`` with the real pump as load, 0.095 fF at typical and 0.074 at slow; at fast its last run finds no operating point. The ``spur`` bench is not built yet.
    * - R7
      - A loop run that starts from a fitted ``vctrl`` carries an unknown frequency error, so a working loop fails the settling row.
      - serious

@@ -44,8 +44,8 @@ XCDP dummy_p vss cap_cmim w=1.775u l=1.775u
 XCDN dummy_n vss cap_cmim w=1.775u l=1.775u
 
 * ss_pump input copy on the dummies
-XCPP dummy_p vss cap_cmim w=2.119u l=2.119u  ; 7.08 fF, the pump input at 6.4 GHz
-XCPN dummy_n vss cap_cmim w=2.119u l=2.119u
+XCPP dummy_p vss cap_cmim w=2u l=2u  ; 6.32 fF, the tracked pump input as the tank reads it through the switch
+XCPN dummy_n vss cap_cmim w=2u l=2u
 
 * wire estimates
 XW1 gate_s vss cparasitic c=1f

@@ -120,6 +120,8 @@ echo skew_fall_ps = $&skew_fall_ps
 echo skew_mid_ps = $&skew_mid_ps
 
 * measure tank load while tracking (12 cycles) and holding (16 cycles)
+* The pump is a plain capacitor here, so the balance row comes from
+* sampler_balance.sp, which loads the sampler with the real pump.
 let w = 2*pi*6.4e9
 let k1 = $first + 8.05e-9
 let k2 = $first + 9.925e-9

@@ -8,4 +8,4 @@ The switches now take the tank through 150 fF MIM couplings and sit at 0.78 VDD,
 
 With the switch mended, the temperature ends of typical read 32.9 mV/ps at -40 C and 37.6 at 125 C (-9%, +4%), and fast at 125 C reads 38.0. The cold slow crossing reads 24.3 (-33%), but there the tank amplitude itself falls (`bias-vco-tail-at-cold-slow.md`).
 
-The faster sampler gate upsets the hand-over to the dummies. On the block bench at typical (pump stand-in raised to the 5.44 fF that the dummies copy) the tank load is 18.05 fF with the sampler tracking and 18.58 fF with the dummy tracking, 0.53 fF apart against 0.25, with gate gaps of 22.8 ps at the rising edge and -16.2 ps at the falling edge. The dummy inverter is still sized for the old transmission gate and is not retuned yet.
+The faster sampler gate upsets the hand-over to the dummies. On the block bench at typical (pump stand-in raised to the 5.44 fF that the dummies copy) the tank load is 18.05 fF with the sampler tracking and 18.58 fF with the dummy tracking, 0.53 fF apart against 0.25, with gate gaps of 22.8 ps at the rising edge and -16.2 ps at the falling edge. The dummy inverter is still sized for the old transmission gate and is not retuned yet. That figure came from the block bench's plain capacitor in place of the pump. With the real pump as load the difference was set by the dummies' copy of the pump input (sampler-dummy-copy-heavier-than-pump.md).
