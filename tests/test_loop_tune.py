@@ -82,20 +82,13 @@ def test_operating_point_found_apart_sets_every_node(tmp_path, monkeypatch):
     assert last.index(".nodeset") < last.index(".control")
 
 
-def test_operating_point_with_no_nodes_fails(tmp_path, monkeypatch):
-    print("an operating point that prints no node")
-    run, _ = op_runner(tmp_path, 1, "garbled line\n")
+@pytest.mark.parametrize("failures, printed, message", [(1, "garbled line\n", "no node"), (100, "", "any setting")])
+def test_operating_point_search_fails_plainly(tmp_path, monkeypatch, failures, printed, message):
+    print(f"{failures} failed runs, then an operating point that prints {printed!r}")
+    run, _ = op_runner(tmp_path, failures, printed)
     monkeypatch.setattr(loop_bench.ngspice, "run", run)
     monkeypatch.setattr(loop_bench, "SEARCH_FIRST", [])
-    with pytest.raises(loop_bench.ngspice.SimulationError, match="no node"):
-        loop_bench.simulate(DECK, str(tmp_path), "fit0")
-
-
-def test_no_operating_point_anywhere_fails(tmp_path, monkeypatch):
-    run, _ = op_runner(tmp_path, 100, "")
-    monkeypatch.setattr(loop_bench.ngspice, "run", run)
-    monkeypatch.setattr(loop_bench, "SEARCH_FIRST", [])
-    with pytest.raises(loop_bench.ngspice.SimulationError, match="any setting"):
+    with pytest.raises(loop_bench.ngspice.SimulationError, match=message):
         loop_bench.simulate(DECK, str(tmp_path), "fit0")
 
 
