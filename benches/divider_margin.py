@@ -3,6 +3,7 @@ import argparse
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -23,7 +24,10 @@ WARM_TIME = 30e-9
 COUNTED_CYCLES = 64
 RATIOS = {"div400": 16, "fb": 32}
 STEPS_PER_CYCLE = 50
-BISECTION_STEPS = 6
+# Three probes a round for three rounds split the bracket 64 ways, as six
+# bisection steps would, in half the sequential runs.
+SEARCH_ROUNDS = 3
+SEARCH_PROBES = 3
 BRACKET = (0.6, 1.4)
 F_NOMINAL = 6.4e9
 CELLS = ("bias", "output_buffer", "tspc_stage")
@@ -162,25 +166,31 @@ def divides(counts, cycles=COUNTED_CYCLES):
     return all(list(counts[name]) == [ratio] * (cycles // ratio) for name, ratio in RATIOS.items())
 
 
-def bisect(works, low, high, steps):
-    """Highest working frequency found by a bisection of fixed length.
+def search(works, low, high, rounds, probes=SEARCH_PROBES):
+    """Highest working frequency found by a search of fixed length, probes side by side in each round.
 
-    works(low) is taken as true and works(high) as false; the result is the
-    last working midpoint, or low when none worked, with every trial made.
+    works(frequencies) returns one pass or fail for each. works(low) is taken as
+    true and works(high) as false. Each round probes evenly inside the bracket
+    and keeps the span from the highest probe below the first failure to that
+    failure; the result is the last such probe, or low when none worked.
     """
     if not 0 < low < high:
-        raise measure.MeasureError(f"bisection needs 0 < low < high, got {low:g} and {high:g}")
-    if steps < 1 or int(steps) != steps:
-        raise measure.MeasureError("the bisection needs a whole number of steps, at least one")
+        raise measure.MeasureError(f"the search needs 0 < low < high, got {low:g} and {high:g}")
+    for count, name in ((rounds, "rounds"), (probes, "probes")):
+        if count < 1 or int(count) != count:
+            raise measure.MeasureError(f"the search needs a whole number of {name}, at least one")
     trials = []
-    for _ in range(int(steps)):
-        middle = 0.5 * (low + high)
-        passed = bool(works(middle))
-        trials.append((middle, passed))
-        if passed:
-            low = middle
-        else:
-            high = middle
+    for _ in range(int(rounds)):
+        points = [low + (high - low) * (index + 1) / (probes + 1) for index in range(int(probes))]
+        passed = [bool(result) for result in works(points)]
+        if len(passed) != len(points):
+            raise measure.MeasureError(f"{len(passed)} results for {len(points)} probes")
+        trials += list(zip(points, passed))
+        for point, result in zip(points, passed):
+            if not result:
+                high = point
+                break
+            low = point
     return low, high, trials
 
 
@@ -206,12 +216,19 @@ class Divider:
         self.runs = 0
         self.seconds = 0.0
 
-    def run(self, frequency):
-        name = f"divider{self.runs}"
-        self.runs += 1
+    def run(self, frequencies):
+        """Pass or fail and divider power at each frequency, the runs side by side"""
+        names = [f"divider{self.runs + index}" for index in range(len(frequencies))]
+        self.runs += len(frequencies)
+        with ThreadPoolExecutor(len(frequencies)) as pool:
+            results = list(pool.map(self.run_one, frequencies, names))
+        self.seconds += sum(seconds for _, _, seconds in results)
+        return [(passed, power) for passed, power, _ in results]
+
+    def run_one(self, frequency, name):
         text, stop = divider_deck(self.header, self.netlist, frequency, self.common, self.amplitude, name)
         log = ngspice.run(text, self.folder, name)
-        self.seconds += analysis_seconds(log)
+        seconds = analysis_seconds(log)
         data = measure.read_wrdata(os.path.join(self.folder, name + ".txt"),
                                    ["clk_cmos", "div400", "fb", "current"])
         period = 1.0 / frequency
@@ -224,7 +241,7 @@ class Divider:
         print(f"{name}: {frequency / 1e9:.4f} GHz, clk_cmos {counts['clk_cmos']} edges in {COUNTED_CYCLES} cycles, "
               f"clock cycles in each div400 period {counts['div400']}, in each fb period {counts['fb']}, "
               f"{'divides' if passed else 'fails'}, divider {power * 1e3:.2f} mW", flush=True)
-        return passed, power
+        return passed, power, seconds
 
 
 def main():
@@ -245,15 +262,23 @@ def main():
         print(f"oscillator at band 0, vctrl {vdd:.3f} V: {f_oscillator / 1e9:.4f} GHz, "
               f"common mode {top['common_mode']:.3f} V, amplitude {top['amplitude']:.3f} V", flush=True)
 
-        # measure the divider's power at 6.4 GHz, then bisect for its top
+        # search for its top, with the divider's power at 6.4 GHz in the first round
         divider = Divider(header, netlist, vdd, folder, top["common_mode"], top["amplitude"])
-        nominal, power = divider.run(F_NOMINAL)
-        if not nominal:
-            print("the divider fails at 6.4 GHz", flush=True)
+        nominal = []
+
+        def works(frequencies):
+            extra = [] if nominal else [F_NOMINAL]
+            results = divider.run(frequencies + extra)
+            if extra:
+                nominal.append(results.pop())
+            return [passed for passed, _ in results]
+
         low, high = BRACKET[0] * f_oscillator, BRACKET[1] * f_oscillator
-        f_divider, f_failed, trials = bisect(lambda frequency: divider.run(frequency)[0], low, high,
-                                             BISECTION_STEPS)
-        if not any(passed for _, passed in trials) and not divider.run(low)[0]:
+        f_divider, f_failed, trials = search(works, low, high, SEARCH_ROUNDS)
+        passed_nominal, power = nominal[0]
+        if not passed_nominal:
+            print("the divider fails at 6.4 GHz", flush=True)
+        if not any(passed for _, passed in trials) and not divider.run([low])[0][0]:
             raise measure.MeasureError(f"the divider fails at {low / 1e9:.3f} GHz, the bottom of the bracket")
         margin = margin_pct(f_divider, f_oscillator)
     except (ngspice.SimulationError, measure.MeasureError) as error:

@@ -231,14 +231,20 @@ def lock_table(setting, folder):
     return table
 
 
-def gain_factors(setting, folder, band, vctrl):
-    """The loop gain's factors: the detector on band at vctrl, the pump, the pulse and the filter, side by side"""
+def gain_factors(setting, folder, band=None, vctrl=None, locate=None):
+    """The loop gain's factors: the detector on band at vctrl, the pump, the pulse and the filter, side by side.
+
+    With locate given, the pump, pulser and filter runs start first, and
+    locate() then returns the band and vctrl for the detector.
+    """
     os.makedirs(folder, exist_ok=True)
     with ThreadPoolExecutor(4) as pool:
-        jobs = {("kpd_v_per_s", "held_limit_v"): pool.submit(detector, setting, folder, band, vctrl),
-                ("pump_gm", "pump_offset_a"): pool.submit(pump, setting, folder),
+        jobs = {("pump_gm", "pump_offset_a"): pool.submit(pump, setting, folder),
                 ("pulse_width_s", "pulse_delay_s"): pool.submit(pulser, setting, folder),
                 ("filter_r", "filter_c1", "filter_c2", "preset_tau_s"): pool.submit(loop_filter, setting, folder)}
+        if locate is not None:
+            band, vctrl = locate()
+        jobs[("kpd_v_per_s", "held_limit_v")] = pool.submit(detector, setting, folder, band, vctrl)
         return {name: value for names, job in jobs.items() for name, value in zip(names, job.result())}
 
 
@@ -248,10 +254,14 @@ def loop_gain(setting, folder):
     start = cpu()
     vdd = setting.vdd
     parameters = {"vdd": vdd, "vmid": vdd / 2, "window_low": WINDOW_MARGIN, "window_high": vdd - WINDOW_MARGIN}
-    parameters.update(lock_table(setting, folder))
-    band, vctrl = lock_band(parameters)
-    print(f"loop gain at {setting.corner}: detector on band {band} at {vctrl:.3f} V", flush=True)
-    parameters.update(gain_factors(setting, folder, band, vctrl))
+
+    def locate():
+        parameters.update(lock_table(setting, folder))
+        band, vctrl = lock_band(parameters)
+        print(f"loop gain at {setting.corner}: detector on band {band} at {vctrl:.3f} V", flush=True)
+        return band, vctrl
+
+    parameters.update(gain_factors(setting, folder, locate=locate))
     print(f"loop gain at {setting.corner}: done, {cpu() - start:.0f} s of CPU", flush=True)
     return parameters
 
@@ -309,7 +319,8 @@ def detector(setting, folder, band, vctrl):
     each offset places the reference edge around the held zero, and two more
     a quarter period either side of it, where the held differential peaks.
     If the zero lies outside the offsets, those runs are repeated once
-    around it. Each run is a deck of its own, as in the oscillator bench.
+    around it. Each run is a deck of its own, as in the oscillator bench,
+    and the runs of one placement go side by side.
     """
     late = DETECTOR_EDGE + 0.2e-9
     data = detector_run(setting, folder, band, vctrl, late, late + 0.2e-9, "fit_detector_phase")
@@ -331,15 +342,17 @@ def detector(setting, folder, band, vctrl):
         wanted = [centre + offset for offset in DETECTOR_OFFSETS]
         if attempt == 0:
             wanted += [centre + T_OUT / 4, centre - T_OUT / 4]
-        found = []
-        for index, lead in enumerate(wanted):
+        def lead_run(index, lead):
             name = f"fit_detector{attempt}_{index}"
             data = detector_run(setting, folder, band, vctrl, crossing - lead - driver,
                                 DETECTOR_EDGE + DETECTOR_HOLD + 0.1e-9, name)
             edge, measured, held = held_against_lead(data, setting.vdd)
             print(f"{name}: reference edge {edge * 1e9:.4f} ns, lead {measured * 1e12:.2f} ps, "
                   f"held {held * 1e3:.1f} mV", flush=True)
-            found.append((measured, held))
+            return measured, held
+
+        with ThreadPoolExecutor(len(wanted)) as pool:
+            found = list(pool.map(lead_run, range(len(wanted)), wanted))
         if attempt == 0:
             peaks = found[near:]
         leads = [row[0] for row in found[:near]]

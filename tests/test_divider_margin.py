@@ -105,32 +105,51 @@ def test_a_short_waveform_is_an_error():
         divider_margin.count_outputs(short, VDD, period, WARM)
 
 
-# bisection
-def test_bisection_finds_a_known_limit():
-    print("bisecting a divider that works up to 7.7 GHz")
+# search
+def limit_at(limit, trials):
+    def works(frequencies):
+        trials.append(list(frequencies))
+        return [frequency <= limit for frequency in frequencies]
+    return works
+
+
+def test_search_finds_a_known_limit():
+    print("searching a divider that works up to 7.7 GHz, three probes a round")
     trials = []
-
-    def works(frequency):
-        trials.append(frequency)
-        return frequency <= 7.7e9
-
-    low, high, record = divider_margin.bisect(works, 3.5e9, 10.5e9, 8)
-    assert len(trials) == 8 and len(record) == 8
+    low, high, record = divider_margin.search(limit_at(7.7e9, trials), 3.5e9, 10.5e9, 4)
+    assert len(trials) == 4 and all(len(round_) == 3 for round_ in trials)
+    assert len(record) == 12
     assert low <= 7.7e9 < high
     assert high - low == pytest.approx(7e9 / 256)
 
 
-def test_bisection_that_never_works_stays_at_the_bottom():
-    low, high, record = divider_margin.bisect(lambda frequency: False, 3.5e9, 10.5e9, 4)
+def test_search_matches_the_bisection_it_replaced():
+    print("three rounds of three probes against six bisection steps")
+    for limit in (5.0e9, 6.8e9, 7.7e9, 9.9e9):
+        low, high, _ = divider_margin.search(limit_at(limit, []), 3.5e9, 10.5e9, 3)
+        assert high - low == pytest.approx(7e9 / 64)
+        assert low <= limit < high
+
+
+def test_search_keeps_the_first_failure_when_passes_are_not_monotonic():
+    print("a pass above a failure is not taken")
+    low, high, _ = divider_margin.search(lambda points: [True, False, True], 4e9, 8e9, 1)
+    assert (low, high) == (5e9, 6e9)
+
+
+def test_search_that_never_works_stays_at_the_bottom():
+    low, high, record = divider_margin.search(lambda points: [False] * len(points), 3.5e9, 10.5e9, 2)
     assert low == 3.5e9
     assert not any(passed for _, passed in record)
 
 
-def test_bisection_refuses_a_swapped_bracket_or_no_steps():
+def test_search_refuses_a_swapped_bracket_no_rounds_or_short_answers():
     with pytest.raises(measure.MeasureError):
-        divider_margin.bisect(lambda frequency: True, 10.5e9, 3.5e9, 8)
+        divider_margin.search(lambda points: [True] * len(points), 10.5e9, 3.5e9, 3)
     with pytest.raises(measure.MeasureError):
-        divider_margin.bisect(lambda frequency: True, 3.5e9, 10.5e9, 0)
+        divider_margin.search(lambda points: [True] * len(points), 3.5e9, 10.5e9, 0)
+    with pytest.raises(measure.MeasureError):
+        divider_margin.search(lambda points: [True], 3.5e9, 10.5e9, 2)
 
 
 # margin

@@ -259,3 +259,40 @@ def test_lock_table_with_a_band_that_tunes_down_raises(monkeypatch):
     oscillator.frequency = lambda band, vctrl: 6.9e9 - 55e6 * band - 250e6 * (vctrl - 0.6)
     with pytest.raises(fit.FitError):
         lock_table_with(monkeypatch, oscillator)
+
+
+# gain factors with the detector's band found meanwhile
+def test_gain_factors_locate_the_detector_while_the_blocks_run(monkeypatch, tmp_path):
+    print("the pump, pulser and filter start before the lock band is found")
+    import threading
+    started = threading.Event()
+    calls = []
+
+    def block(values):
+        def run(setting, folder):
+            started.set()
+            return values
+        return run
+    monkeypatch.setattr(fit, "pump", block((20e-6, 1e-7)))
+    monkeypatch.setattr(fit, "pulser", block((6.2e-10, 1.3e-9)))
+    monkeypatch.setattr(fit, "loop_filter", block((1e4, 25e-12, 1.7e-12, 3e-9)))
+    monkeypatch.setattr(fit, "detector", lambda setting, folder, band, vctrl: calls.append((band, vctrl))
+                        or (3e10, 0.43))
+
+    def locate():
+        assert started.wait(10)
+        return 9, 0.487
+    factors = fit.gain_factors(object(), str(tmp_path), locate=locate)
+    assert calls == [(9, 0.487)]
+    assert factors["kpd_v_per_s"] == 3e10 and factors["held_limit_v"] == 0.43
+    assert factors["pump_gm"] == 20e-6 and factors["pulse_width_s"] == 6.2e-10 and factors["filter_c2"] == 1.7e-12
+
+
+def test_gain_factors_at_a_given_band(monkeypatch, tmp_path):
+    calls = []
+    for name, values in (("pump", (2e-5, 0.0)), ("pulser", (6e-10, 1e-9)), ("loop_filter", (1e4, 2e-11, 2e-12, 3e-9))):
+        monkeypatch.setattr(fit, name, lambda setting, folder, values=values: values)
+    monkeypatch.setattr(fit, "detector", lambda setting, folder, band, vctrl: calls.append((band, vctrl))
+                        or (3e10, 0.43))
+    fit.gain_factors(object(), str(tmp_path), 8, 0.576)
+    assert calls == [(8, 0.576)]
