@@ -20,19 +20,19 @@ Every analog block is a hand-written SPICE subcircuit of kit devices in `ip/`. T
 
 ## Results
 
-The specification's rows and the project's own, from the `signoff run` in the `.ci/run` of commit d422f83 on a clean clone with an empty HOME (run folders `build/signoff/alsspll/spec/BENCH/CORNER`). Every figure comes from the schematic, from the loop bench's settling run (transistors with a behavioural oscillator and dividers), or from the real-number model and the loop equations fitted at the corner, as the source column says. No block is drawn yet.
+The specification's rows and the project's own, from the `signoff run` in the `.ci/run` of commit e54a782 on a clean clone with an empty HOME (run folders `build/signoff/alsspll/spec/BENCH/CORNER`). Every figure comes from the schematic, from the loop bench's settling run (transistors with a behavioural oscillator and dividers), or from the real-number model and the loop equations fitted at the corner, as the source column says. No block is drawn yet.
 
 | Row | Limit | typical | slow | fast | Source, bench | State |
 |---|---|---|---|---|---|---|
 | band_low, GHz | at most 6.304 | 5.981 | 5.955 | 5.969 | schematic, `vco` | met |
-| band_high, GHz | at least 6.496 | 6.964 | 7.026 | 6.861 | schematic, `vco` | met |
-| band_overlap, % | at least 30 | 116.7 | 89.4 | 143.6 | schematic, `vco` | met |
+| band_high, GHz | at least 6.496 | 6.964 | 7.026 | 6.862 | schematic, `vco` | met |
+| band_overlap, % | at least 30 | 116.6 | 89.4 | 143.5 | schematic, `vco` | met |
 | gate_pulse, % | at least 40 | 43.1 | 3.6 | 48.6 | schematic, `gate` | pending at slow |
 | lock_typical, lock, cycles | 0 | 0 | 0 | 0 | schematic, `loop` transistor run | met |
 | lock_correction | at least 1 | 1 | 1 | 1 | schematic, `loop` transistor run | met |
 | power, mW | at most 36, typical | 21.3 | 17.5 | 24.7 | schematic, `loop` transistor run | met |
-| settling, ps | at most 1 | 0.126 | 0.222 | 0.162 | settling run, `loop` | met |
-| model_agreement, % | at most 20 | 4.0 | 13.7 | 3.7 | loop equations against the settling run, `loop` | met |
+| settling, ps | at most 1 | 0.126 | 0.221 | 0.125 | settling run, `loop` | met |
+| model_agreement, % | at most 20 | 4.4 | 13.9 | 7.2 | loop equations against the settling run, `loop` | met |
 | phase_margin, deg | at least 50 | 59.4, 59.5 | 59.7, 58.8 | 59.3, 59.3 | loop equations, both ends of the lock range, `model` | met |
 | bandwidth, MHz | 2 to 6 | 4.24, 3.73 | 2.74, 2.26 | 4.59, 4.70 | loop equations, both ends of the lock range, `model` | met |
 | lock_time, us | at most 10 | 6.42 | 6.58 | 6.65 | model, `model` | met |
@@ -50,9 +50,9 @@ The specification's rows and the project's own, from the `signoff run` in the `.
 
 The model's lock time is the worst of cold starts at 8 reference phases and relocks after a dropout in LOCKED with the reference returning at 8 phases; it includes the 1.92 us of BIAS in which the oscillator's tail filter settles. Its loss-of-reference figure is the worst of the reference stopped at 8 phases in LOCKED, HELPER and SEARCH at bands 0 and 15. At slow the centre of band 0 lies above the divider's top frequency, so those 24 cases cannot run and count as never flagged, while band 15 flags the loss within 10.1 reference cycles. The jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient, and assumes the crystal's phase noise. The transistor runs count the tank's cycles exactly at every corner. At slow `out` counts 36 cycles short, where the gate fails.
 
-The settling run stepped the reference after 256 ns at typical and 286 ns at slow (521 ns at fast), with 0.20, 0.19 and 0.19 ps of spread over the 16 cycles before the step.
+The settling run stepped the reference after 266 ns at typical, 286 ns at slow and 506 ns at fast, with 0.13, 0.18 and 0.30 ps of spread over the 16 cycles before the step. At fast it starts about 15 ps from its locked phase, because the open-loop fit that places it held values near the limit of the detector, and the slow tail of the loop (the time constant of the filter zero, about 190 ns) then sets the wait.
 
-The whole `.ci/run` of commit d422f83 took 5044 s (84 minutes) on this machine's 8 cores, against the 45 minutes aimed at (`ci_time` in `signoff/pending`): 72 minutes of benches, 12 of planted faults, and the installs and tests. The three loop benches set its length. Each tunes the oscillator, fits the loop in two or three open-loop runs of the whole loop, and then runs the ten-cycle transistor run (15 minutes of CPU) beside the settling run, which took 14 minutes at typical and 45 at fast, where it waited 521 ns for the loop to settle and its time step fell to 3.7 ps on average (278,487 points). Sign-off starts the fast corner's loop bench only when an earlier run's slot frees, about 17 minutes in. The model, pump and divider benches run at a lower priority than the loop bench. The oscillator bench, whose runs free that slot, now runs at the loop bench's priority; the time above was measured with it at the lower one.
+The whole `.ci/run` of commit e54a782 took 3170 s (53 minutes) on this machine's 8 cores, against the 45 minutes aimed at (`ci_time` in `signoff/pending`) and 84 minutes for commit d422f83: 2524 s of benches, 614 s of planted faults, and the installs and tests. The oscillator, model and loop benches of one sign-off run share their oscillator decks, so each deck runs once at a corner, keyed by its text and the subcircuits it uses. A loop deck whose operating point fails under the transient ramp now finds one on its own under tighter tolerances, and then runs under the default tolerance with every node set to it. Before, the tighter tolerance served the whole run, and the fast corner's settling run took 278,487 points against 103,166 now. The pump, divider and loop-gain benches run their independent decks side by side. The fast corner's loop bench starts about 6 minutes in, reaches its settling run 8 minutes later and ends at 35 minutes, and the loop-gain and divider benches, which come last in sign-off's order, end at 42 minutes. The planted fault on the loop filter reruns the loop-gain bench at its six corner and temperature points, two at a time, which sets the length of the fault runs.
 
 ![Oscillator bands](doc/figures/tuning_curves.png)
 
