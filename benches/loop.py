@@ -61,38 +61,6 @@ OPTIONS = ".option method=trap rshunt=1e12\n.options optran 1 1 1 10p 2n 0"
 FALLBACKS = (".option method=trap rshunt=1e12 vntol=1e-5 abstol=1e-11", ".option method=trap rshunt=1e12 reltol=1e-4",
              ".option method=trap rshunt=1e12 gmin=1e-11", ".option method=trap rshunt=1e12 noopiter",
              ".option method=trap rshunt=1e12")
-NODE_VALUE = re.compile(r"^([A-Za-z_][\w.]*) = ([-+0-9.eE]+)$")
-
-
-def no_operating_point(error):
-    return "operating point" in str(error) or "initial timepoint" in str(error)
-
-
-def operating_point(deck, folder, name):
-    """Node voltages of the deck's operating point under the first fallback setting that finds one"""
-    control = deck.index(".control")
-    finish = deck.index(".endc", control)
-    for options in FALLBACKS:
-        text = (deck[:control].replace(OPTIONS, options) + f".control\nop\nprint all > {name}_op.txt\n"
-                + deck[finish:])
-        try:
-            ngspice.run(text, folder, f"{name}_op")
-        except ngspice.SimulationError as error:
-            if not no_operating_point(error):
-                raise
-            continue
-        values = {}
-        with open(os.path.join(folder, f"{name}_op.txt")) as handle:
-            for line in handle:
-                match = NODE_VALUE.match(line.strip())
-                if match and "#" not in match.group(1):
-                    values[match.group(1)] = float(match.group(2))
-        if not values:
-            raise ngspice.SimulationError(f"{name}: the operating point printed no node voltages")
-        return options, values
-    raise ngspice.SimulationError(f"{name}: no operating point with any setting")
-
-
 # set once a deck of this run found no operating point under the first setting
 SEARCH_FIRST = []
 
@@ -103,24 +71,10 @@ def simulate(deck, folder, name):
     A failed operating point cost minutes, and the decks of a run share most
     of their circuit, so after one failure the later decks search first.
     """
-    if not SEARCH_FIRST:
-        try:
-            return ngspice.run(deck, folder, name)
-        except ngspice.SimulationError as error:
-            if not no_operating_point(error):
-                raise
+    log, searched = ngspice.run_settled(deck, folder, name, OPTIONS, FALLBACKS, search_first=bool(SEARCH_FIRST))
+    if searched and not SEARCH_FIRST:
         SEARCH_FIRST.append(name)
-    options, values = operating_point(deck, folder, name)
-    print(f"{name}: operating point found with '{options}', {len(values)} nodes set to it", flush=True)
-    nodesets = "\n".join(f".nodeset v({node})={value:.9g}" for node, value in values.items())
-    control = deck.index(".control")
-    try:
-        return ngspice.run(deck[:control] + nodesets + "\n" + deck[control:], folder, name)
-    except ngspice.SimulationError as error:
-        if not no_operating_point(error):
-            raise
-    print(f"{name}: no operating point from the set nodes, so the run takes '{options}'", flush=True)
-    return ngspice.run(deck.replace(OPTIONS, options), folder, name)
+    return log
 
 
 # the switches open early in the reference edge, about 15 ps before its midpoint

@@ -179,23 +179,16 @@ def deck(setting, copies, stop, name):
 
 COPY_VECTORS = ["ref", "pulse", "sample_p", "sample_n", "charge", "supply", "vctrl"]
 OPTIONS = ".option method=trap rshunt=1e12"
-# The plain operating point failed at fast with some tank phases, so a
-# transient ramp (optran) and then gmin stepping settings are tried in turn.
+# The plain operating point failed at fast with some tank phases, so one is
+# found alone under a transient ramp (optran) and then under gmin stepping and
+# a tighter reltol in turn, and the deck runs from it.
 FALLBACKS = (".option method=trap rshunt=1e12\n.options optran 1 1 1 10p 2n 0",
              ".option method=trap rshunt=1e12 gmin=1e-11",
              ".option method=trap rshunt=1e12 reltol=1e-4")
 
 
 def run_deck(text, folder, name):
-    """Run a deck, trying the other operating-point settings when the first fails"""
-    for options in (OPTIONS,) + FALLBACKS:
-        try:
-            return ngspice.run(text.replace(OPTIONS, options, 1), folder, name)
-        except ngspice.SimulationError as error:
-            if "operating point" not in str(error) and "initial timepoint" not in str(error):
-                raise
-            print(f"{name}: no operating point with '{options.splitlines()[-1]}'", flush=True)
-    raise ngspice.SimulationError(f"{name}: no operating point with any setting")
+    return ngspice.run_settled(text, folder, name, OPTIONS, FALLBACKS)[0]
 
 
 def simulate(setting, copies, stop, folder, name):

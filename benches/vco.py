@@ -230,12 +230,16 @@ def subcircuit_text(netlist, names=("vco", "coil") + LOAD_CELLS):
     return "\n".join(found[name] for name in sorted(wanted))
 
 
-def run_shared(header, netlist, point, stop, shared):
-    """Run one oscillator deck once for every bench of a sign-off run; return its folder, name and log"""
+def run_shared(header, netlist, point, stop, shared, cells=None):
+    """Run one oscillator deck once for every bench of a sign-off run; return its name, log and whether it was reused.
+
+    cells is subcircuit_text(netlist), which a caller with many points reads once.
+    """
     os.makedirs(shared, exist_ok=True)
     text = deck(header, netlist, [point], "oscillator", stop)
     body = "\n".join(line for line in text.splitlines() if not line.startswith(".include"))
-    digest = hashlib.sha256((body + subcircuit_text(netlist)).encode()).hexdigest()[:20]
+    cells = subcircuit_text(netlist) if cells is None else cells
+    digest = hashlib.sha256((body + cells).encode()).hexdigest()[:20]
     name = f"oscillator_{digest}"
     with open(os.path.join(shared, name + ".lock"), "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
@@ -260,12 +264,13 @@ def simulate(header, netlist, points, folder, name, stop=None):
     stop = stop or T_STOP
     print(f"{name}: {len(points)} oscillators, step {STEP * 1e12:.4g} ps, {stop * 1e9:.3g} ns", flush=True)
     shared = shared_folder()
+    cells = subcircuit_text(netlist) if shared else None
     results = []
     seconds = 0.0
     for index, point in enumerate(points):
         run_name = f"{name}{index}"
         if shared:
-            shared_name, log, reused = run_shared(header, netlist, point, stop, shared)
+            shared_name, log, reused = run_shared(header, netlist, point, stop, shared, cells)
             print(f"{run_name}: {'the shared run' if reused else 'ran as'} {shared_name}", flush=True)
             run_folder = shared
         else:

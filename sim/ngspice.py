@@ -63,6 +63,68 @@ def run(deck_text, folder, name="deck", timeout=3600):
     return result.stdout
 
 
+NODE_VALUE = re.compile(r"^([A-Za-z_][\w.]*) = ([-+0-9.eE]+)$")
+
+
+def no_operating_point(error):
+    return "operating point" in str(error) or "initial timepoint" in str(error)
+
+
+def operating_point(deck_text, folder, name, options, fallbacks):
+    """Setting and node voltages of the deck's operating point under the first fallback that finds one.
+
+    The deck's options line (options) is replaced by each fallback in turn,
+    and its control section by an operating point that prints every node.
+    """
+    control = deck_text.index(".control")
+    finish = deck_text.index(".endc", control)
+    for fallback in fallbacks:
+        text = (deck_text[:control].replace(options, fallback, 1) + f".control\nop\nprint all > {name}_op.txt\n"
+                + deck_text[finish:])
+        try:
+            run(text, folder, f"{name}_op")
+        except SimulationError as error:
+            if not no_operating_point(error):
+                raise
+            continue
+        values = {}
+        with open(os.path.join(folder, f"{name}_op.txt")) as handle:
+            for line in handle:
+                match = NODE_VALUE.match(line.strip())
+                if match and "#" not in match.group(1):
+                    values[match.group(1)] = float(match.group(2))
+        if not values:
+            raise SimulationError(f"{name}: the operating point printed no node voltages")
+        return fallback, values
+    raise SimulationError(f"{name}: no operating point with any setting")
+
+
+def run_settled(deck_text, folder, name, options, fallbacks, search_first=False):
+    """Run a deck; where its operating point fails, run it again from one found on its own.
+
+    The tighter settings serve the operating point alone, because in the run
+    itself they multiplied the time steps; the run keeps its own options with
+    .nodeset on every node. Returns the log and whether the search was needed.
+    """
+    if not search_first:
+        try:
+            return run(deck_text, folder, name), False
+        except SimulationError as error:
+            if not no_operating_point(error):
+                raise
+    fallback, values = operating_point(deck_text, folder, name, options, fallbacks)
+    print(f"{name}: operating point found with '{fallback}', {len(values)} nodes set to it", flush=True)
+    nodesets = "\n".join(f".nodeset v({node})={value:.9g}" for node, value in values.items())
+    control = deck_text.index(".control")
+    try:
+        return run(deck_text[:control] + nodesets + "\n" + deck_text[control:], folder, name), True
+    except SimulationError as error:
+        if not no_operating_point(error):
+            raise
+    print(f"{name}: no operating point from the set nodes, so the run takes '{fallback}'", flush=True)
+    return run(deck_text.replace(options, fallback, 1), folder, name), True
+
+
 def figures(log_text):
     """name = number lines printed by meas, print or echo"""
     found = {}

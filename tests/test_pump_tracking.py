@@ -117,3 +117,24 @@ def test_sampling_instant_of_a_known_sine(instant):
 def test_sampling_instant_refuses_a_flat_input():
     with pytest.raises(measure.MeasureError):
         pump_tracking.sampling_instant(0.0, 0.0, 0.3e-9)
+
+
+# operating point found apart, with the pump bench's own settings
+def test_failed_operating_point_reruns_under_the_plain_setting(tmp_path, monkeypatch):
+    print("failing the plain operating point once, then setting the nodes found under the ramp")
+    calls = []
+
+    def run(text, folder, name):
+        calls.append((name, text))
+        if len(calls) == 1:
+            raise pump_tracking.ngspice.SimulationError(f"{name}: no operating point")
+        if name.endswith("_op"):
+            (tmp_path / f"{name}.txt").write_text("sample_p0 = 6.1e-01\n")
+        return "log"
+    monkeypatch.setattr(pump_tracking.ngspice, "run", run)
+    deck = "pump deck\n" + pump_tracking.OPTIONS + "\nR1 a 0 1k\n.control\ntran 1p 1n\n.endc\n.end\n"
+    pump_tracking.run_deck(deck, str(tmp_path), "held_0")
+    assert [name for name, _ in calls] == ["held_0", "held_0_op", "held_0"]
+    assert "optran" in calls[1][1]
+    assert "optran" not in calls[2][1] and "reltol" not in calls[2][1]
+    assert ".nodeset v(sample_p0)=0.61\n" in calls[2][1]

@@ -50,12 +50,6 @@ XLN2 sample_n2 0 cap_cmim w=1.855u l=1.855u
 * start copy 0 from a full-scale held value to show settling
 .ic v(sample_p0)=1.05 v(sample_n0)=0.25
 
-* mix tank_p0 voltage and current down for the load capacitance
-Bvc vc 0 V = (v(tank_p0)-cm)*cos(2*pi*ftank*time)
-Bvs vs 0 V = (v(tank_p0)-cm)*sin(2*pi*ftank*time)
-Bic ic 0 V = -i(Vtp0)*cos(2*pi*ftank*time)
-Bis is 0 V = -i(Vtp0)*sin(2*pi*ftank*time)
-
 .control
 * find the first rising reference edge, then place the tank on it
 tran 0.5p 3n 0 0.5p
@@ -118,29 +112,6 @@ let skew_mid_ps = 1e12*(td_mid-ts_mid)
 echo skew_rise_ps = $&skew_rise_ps
 echo skew_fall_ps = $&skew_fall_ps
 echo skew_mid_ps = $&skew_mid_ps
-
-* measure tank load while tracking (12 cycles) and holding (16 cycles)
-* The pump is a plain capacitor here, so the balance row comes from
-* sampler_balance.sp, which loads the sampler with the real pump.
-let w = 2*pi*6.4e9
-let k1 = $first + 8.05e-9
-let k2 = $first + 9.925e-9
-let k3 = $first + 10.2e-9
-let k4 = $first + 12.7e-9
-meas tran vct integ v(vc) from=$&k1 to=$&k2
-meas tran vst integ v(vs) from=$&k1 to=$&k2
-meas tran ict integ v(ic) from=$&k1 to=$&k2
-meas tran ist integ v(is) from=$&k1 to=$&k2
-meas tran vch integ v(vc) from=$&k3 to=$&k4
-meas tran vsh integ v(vs) from=$&k3 to=$&k4
-meas tran ich integ v(ic) from=$&k3 to=$&k4
-meas tran ish integ v(is) from=$&k3 to=$&k4
-let c_track_ff = 1e15*(ict*vst-ist*vct)/(vct^2+vst^2)/w
-let c_hold_ff = 1e15*(ich*vsh-ish*vch)/(vch^2+vsh^2)/w
-let c_diff_ff = c_track_ff - c_hold_ff
-echo c_track_ff = $&c_track_ff
-echo c_hold_ff = $&c_hold_ff
-echo c_diff_ff = $&c_diff_ff
 
 * measure ref input charge and supply current
 let q1 = $first + 9.8e-9
