@@ -373,6 +373,21 @@ def behavioural_delay(measured, gain):
     return delay + (np.round(cycles) - cycles) * T_OUT
 
 
+def count_errors(data, vdd, first, last, cycles=COUNTED_CYCLES):
+    """Tank, output and fb counts over [first, last), and their errors against RATIO and one a cycle.
+
+    The lock rows read the worse of the tank's and the gated output's errors.
+    """
+    counts = {"tank": measure.count_edges(data["time"], data["tank_p"] - data["tank_n"], 0.0, first, last),
+              "out": measure.count_edges(data["time"], data["out"], vdd / 2, first, last),
+              "fb": measure.count_edges_between(data["time"], data["fb"], vdd / 2, first, last, T_REF)}
+    errors = {"tank_count_error": abs(counts["tank"] - RATIO * cycles),
+              "output_count_error": abs(counts["out"] - RATIO * cycles),
+              "divider_count_error": abs(counts["fb"] - cycles)}
+    errors["count_error"] = max(errors["tank_count_error"], errors["output_count_error"])
+    return errors, counts
+
+
 def transistor_run(setting, band, vctrl, delay, gain):
     stop = LOCK_START + (COUNTED_CYCLES + 1) * T_REF
     name = "transistor"
@@ -383,9 +398,7 @@ def transistor_run(setting, band, vctrl, delay, gain):
     if edges.size < COUNTED_CYCLES + 1:
         raise measure.MeasureError(f"only {edges.size} reference edges in the counted window")
     first, last = edges[0], edges[COUNTED_CYCLES]
-    difference = data["tank_p"] - data["tank_n"]
-    count = measure.count_edges(data["time"], difference, 0.0, first, last)
-    out_count = measure.count_edges(data["time"], data["out"], setting.vdd / 2, first, last)
+    errors, counts = count_errors(data, setting.vdd, first, last)
     _, _, held, offsets = phase_offsets(data, setting.vdd, gain, first - 1e-12, last)
     change = float(np.interp(last, data["time"], data["plate"]) - np.interp(first, data["time"], data["plate"]))
     # judge the correction against where the reference really stood at the first counted edge
@@ -398,13 +411,13 @@ def transistor_run(setting, band, vctrl, delay, gain):
     report = []
     report.append(f"transistor run: held {held[0] * 1e3:.1f} mV at the first counted edge, crossing offsets (ps) "
                   + " ".join(f"{value * 1e12:.1f}" for value in offsets))
-    report.append(f"transistor run: C1 moved {change * 1e3:.3f} mV, {count} tank cycles and {out_count} output cycles "
-                  f"in {COUNTED_CYCLES} reference cycles")
+    report.append(f"transistor run: C1 moved {change * 1e3:.3f} mV, {counts['tank']} tank cycles, {counts['out']} "
+                  f"output cycles and {counts['fb']} fb edges in {COUNTED_CYCLES} reference cycles")
     report.append(f"transistor_start_offset_ps = {offsets[0] * 1e12:.2f}")
     report.append(f"transistor_cpu_s = {seconds:.1f}")
     report.append(f"transistor_points = {points}")
-    report.append(f"transistor_count_error = {abs(count - RATIO * COUNTED_CYCLES)}")
-    report.append(f"transistor_output_count_error = {abs(out_count - RATIO * COUNTED_CYCLES)}")
+    for name in ("tank_count_error", "output_count_error", "count_error", "divider_count_error"):
+        report.append(f"transistor_{name} = {errors[name]}")
     report.append(f"transistor_correction = {correction}")
     report.append(f"transistor_power_mw = {power * 1e3:.3f}")
     report.append(f"transistor_vdd_ripple_mv = {ripple * 1e3:.3f}")

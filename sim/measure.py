@@ -84,6 +84,26 @@ def count_edges(time, value, level, start, stop):
     return int(np.count_nonzero((edges >= start) & (edges < stop)))
 
 
+def count_edges_between(time, value, level, first, last, period):
+    """Rising crossings of level over [first, last) shifted half a period from the first edge after first.
+
+    A divided clock has one edge a period at any phase against the window, so
+    its window is moved to lie midway between its edges, where a few ps of
+    jitter cannot move an edge across a boundary.
+    """
+    if not period > 0:
+        raise MeasureError("the period must be positive")
+    if not last > first:
+        raise MeasureError("the window must end after it starts")
+    time = np.asarray(time, dtype=float)
+    edges = crossings(time, value, level, rising=True)
+    after = edges[edges >= first]
+    if after.size == 0:
+        raise MeasureError(f"no rising edge after {first:g} s")
+    shift = np.mod(after[0] - first, period) - period / 2
+    return count_edges(time, value, level, first + shift, last + shift)
+
+
 def edge_delays(reference_edges, output_edges, ratio):
     """Time from each reference edge to its output edge, stepping ratio output edges a cycle.
 

@@ -1,6 +1,7 @@
 import importlib.util
 import os
 
+import numpy as np
 import pytest
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
@@ -111,3 +112,48 @@ def test_decks_run_plain_while_none_failed(tmp_path, monkeypatch):
         loop_bench.simulate(DECK, str(tmp_path), name)
     assert [name for name, _ in calls] == ["fit0", "fit1"]
     assert all(".nodeset" not in text for _, text in calls)
+
+
+# counts of the transistor run
+def locked_waveforms(missing_out=0, missing_tank=0, fb_period=5e-9, stop=70e-9):
+    """Tank sine and output and fb clocks at 0/1.2 V, 32 tank cycles a reference cycle"""
+    step = 1 / 6.4e9 / 40
+    time = np.arange(0.0, stop, step)
+    tank = np.sin(2 * np.pi * 6.4e9 * time)
+    out = (np.mod(time * 6.4e9, 1.0) < 0.5) * 1.2
+    fb = (np.mod(time + 1e-9, fb_period) < fb_period / 2) * 1.2
+    # hold cycles flat from a low phase after 16 ns to drop them
+    drop = 103.6 / 6.4e9
+    if missing_out:
+        out[(time > drop) & (time < drop + missing_out / 6.4e9)] = 0.0
+    if missing_tank:
+        tank[(time > drop) & (time < drop + missing_tank / 6.4e9)] = -1.0
+    return {"time": time, "tank_p": tank / 2, "tank_n": -tank / 2, "out": out, "fb": fb}
+
+
+def test_count_errors_locked_is_zero():
+    print("counting a locked tank, output and fb")
+    errors, counts = loop_bench.count_errors(locked_waveforms(), 1.2, 16e-9, 66e-9)
+    assert counts == {"tank": 320, "out": 320, "fb": 10}
+    assert errors["count_error"] == 0 and errors["divider_count_error"] == 0
+
+
+@pytest.mark.parametrize("out, tank, worst", [(36, 0, 36), (0, 3, 3), (5, 2, 5), (2, 5, 5)])
+def test_count_errors_take_the_worse_of_tank_and_output(out, tank, worst):
+    print(f"dropping {out} output and {tank} tank cycles")
+    errors, _ = loop_bench.count_errors(locked_waveforms(missing_out=out, missing_tank=tank), 1.2, 16e-9, 66e-9)
+    assert errors["output_count_error"] == out
+    assert errors["tank_count_error"] == tank
+    assert errors["count_error"] == worst
+
+
+def test_count_errors_see_a_slow_divider_and_a_missing_vector():
+    print("fb every 8.5 ns")
+    errors, counts = loop_bench.count_errors(locked_waveforms(fb_period=8.5e-9), 1.2, 16e-9, 66e-9)
+    assert counts["fb"] in (5, 6) and errors["divider_count_error"] >= 4
+    data = locked_waveforms()
+    del data["fb"]
+    with pytest.raises(KeyError):
+        loop_bench.count_errors(data, 1.2, 16e-9, 66e-9)
+    with pytest.raises(loop_bench.measure.MeasureError):
+        loop_bench.count_errors(locked_waveforms(stop=60e-9), 1.2, 16e-9, 66e-9)

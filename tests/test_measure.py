@@ -94,6 +94,46 @@ def test_count_edges_refuses_a_short_waveform():
         measure.count_edges(time, value, 0.0, 0.0, 50e-9)
 
 
+def square(frequency, edges_at, stop, points=20):
+    """A 0/1 clock with rising edges at edges_at, high for a fifth of its period"""
+    time = np.arange(0.0, stop, 1 / (frequency * points))
+    value = np.zeros_like(time)
+    for edge in edges_at:
+        value[(time >= edge) & (time < edge + 0.2 / frequency)] = 1.0
+    return time, value
+
+
+def test_divider_count_on_an_edge_at_the_window_boundary():
+    # fb edges 1 ps after each reference edge still count once a cycle
+    reference = 5e-9 * np.arange(12) + 6e-9
+    time, value = square(200e6, reference + 1e-12, 75e-9, points=1000)
+    assert measure.count_edges_between(time, value, 0.5, reference[0], reference[10], 5e-9) == 10
+    time, value = square(200e6, reference - 1e-12, 75e-9, points=1000)
+    assert measure.count_edges_between(time, value, 0.5, reference[0], reference[10], 5e-9) == 10
+
+
+def test_divider_count_sees_skipped_cycles_and_a_double_rate():
+    reference = 5e-9 * np.arange(12) + 1e-9
+    slow = 14.9e-9 + np.cumsum([0, 9.8, 9.9, 8.0, 7.5, 8.0, 7.5, 9.0]) * 1e-9
+    time, value = square(100e6, slow, 70e-9, points=1000)
+    assert measure.count_edges_between(time, value, 0.5, reference[0], reference[10], 5e-9) == 5
+    reference = reference + 5e-9
+    fast = 2.5e-9 * np.arange(30) + 1.3e-9
+    time, value = square(400e6, fast, 75e-9, points=1000)
+    assert measure.count_edges_between(time, value, 0.5, reference[0], reference[10], 5e-9) == 20
+
+
+def test_divider_count_fails_without_edges_or_cover():
+    time = np.linspace(0, 70e-9, 7001)
+    with pytest.raises(measure.MeasureError):
+        measure.count_edges_between(time, np.zeros_like(time), 0.5, 1e-9, 51e-9, 5e-9)
+    time, value = square(200e6, 5e-9 * np.arange(12) + 1e-9, 52e-9, points=1000)
+    with pytest.raises(measure.MeasureError):
+        measure.count_edges_between(time, value, 0.5, 1e-9, 51e-9, 5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.count_edges_between(time, value, 0.5, 51e-9, 1e-9, 5e-9)
+
+
 # spread against the reference
 def test_locked_edges_have_no_spread():
     reference = np.arange(40) * 5e-9 + 1e-9
