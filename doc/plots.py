@@ -20,7 +20,7 @@ def footnote(figure, text):
     figure.text(0.01, 0.01, text, fontsize=7, color="0.4")
 
 
-def tuning_curves(folder, corner):
+def tuning_curves(folder, corner, run):
     """Band frequencies at both ends of the window from the vco bench's tuning.csv"""
     rows = list(csv.DictReader(open(os.path.join(folder, "tuning.csv"))))
     figure, axes = plt.subplots(figsize=(6, 4))
@@ -32,12 +32,12 @@ def tuning_curves(folder, corner):
     axes.set_ylabel("frequency (GHz)")
     axes.set_title(f"Oscillator bands at the ends of the control window, {corner}")
     axes.legend(title="band", fontsize=6, ncol=2, loc="upper left")
-    footnote(figure, f"Schematic, vco bench at {corner}. Made by doc/plots.py.")
+    footnote(figure, f"Schematic, vco bench at {corner}, {run}. Made by doc/plots.py.")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(os.path.join(FIGURES, "tuning_curves.png"), dpi=110)
 
 
-def lock_transient(folder, corner):
+def lock_transient(folder, corner, run):
     """Held differential and C1 over the transistor run, and the settling run's step response"""
     names = ["tank_p", "tank_n", "ref", "sample_p", "sample_n", "plate", "vctrl", "supply", "out", "fb"]
     data = measure.read_wrdata(os.path.join(folder, "transistor.txt"), names)
@@ -54,7 +54,7 @@ def lock_transient(folder, corner):
     bottom.set_xlabel("time after the 10 ps reference step (ns)")
     bottom.set_ylabel("edge offset (ps)")
     bottom.set_title("Settling run (behavioural oscillator and dividers)")
-    footnote(figure, f"Schematic, loop bench at {corner}. Made by doc/plots.py.")
+    footnote(figure, f"Schematic, loop bench at {corner}, {run}. Made by doc/plots.py.")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(os.path.join(FIGURES, "lock_transient.png"), dpi=110)
 
@@ -64,13 +64,14 @@ def main():
     parser.add_argument("--vco", help="vco bench run folder")
     parser.add_argument("--loop", help="loop bench run folder")
     parser.add_argument("--corner", default="typ_1p20V_27C")
+    parser.add_argument("--run", required=True, help="the run that made the folders, for the caption")
     args = parser.parse_args()
     os.makedirs(FIGURES, exist_ok=True)
     if args.vco:
-        tuning_curves(args.vco, args.corner)
+        tuning_curves(args.vco, args.corner, args.run)
         print("wrote doc/figures/tuning_curves.png")
     if args.loop:
-        lock_transient(args.loop, args.corner)
+        lock_transient(args.loop, args.corner, args.run)
         print("wrote doc/figures/lock_transient.png")
 
 

@@ -747,6 +747,7 @@ def main():
     parser.add_argument("--corner", choices=sorted(corners.CORNERS), help="run outside signoff at this corner")
     parser.add_argument("--params", help="parameter file written by model/fit.py")
     parser.add_argument("--replot", metavar="FOLDER", help="draw doc/figures/phase_noise.png from a run's phase_noise.txt")
+    parser.add_argument("--run", help="with --replot, the run that made the folder, for the title")
     parser.add_argument("--folder", help="run folder (default runs/noise/CORNER)")
     parser.add_argument("--plot", action="store_true", help="draw doc/figures/phase_noise.png")
     args = parser.parse_args()
@@ -755,7 +756,9 @@ def main():
             result = saved_result(os.path.join(args.replot, "phase_noise.txt"))
         except (NoiseError, OSError, ValueError) as error:
             sys.exit(f"noise budget replot failed: {error}")
-        title = f"Phase noise by source, {os.path.relpath(os.path.abspath(args.replot), ROOT)} (estimate)"
+        if not args.run:
+            parser.error("--replot needs --run to name the run in the title")
+        title = f"Phase noise by source, {args.run} (estimate)"
         plot(result, title, os.path.join(ROOT, "doc", "figures", "phase_noise.png"))
         print(f"jitter_ps = {result['total'] * 1e12:.4f} (from the saved spectra)")
         return
