@@ -145,7 +145,7 @@ The loop bench first tunes the oscillator on the oscillator bench's deck and fit
 - The settling run replaces the oscillator and dividers with a behavioural model fitted at the corner (`benches/models/oscillator.spice`); every other block of the loop is transistors. It stops every two reference cycles and steps the reference by 10 ps once the spread of the reference-to-output delay has stayed within 0.3 ps for 16 reference cycles, or at 1 us, then runs 0.5 us more. It prints `settling_wait_ns`, `settling_before_step_ps` and `settling_error_ps`, the spread over the last 16 cycles.
 - The model's factors of the loop gain (detector slope, pump gm, pulse, filter) are measured in short block runs, and `step_error_pct` is the largest difference between the loop equations' answer to the same step and the settling run's, as a share of the step.
 
-The measurements (`sim/measure.py`, the bench scripts, `model/fit.py`, `model/loop.py`, `model/noise_budget.py`) are product code with their own tests in `tests/`. The planted faults are patches in `tests/faults/`, each caught by its row: `logic_gate_reset_early` by `logic_bench`, `filter_resistor_short` (the filter resistor a tenth of its length) by `pm_temperature`, the loop equations with the gain factors fitted at -40 C and 125 C, and `pump_steering_swapped` by `pump_tracking_charge`.
+The measurements (`sim/measure.py`, the bench scripts, `benches/measures/`, `model/fit.py`, `model/loop.py`, `model/noise_budget.py`) are product code with their own tests in `tests/`. The planted faults are patches in `tests/faults/`, each caught by its row: `logic_gate_reset_early` by `logic_bench`, `filter_resistor_short` (the filter resistor a tenth of its length) by `pm_temperature`, the loop equations with the gain factors fitted at -40 C and 125 C, and `pump_steering_swapped` by `pump_tracking_charge`.
 
 ## Blocks
 
@@ -176,7 +176,7 @@ Figures from each block's own bench in `benches/blocks/`, schematic, at typical 
 | `ip/` | one SPICE subcircuit a block; `alsspll.spice` (top level) and `divider.spice` are parents, included by the decks |
 | `rtl/` | the logic: `alsspll_control` (top), `sequencer`, `reference_monitor`, `lock_detector`, `registers`, `synchroniser`, and the reset test in `rtl/tb/` |
 | `model/` | the real-number model of each block, its testbenches in `model/tb/`, the fit, the loop equations and the noise budget; `model/params/typical.txt` is a fit at typical that the logic bench uses |
-| `benches/` | sign-off benches, block benches in `benches/blocks/`, the behavioural oscillator of the settling run |
+| `benches/` | sign-off benches, block benches in `benches/blocks/`, measures that the decks include in `benches/measures/`, the behavioural oscillator of the settling run |
 | `sim/` | corner headers for design runs, the ngspice runner, the measurements |
 | `signoff/` | the configuration, the locked limits (a copy, never edited) and `pending` |
 | `doc/` | the design review table, the crossings, design failures with cause and fix, plots and their generators |
