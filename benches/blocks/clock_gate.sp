@@ -1,8 +1,8 @@
-clock_gate testbench: open gate at 6.4 GHz into 100 fF, power, edges, latency, input load
+clock_gate testbench: open gate at 6.4 GHz into 100 fF, power, edges, latency, first pulse, input load
 .include $ROOT/ip/clock_gate.spice
 .include $STDCELL
 
-.param freq=6.4g period={1/freq} ramp=36p clock_duty=0.5
+.param freq=6.4g period={1/freq} ramp=36p clock_duty=0.5 clock_ohms=200
 
 * supply
 Vdd vdd 0 {vdd}
@@ -10,7 +10,7 @@ Vss vss 0 0
 
 * clock like the output buffer, with a sense source for the input charge
 Vclock clock_source 0 pulse(0 {vdd} 0 {ramp} {ramp} {clock_duty*period-ramp} {period})
-Rclock clock_source clock_drive 200
+Rclock clock_source clock_drive {clock_ohms}
 Vsense clock_drive clk_cmos 0
 XWclock clock_drive vss cparasitic c=10f
 XCdivider clock_drive vss cap_cmim w=2.3u l=2.3u
@@ -28,6 +28,7 @@ Xload out vss cap_cmim w=8.2u l=8.2u
 .option method=trap
 .csparam supply={vdd} period={period}
 .control
+* case 1: the 200 Ohm drive, every figure
 tran 0.78125p 3.6n 0 0.78125p
 echo "measuring the open gate"
 let half = supply / 2
@@ -38,6 +39,13 @@ let high = 0.8 * supply
 meas tran enable_edge when v(out_en)=$&half rise=1
 meas tran first_pulse when v(out)=$&half rise=1
 let latency_cycles = (first_pulse - enable_edge) / period
+
+* first high pulse and low gap after out_en rises
+let event = enable_edge
+.include $ROOT/benches/measures/first_pulse.inc
+let rounded_first_high_pct = first_high_pct
+let rounded_first_low_pct = first_low_pct
+let rounded_first_pulse_pct = first_pulse_pct
 
 * output pulses and edges after 2.5 ns
 meas tran rise1 when v(out)=$&half rise=1 td=2.5n
@@ -71,15 +79,38 @@ let window_end = input_edge + period / 4
 meas tran input_charge integ i(vsense) from=$&window_start to=$&window_end
 let cin_ff = 1e15 * input_charge / supply
 
-* duty and 20 to 80% rise time of the drive itself
+* duty, 20 to 80% rise time and swing of the drive itself
 meas tran clock_fall when v(clk_cmos)=$&half fall=1 td=$&clock_rise
 meas tran clock_next when v(clk_cmos)=$&half rise=2 td=2.5n
 meas tran clock_start when v(clk_cmos)=$&low rise=1 td=2.5n
 meas tran clock_end when v(clk_cmos)=$&high rise=1 td=$&clock_start
+meas tran clock_low_v min v(clk_cmos) from=2.5n to=3.5n
+meas tran clock_high_v max v(clk_cmos) from=2.5n to=3.5n
 let clock_duty_pct = 100 * (clock_fall - clock_rise) / (clock_next - clock_rise)
 let clock_rise_ps = 1e12 * (clock_end - clock_start)
 
-print clock_duty_pct clock_rise_ps latency_cycles duty_pct out_period_ps rise_ps fall_ps delay_ps closed_ma open_ma open_power_mw cin_ff
+print clock_duty_pct clock_rise_ps clock_low_v clock_high_v latency_cycles rounded_first_high_pct rounded_first_low_pct rounded_first_pulse_pct duty_pct out_period_ps rise_ps fall_ps delay_ps closed_ma open_ma open_power_mw cin_ff
+
+* case 2: a sharp, full-swing drive for the first pulse
+* 50 Ohm brings clk_cmos to within 10 mV of the rails with 23 ps edges at
+* typical, where 200 Ohm leaves it 0.19 V short of each rail.
+alterparam clock_ohms=50
+reset
+tran 0.78125p 3.6n 0 0.78125p
+echo "measuring the first pulse on the sharp clock"
+let half = supply / 2
+let low = 0.2 * supply
+let high = 0.8 * supply
+meas tran enable_edge when v(out_en)=$&half rise=1
+let event = enable_edge
+.include $ROOT/benches/measures/first_pulse.inc
+meas tran sharp_start when v(clk_cmos)=$&low rise=1 td=2.5n
+meas tran sharp_end when v(clk_cmos)=$&high rise=1 td=$&sharp_start
+meas tran sharp_clock_low_v min v(clk_cmos) from=2.5n to=3.5n
+meas tran sharp_clock_high_v max v(clk_cmos) from=2.5n to=3.5n
+let sharp_clock_rise_ps = 1e12 * (sharp_end - sharp_start)
+
+print sharp_clock_rise_ps sharp_clock_low_v sharp_clock_high_v first_high_pct first_low_pct first_pulse_pct
 quit
 .endc
 .end
