@@ -29,7 +29,7 @@ Xload out vss cap_cmim w=8.2u l=8.2u
 .csparam supply={vdd} period={period}
 .control
 * case 1: the 200 Ohm drive, every figure
-tran 0.78125p 3.6n 0 0.78125p
+tran 0.78125p 4.4n 0 0.78125p
 echo "measuring the open gate"
 let half = supply / 2
 let low = 0.2 * supply
@@ -47,11 +47,15 @@ let rounded_first_high_pct = first_high_pct
 let rounded_first_low_pct = first_low_pct
 let rounded_first_pulse_pct = first_pulse_pct
 
-* output pulses and edges after 2.5 ns
-meas tran rise1 when v(out)=$&half rise=1 td=2.5n
+* Start the steady figures five cycles after the first pulse, because at
+* slow the gate opens about 2.5 ns into the run and its first pulses are narrower.
+let steady_start = first_pulse + 5 * period
+
+* output pulses and edges in the steady state
+meas tran rise1 when v(out)=$&half rise=1 td=$&steady_start
 meas tran fall1 when v(out)=$&half fall=1 td=$&rise1
-meas tran rise5 when v(out)=$&half rise=5 td=2.5n
-meas tran rise_start when v(out)=$&low rise=1 td=2.5n
+meas tran rise5 when v(out)=$&half rise=5 td=$&steady_start
+meas tran rise_start when v(out)=$&low rise=1 td=$&steady_start
 meas tran rise_end when v(out)=$&high rise=1 td=$&rise_start
 meas tran fall_start when v(out)=$&high fall=1 td=$&rise_end
 meas tran fall_end when v(out)=$&low fall=1 td=$&fall_start
@@ -61,7 +65,7 @@ let rise_ps = 1e12 * (rise_end - rise_start)
 let fall_ps = 1e12 * (fall_end - fall_start)
 
 * delay from clk_cmos to out, modulo one period
-meas tran clock_rise when v(clk_cmos)=$&half rise=1 td=2.5n
+meas tran clock_rise when v(clk_cmos)=$&half rise=1 td=$&steady_start
 let delay = rise1 - clock_rise
 let delay_ps = 1e12 * (delay - period * floor(delay / period))
 
@@ -73,7 +77,7 @@ let open_ma = -open_current * 1e3
 let open_power_mw = open_ma * supply
 
 * charge into clk_cmos over one rising edge gives its input capacitance
-meas tran input_edge when v(clk_cmos)=$&half rise=1 td=2.5n
+meas tran input_edge when v(clk_cmos)=$&half rise=1 td=$&steady_start
 let window_start = input_edge - period / 4
 let window_end = input_edge + period / 4
 meas tran input_charge integ i(vsense) from=$&window_start to=$&window_end
@@ -81,11 +85,11 @@ let cin_ff = 1e15 * input_charge / supply
 
 * duty, 20 to 80% rise time and swing of the drive itself
 meas tran clock_fall when v(clk_cmos)=$&half fall=1 td=$&clock_rise
-meas tran clock_next when v(clk_cmos)=$&half rise=2 td=2.5n
-meas tran clock_start when v(clk_cmos)=$&low rise=1 td=2.5n
+meas tran clock_next when v(clk_cmos)=$&half rise=2 td=$&steady_start
+meas tran clock_start when v(clk_cmos)=$&low rise=1 td=$&steady_start
 meas tran clock_end when v(clk_cmos)=$&high rise=1 td=$&clock_start
-meas tran clock_low_v min v(clk_cmos) from=2.5n to=3.5n
-meas tran clock_high_v max v(clk_cmos) from=2.5n to=3.5n
+meas tran clock_low_v min v(clk_cmos) from=$&rise1 to=$&rise5
+meas tran clock_high_v max v(clk_cmos) from=$&rise1 to=$&rise5
 let clock_duty_pct = 100 * (clock_fall - clock_rise) / (clock_next - clock_rise)
 let clock_rise_ps = 1e12 * (clock_end - clock_start)
 
@@ -101,16 +105,22 @@ echo "measuring the first pulse on the sharp clock"
 let half = supply / 2
 let low = 0.2 * supply
 let high = 0.8 * supply
+
+* first high pulse and low gap, and latency, after out_en rises
 meas tran enable_edge when v(out_en)=$&half rise=1
 let event = enable_edge
 .include $ROOT/benches/measures/first_pulse.inc
+meas tran sharp_pulse when v(out)=$&half rise=1
+let sharp_latency_cycles = (sharp_pulse - enable_edge) / period
+
+* 20 to 80% rise time and swing of the sharp drive
 meas tran sharp_start when v(clk_cmos)=$&low rise=1 td=2.5n
 meas tran sharp_end when v(clk_cmos)=$&high rise=1 td=$&sharp_start
 meas tran sharp_clock_low_v min v(clk_cmos) from=2.5n to=3.5n
 meas tran sharp_clock_high_v max v(clk_cmos) from=2.5n to=3.5n
 let sharp_clock_rise_ps = 1e12 * (sharp_end - sharp_start)
 
-print sharp_clock_rise_ps sharp_clock_low_v sharp_clock_high_v first_high_pct first_low_pct first_pulse_pct
+print sharp_clock_rise_ps sharp_clock_low_v sharp_clock_high_v sharp_latency_cycles first_high_pct first_low_pct first_pulse_pct
 quit
 .endc
 .end
