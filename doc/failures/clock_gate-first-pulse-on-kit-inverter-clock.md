@@ -16,4 +16,24 @@ At slow the clock never falls below 0.44 V. `gate_x` rises only from 2.8 to 4 ns
 
 Three stronger kit chains were tried as the clock's source with the gate open (`runs/clock_gate_stop/drive`). `sg13g2_inv_4` into `sg13g2_inv_16` gave 0.52 to 1.23 V at typical and 0.84 to 1.16 V at slow, `sg13g2_inv_4`, `sg13g2_inv_8` and `sg13g2_inv_16` gave 0 to 0.96 V at typical and 0 to 0.43 V at slow, and `sg13g2_inv_2`, `sg13g2_inv_8` and `sg13g2_inv_16` stayed near ground at both. None holds full swing at 6.4 GHz, so the bench keeps its clock. A full-swing stop clock needs a source like that of `clock_gate.sp`, a pulse through 200 Ohm, with a decaying envelope.
 
+## First pulse on a sharp clock
+
+The block bench `benches/blocks/clock_gate.sp` now prints the first pulse after `out_en` rises, with the measure `benches/measures/first_pulse.inc` (tests in `tests/test_first_pulse.py`). It reads the first complete high pulse (`first_high_pct`) and the low gap after it (`first_low_pct`), and prints the shorter as `first_pulse_pct`. Each reads 0% when its edges are missing, or when `out` is not low and still up to the rise of `out_en`. The bench's own drive, a pulse with 36 ps ramps through 200 Ohm, is not full swing with the gate's load either, so the bench runs a second time with 50 Ohm for these figures. The first-pulse figures on the 200 Ohm drive are printed as `rounded_first_high_pct`, `rounded_first_low_pct` and `rounded_first_pulse_pct`.
+
+| Corner | `clk_cmos`, V | 20 to 80% rise, ps | Latency, cycles | `first_high_pct` | `first_low_pct` | `first_pulse_pct` | Run |
+|---|---|---|---|---|---|---|---|
+| typ_1p20V_27C | 0.01 to 1.19 | 23.0 | 3.64 | 46.46 | 51.52 | 46.46 | `runs/clock_gate/typ_1p20V_27C` |
+| slow_1p14V_125C | 0.01 to 1.13 | 22.7 | 5.71 | 39.07 | 57.18 | 39.07 | `runs/clock_gate/slow_1p14V_125C` |
+| fast_1p26V_m40C | 0.01 to 1.25 | 23.2 | 3.57 | 48.27 | 51.46 | 48.27 | `runs/clock_gate/fast_1p26V_m40C` |
+
+The same runs on the 200 Ohm drive are below (schematic, both tables).
+
+| Corner | `clk_cmos`, V | 20 to 80% rise, ps | Latency, cycles | `rounded_first_high_pct` | `rounded_first_low_pct` |
+|---|---|---|---|---|---|
+| typ_1p20V_27C | 0.19 to 1.01 | 52.7 | 4.77 | 46.45 | 51.73 |
+| slow_1p14V_125C | 0.16 to 0.98 | 46.5 | 7.82 | 39.43 | 57.13 |
+| fast_1p26V_m40C | 0.21 to 1.05 | 59.7 | 3.72 | 46.30 | 52.19 |
+
+On the sharp clock the first pulse is 46.5% at typical and 48.3% at fast, against 20.0% and 37.6% on the stop bench's clock, so the short first pulses of the stop bench come from its clock. At slow the first pulse is 39.1% on either drive, while the pulses after it are 46.2%, 47.6% and then a steady 47.8% (`runs/clock_gate/explore`, deck `sharp_slow.sp`). The loss at slow therefore belongs to the gate itself, as described in `clock_gate-first-pulse-shrinks-at-slow.md`, and leaves the first pulse 0.9% of a period short of the 40% of the `gate_pulse` row. In that run `gate_x` is at 0.62 V at the first clock rise after `second_q` falls, and `gate_y` only dips to 0.87 V without an output pulse. The next rise finds `gate_x` at 1.12 V and gives the first pulse. The first low gap is the longer of the two at every corner, so `first_pulse_pct` is the high pulse.
+
 The gate is not changed. Its first pulse after opening belongs to the open `gate_pulse` row, and the short last pulse of the ordered case is in `clock_gate-ordered-close-runt.md`.
