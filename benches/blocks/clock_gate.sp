@@ -81,7 +81,10 @@ meas tran input_edge when v(clk_cmos)=$&half rise=1 td=$&steady_start
 let window_start = input_edge - period / 4
 let window_end = input_edge + period / 4
 meas tran input_charge integ i(vsense) from=$&window_start to=$&window_end
-let cin_ff = 1e15 * input_charge / supply
+meas tran input_from find v(clk_cmos) at=$&window_start
+meas tran input_to find v(clk_cmos) at=$&window_end
+* The 200 Ohm drive swings about 0.8 V, so the charge is taken over the step it really made.
+let cin_ff = 1e15 * input_charge / (input_to - input_from)
 
 * duty, 20 to 80% rise time and swing of the drive itself
 meas tran clock_fall when v(clk_cmos)=$&half fall=1 td=$&clock_rise
