@@ -50,17 +50,17 @@ def signoff_setting():
     return None
 
 
-def oscillator(index, band, vctrl):
-    """One oscillator with its own coil, loads, bias and supply meter"""
+def oscillator(index, band, vctrl, enable="vdd"):
+    """One oscillator with its own coil, loads, bias and supply meter; enable is the bias block's en node"""
     bits = " ".join("vdd" if (band >> bit) & 1 else "0" for bit in range(4))
     p, n = f"tank_p{index}", f"tank_n{index}"
     return "\n".join([
         f"* oscillator {index}, band {band}, vctrl {vctrl:.4f}",
         f"VSUPPLY{index} vdd vdd{index} 0",
         f"VCTRL{index} vctrl{index} 0 {vctrl:.6f}",
-        "* bias block, on and not presetting, its pump outputs into diodes like the pumps' own",
+        "* bias block, not presetting, its pump outputs into diodes like the pumps' own",
         f"XBIAS{index} vdd 0 ibias{index} ibuffer{index} ibias_ss{index} ibias_helper{index} vmid{index} vb_xo{index} "
-        f"vdd 0 bias",
+        f"{enable} 0 bias",
         f"XDSS{index} ibias_ss{index} ibias_ss{index} 0 0 sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
         f"XDHE{index} ibias_helper{index} ibias_helper{index} 0 0 sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p "
         f"ps=4.68u pd=4.68u",
@@ -98,6 +98,12 @@ def includes(netlist):
     return [f".include {path}" for path in includes_paths(netlist)]
 
 
+def reference_source():
+    """The 200 MHz reference on node clock"""
+    return (f"VCLOCK clock 0 pulse({{vdd}} 0 {REFERENCE_START - REFERENCE_EDGE / 2:.6g} {REFERENCE_EDGE:.6g} "
+            f"{REFERENCE_EDGE:.6g} {REFERENCE_HIGH - REFERENCE_EDGE:.6g} {T_REFERENCE:.6g})")
+
+
 def deck(header, netlist, points, name, stop=None):
     """One transient deck for a list of (band, vctrl) points"""
     stop = stop or T_STOP
@@ -107,8 +113,7 @@ def deck(header, netlist, points, name, stop=None):
         "",
         "VDD vdd 0 {vdd}",
         "* 200 MHz reference, inverted by each sampler's kit driver",
-        f"VCLOCK clock 0 pulse({{vdd}} 0 {REFERENCE_START - REFERENCE_EDGE / 2:.6g} {REFERENCE_EDGE:.6g} "
-        f"{REFERENCE_EDGE:.6g} {REFERENCE_HIGH - REFERENCE_EDGE:.6g} {T_REFERENCE:.6g})",
+        reference_source(),
         "",
     ]
     for index, (band, vctrl) in enumerate(points):

@@ -19,6 +19,7 @@ package alsspll_model_pkg;
   real helper_current_a, pfd_reset_s, monitor_delay_s;
   real divider_delay_s, divider_max_hz, ref_delay_s, in_window_s;
   int  ref_missing_counts;
+  real vco_start_s, held_common_v;
   bit  loaded = 0;
 
   // Filter modes
@@ -85,7 +86,8 @@ package alsspll_model_pkg;
     required = '{"vdd", "vmid", "window_low", "window_high", "vco_v", "kpd_v_per_s", "held_limit_v",
                  "pump_gm", "pump_offset_a", "pulse_width_s", "pulse_delay_s", "filter_r", "filter_c1",
                  "filter_c2", "preset_tau_s", "helper_current_a", "pfd_reset_s", "monitor_delay_s",
-                 "divider_delay_s", "divider_max_hz", "ref_delay_s", "in_window_s", "ref_missing_counts"};
+                 "divider_delay_s", "divider_max_hz", "ref_delay_s", "in_window_s", "ref_missing_counts",
+                 "vco_start_s", "held_common_v"};
     for (int band = 0; band < 16; band++) required.push_back($sformatf("vco_f_%0d", band));
 
     // Split each line into tokens, dropping comments
@@ -167,6 +169,9 @@ package alsspll_model_pkg;
     ref_delay_s = scalar("ref_delay_s");
     in_window_s = scalar("in_window_s");
     ref_missing_counts = int'(scalar("ref_missing_counts"));
+    vco_start_s = scalar("vco_start_s");
+    held_common_v = scalar("held_common_v");
+    if (vco_start_s < 0) $fatal(1, "parameter file %s: vco_start_s must not be negative", path);
     if (filter_r <= 0 || filter_c1 <= 0 || filter_c2 <= 0 || preset_tau_s <= 0)
       $fatal(1, "parameter file %s: filter values must be positive", path);
     loaded = 1;

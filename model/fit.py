@@ -33,7 +33,7 @@ T_OUT = 1 / F_OUT
 SCALARS = ("vdd", "vmid", "window_low", "window_high", "kpd_v_per_s", "held_limit_v", "pump_gm", "pump_offset_a",
            "pulse_width_s", "pulse_delay_s", "filter_r", "filter_c1", "filter_c2", "preset_tau_s",
            "helper_current_a", "pfd_reset_s", "monitor_delay_s", "divider_delay_s", "divider_max_hz",
-           "ref_delay_s", "in_window_s", "ref_missing_counts")
+           "ref_delay_s", "in_window_s", "ref_missing_counts", "vco_start_s", "held_common_v")
 VECTORS = ("vco_v",) + tuple(f"vco_f_{band}" for band in range(16))
 NAMES = SCALARS[:4] + VECTORS + SCALARS[4:]
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -231,20 +231,23 @@ def lock_table(setting, folder):
     return table
 
 
-def gain_factors(setting, folder, band=None, vctrl=None, locate=None):
-    """The loop gain's factors: the detector on band at vctrl, the pump, the pulse and the filter, side by side.
+DETECTOR_AND_PUMP = ("kpd_v_per_s", "held_limit_v", "held_common_v", "pump_gm", "pump_offset_a")
 
-    With locate given, the pump, pulser and filter runs start first, and
-    locate() then returns the band and vctrl for the detector.
+
+def gain_factors(setting, folder, band=None, vctrl=None, locate=None):
+    """The loop gain's factors: the detector on band at vctrl, then the pump at its held common mode, beside the
+    pulse and the filter.
+
+    With locate given, the pulser and filter runs start first, and locate()
+    then returns the band and vctrl for the detector.
     """
     os.makedirs(folder, exist_ok=True)
-    with ThreadPoolExecutor(4) as pool:
-        jobs = {("pump_gm", "pump_offset_a"): pool.submit(pump, setting, folder),
-                ("pulse_width_s", "pulse_delay_s"): pool.submit(pulser, setting, folder),
+    with ThreadPoolExecutor(3) as pool:
+        jobs = {("pulse_width_s", "pulse_delay_s"): pool.submit(pulser, setting, folder),
                 ("filter_r", "filter_c1", "filter_c2", "preset_tau_s"): pool.submit(loop_filter, setting, folder)}
         if locate is not None:
             band, vctrl = locate()
-        jobs[("kpd_v_per_s", "held_limit_v")] = pool.submit(detector, setting, folder, band, vctrl)
+        jobs[DETECTOR_AND_PUMP] = pool.submit(detector_and_pump, setting, folder, band, vctrl)
         return {name: value for names, job in jobs.items() for name, value in zip(names, job.result())}
 
 
@@ -300,15 +303,36 @@ def detector_run(setting, folder, band, vctrl, fall, stop, name):
 
 
 def held_against_lead(data, vdd):
-    """Reference edge, its lead on the nearest falling tank crossing, and the held differential"""
+    """Reference edge, its lead on the nearest falling tank crossing, and the held differential and common mode"""
+    missing = [name for name in ("time",) + DETECTOR_COLUMNS if name not in data]
+    if missing:
+        raise FitError(f"detector run: no vector {', '.join(missing)}")
     time = data["time"]
     edges = waveform.crossings(time, data["ref"], vdd / 2, rising=True)
     if edges.size != 1:
         raise FitError(f"{edges.size} sampling edges, expected one")
     falling = waveform.crossings(time, data["p"] - data["n"], 0.0, rising=False)
+    if falling.size == 0:
+        raise FitError("no falling tank crossing")
     crossing = falling[np.argmin(np.abs(falling - edges[0]))]
-    held = np.interp(edges[0] + DETECTOR_HOLD, time, data["sp"] - data["sn"])
-    return edges[0], crossing - edges[0], held
+    instant = edges[0] + DETECTOR_HOLD
+    if instant > time[-1]:
+        raise FitError(f"the run ends at {time[-1] * 1e9:.3f} ns, before the held instant")
+    held = np.interp(instant, time, data["sp"] - data["sn"])
+    common = np.interp(instant, time, 0.5 * (data["sp"] + data["sn"]))
+    return edges[0], crossing - edges[0], held, common
+
+
+def common_at_zero(leads, commons, zero):
+    """Held common mode at the held zero, on a line through the runs around it"""
+    leads, commons = np.asarray(leads, dtype=float), np.asarray(commons, dtype=float)
+    if leads.size < 2 or leads.shape != commons.shape or np.ptp(leads) <= 0:
+        raise FitError("need the held common mode of two or more distinct leads")
+    if not (np.all(np.isfinite(leads)) and np.all(np.isfinite(commons)) and math.isfinite(zero)):
+        raise FitError("held common modes that are not numbers")
+    if abs(zero - np.mean(leads)) > 0.5 * np.ptp(leads):
+        raise FitError(f"the held zero at {zero * 1e12:.1f} ps lies outside the leads of the common modes")
+    return float(np.polyval(np.polyfit(leads, commons, 1), zero))
 
 
 def detector(setting, folder, band, vctrl):
@@ -346,10 +370,10 @@ def detector(setting, folder, band, vctrl):
             name = f"fit_detector{attempt}_{index}"
             data = detector_run(setting, folder, band, vctrl, crossing - lead - driver,
                                 DETECTOR_EDGE + DETECTOR_HOLD + 0.1e-9, name)
-            edge, measured, held = held_against_lead(data, setting.vdd)
+            edge, measured, held, common = held_against_lead(data, setting.vdd)
             print(f"{name}: reference edge {edge * 1e9:.4f} ns, lead {measured * 1e12:.2f} ps, "
-                  f"held {held * 1e3:.1f} mV", flush=True)
-            return measured, held
+                  f"held {held * 1e3:.1f} mV, common mode {common:.4f} V", flush=True)
+            return measured, held, common
 
         with ThreadPoolExecutor(len(wanted)) as pool:
             found = list(pool.map(lead_run, range(len(wanted)), wanted))
@@ -364,9 +388,17 @@ def detector(setting, folder, band, vctrl):
         centre += zero - np.mean(leads)
     slope, zero, limit = detector_figures(leads + [row[0] for row in peaks], helds + [row[1] for row in peaks],
                                           near)
+    common = common_at_zero(leads, [row[2] for row in found[:near]], zero)
     print(f"fit_detector: {slope * 1e-9:.2f} mV/ps, held zero at a lead of {zero * 1e12:.2f} ps, "
-          f"limit {limit * 1e3:.0f} mV", flush=True)
-    return slope, limit
+          f"limit {limit * 1e3:.0f} mV, held common mode {common:.4f} V", flush=True)
+    return slope, limit, common
+
+
+def detector_and_pump(setting, folder, band, vctrl):
+    """The detector on band at vctrl, then the pump at the held common mode that the detector found"""
+    slope, limit, common = detector(setting, folder, band, vctrl)
+    gm, offset = pump(setting, folder, common)
+    return slope, limit, common, gm, offset
 
 
 def detector_figures(leads, helds, count):
@@ -408,17 +440,117 @@ def detector_figures(leads, helds, count):
     return float(slope), float(zero), float(np.max(np.abs(helds[far])))
 
 
+# oscillator start from the bias enable
+# BIAS presets the filter to vmid on band 8, so the start runs there.
+START_BAND = 8
+START_ENABLE = 5e-9
+# The tail gate crosses the pair's threshold about 0.4 to 0.55 us after the
+# enable, so the run stops by count at 0.8 us, and a start it does not reach
+# fails the fit.
+START_STOP = 0.8e-6
+# Twenty steps a cycle resolve the growing tank, which needs no finer step
+# before it settles.
+START_STEP = T_OUT / 20
+# The tank grows fast to about a quarter of its amplitude at 0.8 us, where
+# the output buffer already swings nearly rail to rail, and then follows the
+# tail gate's slow settling. A quarter marks the start; half would read a
+# point on that slow ramp, 60 ns later at typical.
+START_FRACTION = 0.25
+START_SETTLED = 10e-9
+START_STEADY = 0.05
+START_QUIET = 1e-9
+START_COLUMNS = ("p", "n", "enable")
+
+
+def start_deck(setting, name):
+    """The oscillator bench's oscillator with its loads, its bias block enabled through a kit buffer"""
+    lines = [f"oscillator start from the bias enable, band {START_BAND}", setting.header.rstrip()]
+    lines += vco_bench.includes(setting.netlist)
+    lines += ["", "VDD vdd 0 {vdd}",
+              "* bias enable with the edge of a kit buffer, as from the top level's power gate",
+              f"VENABLE enable_source 0 pulse(0 {{vdd}} {START_ENABLE:.6g} 50p 50p 1 2)",
+              "XENABLE enable enable_source vdd 0 sg13g2_buf_1",
+              "* reference running, inverted by the sampler's kit driver",
+              vco_bench.reference_source(), "",
+              vco_bench.oscillator(0, START_BAND, setting.vdd / 2, enable="enable")]
+    vectors = "v(tank_p0) v(tank_n0) v(enable)"
+    lines += [".option method=trap", ".control", f"save {vectors}",
+              f"tran {START_STEP:.6g} {START_ENABLE + START_STOP:.6g} 0 {START_STEP:.6g}",
+              f"wrdata {name}.txt {vectors}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def start_delay(data, vdd, fraction=START_FRACTION):
+    """Time from the enable edge until the tank's differential first reaches fraction of its amplitude at the end.
+
+    The amplitude at the end is the peak differential over the last
+    START_SETTLED of the run, and must hold within START_STEADY of the span
+    before it. Returns the delay and that amplitude.
+    """
+    try:
+        time, p, n, enable = (np.asarray(data[name], dtype=float) for name in ("time",) + START_COLUMNS)
+    except KeyError as error:
+        raise FitError(f"start run: no vector {error}") from None
+    if not (time.shape == p.shape == n.shape == enable.shape) or time.size < 4:
+        raise FitError("start run: time, tank and enable must be equal vectors")
+    if not all(np.all(np.isfinite(values)) for values in (time, p, n, enable)):
+        raise FitError("start run: values that are not numbers")
+    if np.any(np.diff(time) <= 0):
+        raise FitError("start run: time does not rise")
+    edges = waveform.crossings(time, enable, vdd / 2, rising=True)
+    if edges.size != 1:
+        raise FitError(f"start run: {edges.size} rising enable edges, expected one")
+    difference = np.abs(p - n)
+
+    # amplitude at the end, and the span before it
+    if edges[0] > time[-1] - 2 * START_SETTLED:
+        raise FitError("start run: too short to hold two spans after the enable")
+    last = time >= time[-1] - START_SETTLED
+    before = (time >= time[-1] - 2 * START_SETTLED) & ~last
+    final = float(np.max(difference[last]))
+    earlier = float(np.max(difference[before]))
+    if final < vco_bench.MIN_SWING:
+        raise FitError(f"start run: the oscillator did not start, {final:.3f} V peak differential at the end")
+    if abs(final - earlier) > START_STEADY * final:
+        raise FitError(f"start run: the amplitude still moves from {earlier:.3f} to {final:.3f} V at the end")
+
+    # first sample at the level after the edge, interpolated on the one before
+    level = fraction * final
+    quiet = (time >= edges[0] - START_QUIET) & (time <= edges[0])
+    if edges[0] - START_QUIET < time[0] or np.max(difference[quiet]) >= level:
+        raise FitError(f"start run: the tank is not quiet below {level:.3f} V for "
+                       f"{START_QUIET * 1e9:g} ns before the enable edge")
+    after = int(np.searchsorted(time, edges[0], side="right"))
+    first = after + int(np.argmax(difference[after:] >= level))
+    low, high = difference[first - 1], difference[first]
+    crossing = time[first - 1] + (level - low) / (high - low) * (time[first] - time[first - 1])
+    return float(crossing - edges[0]), final
+
+
+def oscillator_start(setting, folder):
+    """Delay from the bias enable until the oscillator runs, on band 8 at vmid"""
+    name = "fit_start"
+    run(start_deck(setting, name), folder, name)
+    data = waveform.read_wrdata(os.path.join(folder, name + ".txt"), list(START_COLUMNS))
+    delay, amplitude = start_delay(data, setting.vdd)
+    print(f"{name}: {START_FRACTION:g} of the final {amplitude:.3f} V differential reached "
+          f"{delay * 1e6:.3f} us after the enable", flush=True)
+    return delay
+
+
 # sampling pump, pulser, filter
-def pump(setting, folder):
-    """gm and offset with held DC inputs into vctrl at vmid, by the ss_pump bench's charge a cycle.
+def pump(setting, folder, common):
+    """gm and offset with held DC inputs at common into vctrl at vmid, by the ss_pump bench's charge a cycle.
 
     gm is the charge a cycle per volt of input over the nominal 0.625 ns
     pulse, as the bench gives it, so the charge a cycle is gm times the
     pulse width. The offset is the zero-input charge a cycle over the same
     pulse, injection included.
     """
+    if not 0 < common < setting.vdd:
+        raise FitError(f"the held common mode {common:.3f} V lies outside the supply")
     lines = ["ss_pump, held inputs at vmid, model fit", setting.header.rstrip(), includes(setting),
-             ".option method=trap", ".param cm=0.65",
+             ".option method=trap", f".param cm={common:.6g}",
              subcircuits("ss_pump", ["drive", "cell"]),
              "Vdd vdd 0 {vdd}", "Vbias vdd_bias 0 {vdd}",
              "XLOW c_low vdd 0 vdd_bias cell diff=-0.02 level={vdd/2}",
@@ -433,7 +565,8 @@ def pump(setting, folder):
     q_low, q_zero, q_high = (figure(figures, name, "fit_pump") for name in ("q_low", "q_zero", "q_high"))
     gm = (q_high - q_low) / (NOMINAL_PULSE * 0.04)
     offset = q_zero / NOMINAL_PULSE
-    print(f"fit_pump: gm {gm * 1e6:.2f} uA/V, offset {offset * 1e9:.1f} nA", flush=True)
+    print(f"fit_pump: gm {gm * 1e6:.2f} uA/V, offset {offset * 1e9:.1f} nA at a held common mode of "
+          f"{common:.4f} V", flush=True)
     if gm <= 0:
         raise FitError(f"the pump's gm is not positive: {gm:.3g} A/V")
     return gm, offset
@@ -700,7 +833,7 @@ def measure(setting, folder):
     parameters = {"vdd": vdd, "vmid": vdd / 2, "window_low": WINDOW_MARGIN, "window_high": vdd - WINDOW_MARGIN,
                   "ref_missing_counts": REF_MISSING_COUNTS}
     blocks = {
-        ("pump_gm", "pump_offset_a"): pump,
+        ("vco_start_s",): oscillator_start,
         ("pulse_width_s", "pulse_delay_s"): pulser,
         ("filter_r", "filter_c1", "filter_c2", "preset_tau_s"): loop_filter,
         ("helper_current_a",): helper_pump,
@@ -717,12 +850,11 @@ def measure(setting, folder):
         parameters.update(tuning_table(setting, folder))
         band, vctrl = lock_band(parameters)
         print(f"fit at {setting.corner}: detector on band {band} at {vctrl:.3f} V", flush=True)
-        detector_job = pool.submit(detector, setting, folder, band, vctrl)
+        jobs[DETECTOR_AND_PUMP] = pool.submit(detector_and_pump, setting, folder, band, vctrl)
         for names, job in jobs.items():
             values = job.result()
             values = values if isinstance(values, tuple) else (values,)
             parameters.update(zip(names, values))
-        parameters["kpd_v_per_s"], parameters["held_limit_v"] = detector_job.result()
     print(f"fit at {setting.corner}: done, {cpu() - start:.0f} s of CPU", flush=True)
     return parameters
 

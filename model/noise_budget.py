@@ -67,8 +67,9 @@ HOLD_SWEEP = "dec 10 1k 1t"
 # transient value in the operating point, and are open at every noise
 # frequency (6 GOhm at 1 kHz).
 HOLD_HENRY = 1e6
-# the held common mode of the sampler, as in the ss_pump block bench
-HELD_COMMON = 0.65
+# The sampler's couplings keep the tank's DC level off the hold nodes, so
+# the tank's sources sit at a typical common mode of the tank.
+TANK_COMMON = 0.65
 # the ref_buffer block bench's load: sampler estimate and three gates
 REFERENCE_LOAD = ["XLOAD ref 0 cparasitic c=40f"] + [f"XGATE{index} load{index} ref vdd 0 sg13g2_inv_1"
                                                    for index in range(3)]
@@ -80,7 +81,7 @@ class NoiseError(ValueError):
 
 # parameters
 REQUIRED = ("vdd", "vmid", "kpd_v_per_s", "pump_gm", "pulse_width_s", "filter_r", "filter_c1", "filter_c2",
-            "vco_v")
+            "vco_v", "held_common_v")
 
 
 def read_parameters(path):
@@ -562,7 +563,7 @@ def held_noise(setting, vmid, folder):
                                                                for name in ("sampler", "ss_pump")]
     lines = ["sampler hold noise", noise_header(setting), f".include {corners.STDCELL}"]
     lines += [f".include {path}" for path in paths]
-    lines += ["VDD vdd 0 {vdd}", f"VTP tank_p 0 dc {HELD_COMMON} ac 1", f"VTN tank_n 0 {HELD_COMMON}",
+    lines += ["VDD vdd 0 {vdd}", f"VTP tank_p 0 dc {TANK_COMMON} ac 1", f"VTN tank_n 0 {TANK_COMMON}",
               "* ref low, so the switches track",
               "VREF ref 0 0",
               "XSAMPLER ref tank_p tank_n sample_p sample_n vdd 0 sampler",
@@ -579,12 +580,12 @@ def held_noise(setting, vmid, folder):
     return variance
 
 
-def pump_noise(setting, vmid, folder):
-    """Output current density (A^2/Hz) of ss_pump into vctrl during its pulse"""
+def pump_noise(setting, vmid, common, folder):
+    """Output current density (A^2/Hz) of ss_pump into vctrl during its pulse, its inputs at the held common mode"""
     paths = setting.netlist if len(setting.netlist) == 1 else [os.path.join(ROOT, "ip", "ss_pump.spice")]
     lines = ["ss_pump noise during the pulse", noise_header(setting), f".include {corners.STDCELL}"]
     lines += [f".include {path}" for path in paths]
-    lines += ["VDD vdd 0 {vdd}", f"VSP sample_p 0 dc {HELD_COMMON} ac 1", f"VSN sample_n 0 {HELD_COMMON}",
+    lines += ["VDD vdd 0 {vdd}", f"VSP sample_p 0 dc {common:.6g} ac 1", f"VSN sample_n 0 {common:.6g}",
               "IBIAS vdd ibias 20u", "VPULSE pulse 0 {vdd}", "VPULSEB pulse_b 0 0",
               f"VCTRL vctrl 0 {vmid:.6g}", "HMETER meter 0 VCTRL 1",
               "XPUMP sample_p sample_n pulse pulse_b ibias vctrl vdd 0 ss_pump",
@@ -648,6 +649,7 @@ def budget(setting, parameters, folder):
     vmid = parameters["vmid"]
     vctrl = vmid
     try:
+        common = parameters["held_common_v"]
         loop = phase_loop.from_parameters(parameters, vctrl)
         band = min(phase_loop.lock_points(parameters), key=lambda point: abs(point[1] - vctrl))[0]
         f_nominal = phase_loop.tuning(parameters, band, vctrl)[0]
@@ -671,7 +673,7 @@ def budget(setting, parameters, folder):
     output["sampler"] = variance / (F_REF / 2) * transfer["detector"] ** 2
 
     # gate the pump noise by its pulse
-    frequencies, pump = pump_noise(setting, vmid, folder)
+    frequencies, pump = pump_noise(setting, vmid, common, folder)
     output["ss_pump"] = gated(frequencies, pump, duty, F_REF, OFFSETS) * transfer["pump"] ** 2
 
     # refer the filter noise to a source in series with R

@@ -28,6 +28,8 @@ module vco
   real target;
   int edge_generation = 0;
   logic running = 0;
+  logic started = 0;
+  int start_generation = 0;
 
   initial begin
     load();
@@ -68,7 +70,7 @@ module vco
     base_mode = mode;
     base_band = band;
     frequency = vco_frequency(base_band, base_vctrl);
-    if (!$isunknown(power)) running = power;
+    if (!$isunknown(power)) running = power && started;
     if (running && target < phase) target = 4.0 * $ceil(phase / 4.0);
     schedule();
   endtask
@@ -89,7 +91,22 @@ module vco
     rebase();
   endtask
 
-  always @(stamp or band or power) rebase();
+  always @(stamp or band) rebase();
+
+  // Hold the tank still for vco_start_s after power comes, while the tail filter charges
+  always @(power) begin
+    start_generation++;
+    started = 0;
+    if (power === 1'b1) fork hold_start(start_generation); join_none
+    rebase();
+  end
+
+  task automatic hold_start(input int generation);
+    #(vco_start_s * 1e12);
+    if (generation != start_generation) return;
+    started = 1;
+    rebase();
+  endtask
 
   // Set the phase, for benches that start from a known state
   task automatic set_phase(input real cycles);

@@ -263,7 +263,7 @@ def test_lock_table_with_a_band_that_tunes_down_raises(monkeypatch):
 
 # gain factors with the detector's band found meanwhile
 def test_gain_factors_locate_the_detector_while_the_blocks_run(monkeypatch, tmp_path):
-    print("the pump, pulser and filter start before the lock band is found")
+    print("the pulser and filter start before the lock band is found, the pump after the detector")
     import threading
     started = threading.Event()
     calls = []
@@ -273,26 +273,187 @@ def test_gain_factors_locate_the_detector_while_the_blocks_run(monkeypatch, tmp_
             started.set()
             return values
         return run
-    monkeypatch.setattr(fit, "pump", block((20e-6, 1e-7)))
     monkeypatch.setattr(fit, "pulser", block((6.2e-10, 1.3e-9)))
     monkeypatch.setattr(fit, "loop_filter", block((1e4, 25e-12, 1.7e-12, 3e-9)))
     monkeypatch.setattr(fit, "detector", lambda setting, folder, band, vctrl: calls.append((band, vctrl))
-                        or (3e10, 0.43))
+                        or (3e10, 0.43, 0.917))
+    monkeypatch.setattr(fit, "pump", lambda setting, folder, common: calls.append(common) or (20e-6, 1e-7))
 
     def locate():
         assert started.wait(10)
         return 9, 0.487
     factors = fit.gain_factors(object(), str(tmp_path), locate=locate)
-    assert calls == [(9, 0.487)]
-    assert factors["kpd_v_per_s"] == 3e10 and factors["held_limit_v"] == 0.43
+    assert calls == [(9, 0.487), 0.917]
+    assert factors["kpd_v_per_s"] == 3e10 and factors["held_limit_v"] == 0.43 and factors["held_common_v"] == 0.917
     assert factors["pump_gm"] == 20e-6 and factors["pulse_width_s"] == 6.2e-10 and factors["filter_c2"] == 1.7e-12
 
 
 def test_gain_factors_at_a_given_band(monkeypatch, tmp_path):
     calls = []
-    for name, values in (("pump", (2e-5, 0.0)), ("pulser", (6e-10, 1e-9)), ("loop_filter", (1e4, 2e-11, 2e-12, 3e-9))):
+    for name, values in (("pulser", (6e-10, 1e-9)), ("loop_filter", (1e4, 2e-11, 2e-12, 3e-9))):
         monkeypatch.setattr(fit, name, lambda setting, folder, values=values: values)
     monkeypatch.setattr(fit, "detector", lambda setting, folder, band, vctrl: calls.append((band, vctrl))
-                        or (3e10, 0.43))
+                        or (3e10, 0.43, 0.95))
+    monkeypatch.setattr(fit, "pump", lambda setting, folder, common: calls.append(common) or (2e-5, 0.0))
     fit.gain_factors(object(), str(tmp_path), 8, 0.576)
-    assert calls == [(8, 0.576)]
+    assert calls == [(8, 0.576), 0.95]
+
+
+class PumpSetting:
+    header = "* nokit header\n.param vdd=1.2\n"
+    netlist = ["/netlist/all_blocks.spice"]
+    vdd = 1.2
+
+
+def test_pump_runs_at_the_held_common_mode(monkeypatch, tmp_path):
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        return {"q_low": -1e-15, "q_zero": 2e-17, "q_high": 1e-15}, ""
+    monkeypatch.setattr(fit, "run", run)
+    gm, offset = fit.pump(PumpSetting(), str(tmp_path), 0.9312)
+    assert ".param cm=0.9312\n" in decks[0]
+    assert gm == pytest.approx(2e-15 / (0.625e-9 * 0.04))
+    with pytest.raises(fit.FitError, match="supply"):
+        fit.pump(PumpSetting(), str(tmp_path), 1.3)
+
+
+# held common mode
+def held_run(swap=False, drop=None):
+    """A tank sine, one reference edge at 1.0 ns, and hold nodes 40 mV apart on a common mode rising 0.1 V/ns"""
+    time = np.arange(0, 3001) * 1e-12
+    common = 0.8 + 0.1 * time / 1e-9
+    data = {"time": time, "p": 0.7 + 0.2 * np.sin(2 * np.pi * 6.4e9 * time),
+            "n": 0.7 - 0.2 * np.sin(2 * np.pi * 6.4e9 * time),
+            "ref": np.clip((time - 0.99e-9) / 0.02e-9, 0, 1) * 1.2,
+            "sp": common + 0.02, "sn": common - 0.02}
+    if swap:
+        data["sp"], data["sn"] = data["sn"], data["sp"]
+    if drop:
+        del data[drop]
+    return data
+
+
+def test_held_common_mode_at_the_held_instant():
+    print("held common mode 1.2 ns after the reference edge")
+    edge, lead, held, common = fit.held_against_lead(held_run(), 1.2)
+    assert edge == pytest.approx(1.0e-9, abs=1e-15)
+    # 0.8 V + 0.1 V/ns x 2.2 ns
+    assert common == pytest.approx(1.02, abs=1e-6)
+    assert held == pytest.approx(0.04, abs=1e-9)
+    # the nearest falling crossing of the sine is 6.5 periods in
+    assert lead == pytest.approx(6.5 / 6.4e9 - 1.0e-9, abs=1e-14)
+    _, _, swapped, same = fit.held_against_lead(held_run(swap=True), 1.2)
+    assert swapped == pytest.approx(-0.04, abs=1e-9) and same == pytest.approx(1.02, abs=1e-6)
+
+
+@pytest.mark.parametrize("drop", ["sn", "sp", "ref"])
+def test_held_common_mode_without_a_vector_raises(drop):
+    with pytest.raises(fit.FitError, match=drop):
+        fit.held_against_lead(held_run(drop=drop), 1.2)
+
+
+def test_common_mode_at_the_zero_in_either_order():
+    leads, commons = [-10e-12, 0.0, 10e-12], [0.91, 0.92, 0.93]
+    assert fit.common_at_zero(leads, commons, 5e-12) == pytest.approx(0.925)
+    assert fit.common_at_zero(leads[::-1], commons[::-1], -5e-12) == pytest.approx(0.915)
+
+
+@pytest.mark.parametrize("leads, commons, zero", [
+    ([0.0], [0.92], 0.0),
+    ([0.0, 0.0], [0.92, 0.93], 0.0),
+    ([-10e-12, 10e-12], [0.92, float("nan")], 0.0),
+    ([-10e-12, 10e-12], [0.92], 0.0),
+    ([-10e-12, 10e-12], [0.92, 0.93], 25e-12),
+])
+def test_common_mode_without_data_around_the_zero_raises(leads, commons, zero):
+    with pytest.raises(fit.FitError):
+        fit.common_at_zero(leads, commons, zero)
+
+
+# oscillator start
+def growing_sine(start, enable=100e-9, stop=1e-6, amplitude=0.5, frequency=1e9, steps=20, rising=True):
+    """A sine at 20 steps a cycle whose amplitude grows past half its end value at start, and an enable edge"""
+    time = np.arange(int(stop * frequency * steps) + 1) / (frequency * steps)
+    envelope = amplitude / (1 + np.exp(-(time - start) / 10e-9))
+    difference = envelope * np.sin(2 * np.pi * frequency * time)
+    edge = np.clip((time - enable) / 50e-12 + 0.5, 0, 1) * 1.2
+    return {"time": time, "p": 0.7 + difference / 2, "n": 0.7 - difference / 2,
+            "enable": edge if rising else 1.2 - edge}
+
+
+@pytest.mark.parametrize("start", [400e-9, 700e-9])
+def test_start_delay_of_a_growing_sine(start):
+    print(f"synthetic start {start * 1e9:.0f} ns, enable at 100 ns")
+    delay, final = fit.start_delay(growing_sine(start), 1.2, fraction=0.5)
+    # half amplitude is first reached within a cycle of the envelope's midpoint
+    assert delay == pytest.approx(start - 100e-9, abs=1.5e-9)
+    assert final == pytest.approx(0.5, rel=1e-3)
+
+
+def test_start_delay_takes_a_quarter_unless_told():
+    # the logistic envelope reaches a quarter 11 ns before its midpoint
+    assert fit.START_FRACTION == 0.25
+    delay, _ = fit.start_delay(growing_sine(400e-9), 1.2)
+    assert delay == pytest.approx(300e-9 - 10e-9 * math.log(3), abs=1.5e-9)
+
+
+@pytest.mark.parametrize("data, words", [
+    (dict(growing_sine(400e-9), p=np.full(20001, 0.7), n=np.full(20001, 0.69)), "did not start"),
+    (growing_sine(990e-9), "did not start|still moves"),
+    (growing_sine(400e-9, rising=False), "enable"),
+    (growing_sine(50e-9), "not quiet"),
+    (growing_sine(400e-9, enable=0.5e-9), "not quiet"),
+])
+def test_start_that_cannot_be_read_raises(data, words):
+    with pytest.raises(fit.FitError, match=words):
+        fit.start_delay(data, 1.2)
+
+
+@pytest.mark.parametrize("change", ["nan", "reversed", "missing", "short"])
+def test_garbled_start_run_raises(change):
+    data = growing_sine(400e-9)
+    if change == "nan":
+        data["p"][5000] = np.nan
+    elif change == "reversed":
+        data["time"] = data["time"][::-1].copy()
+    elif change == "missing":
+        del data["enable"]
+    else:
+        data["n"] = data["n"][:-10]
+    with pytest.raises(fit.FitError):
+        fit.start_delay(data, 1.2)
+
+
+def test_start_run_reads_its_file_in_column_order(monkeypatch, tmp_path):
+    print("start run from a written file, then from a garbled one")
+    data = growing_sine(400e-9)
+    columns = []
+    for name in fit.START_COLUMNS:
+        columns += [data["time"], data[name]]
+
+    class StartSetting(PumpSetting):
+        pass
+
+    def written(text, folder, name):
+        np.savetxt(os.path.join(folder, name + ".txt"), np.column_stack(columns))
+        return {}, ""
+    monkeypatch.setattr(fit, "run", written)
+    assert fit.oscillator_start(StartSetting(), str(tmp_path)) == pytest.approx(300e-9 - 10e-9 * math.log(3),
+                                                                                abs=1.5e-9)
+
+    def garbled(text, folder, name):
+        with open(case("wrdata_garbled.txt")) as source, open(os.path.join(folder, name + ".txt"), "w") as target:
+            target.write(source.read())
+        return {}, ""
+    monkeypatch.setattr(fit, "run", garbled)
+    with pytest.raises(fit.waveform.MeasureError):
+        fit.oscillator_start(StartSetting(), str(tmp_path))
+
+
+def test_start_deck_enables_the_bias_through_a_kit_buffer():
+    text = fit.start_deck(PumpSetting(), "fit_start")
+    assert "XENABLE enable enable_source vdd 0 sg13g2_buf_1" in text
+    assert " enable 0 bias" in text
+    assert f"tran {fit.T_OUT / 20:.6g} {fit.START_ENABLE + fit.START_STOP:.6g} 0 {fit.T_OUT / 20:.6g}" in text

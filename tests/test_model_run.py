@@ -167,3 +167,38 @@ def test_crystal_memory_stays_bounded(crystal_image):
 def test_crystal_probe_without_parameters_fails(crystal_image, tmp_path):
     output, code = run_probe(crystal_image, params=tmp_path / "nokit.txt")
     assert code != 0, output
+
+
+# oscillator start after power
+@pytest.fixture(scope="module")
+def start_image(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("start")
+    image = folder / "start_probe.vvp"
+    sources = [str(path) for path in run.sources("lor")[:-1]] + [str(CASES / "start_probe.sv")]
+    command = ["iverilog", "-g2012", "-I", str(run.RTL), "-s", "start_probe", "-o", str(image)]
+    result = subprocess.run(command + sources, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return image
+
+
+def test_oscillator_holds_still_for_its_start_after_power(start_image, tmp_path):
+    print("first tank8 edge after power, at two start delays")
+    text = TYPICAL.read_text()
+    assert "vco_start_s 0.5e-6\n" in text
+    for start_s in (0.5e-6, 1.0e-6):
+        params = tmp_path / f"start_{start_s:g}.txt"
+        params.write_text(text.replace("vco_start_s 0.5e-6\n", f"vco_start_s {start_s:g}\n"))
+        output, code = run_probe(start_image, params=params)
+        assert code == 0, output
+        # tank8 first toggles four tank cycles after the start, under 1 ns at these bands
+        for name in ("first_start_ps", "second_start_ps"):
+            assert start_s * 1e12 < run.figure(output, name) < start_s * 1e12 + 1000.0, name
+        assert run.figure(output, "short_pulse_toggled") == 0
+
+
+def test_negative_start_stops_the_run(start_image, tmp_path):
+    params = tmp_path / "negative.txt"
+    params.write_text(TYPICAL.read_text().replace("vco_start_s 0.5e-6\n", "vco_start_s -1e-9\n"))
+    output, code = run_probe(start_image, params=params)
+    assert code != 0
+    assert "vco_start_s" in output
