@@ -598,7 +598,8 @@ def gain_bench(setting, modules):
     """The loop's gain factors at the corner and temperature, and its margin and bandwidth"""
     folder = os.path.join(setting.folder, "gain")
     parameters = modules["fit"].loop_gain(setting, folder)
-    print(f"loop gain: Kpd {parameters['kpd_v_per_s'] * 1e-9:.2f} mV/ps, gm {parameters['pump_gm'] * 1e6:.2f} uA/V, "
+    print(f"loop gain: Kpd {parameters['kpd_v_per_s'] * 1e-9:.2f} mV/ps, gm {parameters['pump_gm'] * 1e6:.2f} uA/V "
+          f"at a held common mode of {parameters['held_common_v']:.3f} V, "
           f"pulse {parameters['pulse_width_s'] * 1e12:.0f} ps", flush=True)
     print_margins(parameters, modules["loop"])
 

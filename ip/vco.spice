@@ -5,7 +5,9 @@
 XMD ibias ibias vss vss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 20 uA diode
 * The tail gate is filtered at about 0.5 MHz, because the bias block's noise, 150 times
 * over in the tail, set the jitter through the former 20 MHz filter. After the bias turns
-* on, the gate then needs 1.5 to 2.5 us to settle, longer than the sequencer's BIAS state.
+* on, the gate needs 1.6 to 2.5 us to settle within 0.8 mV. The tank, and clk100 with it,
+* starts 0.41 to 0.71 us after the bias, and the sequencer's BIAS state then runs 1.92 us on
+* clk100, so the band search begins 2.3 to 2.6 us after the bias, with the gate settled.
 XRF ibias bias_gate vss rppd w=1u l=61u  ; about 16 kOhm, adds a fifth to the bias noise power
 XCF bias_gate vss cap_cmim w=100u l=100u  ; 15 pF, 0.01 mm2, with the diode's 4 kOhm a 300 ns time constant
 XW9 bias_gate vss cparasitic c=20f  ; run to the filter capacitor

@@ -444,20 +444,22 @@ def detector_figures(leads, helds, count):
 # BIAS presets the filter to vmid on band 8, so the start runs there.
 START_BAND = 8
 START_ENABLE = 5e-9
-# The tail gate crosses the pair's threshold about 0.4 to 0.55 us after the
-# enable, so the run stops by count at 0.8 us, and a start it does not reach
-# fails the fit.
-START_STOP = 0.8e-6
+# The oscillator starts 0.41 us (fast) to 0.71 us (slow) after the enable,
+# when the tail gate crosses the pair's threshold, so the run stops by count
+# at 0.9 us, and a start it does not reach fails the fit.
+START_STOP = 0.9e-6
 # Twenty steps a cycle resolve the growing tank, which needs no finer step
 # before it settles.
 START_STEP = T_OUT / 20
-# The tank grows fast to about a quarter of its amplitude at 0.8 us, where
+# The tank grows fast to about a quarter of its amplitude at the end, where
 # the output buffer already swings nearly rail to rail, and then follows the
 # tail gate's slow settling. A quarter marks the start; half would read a
 # point on that slow ramp, 60 ns later at typical.
 START_FRACTION = 0.25
 START_SETTLED = 10e-9
-START_STEADY = 0.05
+# The fast growth multiplies the amplitude many times over in 10 ns, while
+# the slow ramp adds about 5% at slow.
+START_STEADY = 0.15
 START_QUIET = 1e-9
 START_COLUMNS = ("p", "n", "enable")
 
@@ -476,7 +478,7 @@ def start_deck(setting, name):
     vectors = "v(tank_p0) v(tank_n0) v(enable)"
     lines += [".option method=trap", ".control", f"save {vectors}",
               f"tran {START_STEP:.6g} {START_ENABLE + START_STOP:.6g} 0 {START_STEP:.6g}",
-              f"wrdata {name}.txt {vectors}", ".endc", ".end"]
+              "rusage time tranpoints", f"wrdata {name}.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -152,6 +152,15 @@ def test_parameters_read():
     values = budget.read_parameters(os.path.join(CASES, "noise_params_good.txt"))
     assert values["filter_c1"] == 25e-12
     assert values["vco_v"] == [0.3, 0.6, 0.9]
+    assert values["held_common_v"] == 0.92
+
+
+def test_parameters_without_the_held_common_mode_fail(tmp_path):
+    text = open(os.path.join(CASES, "noise_params_good.txt")).read()
+    path = tmp_path / "no_common.txt"
+    path.write_text(text.replace("held_common_v 0.92\n", ""))
+    with pytest.raises(budget.NoiseError, match="held_common_v"):
+        budget.read_parameters(str(path))
 
 
 @pytest.mark.parametrize("name", ["noise_params_garbled.txt", "noise_params_missing.txt", "noise_params_absent.txt"])

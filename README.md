@@ -48,7 +48,7 @@ The specification's rows and the project's own, from the `signoff run` in the `.
 | spur, dBc | at most -40 | | | | needs the layout and the spur bench | pending |
 | setup_slack, hold_slack, routing | | | | | need the OpenROAD flow of the logic | pending |
 
-The model's lock time is the worst of cold starts at 8 reference phases and relocks after a dropout in LOCKED with the reference returning at 8 phases; it includes the 1.92 us of BIAS in which the oscillator's tail filter settles. Its loss-of-reference figure is the worst of the reference stopped at 8 phases in LOCKED, HELPER and SEARCH at bands 0 and 15. At slow the centre of band 0 lies above the divider's top frequency, so those 24 cases cannot run and count as never flagged, while band 15 flags the loss within 10.1 reference cycles. The jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient, and assumes the crystal's phase noise. The transistor runs count the tank's cycles exactly at every corner. At slow `out` counts 36 cycles short, where the gate fails.
+The model's lock time is the worst of cold starts at 8 reference phases and relocks after a dropout in LOCKED with the reference returning at 8 phases; it includes the 1.92 us of BIAS in which the oscillator's tail filter settles. The figures in the table leave out the oscillator's start after the bias turns on, which holds `clk100` and the whole sequence back. The model now waits for it (`vco_start_s`, 0.41 to 0.71 us over the corners), and the model bench at typical then reads 6.954 us and 10.42 cycles (`runs/loop/typ_1p20V_27C/model`, not yet run at slow and fast). Its loss-of-reference figure is the worst of the reference stopped at 8 phases in LOCKED, HELPER and SEARCH at bands 0 and 15. At slow the centre of band 0 lies above the divider's top frequency, so those 24 cases cannot run and count as never flagged, while band 15 flags the loss within 10.1 reference cycles. The jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient, and assumes the crystal's phase noise. The transistor runs count the tank's cycles exactly at every corner. At slow `out` counts 36 cycles short, where the gate fails.
 
 The settling run stepped the reference after 266 ns at typical, 286 ns at slow and 506 ns at fast, with 0.13, 0.18 and 0.30 ps of spread over the 16 cycles before the step. At fast it starts about 15 ps from its locked phase, because the open-loop fit that places it held values near the limit of the detector, and the slow tail of the loop (the time constant of the filter zero, about 190 ns) then sets the wait.
 
@@ -96,7 +96,7 @@ The registers sit behind a mode-0 SPI slave (`sclk` up to 25 MHz). A frame is 16
 
 ## The model
 
-`model/` holds one SystemVerilog module a block with real-valued ports, around the real RTL, with assertions (the two pumps never on together, `vctrl` inside the rails, the band changing only in SEARCH and CHECK or on a manual write, `out_en` only after `locked` unless forced). The oscillator's phase advances analytically between events, and the filter is advanced exactly for the pumps' piecewise-constant currents. Icarus Verilog 13 runs it; a 10 us cold start takes about 2.5 s of CPU. Its parameters come from `model/fit.py`, which measures the blocks at the corner in short runs: the band table at the ends and middle of the control window, the detector's slope on the real oscillator, the pump's gm, the pulse, the filter, the helper current, the monitors' thresholds and delays, and the divider's delay and top frequency. `model/loop.py` holds the phase-domain equations (margin, bandwidth, the noise transfer of each source and the sampled step response), and `model/noise_budget.py` builds the jitter estimate from `.noise` of each block and the oscillator's impulse sensitivity, found by 32 charge kicks in one transient. The crystal is assumed at -145 dBc/Hz at 10 kHz with a -160 dBc/Hz floor.
+`model/` holds one SystemVerilog module a block with real-valued ports, around the real RTL, with assertions (the two pumps never on together, `vctrl` inside the rails, the band changing only in SEARCH and CHECK or on a manual write, `out_en` only after `locked` unless forced). The oscillator's phase advances analytically between events, and the filter is advanced exactly for the pumps' piecewise-constant currents. Icarus Verilog 13 runs it; a 10 us cold start takes about 2.5 s of CPU. Its parameters come from `model/fit.py`, which measures the blocks at the corner in short runs: the band table at the ends and middle of the control window, the detector's slope on the real oscillator and the held common mode at its zero, the pump's gm at that common mode, the oscillator's start after the bias enable, the pulse, the filter, the helper current, the monitors' thresholds and delays, and the divider's delay and top frequency. `model/loop.py` holds the phase-domain equations (margin, bandwidth, the noise transfer of each source and the sampled step response), and `model/noise_budget.py` builds the jitter estimate from `.noise` of each block and the oscillator's impulse sensitivity, found by 32 charge kicks in one transient. The crystal is assumed at -145 dBc/Hz at 10 kHz with a -160 dBc/Hz floor.
 
 ## Getting started
 
@@ -158,7 +158,7 @@ Figures from each block's own bench in `benches/blocks/`, schematic, at typical 
 | pulser | a kit flip-flop arms on the rising edge of `ref`, and two more pick the next full high phase of `div800`; both pulse edges come from `div800` | one pulse a reference cycle at every `div800` phase with `ref` high or low for as little as 0.9 ns, 1.0 to 2.35 ns after `ref` rises, width 0.607 to 0.622 ns against 0.625, 0.1 mW (runs/pulser_fix) |
 | ss_pump | NMOS pair degenerated by 55 kOhm of `rppd` with cascoded tails always on, folded into PMOS cascodes; one output steered into `vctrl` for the pulse, the other on a dump node that a follower holds at `vctrl`; no trim | gm 12.5 uA/V, 34 nA at zero input with `vctrl` at 0.6 V (0.48 uA at 0.3 V, -0.93 uA at 0.9 V), 7.08 fF input, 0.1 mW (runs/me/pump107) |
 | loop_filter | 10 kOhm `rppd` with 25 pF and 1.7 pF MIM, NMOS presets on both nodes | preset from 0.1 V to within 10 mV of `vmid` in 12.5 ns (35.5 at slow and -40 C) |
-| vco | complementary cross-coupled pair, 3 mA tail behind a 16 kOhm, 15 pF noise filter (a pole near 0.5 MHz), three varactor sections biased at VDD, 0.87 VDD and 0.58 VDD, 4-bit MIM bank | amplitude 0.48 V, 3.0 mW (runs/kpd/final); the tail gate settles within 0.8 mV 1.6 to 2.5 us after the bias turns on (runs/tail_noise) |
+| vco | complementary cross-coupled pair, 3 mA tail behind a 16 kOhm, 15 pF noise filter (a pole near 0.5 MHz), three varactor sections biased at VDD, 0.87 VDD and 0.58 VDD, 4-bit MIM bank | amplitude 0.48 V, 3.0 mW (runs/kpd/final); the tail gate settles within 0.8 mV 1.6 to 2.5 us after the bias turns on (runs/tail_noise), and the tank starts 0.54 us after it (0.71 slow, 0.41 fast; runs/start) |
 | coil | 1 nH with 4.02 Ohm in series (Q 10 at 6.4 GHz), 25 fF to substrate at each end | |
 | bias | constant-gm reference with start-up, four 20 uA outputs, `vmid` from a switched strong divider during presets, `vb_xo` | 19.6 uA (22.8 slow, 18.7 fast, 13.2 to 30.9 over the crossings), 0.16 mW |
 | output_buffer | three CML stages with `rppd` loads, AC-coupled, into a split-level driver with keepers | 11 mW at typical; at slow `clk_cmos` swings only 0.08 to 1.07 V |
@@ -192,7 +192,7 @@ The oscillator bench now carries the loop's real loads and its bias block, and m
 
 The detector gain depends on how far the sampler's switch can follow the tank while it tracks. With the switch's gate drive taken from the tank's common mode, Kpd moved from 18 to 38 mV/ps over the corners. With the switches on couplings at 0.78 VDD it moves from 29.5 to 39.3 mV/ps, and to 24.3 at slow and -40 C, where the tail current itself falls (`kpd_over_temperature` in `signoff/pending`).
 
-The bias current's noise pushes the oscillator through its tail, about 15 MHz per uA of bias. Behind a 1 kOhm, 150 fF filter, a pole near 23 MHz above the loop bandwidth, it gave 1.8 to 2.4 ps of jitter alone. The tail gate now sits behind 16 kOhm and 15 pF, a pole near 0.5 MHz, which brings that share to about 0.54 ps (runs/tail_noise/noise2, an estimate that leaves out the filter resistor's own noise, about 0.23 ps more by hand). The gate then needs about 2 us from the bias turning on, so the sequencer's BIAS state lasts 192 `clk100` cycles before the band search (`doc/failures/vco-tail-bias-noise.md`).
+The bias current's noise pushes the oscillator through its tail, about 15 MHz per uA of bias. Behind a 1 kOhm, 150 fF filter, a pole near 23 MHz above the loop bandwidth, it gave 1.8 to 2.4 ps of jitter alone. The tail gate now sits behind 16 kOhm and 15 pF, a pole near 0.5 MHz, which brings that share to about 0.54 ps (runs/tail_noise/noise2, an estimate that leaves out the filter resistor's own noise, about 0.23 ps more by hand). The gate then needs 1.6 to 2.5 us from the bias turning on to settle within 0.8 mV. The tank and `clk100` start when the gate crosses the pair's threshold, 0.41 to 0.71 us after the bias, and the sequencer's BIAS state then lasts 192 `clk100` cycles, so the band search begins 2.3 to 2.6 us after the bias turns on (`doc/failures/vco-tail-bias-noise.md`, `doc/failures/model-oscillator-start-at-power.md`).
 
 The lock window of the phase monitor is about 1 ns each side of the reference edge (-1.09/+0.98 ns at typical), because after hand-over the loop holds the tank edge and `fb` drifts with the divider delay over temperature.
 
