@@ -48,7 +48,9 @@ The specification's rows and the project's own, from the `signoff run` in the `.
 | spur, dBc | at most -40 | | | | needs the layout and the spur bench | pending |
 | setup_slack, hold_slack, routing | | | | | need the OpenROAD flow of the logic | pending |
 
-The model's lock time is the worst of cold starts at 8 reference phases and relocks after a dropout in LOCKED with the reference returning at 8 phases; it includes the 1.92 us of BIAS in which the oscillator's tail filter settles. The figures in the table leave out the oscillator's start after the bias turns on, which holds `clk100` and the whole sequence back. The model now waits for it (`vco_start_s`, 0.41 to 0.71 us over the corners), and the model bench at typical then reads 6.954 us and 10.42 cycles (`runs/loop/typ_1p20V_27C/model`, not yet run at slow and fast). Its loss-of-reference figure is the worst of the reference stopped at 8 phases in LOCKED, HELPER and SEARCH at bands 0 and 15. At slow the centre of band 0 lies above the divider's top frequency, so those 24 cases cannot run and count as never flagged, while band 15 flags the loss within 10.1 reference cycles. The jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient, and assumes the crystal's phase noise. The transistor runs count the tank's cycles exactly at every corner. At slow `out` counts 36 cycles short, where the gate fails.
+The model's lock time is the worst of cold starts at 8 reference phases and relocks after a dropout in LOCKED with the reference returning at 8 phases; it includes the 1.92 us of BIAS in which the oscillator's tail filter settles. The figures in the table leave out the oscillator's start after the bias turns on, which holds `clk100` and the whole sequence back. The model now waits for it (`vco_start_s`, 0.41 to 0.71 us over the corners on the schematic, `runs/start`), and the model bench at typical then reads 6.954 us and 10.42 cycles (`runs/loop/typ_1p20V_27C/model`, not yet run at slow and fast). Its loss-of-reference figure is the worst of the reference stopped at 8 phases in LOCKED, HELPER and SEARCH at bands 0 and 15. At slow the centre of band 0 lies above the divider's top frequency, so those 24 cases cannot run and count as never flagged, while band 15 flags the loss within 10.1 reference cycles. The jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient, and assumes the crystal's phase noise. The transistor runs count the tank's cycles exactly at every corner. At slow `out` counts 36 cycles short, where the gate fails.
+
+The pump is now fitted at the held common mode that the detector's runs find, 1.18 V at typical and 1.12 V at slow, rather than at 0.65 V, and its gm falls by 7 to 11%. The loop equations of the loop-gain bench then give 59.46 and 59.39 degrees with 3.93 and 3.47 MHz at typical, and 59.24 and 57.89 degrees with 2.44 and 2.03 MHz at slow (`runs/gain_typ`, `runs/gain_slow`, `doc/failures/model-pump-fit-common-mode.md`), and the model bench at typical estimates 0.95 ps of jitter. The high end of the lock range at slow thus lies 1% above the 2 MHz limit of the bandwidth rows.
 
 The settling run stepped the reference after 266 ns at typical, 286 ns at slow and 506 ns at fast, with 0.13, 0.18 and 0.30 ps of spread over the 16 cycles before the step. At fast it starts about 15 ps from its locked phase, because the open-loop fit that places it held values near the limit of the detector, and the slow tail of the loop (the time constant of the filter zero, about 190 ns) then sets the wait.
 
@@ -64,7 +66,7 @@ Sign-off is done by the `signoff` command, which this project needs installed (i
 
 ## The loop
 
-The sampler's PMOS switches take the tank through 150 fF couplings and sit at 0.78 VDD, set inside the cell, so their gate drive no longer follows the tank's common mode. The held differential drives a degenerated NMOS pair (55 kOhm of `rppd`) whose tails are cascoded and always on, folded into PMOS cascodes. One output is steered into `vctrl` for one high phase of `div800` (0.625 ns) and the other into a dump node that a follower holds at `vctrl`. The filter is 10 kOhm of `rppd` with 25 pF and 1.7 pF of MIM. The loop is centred on the factors that the model fit measures on the real blocks: the detector's slope at its held zero, 29.9 mV/ps at typical (18.8 at slow, 36.4 at fast) in the model bench of the CI run above, the pump's 12.5 uA/V and the oscillator's 210 to 270 MHz/V.
+The sampler's PMOS switches take the tank through 150 fF couplings and sit at 0.78 VDD, set inside the cell, so their gate drive no longer follows the tank's common mode. The held differential drives a degenerated NMOS pair (55 kOhm of `rppd`) whose tails are cascoded and always on, folded into PMOS cascodes. One output is steered into `vctrl` for one high phase of `div800` (0.625 ns) and the other into a dump node that a follower holds at `vctrl`. The filter is 10 kOhm of `rppd` with 25 pF and 1.7 pF of MIM. The loop is centred on the factors that the model fit measures on the real blocks: the detector's slope at its held zero, 29.9 mV/ps at typical (18.8 at slow, 36.4 at fast) in the model bench of the CI run above, the pump's 12.5 uA/V (12.37 in the fit at the held common mode) and the oscillator's 210 to 270 MHz/V.
 
 ## Start-up and logic
 
