@@ -235,11 +235,11 @@ DETECTOR_AND_PUMP = ("kpd_v_per_s", "held_limit_v", "held_common_v", "pump_gm", 
 
 
 def gain_factors(setting, folder, band=None, vctrl=None, locate=None):
-    """The loop gain's factors: the detector on band at vctrl, then the pump at its held common mode, beside the
-    pulse and the filter.
+    """The loop gain's factors: the pulse and the filter beside the detector on band at vctrl and the pump after it.
 
-    With locate given, the pulser and filter runs start first, and locate()
-    then returns the band and vctrl for the detector.
+    The pump runs at the held common mode that the detector finds. With
+    locate given, the pulser and filter runs start first, and locate() then
+    returns the band and vctrl for the detector.
     """
     os.makedirs(folder, exist_ok=True)
     with ThreadPoolExecutor(3) as pool:
@@ -523,7 +523,10 @@ def start_delay(data, vdd, fraction=START_FRACTION):
         raise FitError(f"start run: the tank is not quiet below {level:.3f} V for "
                        f"{START_QUIET * 1e9:g} ns before the enable edge")
     after = int(np.searchsorted(time, edges[0], side="right"))
-    first = after + int(np.argmax(difference[after:] >= level))
+    reached = difference[after:] >= level
+    if not np.any(reached):
+        raise FitError(f"start run: the tank never reaches {level:.3f} V")
+    first = after + int(np.argmax(reached))
     low, high = difference[first - 1], difference[first]
     crossing = time[first - 1] + (level - low) / (high - low) * (time[first] - time[first - 1])
     return float(crossing - edges[0]), final

@@ -411,6 +411,11 @@ def test_start_that_cannot_be_read_raises(data, words):
         fit.start_delay(data, 1.2)
 
 
+def test_start_above_the_final_amplitude_raises():
+    with pytest.raises(fit.FitError, match="never reaches"):
+        fit.start_delay(growing_sine(400e-9), 1.2, fraction=1.5)
+
+
 @pytest.mark.parametrize("change", ["nan", "reversed", "missing", "short"])
 def test_garbled_start_run_raises(change):
     data = growing_sine(400e-9)
