@@ -3,8 +3,9 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-  // The oscillator's tail gate sits behind a 0.5 MHz noise filter and needs
-  // about 2 us from the bias turning on, so BIAS holds the search off that long.
+  // The oscillator's tail gate sits behind a 0.5 MHz noise filter and settles
+  // about 2 us after the bias turns on. clk100 runs only once the tank has
+  // started, 0.4 to 0.7 us after the bias, so BIAS then counts 1.92 us more.
   parameter int BIAS_CYCLES         = 192,
   parameter int PRESET_CYCLES       = 5,
   parameter int TRIAL_CYCLES        = 50,
