@@ -30,7 +30,7 @@ SEARCH_ROUNDS = 3
 SEARCH_PROBES = 3
 BRACKET = (0.6, 1.4)
 F_NOMINAL = 6.4e9
-CELLS = ("bias", "output_buffer", "tspc_stage")
+CELLS = ("bias", "output_buffer", "clock_gate", "tspc_stage")
 DIVIDER = os.path.join(ROOT, "ip", "divider.spice")
 STAGE_NODES = ("d3200", "d1600", "d800", "d400")
 
@@ -76,13 +76,18 @@ def divider_deck(header, netlist, frequency, common, amplitude, name):
               for index, node in enumerate(("ibias_vco", "ibias_ss", "ibias_helper"))]
     lines += [
         "",
-        "* output buffer into the divider, the clock gate's input and their wire",
+        "* output buffer into the divider, the clock gate and their wire",
         "XBUFFER tank_p tank_n ibuffer clk_cmos vdd 0 output_buffer",
         "XWCLK clk_cmos 0 cparasitic c=10f",
-        "XGATE clk_cmos 0 cap_cmim w=5.1u l=5.1u",
         "VEN en_source 0 pwl(0 0 0.2n 0 0.22n {vdd})",
         "XEN en en_source vdd 0 sg13g2_buf_1",
         "XDIVIDER clk_cmos en div800 div400 fb clk100 vdivider 0 divider",
+        "",
+        "* clock gate open as in lock, into the top level's output load",
+        "XOUTEN out_en en_source vdd 0 sg13g2_buf_1",
+        "XRESET reset 0 vdd 0 sg13g2_buf_1",
+        "XGATE clk_cmos out_en reset out open vdd 0 clock_gate",
+        "XOUT out 0 cap_cmim w=8.1u l=8.1u",
         "",
         "* loads of the divider outputs",
         "XL800 l800 div800 vdd 0 sg13g2_inv_1",

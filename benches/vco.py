@@ -5,6 +5,7 @@ import hashlib
 import os
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -33,6 +34,7 @@ MIN_SWING = 0.2
 WINDOW_MARGIN = 0.3
 STATE_GUARD = 100e-12
 LOAD_CELLS = ("bias", "sampler", "output_buffer")
+GATE_CELL = "clock_gate"
 REFERENCE_START = 2e-9
 # Start the tank near its running common mode, so the varactor bias nodes
 # take little of the start-up step.
@@ -50,8 +52,8 @@ def signoff_setting():
     return None
 
 
-def oscillator(index, band, vctrl):
-    """One oscillator with its own coil, loads, bias and supply meter"""
+def oscillator(index, band, vctrl, gate_side):
+    """One oscillator with its own coil, loads, bias and supply meter; gate_side sizes the clock gate's MIM"""
     bits = " ".join("vdd" if (band >> bit) & 1 else "0" for bit in range(4))
     p, n = f"tank_p{index}", f"tank_n{index}"
     return "\n".join([
@@ -74,10 +76,11 @@ def oscillator(index, band, vctrl):
         f"XSAMPLER{index} ref{index} {p} {n} sample_p{index} sample_n{index} vdd 0 sampler",
         f"XPUMP_P{index} sample_p{index} 0 cap_cmim w=1.855u l=1.855u",
         f"XPUMP_N{index} sample_n{index} 0 cap_cmim w=1.855u l=1.855u",
-        "* output buffer into the stand-ins of its own bench for the divider and the clock gate",
+        "* output buffer into the stand-in of its own bench for the divider, and a MIM of the",
+        "* clock gate's measured input capacitance",
         f"XBUFFER{index} {p} {n} ibuffer{index} clk{index} vdd 0 output_buffer",
         f"XTSPC{index} clk{index} 0 cap_cmim w=3.75u l=3.75u",
-        f"XGATE{index} clk{index} 0 cap_cmim w=5.1u l=5.1u",
+        f"XGATE{index} clk{index} 0 cap_cmim w={side_text(gate_side)} l={side_text(gate_side)}",
         f"XWCLK{index} clk{index} 0 cparasitic c=10f",
         f".ic v({p})={{{COMMON_START}*vdd+0.02}} v({n})={{{COMMON_START}*vdd-0.02}}",
         "",
@@ -85,11 +88,11 @@ def oscillator(index, band, vctrl):
 
 
 def includes_paths(netlist):
-    """Included files; a design run's list of cell files gets the load cells it lacks"""
+    """Included files; a design run's list of cell files gets the load cells and the clock gate it lacks"""
     paths = [corners.STDCELL] + list(netlist)
     if len(netlist) > 1:
         present = {os.path.basename(path) for path in netlist}
-        paths += [os.path.join(ROOT, "ip", cell + ".spice") for cell in LOAD_CELLS
+        paths += [os.path.join(ROOT, "ip", cell + ".spice") for cell in LOAD_CELLS + (GATE_CELL,)
                   if cell + ".spice" not in present]
     return paths
 
@@ -98,8 +101,8 @@ def includes(netlist):
     return [f".include {path}" for path in includes_paths(netlist)]
 
 
-def deck(header, netlist, points, name, stop=None):
-    """One transient deck for a list of (band, vctrl) points"""
+def deck(header, netlist, points, name, gate_side, stop=None):
+    """One transient deck for a list of (band, vctrl) points, the clock gate's MIM gate_side square"""
     stop = stop or T_STOP
     lines = [f"vco bench, {len(points)} oscillators", header.rstrip()]
     lines += includes(netlist)
@@ -112,7 +115,7 @@ def deck(header, netlist, points, name, stop=None):
         "",
     ]
     for index, (band, vctrl) in enumerate(points):
-        lines.append(oscillator(index, band, vctrl))
+        lines.append(oscillator(index, band, vctrl, gate_side))
     tanks = " ".join(f"v(tank_p{i}) v(tank_n{i})" for i in range(len(points)))
     supplies = " ".join(f"i(VSUPPLY{i})" for i in range(len(points)))
     lines += [
@@ -128,6 +131,145 @@ def deck(header, netlist, points, name, stop=None):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+# clock gate's input load
+# The real gate in each oscillator deck made the deck 80% slower (25 s against
+# 14 s at typical), so the decks carry a MIM that takes the open gate's charge
+# over a rising edge, measured at the corner. The MIM leaves out the gate's
+# kickback on the clock's levels, which only the divider bench needs and where
+# the real gate sits.
+GATE_PERIOD = 1.0 / F_NOMINAL
+GATE_RAMP = 36e-12
+GATE_CYCLES = 12
+GATE_STEP = GATE_PERIOD / 100
+# Two MIMs on the same drive give the kit's capacitance per area and per edge at the corner.
+REFERENCE_SIDES = (4e-6, 8e-6)
+GATE_LOADS = ("gate", "small", "large")
+
+
+def side_text(side):
+    if side is None or not side > 0:
+        raise measure.MeasureError("the clock gate's MIM needs a side above zero")
+    return f"{side * 1e6:.3f}u"
+
+
+def gate_load_deck(header, netlist, name):
+    """The open clock gate and two reference MIMs, each on its own copy of one clock source"""
+    lines = [f"clock gate input load at {F_NOMINAL / 1e9:g} GHz", header.rstrip()]
+    lines += [f".include {path}" for path in includes_paths(netlist)]
+    lines += [
+        "",
+        "VDD vdd 0 {vdd}",
+        "* clock with the output buffer's edges, through about 50 Ohm so that each load settles",
+        "* to the rails within a quarter period and its charge covers the whole swing",
+        f"VCLOCK clock 0 pulse(0 {{vdd}} 0 {GATE_RAMP:.6g} {GATE_RAMP:.6g} {GATE_PERIOD / 2 - GATE_RAMP:.6g} "
+        f"{GATE_PERIOD:.6g})",
+    ]
+    for load in GATE_LOADS:
+        lines += [f"XR{load} clock drive_{load} 0 rppd w=10u l=1.8u",
+                  f"VSENSE_{load} drive_{load} in_{load} 0"]
+    lines += [
+        "",
+        "* gate open from the start, out_en and reset through kit buffers, into the top level's output load",
+        "XOUTEN out_en vdd vdd 0 sg13g2_buf_1",
+        "XRESET reset 0 vdd 0 sg13g2_buf_1",
+        "XGATE in_gate out_en reset out open vdd 0 clock_gate",
+        "XOUT out 0 cap_cmim w=8.1u l=8.1u",
+        "",
+        "* reference MIMs",
+    ]
+    lines += [f"XC{load} in_{load} 0 cap_cmim w={side_text(side)} l={side_text(side)}"
+              for load, side in zip(GATE_LOADS[1:], REFERENCE_SIDES)]
+    vectors = " ".join(f"v(in_{load}) i(VSENSE_{load})" for load in GATE_LOADS) + " v(out)"
+    lines += [
+        ".option method=trap",
+        ".control",
+        f"save {vectors}",
+        f"tran {GATE_STEP:.6g} {GATE_CYCLES * GATE_PERIOD:.6g} 0 {GATE_STEP:.6g}",
+        f"wrdata {name}.txt {vectors}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def edge_capacitance(time, voltage, current, level, period):
+    """Charge over the last whole rising edge against the voltage step over the same window.
+
+    The window runs a quarter period either side of the edge's crossing of level.
+    """
+    rises = measure.crossings(time, voltage, level, rising=True)
+    rises = rises[(rises - period / 4 >= time[0]) & (rises + period / 4 <= time[-1])]
+    if rises.size == 0:
+        raise measure.MeasureError("no whole rising edge to measure the input charge over")
+    start, stop = rises[-1] - period / 4, rises[-1] + period / 4
+    inside = (time > start) & (time < stop)
+    span = np.concatenate(([start], time[inside], [stop]))
+    flow = np.interp(span, time, current)
+    charge = float(np.sum(0.5 * (flow[1:] + flow[:-1]) * np.diff(span)))
+    step = float(np.interp(stop, time, voltage) - np.interp(start, time, voltage))
+    if step < level:
+        raise measure.MeasureError(f"the input rose only {step:.3f} V over its edge")
+    return charge / step
+
+
+def mim_side(capacitance, small, large, sides=REFERENCE_SIDES):
+    """Side of the square MIM of a capacitance, from two measured square MIMs.
+
+    A square of side s has a * s^2 + 4 * p * s, area and edge terms.
+    """
+    (s1, s2), (c1, c2) = sides, (small, large)
+    determinant = s1 ** 2 * 4 * s2 - s2 ** 2 * 4 * s1
+    area = (c1 * 4 * s2 - c2 * 4 * s1) / determinant
+    edge = (s1 ** 2 * c2 - s2 ** 2 * c1) / determinant
+    if not (area > 0 and edge >= 0 and capacitance > 0):
+        raise measure.MeasureError(f"MIMs of {c1:.4g} and {c2:.4g} F, {capacitance:.4g} F asked: no square fits")
+    return (-2 * edge + np.sqrt(4 * edge ** 2 + area * capacitance)) / area
+
+
+def gate_input(data):
+    """Input capacitance of the open gate and the side of the MIM that matches it.
+
+    The small reference MIM settles to the supply in every high phase, so its
+    peak gives the supply.
+    """
+    missing = [column for load in GATE_LOADS for column in (f"v_{load}", f"i_{load}") if column not in data]
+    if missing or "out" not in data:
+        raise measure.MeasureError("gate load run: no " + ", ".join(missing or ["out"]))
+    time = data["time"]
+    vdd = float(np.max(data["v_small"]))
+    pulses = measure.crossings(time, data["out"], vdd / 2, rising=True)
+    if np.sum(pulses > time[-1] - 2 * GATE_PERIOD) < 1:
+        raise measure.MeasureError("the clock gate gave no output pulse in the last two cycles, so it was not open")
+    values = {load: edge_capacitance(time, data[f"v_{load}"], data[f"i_{load}"], vdd / 2, GATE_PERIOD)
+              for load in GATE_LOADS}
+    return values["gate"], mim_side(values["gate"], values["small"], values["large"])
+
+
+_gate_loads = {}
+_gate_lock = threading.Lock()
+
+
+def gate_load(header, netlist, folder):
+    """Side of the MIM for the clock gate's input at this corner, from a run of its own in folder.
+
+    The run is made once a process for each header and netlist, and the
+    oscillator decks of the process share its answer.
+    """
+    key = (header, tuple(netlist))
+    with _gate_lock:
+        if key not in _gate_loads:
+            os.makedirs(folder, exist_ok=True)
+            ngspice.run(gate_load_deck(header, netlist, "gate_load"), folder, "gate_load")
+            columns = [f"{kind}_{load}" for load in GATE_LOADS for kind in ("v", "i")] + ["out"]
+            data = measure.read_wrdata(os.path.join(folder, "gate_load.txt"), columns)
+            capacitance, side = gate_input(data)
+            print(f"gate load: open clock gate {capacitance * 1e15:.2f} fF at {F_NOMINAL / 1e9:g} GHz, "
+                  f"a MIM of {side * 1e6:.3f} um square ({os.path.join(folder, 'gate_load')})", flush=True)
+            print(f"gate_cin_ff = {capacitance * 1e15:.2f}", flush=True)
+            _gate_loads[key] = float(side_text(side)[:-1]) * 1e-6
+        return _gate_loads[key]
 
 
 def state_windows(reference_time, reference, level, start, stop, guard=STATE_GUARD):
@@ -230,13 +372,13 @@ def subcircuit_text(netlist, names=("vco", "coil") + LOAD_CELLS):
     return "\n".join(found[name] for name in sorted(wanted))
 
 
-def run_shared(header, netlist, point, stop, shared, cells=None):
+def run_shared(header, netlist, point, stop, shared, gate_side, cells=None):
     """Run one oscillator deck once for every bench of a sign-off run; return its name, log and whether it was reused.
 
     cells is subcircuit_text(netlist), which a caller with many points reads once.
     """
     os.makedirs(shared, exist_ok=True)
-    text = deck(header, netlist, [point], "oscillator", stop)
+    text = deck(header, netlist, [point], "oscillator", gate_side, stop)
     body = "\n".join(line for line in text.splitlines() if not line.startswith(".include"))
     cells = subcircuit_text(netlist) if cells is None else cells
     digest = hashlib.sha256((body + cells).encode()).hexdigest()[:20]
@@ -247,7 +389,7 @@ def run_shared(header, netlist, point, stop, shared, cells=None):
         if os.path.exists(done):
             with open(os.path.join(shared, name + ".log")) as handle:
                 return name, handle.read(), True
-        log = ngspice.run(deck(header, netlist, [point], name, stop), shared, name)
+        log = ngspice.run(deck(header, netlist, [point], name, gate_side, stop), shared, name)
         open(done, "w").close()
     return name, log, False
 
@@ -262,6 +404,7 @@ def simulate(header, netlist, points, folder, name, stop=None):
     in a folder they share, keyed by its text and the subcircuits it uses.
     """
     stop = stop or T_STOP
+    gate_side = gate_load(header, netlist, folder)
     print(f"{name}: {len(points)} oscillators, step {STEP * 1e12:.4g} ps, {stop * 1e9:.3g} ns", flush=True)
     shared = shared_folder()
     cells = subcircuit_text(netlist) if shared else None
@@ -270,11 +413,11 @@ def simulate(header, netlist, points, folder, name, stop=None):
     for index, point in enumerate(points):
         run_name = f"{name}{index}"
         if shared:
-            shared_name, log, reused = run_shared(header, netlist, point, stop, shared, cells)
+            shared_name, log, reused = run_shared(header, netlist, point, stop, shared, gate_side, cells)
             print(f"{run_name}: {'the shared run' if reused else 'ran as'} {shared_name}", flush=True)
             run_folder = shared
         else:
-            log = ngspice.run(deck(header, netlist, [point], run_name, stop), folder, run_name)
+            log = ngspice.run(deck(header, netlist, [point], run_name, gate_side, stop), folder, run_name)
             run_folder, shared_name, reused = folder, run_name, False
         found = re.findall(r"Total analysis time \(seconds\) =\s*([0-9.eE+-]+)", log)
         if not reused:

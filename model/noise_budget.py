@@ -358,9 +358,14 @@ def oscillator_netlist(setting):
     return [os.path.join(ROOT, "ip", "vco.spice"), os.path.join(ROOT, "ip", "coil.spice")]
 
 
+def gate_side(setting, folder):
+    """Side of the clock gate's MIM on the oscillator decks, measured at the corner"""
+    return vco_bench.gate_load(setting.header, oscillator_netlist(setting), folder)
+
+
 def oscillator_prefix(setting):
     """Header, includes, supply and reference clock of the oscillator bench"""
-    text = vco_bench.deck(noise_header(setting), oscillator_netlist(setting), [], "prefix")
+    text = vco_bench.deck(noise_header(setting), oscillator_netlist(setting), [], "prefix", None)
     prefix = text.split("\n.option method=trap", 1)[0]
     return prefix.split("\n", 1)[1]
 
@@ -390,7 +395,8 @@ def isf_run(setting, band, vctrl, f_nominal, folder):
     current = KICK_SHARE * tank_capacitance(f_nominal) * PLANNED_SWING / (KICK_WIDTH + KICK_EDGE)
 
     # push the third oscillator's bias by an extra share of its nominal current
-    oscillators = [vco_bench.oscillator(index, band, vctrl) for index in range(3)]
+    side = gate_side(setting, folder)
+    oscillators = [vco_bench.oscillator(index, band, vctrl, side) for index in range(3)]
     if "ibias2 " not in oscillators[2]:
         raise NoiseError("the oscillator bench has no ibias node to push")
     bias_current = NOMINAL_BIAS
@@ -447,10 +453,11 @@ def isf_run(setting, band, vctrl, f_nominal, folder):
 def tank_noise(setting, band, vctrl, states, frequency, folder):
     """Equivalent current density across the tank (A^2/Hz) at each bias point, from .noise"""
     carrier, baseband = [], []
+    side = gate_side(setting, folder)
     for index, values in enumerate(states):
         name = f"tank_noise{index}"
         lines = [f"oscillator tank noise, bias point {index}", oscillator_prefix(setting),
-                 vco_bench.oscillator(1, band, vctrl)] + hold_lines(values) + [
+                 vco_bench.oscillator(1, band, vctrl, side)] + hold_lines(values) + [
             "IIN tank_n1 tank_p1 dc 0 ac 1",
             ".control",
             f"noise v(tank_p1,tank_n1) IIN {OSCILLATOR_SWEEP}",
@@ -469,7 +476,7 @@ def tank_noise(setting, band, vctrl, states, frequency, folder):
 
 def tail_filter(setting, band, vctrl, values, folder):
     """Shape of the path from the oscillator's bias input to its tail gate, 1 at the lowest offset"""
-    oscillator = vco_bench.oscillator(1, band, vctrl)
+    oscillator = vco_bench.oscillator(1, band, vctrl, gate_side(setting, folder))
     if "ibias1 " not in oscillator:
         raise NoiseError("the oscillator bench has no ibias node")
     oscillator += "\nIBIAS1 vdd ibias1 dc 0 ac 1\n"

@@ -12,6 +12,7 @@ import measure  # noqa: E402
 import vco  # noqa: E402
 
 HEADER = "* typical\n.param vdd=1.2\n"
+SIDE = 7.0e-6
 
 
 def cells(name):
@@ -64,7 +65,7 @@ def test_the_same_deck_runs_once(tmp_path, monkeypatch):
     names = []
 
     def ask(name):
-        names.append(vco.run_shared(HEADER, cells(name), (8, 0.6), vco.T_STOP, str(tmp_path)))
+        names.append(vco.run_shared(HEADER, cells(name), (8, 0.6), vco.T_STOP, str(tmp_path), SIDE))
     threads = [threading.Thread(target=ask, args=(name,)) for name in ("small", "large", "small", "large")]
     for thread in threads:
         thread.start()
@@ -78,13 +79,14 @@ def test_the_same_deck_runs_once(tmp_path, monkeypatch):
 def test_different_decks_run_apart(tmp_path, monkeypatch):
     print("asking for two points, a changed cell and another corner")
     runs = counting_runner(monkeypatch)
-    vco.run_shared(HEADER, cells("large"), (8, 0.6), vco.T_STOP, str(tmp_path))
-    vco.run_shared(HEADER, cells("large"), (8, 0.3), vco.T_STOP, str(tmp_path))
-    vco.run_shared(HEADER, cells("large"), (9, 0.6), vco.T_STOP, str(tmp_path))
-    vco.run_shared(HEADER, cells("changed"), (8, 0.6), vco.T_STOP, str(tmp_path))
-    vco.run_shared(HEADER.replace("1.2", "1.14"), cells("large"), (8, 0.6), vco.T_STOP, str(tmp_path))
-    assert len(runs) == 5
-    assert len(set(runs)) == 5
+    vco.run_shared(HEADER, cells("large"), (8, 0.6), vco.T_STOP, str(tmp_path), SIDE)
+    vco.run_shared(HEADER, cells("large"), (8, 0.3), vco.T_STOP, str(tmp_path), SIDE)
+    vco.run_shared(HEADER, cells("large"), (9, 0.6), vco.T_STOP, str(tmp_path), SIDE)
+    vco.run_shared(HEADER, cells("changed"), (8, 0.6), vco.T_STOP, str(tmp_path), SIDE)
+    vco.run_shared(HEADER.replace("1.2", "1.14"), cells("large"), (8, 0.6), vco.T_STOP, str(tmp_path), SIDE)
+    vco.run_shared(HEADER, cells("large"), (8, 0.6), vco.T_STOP, str(tmp_path), 7.2e-6)
+    assert len(runs) == 6
+    assert len(set(runs)) == 6
 
 
 def test_a_failed_run_is_not_shared(tmp_path, monkeypatch):
@@ -100,8 +102,8 @@ def test_a_failed_run_is_not_shared(tmp_path, monkeypatch):
         return "log\n"
     monkeypatch.setattr(vco.ngspice, "run", run)
     with pytest.raises(vco.ngspice.SimulationError):
-        vco.run_shared(HEADER, cells("small"), (8, 0.6), vco.T_STOP, str(tmp_path))
-    _, _, reused = vco.run_shared(HEADER, cells("small"), (8, 0.6), vco.T_STOP, str(tmp_path))
+        vco.run_shared(HEADER, cells("small"), (8, 0.6), vco.T_STOP, str(tmp_path), SIDE)
+    _, _, reused = vco.run_shared(HEADER, cells("small"), (8, 0.6), vco.T_STOP, str(tmp_path), SIDE)
     assert not reused and len(calls) == 2
 
 
