@@ -17,7 +17,7 @@ package alsspll_model_pkg;
   real pump_gm, pump_offset_a, pulse_width_s, pulse_delay_s;
   real filter_r, filter_c1, filter_c2, preset_tau_s;
   real helper_current_a, pfd_reset_s, monitor_delay_s;
-  real divider_delay_s, divider_max_hz, ref_delay_s, in_window_s;
+  real divider_delay_s, divider_max_hz, divider_pass_share, ref_delay_s, in_window_s;
   int  ref_missing_counts;
   bit  loaded = 0;
 
@@ -85,7 +85,8 @@ package alsspll_model_pkg;
     required = '{"vdd", "vmid", "window_low", "window_high", "vco_v", "kpd_v_per_s", "held_limit_v",
                  "pump_gm", "pump_offset_a", "pulse_width_s", "pulse_delay_s", "filter_r", "filter_c1",
                  "filter_c2", "preset_tau_s", "helper_current_a", "pfd_reset_s", "monitor_delay_s",
-                 "divider_delay_s", "divider_max_hz", "ref_delay_s", "in_window_s", "ref_missing_counts"};
+                 "divider_delay_s", "divider_max_hz", "divider_pass_share", "ref_delay_s", "in_window_s",
+                 "ref_missing_counts"};
     for (int band = 0; band < 16; band++) required.push_back($sformatf("vco_f_%0d", band));
 
     // Split each line into tokens, dropping comments
@@ -164,11 +165,14 @@ package alsspll_model_pkg;
     monitor_delay_s = scalar("monitor_delay_s");
     divider_delay_s = scalar("divider_delay_s");
     divider_max_hz = scalar("divider_max_hz");
+    divider_pass_share = scalar("divider_pass_share");
     ref_delay_s = scalar("ref_delay_s");
     in_window_s = scalar("in_window_s");
     ref_missing_counts = int'(scalar("ref_missing_counts"));
     if (filter_r <= 0 || filter_c1 <= 0 || filter_c2 <= 0 || preset_tau_s <= 0)
       $fatal(1, "parameter file %s: filter values must be positive", path);
+    if (divider_pass_share < 0 || divider_pass_share > 1)
+      $fatal(1, "parameter file %s: divider_pass_share %f lies outside 0 to 1", path, divider_pass_share);
     loaded = 1;
     $display("model parameters from %s", path);
   endfunction

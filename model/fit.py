@@ -18,6 +18,7 @@ sys.path.insert(0, ROOT)
 import corners  # noqa: E402
 import measure as waveform  # noqa: E402
 import ngspice  # noqa: E402
+import divider_margin as divider_bench  # noqa: E402
 import vco as vco_bench  # noqa: E402
 from model import loop as phase_loop  # noqa: E402
 
@@ -33,7 +34,7 @@ T_OUT = 1 / F_OUT
 SCALARS = ("vdd", "vmid", "window_low", "window_high", "kpd_v_per_s", "held_limit_v", "pump_gm", "pump_offset_a",
            "pulse_width_s", "pulse_delay_s", "filter_r", "filter_c1", "filter_c2", "preset_tau_s",
            "helper_current_a", "pfd_reset_s", "monitor_delay_s", "divider_delay_s", "divider_max_hz",
-           "ref_delay_s", "in_window_s", "ref_missing_counts")
+           "divider_pass_share", "ref_delay_s", "in_window_s", "ref_missing_counts")
 VECTORS = ("vco_v",) + tuple(f"vco_f_{band}" for band in range(16))
 NAMES = SCALARS[:4] + VECTORS + SCALARS[4:]
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -90,6 +91,8 @@ def read(path):
     missing = [name for name in NAMES if name not in parameters]
     if missing:
         raise FitError(f"{path}: parameters missing: " + " ".join(missing))
+    if not 0 <= parameters["divider_pass_share"] <= 1:
+        raise FitError(f"{path}: divider_pass_share {parameters['divider_pass_share']:g} lies outside 0 to 1")
     size = len(parameters["vco_v"])
     if size < 3 or any(b <= a for a, b in zip(parameters["vco_v"], parameters["vco_v"][1:])):
         raise FitError(f"{path}: vco_v needs three or more rising voltages")
@@ -173,17 +176,19 @@ def control_voltages(vdd):
 
 
 def tuning_table(setting, folder):
-    """Frequency of every band at each table voltage, from the oscillator bench's deck"""
+    """Frequency of every band at each table voltage, from the oscillator bench's deck, and the tank's
+    common mode and amplitude at each point"""
     voltages = control_voltages(setting.vdd)
     points = [(band, vctrl) for band in range(16) for vctrl in voltages]
     results = vco_bench.simulate_parallel(setting.header, list(setting.netlist), points, folder, "fit_tuning")
+    levels = {point: (row["common_mode"], row["amplitude"]) for point, row in zip(points, results)}
     table = {"vco_v": voltages}
     for band in range(16):
         table[f"vco_f_{band}"] = [row["frequency"] for row in results[band * len(voltages):(band + 1) * len(voltages)]]
     for band in range(16):
         if np.any(np.diff(table[f"vco_f_{band}"]) <= 0):
             raise FitError(f"band {band} does not tune upward over the table: {table[f'vco_f_{band}']}")
-    return table
+    return table, levels
 
 
 def lock_table(setting, folder):
@@ -279,14 +284,14 @@ APERTURE = 0.0
 DETECTOR_COLUMNS = ("p", "n", "ref", "sp", "sn")
 
 
-def detector_deck(setting, band, vctrl, fall, stop, name):
+def detector_deck(setting, band, vctrl, fall, stop, name, gate_side):
     """The oscillator bench's oscillator with its loads, one reference edge at fall"""
     lines = [f"sampler on the oscillator, band {band}, vctrl {vctrl:.4f} V", setting.header.rstrip()]
     lines += vco_bench.includes(setting.netlist)
     lines += ["", "VDD vdd 0 {vdd}",
               "* reference low (tracking) until one rising edge",
               f"VCLOCK clock 0 pulse({{vdd}} 0 {fall - 15e-12:.9g} 30p 30p 5n 20n)", "",
-              vco_bench.oscillator(0, band, vctrl)]
+              vco_bench.oscillator(0, band, vctrl, gate_side)]
     vectors = "v(tank_p0) v(tank_n0) v(ref0) v(sample_p0) v(sample_n0)"
     lines += [".option method=trap", ".control", f"save {vectors}",
               f"tran {DETECTOR_STEP:.6g} {stop:.6g} 0 {DETECTOR_STEP:.6g}",
@@ -295,7 +300,8 @@ def detector_deck(setting, band, vctrl, fall, stop, name):
 
 
 def detector_run(setting, folder, band, vctrl, fall, stop, name):
-    run(detector_deck(setting, band, vctrl, fall, stop, name), folder, name)
+    gate_side = vco_bench.gate_load(setting.header, list(setting.netlist), folder)
+    run(detector_deck(setting, band, vctrl, fall, stop, name, gate_side), folder, name)
     return waveform.read_wrdata(os.path.join(folder, name + ".txt"), list(DETECTOR_COLUMNS))
 
 
@@ -583,39 +589,69 @@ def divider(setting, folder):
     return buffer + chain
 
 
-DIVIDER_TRIALS_GHZ = (6.4, 6.7, 7, 7.5, 8, 9, 10, 12)
+# The bracket holds the chain's top at every corner (5.6 to 9.7 GHz in the divider
+# bench), and three rounds of two probes split it 27 ways, 0.22 GHz.
+CHAIN_BRACKET = (5e9, 11e9)
+CHAIN_ROUNDS = 3
+CHAIN_PROBES = 2
+CHAIN_COLUMNS = ("clk_cmos", "div400", "fb", "current")
 
 
-def first_stage(setting, folder):
-    """Highest of the trial frequencies up to which the first TSPC stage divides every one by count"""
-    listed = " ".join(f"{value:g}" for value in DIVIDER_TRIALS_GHZ)
-    edits = [("set freqs = ( 6.4 8 5.9 0.7 )", f"set freqs = ( {listed} )"),
-             ("  echo \"clk_rises = ", "  echo \"divides_$f = $&ok\"\n  echo \"clk_rises = ")]
-    figures, _ = run(block_deck(setting, "tspc_stage", edits), folder, "fit_tspc")
-    divides = [figure(figures, f"divides_{value:g}", "fit_tspc") == 1 for value in DIVIDER_TRIALS_GHZ]
-    print("fit_tspc: " + ", ".join(f"{value:g} GHz {'divides' if ok else 'fails'}"
-                                   for value, ok in zip(DIVIDER_TRIALS_GHZ, divides)), flush=True)
-    # The bench's clock edges do not fit a period above 12 GHz, so a stage that divides
-    # every trial is given the highest trial as its top, a lower bound.
-    if all(divides):
-        print(f"fit_tspc: divides every trial, top taken as {max(DIVIDER_TRIALS_GHZ):g} GHz", flush=True)
-        return max(DIVIDER_TRIALS_GHZ) * 1e9
-    return highest_dividing([value * 1e9 for value in DIVIDER_TRIALS_GHZ], divides)
+def passed_share(data, vdd, period, warm):
+    """Share of the input cycles that reach div400 after the warm-up, over the span of its rising edges.
+
+    A div400 with fewer than two edges after the warm-up passes none.
+    """
+    ratio = divider_bench.RATIOS["div400"]
+    edges = waveform.crossings(data["time"], data["div400"], vdd / 2, rising=True)
+    edges = edges[edges >= warm * period]
+    if edges.size < 2:
+        return 0.0
+    cycles = int(np.rint((edges[-1] - edges[0]) / period))
+    return min(1.0, ratio * (edges.size - 1) / cycles)
 
 
-def highest_dividing(frequencies, divides):
-    """Highest frequency below which every trial divides; the lowest must divide and the highest fail"""
-    order = np.argsort(frequencies)
-    top = None
-    for index in order:
-        if not divides[index]:
-            break
-        top = frequencies[index]
-    if top is None:
-        raise FitError(f"the first stage fails at {frequencies[order[0]] / 1e9:g} GHz, the lowest trial")
-    if top == frequencies[order[-1]]:
-        raise FitError(f"the first stage divides every trial up to {top / 1e9:g} GHz, so its top is not found")
-    return float(top)
+def chain_run(setting, folder, common, amplitude, frequency, name):
+    """The divider bench's deck at frequency: whether the chain divides, and the share of input cycles it passes"""
+    text, _ = divider_bench.divider_deck(setting.header, list(setting.netlist), frequency, common, amplitude, name)
+    run(text, folder, name)
+    data = waveform.read_wrdata(os.path.join(folder, name + ".txt"), list(CHAIN_COLUMNS))
+    period = 1.0 / frequency
+    warm = divider_bench.warm_cycles(frequency)
+    divides = divider_bench.divides(divider_bench.count_outputs(data, setting.vdd, period, warm))
+    share = passed_share(data, setting.vdd, period, warm)
+    print(f"{name}: {frequency / 1e9:.4f} GHz, {'divides' if divides else 'fails'}, "
+          f"div400 passes {share:.3f} of the input cycles", flush=True)
+    return divides, share
+
+
+def chain_top(setting, folder, common, amplitude, submit):
+    """Highest input the divider divides through the real output buffer with the open clock gate on clk_cmos,
+    and the share of input cycles it passes at the lowest failing probe.
+
+    submit(function, *arguments) runs one deck in the fit's worker pool, so
+    the probes of a round go side by side.
+    """
+    shares = {}
+    names = iter(range(CHAIN_ROUNDS * CHAIN_PROBES + 2))
+
+    def works(frequencies):
+        jobs = [submit(chain_run, setting, folder, common, amplitude, frequency, f"fit_chain{next(names)}")
+                for frequency in frequencies]
+        results = [job.result() for job in jobs]
+        shares.update((frequency, share) for frequency, (_, share) in zip(frequencies, results))
+        return [divides for divides, _ in results]
+
+    low, high = CHAIN_BRACKET
+    top, failed, trials = divider_bench.search(works, low, high, CHAIN_ROUNDS, CHAIN_PROBES)
+    if not any(divides for _, divides in trials) and not works([low])[0]:
+        raise FitError(f"the divider chain fails at {low / 1e9:g} GHz, the bottom of its bracket")
+    if failed not in shares and works([failed])[0]:
+        print(f"fit_chain: divides up to {high / 1e9:g} GHz, the top of its bracket, taken as its top", flush=True)
+        return high, 1.0
+    print(f"fit_chain: divides up to {top / 1e9:.3f} GHz, fails at {failed / 1e9:.3f} GHz passing "
+          f"{shares[failed]:.3f} of the input cycles", flush=True)
+    return top, shares[failed]
 
 
 def ref_buffer(setting, folder):
@@ -707,17 +743,22 @@ def measure(setting, folder):
         ("pfd_reset_s",): pfd,
         ("monitor_delay_s",): tune_monitor,
         ("divider_delay_s",): divider,
-        ("divider_max_hz",): first_stage,
         ("ref_delay_s",): ref_buffer,
         ("in_window_s",): phase_monitor,
     }
     with ThreadPoolExecutor(MEASURE_WORKERS) as pool:
         print(f"fit at {setting.corner}: oscillator bands and {len(blocks)} block runs", flush=True)
         jobs = {names: pool.submit(function, setting, folder) for names, function in blocks.items()}
-        parameters.update(tuning_table(setting, folder))
+        table, levels = tuning_table(setting, folder)
+        parameters.update(table)
         band, vctrl = lock_band(parameters)
         print(f"fit at {setting.corner}: detector on band {band} at {vctrl:.3f} V", flush=True)
         detector_job = pool.submit(detector, setting, folder, band, vctrl)
+
+        # divider chain on a tank-like source at the lock band's levels
+        common, amplitude = levels[(band, control_voltages(vdd)[1])]
+        parameters["divider_max_hz"], parameters["divider_pass_share"] = chain_top(
+            setting, folder, common, amplitude, pool.submit)
         for names, job in jobs.items():
             values = job.result()
             values = values if isinstance(values, tuple) else (values,)

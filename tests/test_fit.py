@@ -160,20 +160,73 @@ def test_detector_with_the_zero_outside_the_offsets_raises():
         fit.detector_figures(leads, held(leads, zero=10e-12), 3)
 
 
-# divider and window
-def test_highest_dividing_frequency_in_either_order():
-    trials = [6.4e9, 7e9, 8e9, 9e9]
-    assert fit.highest_dividing(trials, [True, True, False, False]) == 7e9
-    assert fit.highest_dividing(trials[::-1], [False, False, True, True]) == 7e9
-    # a pass above a failure does not count
-    assert fit.highest_dividing(trials, [True, False, True, False]) == 6.4e9
+# divider chain and window
+F_IN = 6.4e9
 
 
-def test_divider_failing_everywhere_or_nowhere_raises():
-    with pytest.raises(fit.FitError):
-        fit.highest_dividing([6.4e9, 7e9], [False, False])
-    with pytest.raises(fit.FitError):
-        fit.highest_dividing([6.4e9, 7e9], [True, True])
+def divided(ratio, cycles=300, phase=0.3):
+    """div400 of a chain that passes one input cycle in every ratio / 16, sampled at 40 points a cycle"""
+    time = np.arange(cycles * 40 + 1) / (40 * F_IN)
+    return {"time": time, "div400": 1.2 * (np.mod(time * F_IN / ratio + phase, 1.0) < 0.5)}
+
+
+@pytest.mark.parametrize("ratio, share", [(16, 1.0), (32, 0.5), (64, 0.25), (20, 0.8)])
+def test_passed_share_of_a_known_chain(ratio, share):
+    print(f"div400 every {ratio} input cycles")
+    assert fit.passed_share(divided(ratio), 1.2, 1 / F_IN, 30) == pytest.approx(share, abs=0.01)
+
+
+def test_a_stopped_div400_passes_nothing():
+    data = divided(16)
+    data["div400"] = np.zeros_like(data["time"])
+    assert fit.passed_share(data, 1.2, 1 / F_IN, 30) == 0.0
+    with pytest.raises(fit.waveform.MeasureError):
+        fit.passed_share({"time": data["time"][:1], "div400": data["div400"][:1]}, 1.2, 1 / F_IN, 30)
+
+
+def chain_top_with(monkeypatch, limit, share=0.5):
+    from concurrent.futures import ThreadPoolExecutor
+    asked = []
+
+    def chain_run(setting, folder, common, amplitude, frequency, name):
+        asked.append(frequency)
+        return frequency <= limit, (1.0 if frequency <= limit else share)
+    monkeypatch.setattr(fit, "chain_run", chain_run)
+    with ThreadPoolExecutor(4) as pool:
+        return fit.chain_top(object(), "unused", 0.6, 0.5, pool.submit), asked
+
+
+def test_chain_top_brackets_a_known_limit(monkeypatch):
+    print("a chain that divides up to 7.7 GHz and passes 0.55 of the cycles above")
+    (top, share), asked = chain_top_with(monkeypatch, 7.7e9, 0.55)
+    low, high = fit.CHAIN_BRACKET
+    assert len(asked) == fit.CHAIN_ROUNDS * fit.CHAIN_PROBES
+    assert top <= 7.7e9 < top + (high - low) / (fit.CHAIN_PROBES + 1) ** fit.CHAIN_ROUNDS + 1
+    assert share == 0.55
+
+
+def test_chain_top_at_the_slow_corner(monkeypatch):
+    (top, share), _ = chain_top_with(monkeypatch, 5.9e9, 0.3)
+    assert 5.9e9 - 0.23e9 < top <= 5.9e9 and share == 0.3
+
+
+def test_a_chain_failing_at_the_bottom_of_its_bracket_raises(monkeypatch):
+    with pytest.raises(fit.FitError, match="bottom"):
+        chain_top_with(monkeypatch, 4e9)
+
+
+def test_a_chain_dividing_over_its_whole_bracket_takes_the_top(monkeypatch):
+    (top, share), asked = chain_top_with(monkeypatch, 20e9)
+    assert top == fit.CHAIN_BRACKET[1] and share == 1.0
+    assert asked[-1] == fit.CHAIN_BRACKET[1]
+
+
+def test_a_share_outside_zero_to_one_raises(tmp_path):
+    text = open(case("fit_valid.txt")).read().replace("divider_pass_share 0.5\n", "divider_pass_share 1.5\n")
+    path = tmp_path / "share.txt"
+    path.write_text(text)
+    with pytest.raises(fit.FitError, match="divider_pass_share"):
+        fit.read(str(path))
 
 
 def test_window_takes_the_narrower_side_in_either_order():

@@ -167,3 +167,43 @@ def test_crystal_memory_stays_bounded(crystal_image):
 def test_crystal_probe_without_parameters_fails(crystal_image, tmp_path):
     output, code = run_probe(crystal_image, params=tmp_path / "nokit.txt")
     assert code != 0, output
+
+
+# divider above its top
+DIVIDER_PROBE = CASES / "divider_probe.sv"
+
+
+def divider_counts(tmp_path, share):
+    """Output edges of the divider alone over 1024 tank8 edges below its top and 1024 above"""
+    params = tmp_path / f"share_{share}.txt"
+    params.write_text(TYPICAL.read_text().replace("divider_pass_share 0.5\n", f"divider_pass_share {share}\n"))
+    image = tmp_path / "divider_probe.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "model" / "alsspll_model_pkg.sv"),
+                             str(ROOT / "model" / "divider.sv"), str(DIVIDER_PROBE)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    print(f"divider passing {share} of its input above its top", flush=True)
+    result = subprocess.run(["vvp", "-n", str(image), f"+params={params}"], capture_output=True, text=True,
+                            timeout=300)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    return {name: run.figure(output, name) for name in
+            ("below_fb_rises", "below_div400_rises", "below_dropped", "above_fb_rises", "above_div400_rises",
+             "above_dropped")}
+
+
+@pytest.mark.parametrize("share, fb_rises, div400_rises", [(0.5, 64, 128), (0.25, 32, 64), (1.0, 128, 256), (0.0, 0, 0)])
+def test_divider_passes_its_share_above_its_top(tmp_path, share, fb_rises, div400_rises):
+    counts = divider_counts(tmp_path, share)
+    # 1024 tank8 edges are 4096 tank cycles: fb every 32 and div400 every 16 of them
+    assert counts["below_fb_rises"] == 128 and counts["below_div400_rises"] == 256
+    assert counts["below_dropped"] == 0
+    assert counts["above_fb_rises"] == fb_rises and counts["above_div400_rises"] == div400_rises
+    assert counts["above_dropped"] == round(1024 * (1 - share))
+
+
+def test_a_share_outside_zero_to_one_stops_the_model(tmp_path):
+    params = tmp_path / "share.txt"
+    params.write_text(TYPICAL.read_text().replace("divider_pass_share 0.5\n", "divider_pass_share 2\n"))
+    result = probe(tmp_path, params)
+    assert result.returncode != 0
+    assert "divider_pass_share" in result.stdout + result.stderr

@@ -65,11 +65,14 @@ module lor;
     for (int i = 0; i < 2; i++) band_target[i] = vco_frequency(band_code[i], vmid);
 
     for (int i = 0; i < 2; i++) begin
-      // A band whose centre lies above the divider's top stops clk100, so its
-      // 24 cases cannot run, and each counts as a reference loss never flagged.
-      if (band_target[i] > divider_max_hz) begin
-        $display("band %0d at %0.3f GHz lies above the divider's top of %0.3f GHz: its 24 cases cannot run",
-                 band_code[i], band_target[i] / 1e9, divider_max_hz / 1e9);
+      // Above its top the divider passes its fitted share of the tank's cycles. A share
+      // of zero stops clk100, so the band's 24 cases cannot run, and each counts as a
+      // reference loss never flagged.
+      if (band_target[i] > divider_max_hz)
+        $display("band %0d at %0.3f GHz lies above the divider's top of %0.3f GHz, which passes %0.3f of its cycles",
+                 band_code[i], band_target[i] / 1e9, divider_max_hz / 1e9, divider_pass_share);
+      if (band_target[i] > divider_max_hz && divider_pass_share == 0.0) begin
+        $display("band %0d: clk100 stops, its 24 cases cannot run", band_code[i]);
         misses += 24;
         if (LIMIT_PS * band_target[i] / 32e12 > worst_cycles) worst_cycles = LIMIT_PS * band_target[i] / 32e12;
         continue;

@@ -88,9 +88,11 @@ module model_harness;
     #(200000);
     dut.u_filter.set_state(0.0, 0.0);
     dut.u_vco.set_phase(0.0);
+    dut.u_divider.q800 = dut.tank8;
     dut.u_divider.q400 = 0;
     dut.u_divider.q200 = 0;
     dut.u_divider.q100 = 0;
+    dut.u_divider.credit = 0.0;
     dut.u_pfd.up = 0;
     dut.u_pfd.dn = 0;
     #(10000);
@@ -129,7 +131,8 @@ module model_harness;
   endtask
 
   // Wait for a rising edge of clk100 or a time limit; returns 1 when the edge came
-  // The divider stops clk100 above its top frequency, so an unlimited wait never ends. A wait
+  // A divider that passes none of the tank's cycles above its top stops clk100, so an unlimited
+  // wait never ends. A wait
   // that times out stays on clk100's event list until its next edge, once a case at most.
   task automatic clk100_rise(input real limit_ps, output bit seen);
     seen = 0;
