@@ -589,9 +589,10 @@ def divider(setting, folder):
     return buffer + chain
 
 
-# The bracket holds the chain's top at every corner (5.6 to 9.7 GHz in the divider
-# bench), and three rounds of two probes split it 27 ways, 0.22 GHz.
-CHAIN_BRACKET = (5e9, 11e9)
+# The bracket holds the chain's top at every corner, 5.0 to 5.2 GHz at slow with
+# the real gate and 9.7 GHz at fast. Three rounds of two probes, spaced evenly in
+# log frequency, split it 27 ways, 3.8% apart.
+CHAIN_BRACKET = (4e9, 11e9)
 CHAIN_ROUNDS = 3
 CHAIN_PROBES = 2
 CHAIN_COLUMNS = ("clk_cmos", "div400", "fb", "current")
@@ -627,31 +628,37 @@ def chain_run(setting, folder, common, amplitude, frequency, name):
 
 def chain_top(setting, folder, common, amplitude, submit):
     """Highest input the divider divides through the real output buffer with the open clock gate on clk_cmos,
-    and the share of input cycles it passes at the lowest failing probe.
+    and the share of input cycles it passes at the failing probe nearest 6.4 GHz.
 
     submit(function, *arguments) runs one deck in the fit's worker pool, so
-    the probes of a round go side by side.
+    the probes of a round go side by side. Just above its top the chain may
+    stop for a while and skip cycles a little higher, so the share is taken
+    where the loop runs.
     """
     shares = {}
     names = iter(range(CHAIN_ROUNDS * CHAIN_PROBES + 2))
 
-    def works(frequencies):
+    def works(logarithms):
+        frequencies = [float(np.exp(value)) for value in logarithms]
         jobs = [submit(chain_run, setting, folder, common, amplitude, frequency, f"fit_chain{next(names)}")
                 for frequency in frequencies]
         results = [job.result() for job in jobs]
-        shares.update((frequency, share) for frequency, (_, share) in zip(frequencies, results))
+        shares.update((frequency, share) for frequency, (divides, share) in zip(frequencies, results) if not divides)
         return [divides for divides, _ in results]
 
-    low, high = CHAIN_BRACKET
+    low, high = (math.log(value) for value in CHAIN_BRACKET)
     top, failed, trials = divider_bench.search(works, low, high, CHAIN_ROUNDS, CHAIN_PROBES)
+    top = float(np.exp(top))
     if not any(divides for _, divides in trials) and not works([low])[0]:
-        raise FitError(f"the divider chain fails at {low / 1e9:g} GHz, the bottom of its bracket")
-    if failed not in shares and works([failed])[0]:
-        print(f"fit_chain: divides up to {high / 1e9:g} GHz, the top of its bracket, taken as its top", flush=True)
-        return high, 1.0
-    print(f"fit_chain: divides up to {top / 1e9:.3f} GHz, fails at {failed / 1e9:.3f} GHz passing "
-          f"{shares[failed]:.3f} of the input cycles", flush=True)
-    return top, shares[failed]
+        raise FitError(f"the divider chain fails at {CHAIN_BRACKET[0] / 1e9:g} GHz, the bottom of its bracket")
+    if not shares and works([high])[0]:
+        print(f"fit_chain: divides up to {CHAIN_BRACKET[1] / 1e9:g} GHz, the top of its bracket, taken as its top",
+              flush=True)
+        return CHAIN_BRACKET[1], 1.0
+    nearest = min(shares, key=lambda frequency: abs(frequency - F_OUT))
+    print(f"fit_chain: divides up to {top / 1e9:.3f} GHz; at {nearest / 1e9:.3f} GHz it passes {shares[nearest]:.3f} "
+          f"of the input cycles", flush=True)
+    return top, shares[nearest]
 
 
 def ref_buffer(setting, folder):

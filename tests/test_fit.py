@@ -184,41 +184,52 @@ def test_a_stopped_div400_passes_nothing():
         fit.passed_share({"time": data["time"][:1], "div400": data["div400"][:1]}, 1.2, 1 / F_IN, 30)
 
 
-def chain_top_with(monkeypatch, limit, share=0.5):
+def chain_top_with(monkeypatch, limit, share=lambda frequency: 0.5):
     from concurrent.futures import ThreadPoolExecutor
     asked = []
 
     def chain_run(setting, folder, common, amplitude, frequency, name):
         asked.append(frequency)
-        return frequency <= limit, (1.0 if frequency <= limit else share)
+        return frequency <= limit, (1.0 if frequency <= limit else share(frequency))
     monkeypatch.setattr(fit, "chain_run", chain_run)
     with ThreadPoolExecutor(4) as pool:
         return fit.chain_top(object(), "unused", 0.6, 0.5, pool.submit), asked
 
 
+STEP_RATIO = (fit.CHAIN_BRACKET[1] / fit.CHAIN_BRACKET[0]) ** (1 / (fit.CHAIN_PROBES + 1) ** fit.CHAIN_ROUNDS)
+
+
 def test_chain_top_brackets_a_known_limit(monkeypatch):
     print("a chain that divides up to 7.7 GHz and passes 0.55 of the cycles above")
-    (top, share), asked = chain_top_with(monkeypatch, 7.7e9, 0.55)
-    low, high = fit.CHAIN_BRACKET
+    (top, share), asked = chain_top_with(monkeypatch, 7.7e9, lambda frequency: 0.55)
     assert len(asked) == fit.CHAIN_ROUNDS * fit.CHAIN_PROBES
-    assert top <= 7.7e9 < top + (high - low) / (fit.CHAIN_PROBES + 1) ** fit.CHAIN_ROUNDS + 1
+    assert top <= 7.7e9 < top * STEP_RATIO * (1 + 1e-9)
+    assert STEP_RATIO < 1.04
     assert share == 0.55
 
 
-def test_chain_top_at_the_slow_corner(monkeypatch):
-    (top, share), _ = chain_top_with(monkeypatch, 5.9e9, 0.3)
-    assert 5.9e9 - 0.23e9 < top <= 5.9e9 and share == 0.3
+def test_chain_share_is_taken_nearest_6p4_ghz(monkeypatch):
+    print("a chain that stops just above its 5.1 GHz top and skips cycles higher up")
+    (top, share), asked = chain_top_with(monkeypatch, 5.1e9, lambda frequency: 0.0 if frequency < 5.5e9 else
+                                         1e9 / frequency * 4)
+    assert top <= 5.1e9 < top * STEP_RATIO * (1 + 1e-9)
+    failed = [frequency for frequency in asked if frequency > 5.1e9]
+    nearest = min(failed, key=lambda frequency: abs(frequency - 6.4e9))
+    assert 5.5e9 < nearest and share == pytest.approx(4e9 / nearest)
+    # the same chain with its shares the other way round
+    (_, share), _ = chain_top_with(monkeypatch, 5.1e9, lambda frequency: 0.0 if frequency >= 5.5e9 else 0.7)
+    assert share == 0.0
 
 
 def test_a_chain_failing_at_the_bottom_of_its_bracket_raises(monkeypatch):
     with pytest.raises(fit.FitError, match="bottom"):
-        chain_top_with(monkeypatch, 4e9)
+        chain_top_with(monkeypatch, 3.5e9)
 
 
 def test_a_chain_dividing_over_its_whole_bracket_takes_the_top(monkeypatch):
     (top, share), asked = chain_top_with(monkeypatch, 20e9)
     assert top == fit.CHAIN_BRACKET[1] and share == 1.0
-    assert asked[-1] == fit.CHAIN_BRACKET[1]
+    assert asked[-1] == pytest.approx(fit.CHAIN_BRACKET[1])
 
 
 def test_a_share_outside_zero_to_one_raises(tmp_path):
