@@ -119,7 +119,7 @@ Review of the first loop
    * - L2
      - The divider fails below the oscillator's top frequency at slow.
      - serious
-     - Open. With the output buffer's real clock the first TSPC stage divides to 5.97 GHz at slow against 7.07 GHz at band 0 with ``vctrl`` at vdd. With an ideal full-swing clock it reaches 7.0 GHz, still short of 7.78 GHz, and a lower top band cannot close a gap that size. A current-mode first stage is the remaining remedy.
+     - Open, at typical as well. With the open clock gate on ``clk_cmos``, which the benches had stood in for with a MIM of about 40 fF, the first TSPC stage divides to 6.91 GHz at typical against 7.00 GHz at band 0 with ``vctrl`` at vdd, and to 5.12 GHz at slow, because the gate's clocked NAND pulls the clock's levels toward mid-supply. With the stand-in it divided to 5.97 GHz at slow against 7.07 GHz. With an ideal full-swing clock it reaches 7.0 GHz, still short of 7.78 GHz, and a lower top band cannot close a gap that size. A current-mode first stage is the remaining remedy.
      - ``divider_margin`` bench and its row (at least 10 %) at every corner. Logic bench case with ``out_of_window`` raised during a trial.
    * - L3
      - At slow the first pulses after the gate opens shrink to 7.6 % of a period, and the bench drove the gate from an ideal clock.

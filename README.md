@@ -48,7 +48,9 @@ The specification's rows and the project's own, from the `signoff run` in the `.
 | spur, dBc | at most -40 | | | | needs the layout and the spur bench | pending |
 | setup_slack, hold_slack, routing | | | | | need the OpenROAD flow of the logic | pending |
 
-The model's lock time is the worst of cold starts at 8 reference phases and relocks after a dropout in LOCKED with the reference returning at 8 phases; it includes the 1.92 us of BIAS in which the oscillator's tail filter settles. Its loss-of-reference figure is the worst of the reference stopped at 8 phases in LOCKED, HELPER and SEARCH at bands 0 and 15. At slow the centre of band 0 lies above the divider's top frequency, so those 24 cases cannot run and count as never flagged, while band 15 flags the loss within 10.1 reference cycles. The jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient, and assumes the crystal's phase noise. The transistor runs count the tank's cycles exactly at every corner. At slow `out` counts 36 cycles short, where the gate fails.
+The model's lock time is the worst of cold starts at 8 reference phases and relocks after a dropout in LOCKED with the reference returning at 8 phases; it includes the 1.92 us of BIAS in which the oscillator's tail filter settles. Its loss-of-reference figure is the worst of the reference stopped at 8 phases in LOCKED, HELPER and SEARCH at bands 0 and 15. In that run the model's divider stopped every output above its top, so at slow the 24 cases of band 0, whose centre lay above it, could not run and counted as never flagged, while band 15 flagged the loss within 10.1 reference cycles. The jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient, and assumes the crystal's phase noise. The transistor runs count the tank's cycles exactly at every corner. At slow `out` counts 36 cycles short, where the gate fails.
+
+Since that run the divider bench carries the real open clock gate on `clk_cmos`, and the model's divider is fitted on the same chain and skips cycles above its top, as the section on the model describes. The design runs of that change, not a sign-off run, give these figures. `divider_margin_pct` reads -1.25 at typical and -27.50 at slow, where the divider counts to 6.91 and 5.12 GHz against 7.00 and 7.06 GHz at band 0 with `vctrl` at VDD (schematic, runs/divider_margin/typ_gate and slow_gate). At slow the model fit puts the divider's top at 5.01 GHz, passing 0.667 of the input cycles at 5.60 GHz. No cold start locks, so `lock_time_us` reads 30.0, and the reference stopped in SEARCH is flagged within 12.1 to 15.9 cycles, but LOCKED and HELPER are never reached and `lor_cycles` reads 6522.89 (model, runs/model/slow). At typical the fit puts the top at 6.76 GHz, the last dividing probe below a failure at 7.02 GHz, passing 0.5 of the cycles there. `lock_time_us` reads 6.42 and the jitter estimate 0.89 ps, but `lor_cycles` reads 6459.74, because the 16 LOCKED and HELPER cases on band 0, whose centre lies at 6.890 GHz, never lock (model, runs/model/typ). The helper loop pulls the oscillator above the divider's top, `fb` then runs slow, and the loop holds `vctrl` at the top rail until the sequencer fails. With the divider bench's top of 6.91 GHz in the parameter file the same 16 cases still fail (runs/lor_typ_fine, runs/runaway).
 
 The settling run stepped the reference after 266 ns at typical, 286 ns at slow and 506 ns at fast, with 0.13, 0.18 and 0.30 ps of spread over the 16 cycles before the step. At fast it starts about 15 ps from its locked phase, because the open-loop fit that places it held values near the limit of the detector, and the slow tail of the loop (the time constant of the filter zero, about 190 ns) then sets the wait.
 
@@ -96,7 +98,7 @@ The registers sit behind a mode-0 SPI slave (`sclk` up to 25 MHz). A frame is 16
 
 ## The model
 
-`model/` holds one SystemVerilog module a block with real-valued ports, around the real RTL, with assertions (the two pumps never on together, `vctrl` inside the rails, the band changing only in SEARCH and CHECK or on a manual write, `out_en` only after `locked` unless forced). The oscillator's phase advances analytically between events, and the filter is advanced exactly for the pumps' piecewise-constant currents. Icarus Verilog 13 runs it; a 10 us cold start takes about 2.5 s of CPU. Its parameters come from `model/fit.py`, which measures the blocks at the corner in short runs: the band table at the ends and middle of the control window, the detector's slope on the real oscillator, the pump's gm, the pulse, the filter, the helper current, the monitors' thresholds and delays, and the divider's delay and top frequency. `model/loop.py` holds the phase-domain equations (margin, bandwidth, the noise transfer of each source and the sampled step response), and `model/noise_budget.py` builds the jitter estimate from `.noise` of each block and the oscillator's impulse sensitivity, found by 32 charge kicks in one transient. The crystal is assumed at -145 dBc/Hz at 10 kHz with a -160 dBc/Hz floor.
+`model/` holds one SystemVerilog module a block with real-valued ports, around the real RTL, with assertions (the two pumps never on together, `vctrl` inside the rails, the band changing only in SEARCH and CHECK or on a manual write, `out_en` only after `locked` unless forced). The oscillator's phase advances analytically between events, and the filter is advanced exactly for the pumps' piecewise-constant currents. Icarus Verilog 13 runs it; a 10 us cold start takes about 2.5 s of CPU. Its parameters come from `model/fit.py`, which measures the blocks at the corner in short runs: the band table at the ends and middle of the control window, the detector's slope on the real oscillator, the pump's gm, the pulse, the filter, the helper current, the monitors' thresholds and delays, and the divider's delay. The divider's top frequency is found on the chain the chip has, in the divider bench's deck: tank-like sines through the output buffer, with the open clock gate and the divider on `clk_cmos`, three rounds of two probes from 4 to 11 GHz, spaced evenly in log frequency and 3.8% apart at the end. The same runs give the share of input cycles that reach `div400` at the failing probe nearest 6.4 GHz, where the loop runs. Above its top the model's divider passes that share of the oscillator's edges, by a deterministic credit, so `div800`, `div400`, `fb` and `clk100` run slow and irregular, as they do when the first TSPC stage skips cycles. `model/loop.py` holds the phase-domain equations (margin, bandwidth, the noise transfer of each source and the sampled step response), and `model/noise_budget.py` builds the jitter estimate from `.noise` of each block and the oscillator's impulse sensitivity, found by 32 charge kicks in one transient. The crystal is assumed at -145 dBc/Hz at 10 kHz with a -160 dBc/Hz floor.
 
 ## Getting started
 
@@ -130,13 +132,13 @@ Corners are `typ_1p20V_27C` (tt), `slow_1p14V_125C` (ss, resistors, capacitors a
 
 | Bench | Kind | Prints |
 |---|---|---|
-| `vco` | command, `benches/vco.py` | `f_low_ghz`, `f_high_ghz` over all 16 bands at the ends of the 0.3 V to VDD - 0.3 V window, and `overlap_pct`; each tank carries the real sampler with its dummies and reference, the output buffer's input and the wire loads, with its bias from the bias block |
+| `vco` | command, `benches/vco.py` | `f_low_ghz`, `f_high_ghz` over all 16 bands at the ends of the 0.3 V to VDD - 0.3 V window, and `overlap_pct`; each tank carries the real sampler with its dummies and reference, the output buffer's input and the wire loads, with its bias from the bias block; the buffer drives a MIM of the open clock gate's input, measured at the corner in a short run of its own (`gate_cin_ff`) |
 | `gate` | deck, `benches/gate.sp` | `min_pulse_pct` over `out_en` edges at 16 output phases, `gate_reset` with and without `en` at 16 phases, and both `en` edges, with `clk_cmos` from the real output buffer on a tank-like source |
 | `model` | command, `benches/loop.py --model` | the fitted parameters, then `pm_deg` and `bw_mhz` at both ends of the lock range, `lock_time_us`, `lor_cycles`, and `jitter_ps` at typical, where its row is given |
 | `loop_gain` | command, `benches/loop.py --gain`, at -40 C and 125 C at every corner | `pm_deg` and `bw_mhz` at both ends of the lock range, from the loop's gain factors and the table of the bands that reach 6.4 GHz, fitted at that temperature |
 | `loop` | command, `benches/loop.py` | the transistor run and the settling run below, and `step_error_pct` |
 | `pump_tracking` | command, `benches/pump_tracking.py` | `tracking_charge_fc` with the pulses off and `gm_ratio` with the tank 5 ps either side, on the real sampler, reference buffer, pulser and filter |
-| `divider_margin` | command, `benches/divider_margin.py` | `divider_margin_pct`, the divider's highest working input through the real output buffer over the oscillator's band 0 at `vctrl` = VDD |
+| `divider_margin` | command, `benches/divider_margin.py` | `divider_margin_pct`, the divider's highest working input through the real output buffer, with the open clock gate on `clk_cmos`, over the oscillator's band 0 at `vctrl` = VDD |
 | `logic` | command, `benches/logic.py`, no corners | `failures` of the self-checking logic bench and `unknown_outputs` of the reset test |
 
 The loop bench first tunes the oscillator on the oscillator bench's deck and fits the whole loop in open-loop runs: the control voltage for 6.4 GHz within 0.5 MHz, and the crystal delay that puts the sampling instant 5 ps ahead of the tank's stable zero crossing. Three runs then go side by side.
@@ -162,8 +164,8 @@ Figures from each block's own bench in `benches/blocks/`, schematic, at typical 
 | coil | 1 nH with 4.02 Ohm in series (Q 10 at 6.4 GHz), 25 fF to substrate at each end | |
 | bias | constant-gm reference with start-up, four 20 uA outputs, `vmid` from a switched strong divider during presets, `vb_xo` | 19.6 uA (22.8 slow, 18.7 fast, 13.2 to 30.9 over the crossings), 0.16 mW |
 | output_buffer | three CML stages with `rppd` loads, AC-coupled, into a split-level driver with keepers | 11 mW at typical; at slow `clk_cmos` swings only 0.08 to 1.07 V |
-| clock_gate | two-flop synchroniser of `out_en`, enable latch open while the clock is low, clocked NAND and driver into 100 fF; `gate_reset` closes the gate through the synchroniser's input, a held reset clears the stored state while the clock is stopped, and the `open` output joins the power enable | 5.6 mW open (6.4 fast, 4.2 slow), 0.3 mW closed |
-| tspc_stage | nine-transistor TSPC divide-by-two with a width scale | divides to 8.4 GHz at typical and 9.7 at fast through the output buffer; 5.97 GHz at slow |
+| clock_gate | two-flop synchroniser of `out_en`, enable latch open while the clock is low, clocked NAND and driver into 100 fF; `gate_reset` closes the gate through the synchroniser's input, a held reset clears the stored state while the clock is stopped, and the `open` output joins the power enable | 5.6 mW open (6.4 fast, 4.2 slow), 0.3 mW closed; 121 fF on `clk_cmos` open over a settled rising edge (108 slow, 130 fast; runs/gate_load) |
+| tspc_stage | nine-transistor TSPC divide-by-two with a width scale | divides to 6.91 GHz at typical and 5.12 GHz at slow through the output buffer with the open clock gate on `clk_cmos` (runs/divider_margin/typ_gate and slow_gate) |
 | pfd | two kit flip-flops, and2 and three inverters in the reset | reset pulse 497 ps (709 slow, 356 fast), linear to 5 ps, no dead zone |
 | helper_pump | cascoded 200 uA mirrors steered into `vctrl` or a followed dump node | up and down matched within 3.1% over the window at typical (7.2% at slow), at most 0.84 nA leakage when off |
 | tune_monitor | window comparators at 0.3 V and VDD - 0.3 V from a switched `rhigh` divider, comparator against `vmid` with hysteresis | thresholds within 17 mV, 26 uA on |
@@ -195,5 +197,7 @@ The detector gain depends on how far the sampler's switch can follow the tank wh
 The bias current's noise pushes the oscillator through its tail, about 15 MHz per uA of bias. Behind a 1 kOhm, 150 fF filter, a pole near 23 MHz above the loop bandwidth, it gave 1.8 to 2.4 ps of jitter alone. The tail gate now sits behind 16 kOhm and 15 pF, a pole near 0.5 MHz, which brings that share to about 0.54 ps (runs/tail_noise/noise2, an estimate that leaves out the filter resistor's own noise, about 0.23 ps more by hand). The gate then needs about 2 us from the bias turning on, so the sequencer's BIAS state lasts 192 `clk100` cycles before the band search (`doc/failures/vco-tail-bias-noise.md`).
 
 The lock window of the phase monitor is about 1 ns each side of the reference edge (-1.09/+0.98 ns at typical), because after hand-over the loop holds the tank edge and `fb` drifts with the divider delay over temperature.
+
+The divider and oscillator benches stood in for the clock gate on `clk_cmos` with a MIM of about 40 fF. With the real gate open, the first TSPC stage divides only to 6.91 GHz at typical, and `divider_margin_pct` moves from 12.5 to -1.25 there and from -16.3 to -27.50 at slow (schematic, runs/divider_margin/typ_gate and slow_gate). A MIM of the gate's own 121 fF does not reproduce the failure (runs/divider_mim). The gate's clocked NAND pulls the clock's high level down by 34 mV and its low level up by 29 mV at 7 GHz, and the first stage, already short of swing on the buffer's rounded clock, skips cycles (`doc/failures/divider-clock-gate-on-clk_cmos.md`). The divider bench therefore carries the real gate, and the model's divider top comes from the same chain. The oscillator decks carry a MIM of the gate's measured input instead, because the real gate made each deck 80% slower and the tank does not see the clock's levels.
 
 The plan budgeted 5 mW for the output buffer. At the slow corner the kit's devices need three CML stages and a large driver to give full swing at 6.9 GHz, and the buffer takes about 11 mW at typical. A buffer with a self-biased output inverter gave a full-swing 50% clock at every corner for 2 mW more, but the gate's timing was set on the rounded clock and failed on it (`doc/failures/output_buffer-gate-closing-with-square-clock.md`).
