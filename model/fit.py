@@ -589,9 +589,10 @@ def divider(setting, folder):
     return buffer + chain
 
 
-# The bracket holds the chain's top at every corner, 5.0 to 5.2 GHz at slow with
-# the real gate and 9.7 GHz at fast. Three rounds of two probes, spaced evenly in
-# log frequency, split it 27 ways, 3.8% apart.
+# The bracket holds the chain's top at every corner, 5.1 GHz at slow and 6.9 GHz
+# at typical with the real gate, 9.7 GHz at fast with the MIM that stood in for it.
+# Three rounds of two probes, spaced evenly in log frequency, split it 27 ways, 3.8%
+# apart.
 CHAIN_BRACKET = (4e9, 11e9)
 CHAIN_ROUNDS = 3
 CHAIN_PROBES = 2
@@ -609,7 +610,9 @@ def passed_share(data, vdd, period, warm):
     if edges.size < 2:
         return 0.0
     cycles = int(np.rint((edges[-1] - edges[0]) / period))
-    return min(1.0, ratio * (edges.size - 1) / cycles)
+    if ratio * (edges.size - 1) > cycles:
+        raise FitError(f"div400 has {edges.size} edges over {cycles} input cycles, more than a divide by {ratio} gives")
+    return ratio * (edges.size - 1) / cycles
 
 
 def chain_run(setting, folder, common, amplitude, frequency, name):

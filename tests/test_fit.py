@@ -176,6 +176,11 @@ def test_passed_share_of_a_known_chain(ratio, share):
     assert fit.passed_share(divided(ratio), 1.2, 1 / F_IN, 30) == pytest.approx(share, abs=0.01)
 
 
+def test_a_div400_faster_than_its_ratio_raises():
+    with pytest.raises(fit.FitError, match="more than"):
+        fit.passed_share(divided(8), 1.2, 1 / F_IN, 30)
+
+
 def test_a_stopped_div400_passes_nothing():
     data = divided(16)
     data["div400"] = np.zeros_like(data["time"])
