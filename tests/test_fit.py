@@ -160,20 +160,89 @@ def test_detector_with_the_zero_outside_the_offsets_raises():
         fit.detector_figures(leads, held(leads, zero=10e-12), 3)
 
 
-# divider and window
-def test_highest_dividing_frequency_in_either_order():
-    trials = [6.4e9, 7e9, 8e9, 9e9]
-    assert fit.highest_dividing(trials, [True, True, False, False]) == 7e9
-    assert fit.highest_dividing(trials[::-1], [False, False, True, True]) == 7e9
-    # a pass above a failure does not count
-    assert fit.highest_dividing(trials, [True, False, True, False]) == 6.4e9
+# divider chain and window
+F_IN = 6.4e9
 
 
-def test_divider_failing_everywhere_or_nowhere_raises():
-    with pytest.raises(fit.FitError):
-        fit.highest_dividing([6.4e9, 7e9], [False, False])
-    with pytest.raises(fit.FitError):
-        fit.highest_dividing([6.4e9, 7e9], [True, True])
+def divided(ratio, cycles=300, phase=0.3):
+    """div400 of a chain that passes one input cycle in every ratio / 16, sampled at 40 points a cycle"""
+    time = np.arange(cycles * 40 + 1) / (40 * F_IN)
+    return {"time": time, "div400": 1.2 * (np.mod(time * F_IN / ratio + phase, 1.0) < 0.5)}
+
+
+@pytest.mark.parametrize("ratio, share", [(16, 1.0), (32, 0.5), (64, 0.25), (20, 0.8)])
+def test_passed_share_of_a_known_chain(ratio, share):
+    print(f"div400 every {ratio} input cycles")
+    assert fit.passed_share(divided(ratio), 1.2, 1 / F_IN, 30) == pytest.approx(share, abs=0.01)
+
+
+def test_a_div400_faster_than_its_ratio_raises():
+    with pytest.raises(fit.FitError, match="more than"):
+        fit.passed_share(divided(8), 1.2, 1 / F_IN, 30)
+
+
+def test_a_stopped_div400_passes_nothing():
+    data = divided(16)
+    data["div400"] = np.zeros_like(data["time"])
+    assert fit.passed_share(data, 1.2, 1 / F_IN, 30) == 0.0
+    with pytest.raises(fit.waveform.MeasureError):
+        fit.passed_share({"time": data["time"][:1], "div400": data["div400"][:1]}, 1.2, 1 / F_IN, 30)
+
+
+def chain_top_with(monkeypatch, limit, share=lambda frequency: 0.5):
+    from concurrent.futures import ThreadPoolExecutor
+    asked = []
+
+    def chain_run(setting, folder, common, amplitude, frequency, name):
+        asked.append(frequency)
+        return frequency <= limit, (1.0 if frequency <= limit else share(frequency))
+    monkeypatch.setattr(fit, "chain_run", chain_run)
+    with ThreadPoolExecutor(4) as pool:
+        return fit.chain_top(object(), "unused", 0.6, 0.5, pool.submit), asked
+
+
+STEP_RATIO = (fit.CHAIN_BRACKET[1] / fit.CHAIN_BRACKET[0]) ** (1 / (fit.CHAIN_PROBES + 1) ** fit.CHAIN_ROUNDS)
+
+
+def test_chain_top_brackets_a_known_limit(monkeypatch):
+    print("a chain that divides up to 7.7 GHz and passes 0.55 of the cycles above")
+    (top, share), asked = chain_top_with(monkeypatch, 7.7e9, lambda frequency: 0.55)
+    assert len(asked) == fit.CHAIN_ROUNDS * fit.CHAIN_PROBES
+    assert top <= 7.7e9 < top * STEP_RATIO * (1 + 1e-9)
+    assert STEP_RATIO < 1.04
+    assert share == 0.55
+
+
+def test_chain_share_is_taken_nearest_6p4_ghz(monkeypatch):
+    print("a chain that stops just above its 5.1 GHz top and skips cycles higher up")
+    (top, share), asked = chain_top_with(monkeypatch, 5.1e9, lambda frequency: 0.0 if frequency < 5.5e9 else
+                                         1e9 / frequency * 4)
+    assert top <= 5.1e9 < top * STEP_RATIO * (1 + 1e-9)
+    failed = [frequency for frequency in asked if frequency > 5.1e9]
+    nearest = min(failed, key=lambda frequency: abs(frequency - 6.4e9))
+    assert 5.5e9 < nearest and share == pytest.approx(4e9 / nearest)
+    # the same chain with its shares the other way round
+    (_, share), _ = chain_top_with(monkeypatch, 5.1e9, lambda frequency: 0.0 if frequency >= 5.5e9 else 0.7)
+    assert share == 0.0
+
+
+def test_a_chain_failing_at_the_bottom_of_its_bracket_raises(monkeypatch):
+    with pytest.raises(fit.FitError, match="bottom"):
+        chain_top_with(monkeypatch, 3.5e9)
+
+
+def test_a_chain_dividing_over_its_whole_bracket_takes_the_top(monkeypatch):
+    (top, share), asked = chain_top_with(monkeypatch, 20e9)
+    assert top == fit.CHAIN_BRACKET[1] and share == 1.0
+    assert asked[-1] == pytest.approx(fit.CHAIN_BRACKET[1])
+
+
+def test_a_share_outside_zero_to_one_raises(tmp_path):
+    text = open(case("fit_valid.txt")).read().replace("divider_pass_share 0.5\n", "divider_pass_share 1.5\n")
+    path = tmp_path / "share.txt"
+    path.write_text(text)
+    with pytest.raises(fit.FitError, match="divider_pass_share"):
+        fit.read(str(path))
 
 
 def test_window_takes_the_narrower_side_in_either_order():
@@ -445,6 +514,7 @@ def test_start_run_reads_its_file_in_column_order(monkeypatch, tmp_path):
         np.savetxt(os.path.join(folder, name + ".txt"), np.column_stack(columns))
         return {}, ""
     monkeypatch.setattr(fit, "run", written)
+    monkeypatch.setattr(fit.vco_bench, "gate_load", lambda header, netlist, folder: 5.1e-6)
     assert fit.oscillator_start(StartSetting(), str(tmp_path)) == pytest.approx(300e-9 - 10e-9 * math.log(3),
                                                                                 abs=1.5e-9)
 
@@ -453,12 +523,13 @@ def test_start_run_reads_its_file_in_column_order(monkeypatch, tmp_path):
             target.write(source.read())
         return {}, ""
     monkeypatch.setattr(fit, "run", garbled)
+    monkeypatch.setattr(fit.vco_bench, "gate_load", lambda header, netlist, folder: 5.1e-6)
     with pytest.raises(fit.waveform.MeasureError):
         fit.oscillator_start(StartSetting(), str(tmp_path))
 
 
 def test_start_deck_enables_the_bias_through_a_kit_buffer():
-    text = fit.start_deck(PumpSetting(), "fit_start")
+    text = fit.start_deck(PumpSetting(), "fit_start", 5.1e-6)
     assert "XENABLE enable enable_source vdd 0 sg13g2_buf_1" in text
     assert " enable 0 bias" in text
     assert f"tran {fit.T_OUT / 20:.6g} {fit.START_ENABLE + fit.START_STOP:.6g} 0 {fit.T_OUT / 20:.6g}" in text
