@@ -63,19 +63,25 @@ def main():
     folder = run_folder()
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        failures = model_run.logic_failures(PARAMS, folder)
+        unlisted, missed, stale = model_run.logic_failures(PARAMS, folder)
         print(f"logic bench log: {folder / 'logic_bench.log'}")
         unknown = reset_test(folder)
         seconds, state = cold_start_cpu(folder)
     except (model_run.ModelError, subprocess.TimeoutExpired, OSError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
+    misses = model_run.listed_misses()
     for line in (folder / "logic_bench.log").read_text().splitlines():
         if line.startswith("FAILED"):
             print(line)
+    for name in missed:
+        print(f"listed miss: {name} ({misses[name]})")
+    for name in stale:
+        print(f"listed miss passed, so the list is stale: {name}")
     print(f"cold start of 10 us on the model: {seconds:.2f} s of CPU, state {state} at the end")
     print(f"cold_start_cpu_s = {seconds:.2f}")
-    print(f"failures = {failures}")
+    print(f"listed_misses = {len(missed)}")
+    print(f"failures = {len(unlisted) + len(stale)}")
     print(f"unknown_outputs = {unknown}")
     return 0
 

@@ -102,12 +102,47 @@ def step(params, folder):
     return [row[0] for row in rows], [row[1] for row in rows]
 
 
-def logic_failures(params, folder):
-    """Failed checks of the self-checking logic bench"""
+LISTED_MISSES = MODEL / "tb" / "logic_bench_misses.txt"
+
+
+def listed_misses(path=LISTED_MISSES):
+    """Check names that are known to fail, each with its reason, from 'name<TAB>reason' lines"""
+    misses = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        name, tab, reason = line.partition("\t")
+        if not tab or not name.strip() or not reason.strip():
+            raise ModelError(f"{path}:{number}: expected a check name, a tab and a reason")
+        misses[name.strip()] = reason.strip()
+    return misses
+
+
+def judge_checks(output, misses):
+    """Failed checks that are not listed, listed misses that failed, and listed misses that passed.
+
+    A listed check that passes counts as a failure, so the list cannot go
+    stale, and one that the bench never ran fails the judgement.
+    """
+    failed = [line[len("FAILED "):].partition(": ")[0] for line in output.splitlines() if line.startswith("FAILED ")]
+    passed = [line[len("passed "):] for line in output.splitlines() if line.startswith("passed ")]
+    count = int(figure(output, "checks", "logic_bench"))
+    if int(figure(output, "failures", "logic_bench")) != len(failed) or count != len(failed) + len(passed):
+        raise ModelError(f"logic bench: {count} checks, but {len(failed)} FAILED and {len(passed)} passed lines")
+    unknown = [name for name in misses if name not in failed and name not in passed]
+    if unknown:
+        raise ModelError("listed misses that the logic bench did not run: " + "; ".join(unknown))
+    unlisted = [name for name in failed if name not in misses]
+    missed = [name for name in failed if name in misses]
+    stale = [name for name in passed if name in misses]
+    return unlisted, missed, stale
+
+
+def logic_failures(params, folder, misses_path=LISTED_MISSES):
+    """Failed checks of the self-checking logic bench, and the listed misses among them"""
     # A failed model assertion is one of the bench's own checks here
     output = run_bench("logic_bench", params, folder, strict=False)
-    figure(output, "checks", "logic_bench")
-    return int(figure(output, "failures", "logic_bench"))
+    return judge_checks(output, listed_misses(misses_path))
 
 
 def cold_start(params, folder):
@@ -131,6 +166,8 @@ if __name__ == "__main__":
         times, delays = step(arguments.params, arguments.folder)
         print(f"step_cycles = {len(times)}")
     elif arguments.bench == "logic_bench":
-        print(f"failures = {logic_failures(arguments.params, arguments.folder)}")
+        unlisted, missed, stale = logic_failures(arguments.params, arguments.folder)
+        print(f"failures = {len(unlisted) + len(stale)}")
+        print(f"listed_misses = {len(missed)}")
     else:
         print(cold_start(arguments.params, arguments.folder))

@@ -242,3 +242,51 @@ def test_a_share_outside_zero_to_one_stops_the_model(tmp_path):
     result = probe(tmp_path, params)
     assert result.returncode != 0
     assert "divider_pass_share" in result.stdout + result.stderr
+
+
+# listed misses of the logic bench
+BENCH_OUTPUT = """passed cold start, band 15
+FAILED cold start, band 0, lock within 10 us: no lock within 15.0 us, state FAIL
+passed cold start, band 0, assertions
+FAILED lost lock, relock: no lock
+checks = 4
+failures = 2
+"""
+
+
+def test_listed_miss_is_not_a_failure_and_an_unlisted_one_is():
+    print("judging a bench output with one listed and one unlisted failure")
+    unlisted, missed, stale = run.judge_checks(BENCH_OUTPUT, {"cold start, band 0, lock within 10 us": "divider"})
+    assert unlisted == ["lost lock, relock"]
+    assert missed == ["cold start, band 0, lock within 10 us"]
+    assert stale == []
+    unlisted, missed, stale = run.judge_checks(BENCH_OUTPUT, {"lost lock, relock": "reason"})
+    assert unlisted == ["cold start, band 0, lock within 10 us"] and missed == ["lost lock, relock"]
+
+
+def test_listed_check_that_passes_is_stale_and_one_never_run_fails():
+    _, _, stale = run.judge_checks(BENCH_OUTPUT, {"cold start, band 15": "reason"})
+    assert stale == ["cold start, band 15"]
+    with pytest.raises(run.ModelError):
+        run.judge_checks(BENCH_OUTPUT, {"a check the bench has not": "reason"})
+
+
+def test_judge_refuses_counts_that_disagree_with_the_lines():
+    with pytest.raises(run.ModelError):
+        run.judge_checks(BENCH_OUTPUT.replace("failures = 2", "failures = 1"), {})
+    with pytest.raises(run.ModelError):
+        run.judge_checks(BENCH_OUTPUT.replace("checks = 4", "checks = 5"), {})
+    with pytest.raises(run.ModelError):
+        run.judge_checks(BENCH_OUTPUT.replace("checks = 4\n", ""), {})
+
+
+def test_miss_list_needs_a_reason_on_every_line(tmp_path):
+    path = tmp_path / "misses.txt"
+    path.write_text("# comment\ncold start, band 0, lock within 10 us\tdivider top\n\n")
+    assert run.listed_misses(path) == {"cold start, band 0, lock within 10 us": "divider top"}
+    path.write_text("cold start, band 0, lock within 10 us\n")
+    with pytest.raises(run.ModelError):
+        run.listed_misses(path)
+    with pytest.raises(OSError):
+        run.listed_misses(tmp_path / "missing.txt")
+    assert set(run.listed_misses()) and all(run.listed_misses().values())
