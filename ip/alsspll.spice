@@ -35,7 +35,7 @@ Xcoil tank_p tank_n vss coil
 
 * frequency-locked helper
 Xpfd ref fb up dn vdd vss pfd
-Xhelper up dn helper_en_d ibias_helper vctrl vdd vss helper_pump
+Xhelper up dn helper_en_d fb ibias_helper vctrl vdd vss helper_pump
 Xmonitor vctrl vmid monitor_en_d above_mid out_of_window vdd vss tune_monitor
 
 * output and divider

@@ -1,10 +1,22 @@
 * alsspll helper charge pump
-.subckt helper_pump up dn helper_en ibias vctrl vdd vss
+.subckt helper_pump up dn helper_en fb ibias vctrl vdd vss
+
+* hold the enable to the fall of fb
+* The logic drops helper_en about 0.4 to 0.7 ns after a rising fb edge, where an enable falling
+* at the leading edge of a pfd pulse lets a part-formed pulse through (37 fC at slow). The
+* flop keeps the pump on until fb falls, mid-cycle and clear of the pulses. Its clear
+* follows helper_en through an RC 5 to 7.5 ns late, so the pump is off in the operating
+* point and goes off even with fb stopped.
+Xfb_b fb_b fb vdd vss sg13g2_inv_1  ; smallest kit inverter, one flop clock on fb
+Xhold hold hold_n fb_b helper_en clear_b vdd vss sg13g2_dfrbp_1  ; kit flop, takes helper_en at the fall of fb
+XRclear helper_en clear_rc vss rhigh w=0.5u l=37u  ; 100 kOhm, with the 74 fF below a clear 5.4 ns (fast) to 7.4 ns (slow) after helper_en
+XCclear clear_rc vss cap_cmim w=7u l=7u  ; smallest MIM
+Xclear clear_b clear_rc vdd vss sg13g2_buf_1  ; squares the RC edge for the flop's reset
+Xon on helper_en hold vdd vss sg13g2_or2_1  ; rises with helper_en, falls with the flop
 
 * enable and clamp timing
-* The clamps close in the same stage as the vctrl switches open. Drop helper_en only
-* while up and dn are low, because a clamp closing during a pulse pulls on vctrl.
-Xen_b en_b helper_en vdd vss sg13g2_inv_1
+* The clamps close in the same stage as the vctrl switches open.
+Xen_b en_b on vdd vss sg13g2_inv_1
 Xen en en_b vdd vss sg13g2_inv_1
 Xclamp_d clamp_d en vdd vss sg13g2_inv_1
 Xclamp_b clamp_b clamp_d vdd vss sg13g2_inv_1
@@ -91,6 +103,8 @@ XCD dump vss cap_cmim w=37u l=37u  ; 2 pF, carries a 1 ns pulse with 0.1 V of dr
 XW1 up vss cparasitic c=1f
 XW2 dn vss cparasitic c=1f
 XW3 helper_en vss cparasitic c=1f
+XW14 fb vss cparasitic c=1f
+XW15 on vss cparasitic c=1f
 XW4 nbias vss cparasitic c=5f
 XW5 pbias vss cparasitic c=5f
 XW6 source_out vss cparasitic c=3f

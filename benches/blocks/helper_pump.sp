@@ -30,8 +30,9 @@ Vc vctrl vss {level}
 XU up vdd vss drive low={up_level} high={up_level}
 XD dn vdd vss drive low={dn_level} high={dn_level}
 XE en vdd vss enable level={vdd}
+XF fb vdd vss sg13g2_tielo
 XB ibias vdd vss bias_out
-XP up dn en ibias vctrl vdd vss helper_pump
+XP up dn en fb ibias vctrl vdd vss helper_pump
 .ends
 
 * one pump disabled while the pfd keeps running, vctrl forced
@@ -44,8 +45,9 @@ XU2 up up_mid vdd_drive vss sg13g2_inv_1
 XD1 dn_mid dn_raw vdd_drive vss sg13g2_inv_1
 XD2 dn dn_mid vdd_drive vss sg13g2_inv_1
 XE en vdd_drive vss enable level=0
+XF fb vdd_drive vss sg13g2_tielo
 XB ibias vdd_bias vss bias_out
-XP up dn en ibias vctrl vdd vss helper_pump
+XP up dn en fb ibias vctrl vdd vss helper_pump
 .ends
 
 * supplies
@@ -72,8 +74,9 @@ XW7 dn7b vdd 0 drive high={vdd} delay=11n width=100p
 XO7 up_or7 up7 up7b vdd 0 sg13g2_or2_1
 XN7 dn_or7 dn7 dn7b vdd 0 sg13g2_or2_1
 XE7 en7 vdd 0 enable level={vdd}
+XF7 fb7 vdd 0 sg13g2_tielo
 XB7 ib7 vdd 0 bias_out
-XP7 up_or7 dn_or7 en7 ib7 c7 vdd 0 helper_pump
+XP7 up_or7 dn_or7 en7 fb7 ib7 c7 vdd 0 helper_pump
 
 * same pulses into the 25 pF filter capacitor
 XU8 up8 vdd 0 drive high={vdd} delay=2n width=1n
@@ -83,8 +86,9 @@ XW8 dn8b vdd 0 drive high={vdd} delay=11n width=100p
 XO8 up_or8 up8 up8b vdd 0 sg13g2_or2_1
 XN8 dn_or8 dn8 dn8b vdd 0 sg13g2_or2_1
 XE8 en8 vdd 0 enable level={vdd}
+XF8 fb8 vdd 0 sg13g2_tielo
 XB8 ib8 vdd 0 bias_out
-XP8 up_or8 dn_or8 en8 ib8 c8 vdd 0 helper_pump
+XP8 up_or8 dn_or8 en8 fb8 ib8 c8 vdd 0 helper_pump
 XC8 c8 0 cap_cmim w=129u l=129u
 .ic v(c8)=0.6
 
@@ -93,8 +97,9 @@ Vc9 c9 0 0.6
 XU9 up9 vdd 0 drive
 XD9 dn9 vdd 0 drive
 XE9 en9 vdd 0 enable level={vdd}
+XF9 fb9 vdd 0 sg13g2_tielo
 XB9 ib9 vdd_bias_on 0 bias_out
-XP9 up9 dn9 en9 ib9 c9 vdd_on 0 helper_pump
+XP9 up9 dn9 en9 fb9 ib9 c9 vdd_on 0 helper_pump
 
 * disabled, own supplies, and leakage at 0.3 V, the window top and 0.9 V
 X10 vdd vdd_bias_off vdd_off 0 off_cell level=0.6
