@@ -50,7 +50,7 @@ module alsspll_model
 
   pfd u_pfd (.ref_clk(ref_clk), .fb(fb), .up(up), .dn(dn));
 
-  helper_pump u_helper_pump (.up(up), .dn(dn), .helper_en(helper_en), .current(helper_current));
+  helper_pump u_helper_pump (.up(up), .dn(dn), .helper_en(helper_en), .fb(fb), .current(helper_current));
 
   loop_filter u_filter (
     .ss_current(ss_current), .helper_current(helper_current), .preset(preset),
