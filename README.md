@@ -165,7 +165,7 @@ Figures from each block's own bench in `benches/blocks/`, schematic, at typical 
 | clock_gate | two-flop synchroniser of `out_en`, enable latch open while the clock is low, clocked NAND and driver into 100 fF; `gate_reset` closes the gate through the synchroniser's input, a held reset clears the stored state while the clock is stopped, and the `open` output joins the power enable | 5.6 mW open (6.4 fast, 4.2 slow), 0.3 mW closed |
 | tspc_stage | nine-transistor TSPC divide-by-two with a width scale | divides to 8.4 GHz at typical and 9.7 at fast through the output buffer; 5.97 GHz at slow |
 | pfd | two kit flip-flops, and2 and three inverters in the reset | reset pulse 497 ps (709 slow, 356 fast), linear to 5 ps, no dead zone |
-| helper_pump | cascoded 200 uA mirrors steered into `vctrl` or a followed dump node | up and down matched within 3.1% over the window at typical (7.2% at slow), at most 0.84 nA leakage when off |
+| helper_pump | cascoded 200 uA mirrors steered into `vctrl` or a followed dump node; a kit flop holds the enable to the next fall of `fb` | up and down matched within 3.1% over the window at typical (7.2% at slow), at most 0.84 nA leakage when off; `helper_en` falling 0 to 1 ns after `fb` moves `vctrl` by at most 0.03 mV (0.04 fast, 0.01 slow) against a fall 2 ns after it, from 0.62 mV (0.97 slow) before the hold (`benches/blocks/handover.sp`, runs/handover) |
 | tune_monitor | window comparators at 0.3 V and VDD - 0.3 V from a switched `rhigh` divider, comparator against `vmid` with hysteresis | thresholds within 17 mV, 26 uA on |
 | phase_monitor | kit cells: divide-by-8, `div400` counter cleared by `ref`, three-sample lock window from matched delay lines | window -1.09/+0.98 ns, `ref_missing` 3.9 reference cycles after the last edge |
 
@@ -193,6 +193,8 @@ The oscillator bench now carries the loop's real loads and its bias block, and m
 The detector gain depends on how far the sampler's switch can follow the tank while it tracks. With the switch's gate drive taken from the tank's common mode, Kpd moved from 18 to 38 mV/ps over the corners. With the switches on couplings at 0.78 VDD it moves from 29.5 to 39.3 mV/ps, and to 24.3 at slow and -40 C, where the tail current itself falls (`kpd_over_temperature` in `signoff/pending`).
 
 The bias current's noise pushes the oscillator through its tail, about 15 MHz per uA of bias. Behind a 1 kOhm, 150 fF filter, a pole near 23 MHz above the loop bandwidth, it gave 1.8 to 2.4 ps of jitter alone. The tail gate now sits behind 16 kOhm and 15 pF, a pole near 0.5 MHz, which brings that share to about 0.54 ps (runs/tail_noise/noise2, an estimate that leaves out the filter resistor's own noise, about 0.23 ps more by hand). The gate then needs about 2 us from the bias turning on, so the sequencer's BIAS state lasts 192 `clk100` cycles before the band search (`doc/failures/vco-tail-bias-noise.md`).
+
+The sequencer drops `helper_en` on a `clk100` edge, which comes with a rising `fb` edge, so the fall reached the helper pump inside the pfd's reset pulse. Where it met the leading edge of a pulse it let a part-formed pulse through, up to 1.26 mV on `vctrl` at slow in a 10 ps sweep. The pump now keeps itself on until the next fall of `fb`, mid-cycle, and the model's `helper_pump` does the same (`doc/failures/helper_pump-handover-cuts-leading-edge.md`).
 
 The lock window of the phase monitor is about 1 ns each side of the reference edge (-1.09/+0.98 ns at typical), because after hand-over the loop holds the tank edge and `fb` drifts with the divider delay over temperature.
 
