@@ -103,8 +103,6 @@ XCD dump vss cap_cmim w=37u l=37u  ; 2 pF, carries a 1 ns pulse with 0.1 V of dr
 XW1 up vss cparasitic c=1f
 XW2 dn vss cparasitic c=1f
 XW3 helper_en vss cparasitic c=1f
-XW14 fb vss cparasitic c=1f
-XW15 on vss cparasitic c=1f
 XW4 nbias vss cparasitic c=5f
 XW5 pbias vss cparasitic c=5f
 XW6 source_out vss cparasitic c=3f
@@ -115,4 +113,6 @@ XW10 up_on_b vss cparasitic c=1f
 XW11 up_dump_b vss cparasitic c=1f
 XW12 dn_on vss cparasitic c=1f
 XW13 dn_dump vss cparasitic c=1f
+XW14 fb vss cparasitic c=1f
+XW15 on vss cparasitic c=1f
 .ends helper_pump
