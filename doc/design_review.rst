@@ -224,8 +224,8 @@ The logic, the model and the corners were read as built, from the netlists, the 
    * - C9
      - ``helper_en`` falls on a ``clk100`` edge that comes from the same ``q200`` edge as ``fb``, inside the PFD's reset pulse.
      - moderate
-     - HANDOVER_FIX
-     - HANDOVER_BENCH
+     - The helper pump holds its own enable until the next fall of ``fb``, in the middle of the reference cycle. A kit flip-flop clocked by the inverted ``fb`` samples ``helper_en``, the pump's enable is the OR of both, and the flip-flop's reset follows ``helper_en`` through an ``rhigh`` and MIM delay of 5.4 to 7.4 ns, so the pump is off at power-up and when ``fb`` stops. Before the change the hand-over bench moved ``vctrl`` by up to 0.62, 0.97 and 0.60 mV at typical, slow and fast in 50 ps steps, and by 1.26 mV at slow in 10 ps steps (``runs/handover_unretimed``, ``runs/fine/slow``). With it the worst change is 0.030, 0.012 and 0.038 mV (``runs/handover``, schematic). The model's helper pump holds its enable the same way.
+     - ``benches/blocks/handover.sp`` at every corner (``handover_vctrl_mv``); its measurement is tested in ``tests/test_handover_bench.py``.
    * - C11
      - The gate's stop bench read 19.96 % in all three cases at typical from the first pulse after opening, so it did not see the stop.
      - moderate
