@@ -145,11 +145,11 @@ Corners are `typ_1p20V_27C` (tt), `slow_1p14V_125C` (ss, resistors, capacitors a
 
 The loop bench first tunes the oscillator on the oscillator bench's deck and fits the whole loop in open-loop runs: the control voltage for 6.4 GHz within 0.5 MHz, and the crystal delay that puts the sampling instant 5 ps ahead of the tank's stable zero crossing. Three runs then go side by side.
 
-- The transistor run has every block as transistors, with the supply fed through 1 nH and 0.2 Ohm and the crystal through 50 Ohm. It starts in lock with the reference 5 ps early, closes the sub-sampling loop 2 ns before the first counted edge, and runs ten reference cycles. It prints `transistor_count_error`, `transistor_correction` (+1 when the charge on C1 moves the output toward the reference), `transistor_power_mw` over the last five cycles and `transistor_vdd_ripple_mv`, the peak-to-peak supply in lock.
+- The transistor run has every block as transistors, with the supply fed through 1 nH and 0.2 Ohm and the crystal through 50 Ohm. It starts in lock with the reference 5 ps early, closes the sub-sampling loop 2 ns before the first counted edge, and runs ten reference cycles. It counts the tank's cycles, `out`'s cycles and `fb`'s edges over the ten cycles, and prints `transistor_count_error`, the worse of the tank's and `out`'s errors against 320, `transistor_divider_count_error`, `fb`'s edges against ten (the project row `divider_count`), `transistor_correction` (+1 when the charge on C1 moves the output toward the reference), `transistor_power_mw` over the last five cycles and `transistor_vdd_ripple_mv`, the peak-to-peak supply in lock.
 - The settling run replaces the oscillator and dividers with a behavioural model fitted at the corner (`benches/models/oscillator.spice`); every other block of the loop is transistors. It stops every two reference cycles and steps the reference by 10 ps once the spread of the reference-to-output delay has stayed within 0.3 ps for 16 reference cycles, or at 1 us, then runs 0.5 us more. It prints `settling_wait_ns`, `settling_before_step_ps` and `settling_error_ps`, the spread over the last 16 cycles.
 - The model's factors of the loop gain (detector slope, pump gm, pulse, filter) are measured in short block runs, and `step_error_pct` is the largest difference between the loop equations' answer to the same step and the settling run's, as a share of the step.
 
-The measurements (`sim/measure.py`, the bench scripts, `benches/measures/`, `model/fit.py`, `model/loop.py`, `model/noise_budget.py`) are product code with their own tests in `tests/`. The planted faults are patches in `tests/faults/`, each caught by its row: `logic_gate_reset_early` by `logic_bench`, `filter_resistor_short` (the filter resistor a tenth of its length) by `pm_temperature`, the loop equations with the gain factors fitted at -40 C and 125 C, and `pump_steering_swapped` by `pump_tracking_charge`.
+The measurements (`sim/measure.py`, the bench scripts, `benches/measures/`, `model/fit.py`, `model/loop.py`, `model/noise_budget.py`) are product code with their own tests in `tests/`. The planted faults are patches in `tests/faults/`, each caught by its row: `logic_gate_reset_early` by `logic_bench`, which counts every check of the logic bench but the three listed with their reasons in `model/tb/logic_bench_misses.txt` (a listed check that passes fails the bench), `filter_resistor_short` (the filter resistor a tenth of its length) by `pm_temperature`, the loop equations with the gain factors fitted at -40 C and 125 C, and `pump_steering_swapped` by `pump_tracking_charge`.
 
 ## Blocks
 
