@@ -1,37 +1,20 @@
 import os
-import sys
 
 import pytest
 
-ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-sys.path.insert(0, os.path.join(ROOT, "sim"))
-import ngspice  # noqa: E402
+import pulse_deck
 
-MEASURE = os.path.join(ROOT, "benches", "measures", "first_pulse.inc")
-PERIOD = 156.25e-12
-RAMP = 4e-12
+MEASURE = os.path.join(pulse_deck.ROOT, "benches", "measures", "first_pulse.inc")
 
 
 def deck(edges, event="0.3n", start_high=False, node="out"):
     """Output with edges at the given mid-points, and the measure on it"""
-    low, high = (1.2, 0.0) if start_high else (0.0, 1.2)
-    points = [(0.0, low)]
-    level = low
-    for edge in edges:
-        other = high if level == low else low
-        points += [(edge - RAMP / 2, level), (edge + RAMP / 2, other)]
-        level = other
-    source = " ".join(f"{time:.6g} {value:g}" for time, value in points)
-    event_line = f"let event = {event}\n" if event is not None else ""
-    return (f"first pulse after an event\nVout {node} 0 pwl({source})\nRout {node} 0 1k\n"
-            f".csparam period={PERIOD}\n.control\ntran 0.5p 1.2n 0 0.5p\nlet half = 0.6\n{event_line}"
-            f".include {MEASURE}\n"
-            "print first_high_pct first_low_pct first_pulse_pct measure_faults\n.endc\n.end\n")
+    return pulse_deck.deck("first pulse after an event", MEASURE, edges,
+                           "first_high_pct first_low_pct first_pulse_pct measure_faults", event, start_high, node)
 
 
 def measure(tmp_path, *args, **options):
-    log = ngspice.run(deck(*args, **options), str(tmp_path), "first")
-    return ngspice.figures(log)
+    return pulse_deck.figures(deck(*args, **options), tmp_path, "first")
 
 
 # known widths
@@ -91,5 +74,5 @@ def test_a_missing_event_fails(tmp_path):
 
 
 def test_a_missing_output_fails(tmp_path):
-    with pytest.raises(ngspice.SimulationError):
+    with pytest.raises(pulse_deck.ngspice.SimulationError):
         measure(tmp_path, [0.4e-9, 0.46e-9], node="output")

@@ -1,40 +1,23 @@
 import os
-import sys
 
 import pytest
 
-ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-sys.path.insert(0, os.path.join(ROOT, "sim"))
-import ngspice  # noqa: E402
+import pulse_deck
 
-MEASURE = os.path.join(ROOT, "benches", "measures", "pulses_after.inc")
-PERIOD = 156.25e-12
-RAMP = 4e-12
+MEASURE = os.path.join(pulse_deck.ROOT, "benches", "measures", "pulses_after.inc")
 
 
 def deck(pulses, event="0.5n", start_high=False, left_high=None, node="out"):
     """Output with pulses given as (rise, fall) mid-points, and the measure on it"""
-    low, high = (1.2, 0.0) if start_high else (0.0, 1.2)
-    points = [(0.0, low)]
     edges = [time for pulse in pulses for time in pulse]
     if left_high is not None:
         edges.append(left_high)
-    level = low
-    for edge in edges:
-        other = high if level == low else low
-        points += [(edge - RAMP / 2, level), (edge + RAMP / 2, other)]
-        level = other
-    source = " ".join(f"{time:.6g} {value:g}" for time, value in points)
-    event_line = f"let event = {event}\n" if event is not None else ""
-    return (f"pulses after an event\nVout {node} 0 pwl({source})\nRout {node} 0 1k\n"
-            f".csparam period={PERIOD}\n.control\ntran 0.5p 1.2n 0 0.5p\nlet half = 0.6\n{event_line}"
-            f".include {MEASURE}\n"
-            "print pulse_count shortest_pct first_pct ends_high measure_faults\n.endc\n.end\n")
+    return pulse_deck.deck("pulses after an event", MEASURE, edges,
+                           "pulse_count shortest_pct first_pct ends_high measure_faults", event, start_high, node)
 
 
 def measure(tmp_path, *args, **options):
-    log = ngspice.run(deck(*args, **options), str(tmp_path), "pulses")
-    return ngspice.figures(log)
+    return pulse_deck.figures(deck(*args, **options), tmp_path, "pulses")
 
 
 # known widths
@@ -97,5 +80,5 @@ def test_a_missing_event_fails(tmp_path):
 
 
 def test_a_missing_output_fails(tmp_path):
-    with pytest.raises(ngspice.SimulationError):
+    with pytest.raises(pulse_deck.ngspice.SimulationError):
         measure(tmp_path, [(0.6e-9, 0.66e-9)], node="output")
