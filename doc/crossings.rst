@@ -86,7 +86,7 @@ Each block's own bench in ``benches/blocks/`` was run once outside CI at the fou
      - 793
      - 1188
    * - clock_gate
-     - first pulse on the block bench's kit-inverter clock, % of a period
+     - shortest pulse over the whole run of the stop bench as it was then, on its kit-inverter clock, % of a period; the stop bench now measures each case after its own event and the gate bench gives the first pulse on a sharp clock, and neither has been run at the crossings
      - 31.8
      - 46.6
      - 46.5
