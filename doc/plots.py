@@ -39,7 +39,7 @@ def tuning_curves(folder, corner, run):
 
 def lock_transient(folder, corner, run):
     """Held differential and C1 over the transistor run, and the settling run's step response"""
-    names = ["tank_p", "tank_n", "ref", "sample_p", "sample_n", "plate", "vctrl", "supply", "out", "fb"]
+    names = ["tank_p", "tank_n", "ref", "sample_p", "sample_n", "plate", "vctrl", "supply", "out", "fb", "vdd"]
     data = measure.read_wrdata(os.path.join(folder, "transistor.txt"), names)
     step = np.loadtxt(os.path.join(folder, "step_response.txt"))
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 6.5))
