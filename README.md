@@ -20,43 +20,42 @@ Every analog block is a hand-written SPICE subcircuit of kit devices in `ip/`. T
 
 ## Results
 
-The specification's rows and the project's own, from the `signoff run` in the `.ci/run` of commit e54a782 on a clean clone with an empty HOME (run folders `build/signoff/alsspll/spec/BENCH/CORNER`). Every figure comes from the schematic, from the loop bench's settling run (transistors with a behavioural oscillator and dividers), or from the real-number model and the loop equations fitted at the corner, as the source column says. No block is drawn yet.
+The specification's rows and the project's own, from the `signoff run` in the `.ci/run` of commit f6406df on a clean clone with an empty HOME (run folders `build/signoff/alsspll/spec/BENCH/CORNER`). Every figure comes from the schematic, from the loop bench's settling run (transistors with a behavioural oscillator and dividers), or from the real-number model and the loop equations fitted at the corner, as the source column says. No block is drawn yet.
 
 | Row | Limit | typical | slow | fast | Source, bench | State |
 |---|---|---|---|---|---|---|
-| band_low, GHz | at most 6.304 | 5.981 | 5.955 | 5.969 | schematic, `vco` | met |
+| band_low, GHz | at most 6.304 | 5.982 | 5.955 | 5.969 | schematic, `vco` | met |
 | band_high, GHz | at least 6.496 | 6.964 | 7.026 | 6.862 | schematic, `vco` | met |
 | band_overlap, % | at least 30 | 116.6 | 89.4 | 143.5 | schematic, `vco` | met |
 | gate_pulse, % | at least 40 | 43.1 | 3.6 | 48.6 | schematic, `gate` | pending at slow |
-| lock_typical, lock, cycles | 0 | 0 | 0 | 0 | schematic, `loop` transistor run | met |
+| lock_typical, lock, output cycles against 320 | 0 | 0 | 36 | 0 | schematic, `loop` transistor run | pending at slow |
+| divider_count, `fb` edges against 10 | 0 | 0 | 4 | 0 | schematic, `loop` transistor run | pending at slow |
 | lock_correction | at least 1 | 1 | 1 | 1 | schematic, `loop` transistor run | met |
 | power, mW | at most 36, typical | 21.3 | 17.5 | 24.7 | schematic, `loop` transistor run | met |
-| settling, ps | at most 1 | 0.126 | 0.221 | 0.125 | settling run, `loop` | met |
-| model_agreement, % | at most 20 | 4.4 | 13.9 | 7.2 | loop equations against the settling run, `loop` | met |
-| phase_margin, deg | at least 50 | 59.4, 59.5 | 59.7, 58.8 | 59.3, 59.3 | loop equations, both ends of the lock range, `model` | met |
-| bandwidth, MHz | 2 to 6 | 4.24, 3.73 | 2.74, 2.26 | 4.59, 4.70 | loop equations, both ends of the lock range, `model` | met |
-| lock_time, us | at most 10 | 6.42 | 6.58 | 6.65 | model, `model` | met |
-| loss_of_reference, cycles | at most 16 | 10.6 | 6523 | 10.5 | model, `model` | pending at slow |
-| jitter, ps | at most 1.5, typical | 0.89 | | | estimate from `.noise` and the impulse sensitivity, `model` | met |
-| pm_temperature, deg, at -40 C / 125 C | at least 50 | 59.0 / 59.1 | 59.5 / 58.8 | 59.3 / 58.5 | loop equations with the gain factors fitted at the temperature, worst end, `loop_gain` | met |
-| bw_temperature, MHz, at -40 C / 125 C | 2 to 6 | 4.24 to 4.73 / 3.06 to 3.28 | 2.87 to 3.79 / 2.26 to 2.74 | 4.59 to 4.70 / 3.61 to 3.66 | the same, both ends, `loop_gain` | met |
+| settling, ps | at most 1 | 0.127 | 0.221 | 0.130 | settling run, `loop` | met |
+| model_agreement, % | at most 20 | 8.67 | 20.08 | 8.11 | loop equations against the settling run, `loop` | pending at slow |
+| phase_margin, deg | at least 50 | 59.5, 59.4 | 59.2, 57.9 | 59.2, 59.3 | loop equations, both ends of the lock range, `model` | met |
+| bandwidth, MHz | 2 to 6 | 3.93, 3.47 | 2.44, 2.03 | 4.45, 4.55 | loop equations, both ends of the lock range, `model` | met |
+| lock_time, us | at most 10 | 6.95 | 30.0 | 7.06 | model, `model` | pending at slow |
+| loss_of_reference, cycles | at most 16 | 6460 | 6523 | 10.4 | model, `model` | pending at typical and slow |
+| jitter, ps | at most 1.5, typical | 0.95 | | | estimate from `.noise` and the impulse sensitivity, `model` | met |
+| pm_temperature, deg, at -40 C / 125 C | at least 50 | 59.2 / 58.5 | 59.5 / 57.9 | 59.2 / 57.7 | loop equations with the gain factors fitted at the temperature, worst end, `loop_gain` | met |
+| bw_temperature, MHz, at -40 C / 125 C | 2 to 6 | 3.98 to 4.45 / 2.74 to 2.93 | 2.68 to 3.53 / 2.03 to 2.44 | 4.45 to 4.55 / 3.17 to 3.21 | the same, both ends, `loop_gain` | met |
 | pump_tracking_charge, fC | at most 0.5 | 0.024 | 0.002 | 0.006 | schematic, `pump_tracking` | met |
 | pump_tracking_gm | 0.9 to 1.1 | 0.967 | 0.946 | 0.969 | schematic, `pump_tracking` | met |
-| divider_margin, % | at least 10 | 12.5 | -16.3 | 38.8 | schematic, `divider_margin` | pending at slow |
-| logic_bench, failures | 0 | 0 | | | model with the fitted typical parameters, `logic` | met |
+| divider_margin, % | at least 10 | -1.25 | -27.5 | 23.75 | schematic, `divider_margin` | pending at typical and slow |
+| logic_bench, failures | 0 | 0 | | | model with the fitted typical parameters, `logic`, three listed misses apart | met |
 | reset_test, unknown outputs | 0 | 0 | | | Icarus, `logic` | met |
 | spur, dBc | at most -40 | | | | needs the layout and the spur bench | pending |
 | setup_slack, hold_slack, routing | | | | | need the OpenROAD flow of the logic | pending |
 
-The model's lock time is the worst of cold starts at 8 reference phases and relocks after a dropout in LOCKED with the reference returning at 8 phases; it includes the 1.92 us of BIAS in which the oscillator's tail filter settles. Its loss-of-reference figure is the worst of the reference stopped at 8 phases in LOCKED, HELPER and SEARCH at bands 0 and 15. In that run the model's divider stopped every output above its top, so at slow the 24 cases of band 0, whose centre lay above it, could not run and counted as never flagged, while band 15 flagged the loss within 10.1 reference cycles. The jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient, and assumes the crystal's phase noise. The transistor runs count the tank's cycles exactly at every corner. At slow `out` counts 36 cycles short, where the gate fails.
+The rows now read what the chip does at slow. The lock rows count `out` as well as the tank, and at slow the transistor run counts 320 tank cycles, 284 of `out` and 6 `fb` edges in ten reference cycles: the first TSPC stage skips cycles on the output buffer's rounded clock and the gate drops pulses. The `divider_margin` bench and the model fit now carry the real open clock gate on `clk_cmos`, whose clocked NAND pulls the clock's levels about 30 mV toward mid-supply, so the chain divides to 6.91 GHz at typical and 5.12 GHz at slow against 7.00 and 7.06 GHz at band 0 with `vctrl` at VDD. The model fit reads the chain's top as 6.76 GHz at typical and 5.01 GHz at slow, and above it the model's divider skips the share of cycles that the chain skips. At slow no cold start locks, and the model bench stops at its 30 us limit. At typical the 16 cases of the loss-of-reference bench that must first lock on band 0 never do, because the helper loop pulls the oscillator above the divider's top, `fb` runs slow and `vctrl` is held at the top rail until the sequencer fails. At slow none of its 32 LOCKED and HELPER cases locks. `lor_cycles` then reads the bench's never-flagged figure. The reference stopped in SEARCH is flagged within 7.8 to 10.5 reference cycles at typical, 11.8 to 15.7 at slow and 8.4 to 10.4 at fast, and every case at fast within 10.4. These rows stand in `signoff/pending` with the clock path, which is redesigned once the specification is built.
 
-Since that run the divider bench carries the real open clock gate on `clk_cmos`, and the model's divider is fitted on the same chain and skips cycles above its top, as the section on the model describes. The design runs of that change, not a sign-off run, give these figures. `divider_margin_pct` reads -1.25 at typical and -27.50 at slow, where the divider counts to 6.91 and 5.12 GHz against 7.00 and 7.06 GHz at band 0 with `vctrl` at VDD (schematic, runs/divider_margin/typ_gate and slow_gate). At slow the model fit puts the divider's top at 5.01 GHz, passing 0.667 of the input cycles at 5.60 GHz. No cold start locks, so `lock_time_us` reads 30.0, and the reference stopped in SEARCH is flagged within 12.1 to 15.9 cycles, but LOCKED and HELPER are never reached and `lor_cycles` reads 6522.89 (model, runs/model/slow). At typical the fit puts the top at 6.76 GHz, the last dividing probe below a failure at 7.02 GHz, passing 0.5 of the cycles there. `lock_time_us` reads 6.42 and the jitter estimate 0.89 ps, but `lor_cycles` reads 6459.74, because the 16 LOCKED and HELPER cases on band 0, whose centre lies at 6.890 GHz, never lock (model, runs/model/typ). The helper loop pulls the oscillator above the divider's top, `fb` then runs slow, and the loop holds `vctrl` at the top rail until the sequencer fails. With the divider bench's top of 6.91 GHz in the parameter file the same 16 cases still fail (runs/lor_typ_fine, runs/runaway).
+The model's lock time is the worst of cold starts at 8 reference phases and relocks after a dropout in LOCKED with the reference returning at 8 phases. It includes the oscillator's start after the bias turns on (`vco_start_s`, 0.54 us at typical, 0.71 at slow and 0.41 at fast, fitted from the bias enable) and the 1.92 us of BIAS that follow it on `clk100`. The pump is fitted at the held common mode that the detector runs find, 1.18 V at typical and 1.12 V at slow, rather than at 0.65 V, and its gm falls by 7 to 11 %. That takes the bandwidth at slow and 125 C to 2.03 MHz at the top of the lock range, 1.5 % above the row's limit, and the loop equations' answer to a reference step at slow to 20.08 % from the settling run's, against 20 (`doc/failures/model-agreement-at-slow-pump-common-mode.md`). The jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient, and assumes the crystal's phase noise.
 
-The pump is now fitted at the held common mode that the detector's runs find, 1.18 V at typical and 1.12 V at slow, rather than at 0.65 V, and its gm falls by 7 to 11%. The loop equations of the loop-gain bench then give 59.46 and 59.39 degrees with 3.93 and 3.47 MHz at typical, and 59.24 and 57.89 degrees with 2.44 and 2.03 MHz at slow (`runs/gain_typ`, `runs/gain_slow`, `doc/failures/model-pump-fit-common-mode.md`), and the model bench at typical estimates 0.95 ps of jitter. The high end of the lock range at slow thus lies 1% above the 2 MHz limit of the bandwidth rows.
+The settling run stepped the reference after 276 ns at typical, 286 ns at slow and 596 ns at fast, with 0.08, 0.18 and 0.23 ps of spread over the 16 cycles before the step. At fast it starts about 15 ps from its locked phase, because the open-loop fit that places it held values near the limit of the detector, and the slow tail of the loop (the time constant of the filter zero, about 190 ns) then sets the wait.
 
-The settling run stepped the reference after 266 ns at typical, 286 ns at slow and 506 ns at fast, with 0.13, 0.18 and 0.30 ps of spread over the 16 cycles before the step. At fast it starts about 15 ps from its locked phase, because the open-loop fit that places it held values near the limit of the detector, and the slow tail of the loop (the time constant of the filter zero, about 190 ns) then sets the wait.
-
-The whole `.ci/run` of commit e54a782 took 3170 s (53 minutes) on this machine's 8 cores, against the 45 minutes aimed at (`ci_time` in `signoff/pending`) and 84 minutes for commit d422f83: 2524 s of benches, 614 s of planted faults, and the installs and tests. The oscillator, model and loop benches of one sign-off run share their oscillator decks, so each deck runs once at a corner, keyed by its text and the subcircuits it uses. A loop deck whose operating point fails under the transient ramp now finds one on its own under tighter tolerances, and then runs under the default tolerance with every node set to it. Before, the tighter tolerance served the whole run, and the fast corner's settling run took 278,487 points against 103,166 now. The pump, divider and loop-gain benches run their independent decks side by side. The fast corner's loop bench starts about 6 minutes in, reaches its settling run 8 minutes later and ends at 35 minutes, and the loop-gain and divider benches, which come last in sign-off's order, end at 42 minutes. The planted fault on the loop filter reruns the loop-gain bench at its six corner and temperature points, two at a time, which sets the length of the fault runs.
+CI_TIME_PARAGRAPH
 
 ![Oscillator bands](doc/figures/tuning_curves.png)
 
