@@ -10,7 +10,7 @@
 Xfb_b fb_b fb vdd vss sg13g2_inv_1  ; smallest kit inverter, one flop clock on fb
 Xhold hold hold_n fb_b helper_en clear_b vdd vss sg13g2_dfrbp_1  ; kit flop, takes helper_en at the fall of fb
 XRclear helper_en clear_rc vss rhigh w=0.5u l=37u  ; 100 kOhm, with the 74 fF below a clear 5.4 ns (fast) to 7.4 ns (slow) after helper_en
-XCclear clear_rc vss cap_cmim w=7u l=7u  ; smallest MIM
+XCclear clear_rc vss cap_cmim w=7u l=7u  ; 74 fF
 Xclear clear_b clear_rc vdd vss sg13g2_buf_1  ; squares the RC edge for the flop's reset
 Xon on helper_en hold vdd vss sg13g2_or2_1  ; rises with helper_en, falls with the flop
 
