@@ -184,27 +184,27 @@ The logic, the model and the corners were read as built, from the netlists, the 
    * - C1
      - At slow the transistor run counts 320 tank cycles but 284 of ``out`` in ten reference cycles, and ``fb`` rises every 7.5 to 13.6 ns. The lock rows counted the tank alone and read met.
      - serious
-     - ``transistor_count_error`` is the worse of the tank's and ``out``'s errors. The run also counts ``fb`` in a window set half a period off its edges and prints ``transistor_divider_count_error``. At slow these read 36 and 4 (tank 320, ``out`` 284, ``fb`` 6; ``runs/c1/slow``, schematic), so ``lock`` and ``divider_count`` stand in ``signoff/pending`` with the clock path.
+     - ``transistor_count_error`` is the worse of the tank's and ``out``'s errors. The run also counts ``fb`` in a window set half a period off its edges and prints ``transistor_divider_count_error``. At slow these read 36 and 4 (tank 320, ``out`` 284, ``fb`` 6; schematic, ``runs/c1/slow`` and the CI run of f6406df), so ``lock`` and ``divider_count`` stand in ``signoff/pending`` with the clock path.
      - Transistor run of the ``loop`` bench at every corner, the locked rows ``lock_typical`` and ``lock`` and the project row ``divider_count``. The count is tested on waveforms with dropped cycles in ``tests/test_loop_tune.py``.
    * - C2
      - The model fit took the divider's top from a TSPC stage on a 20 ps kit-inverter pulse, 6.7 GHz at slow where the chip's chain gives about 5.1 GHz, and the model's divider stopped above its top where the real one skips cycles.
      - serious
-     - The fit runs the ``divider_margin`` bench's deck (output buffer on a tank-like source, the open clock gate and the divider on ``clk_cmos``) at six frequencies from 4 to 11 GHz, and takes the share of input cycles that reach ``div400`` at the failing probe nearest 6.4 GHz. Above its top the model's divider passes that share of the tank's edges. The fit reads 6.76 GHz at typical and 5.01 GHz at slow (model fit, ``runs/model``). At slow no cold start locks (``lock_time_us`` 30.0) and none of the 32 LOCKED and HELPER cases of the loss-of-reference bench locks (``lor_cycles`` 6523). At typical the 16 LOCKED and HELPER cases on band 0 never lock (``lor_cycles`` 6460), because the helper loop pulls the oscillator above the divider's top (``runs/model/slow``, ``runs/model/typ``). So ``lock_time`` and ``loss_of_reference`` stand in ``signoff/pending`` with the clock path.
+     - The fit runs the ``divider_margin`` bench's deck (output buffer on a tank-like source, the open clock gate and the divider on ``clk_cmos``) at six frequencies from 4 to 11 GHz, and takes the share of input cycles that reach ``div400`` at the failing probe nearest 6.4 GHz. Above its top the model's divider passes that share of the tank's edges. The fit reads 6.76 GHz at typical and 5.01 GHz at slow (model fit, CI run of f6406df). At slow no cold start locks (``lock_time_us`` 30.0) and none of the 32 LOCKED and HELPER cases of the loss-of-reference bench locks (``lor_cycles`` 6523). At typical the 16 LOCKED and HELPER cases on band 0 never lock (``lor_cycles`` 6460), because the helper loop pulls the oscillator above the divider's top (model, CI run of f6406df). So ``lock_time`` and ``loss_of_reference`` stand in ``signoff/pending`` with the clock path.
      - ``model`` bench at every corner; Icarus probe of the skipping divider in ``tests/test_model_run.py``.
    * - C3
      - The ``vco`` and ``divider_margin`` benches hung a MIM of about 41 fF on ``clk_cmos`` for the clock gate.
      - serious
-     - The ``divider_margin`` bench and the fit's divider runs carry the real gate, open as in lock, into the output load. The oscillator decks carry a MIM equal to the open gate's input capacitance, which each bench measures at its corner against two reference MIMs (120.7 fF at typical, 107.8 at slow, 130.1 at fast, ``runs/gate_load``). With the real gate ``divider_margin_pct`` at typical moved from 12.5 to -1.25 %, and at slow from -16.3 to -27.5 % (``runs/divider_margin/typ_gate``, ``slow_gate``). A MIM of the same capacitance in place of the gate still divides to 7.0 GHz: the gate's clocked NAND pulls the clock's levels 30 mV toward mid-supply (``doc/failures/divider-clock-gate-on-clk_cmos.md``). The gate bench's own ``cin_ff`` divided the charge by the supply although its drive swings 0.78 V, and now reads 113.9 fF at typical.
+     - The ``divider_margin`` bench and the fit's divider runs carry the real gate, open as in lock, into the output load. The oscillator decks carry a MIM equal to the open gate's input capacitance, which each bench measures at its corner against two reference MIMs (120.7 fF at typical, 107.8 at slow, 130.1 at fast, CI run of f6406df). With the real gate ``divider_margin_pct`` at typical moved from 12.5 to -1.25 %, and at slow from -16.3 to -27.5 % (schematic, CI run of f6406df; 23.75 % at fast). A MIM of the same capacitance in place of the gate still divides to 7.0 GHz: the gate's clocked NAND pulls the clock's levels 30 mV toward mid-supply (``doc/failures/divider-clock-gate-on-clk_cmos.md``). The gate bench's own ``cin_ff`` divided the charge by the supply although its drive swings 0.78 V, and now reads 113.9 fF at typical.
      - ``divider_margin`` and ``vco`` benches at every corner, which print ``gate_cin_ff``.
    * - C4
      - The oscillator starts 0.4 to 0.7 us after the bias turns on, and the model's ran at once, so lock time read about 0.5 us short.
      - moderate
-     - The fit runs the bias block and the oscillator with its loads from a bias enable through a kit buffer and takes the time to a quarter of the settled amplitude: 0.538 us at typical, 0.712 at slow and 0.410 at fast (``runs/start``, schematic). The model holds the tank still for that time after power, which moved the typical lock time from 6.42 to 6.95 us.
+     - The fit runs the bias block and the oscillator with its loads from a bias enable through a kit buffer and takes the time to a quarter of the settled amplitude: 0.538 us at typical, 0.712 at slow and 0.410 at fast (``runs/start``, schematic). The model holds the tank still for that time after power, which moved the typical lock time from 6.42 to 6.95 us (CI run of f6406df).
      - ``model`` bench at every corner; start measure and probe tests.
    * - C5
      - The fit and the noise budget drove ``ss_pump`` at a 0.65 V common mode.
      - moderate
-     - The detector runs give the held common mode at the held zero, 1.18 V at typical and 1.12 V at slow, and the pump is fitted there: 12.37 against 13.31 uA/V at typical, 10.34 against 11.63 at slow. The loop-gain bench then reads 2.44 and 2.03 MHz at slow and 125 C (``runs/gain_slow``). The whole transistor run holds 1.17 V at slow, so the detector runs' stand-in for the pump's input moves the level by about 50 mV and the gm by under 3 %.
+     - The detector runs give the held common mode at the held zero, 1.18 V at typical and 1.12 V at slow, and the pump is fitted there: 12.37 against 13.31 uA/V at typical, 10.34 against 11.63 at slow. The loop-gain bench then reads 2.44 and 2.03 MHz at slow and 125 C, and the step agreement at slow moves from 13.9 to 20.08 %, past its 20 % (CI run of f6406df, ``doc/failures/model-agreement-at-slow-pump-common-mode.md``). The whole transistor run holds 1.17 V at slow, so the detector runs' stand-in for the pump's input moves the level by about 50 mV and the gm by under 3 %.
      - ``model``, ``loop`` and ``loop_gain`` benches at every corner.
    * - C6
      - The logic bench ran on parameters of the earlier pump (22.5 uA/V, Kpd 27.5 mV/ps).
