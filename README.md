@@ -55,7 +55,7 @@ The model's lock time is the worst of cold starts at 8 reference phases and relo
 
 The settling run stepped the reference after 276 ns at typical, 286 ns at slow and 596 ns at fast, with 0.08, 0.18 and 0.23 ps of spread over the 16 cycles before the step. At fast it starts about 15 ps from its locked phase, because the open-loop fit that places it held values near the limit of the detector, and the slow tail of the loop (the time constant of the filter zero, about 190 ns) then sets the wait.
 
-The whole `.ci/run` of commit f6406df took 4107 s (68 minutes) and 507 minutes of user CPU on this machine's 8 cores, against the 45 minutes aimed at (`ci_time` in `signoff/pending`): 3399 s of benches, 675 s of planted faults, and the installs and tests. That run ended SIGNOFF FAIL on `model_agreement` at slow alone, which was then listed in `signoff/pending`. The model fit now finds the divider chain's top in six runs of the divider bench's deck with the real clock gate and times the oscillator's start from the bias enable, about 16 minutes of CPU more a corner. The oscillator, model and loop benches of one sign-off run still share their oscillator decks. The pump, divider and loop-gain benches run their independent decks side by side, and the planted fault on the loop filter reruns the loop-gain bench at its six corner and temperature points.
+The whole `.ci/run` of commit f6406df took 4107 s (68 minutes) and 507 minutes of user CPU on this machine's 8 cores, against the 45 minutes aimed at (`ci_time` in `signoff/pending`): 3399 s of benches, 675 s of planted faults, and the installs and tests. That run ended SIGNOFF FAIL on `model_agreement` at slow alone, which was then listed in `signoff/pending`. The `.ci/run` of commit b26e84f on a clean clone gave the same figures and ended SIGNOFF OPEN with exit 0, in 4045 s (67 minutes) and 499 minutes of user CPU. The model fit now finds the divider chain's top in six runs of the divider bench's deck with the real clock gate and times the oscillator's start from the bias enable, about 16 minutes of CPU more a corner. The oscillator, model and loop benches of one sign-off run still share their oscillator decks. The pump, divider and loop-gain benches run their independent decks side by side, and the planted fault on the loop filter reruns the loop-gain bench at its six corner and temperature points.
 
 ![Oscillator bands](doc/figures/tuning_curves.png)
 
