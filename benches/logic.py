@@ -9,6 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "sim"))
+import ngspice  # noqa: E402
 import run as model_run  # noqa: E402
 
 PARAMS = ROOT / "model" / "params" / "typical.txt"
@@ -83,6 +85,7 @@ def main():
     print(f"listed_misses = {len(missed)}")
     print(f"failures = {len(unlisted) + len(stale)}")
     print(f"unknown_outputs = {unknown}")
+    ngspice.print_cpu()
     return 0
 
 

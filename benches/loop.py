@@ -685,11 +685,13 @@ def main():
             ngspice.background_priority()
             print(f"loop-gain bench at {setting.corner}, {setting.temperature:g} C", flush=True)
             gain_bench(setting, modules)
+            ngspice.print_cpu()
             return
         if args.model:
             ngspice.background_priority()
             print(f"model bench at {setting.corner}", flush=True)
             model_bench(setting, modules)
+            ngspice.print_cpu()
             return
         print(f"loop bench at {setting.corner}", flush=True)
         band, vctrl, gain, common, amplitude, frequencies = tune(setting)
@@ -730,6 +732,7 @@ def main():
                        np.column_stack((response[0], change, model)),
                        header="time after step (s), settling run change (s), model change (s)")
             print(f"step_error_pct = {error * 100:.2f}", flush=True)
+        ngspice.print_cpu()
     except (ngspice.SimulationError, measure.MeasureError, OSError, KeyError, ValueError, RuntimeError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

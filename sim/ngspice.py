@@ -1,6 +1,7 @@
 """Run ngspice decks in a folder of their own"""
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -19,6 +20,11 @@ FATAL = re.compile(r"(?i)^(error|.*fatal|.*singular matrix|.*timestep too small|
 # starts the fast corner's loop bench only when one of the oscillator benches
 # has finished.
 BACKGROUND_NICE = 10
+
+# Sign-off runs eight benches side by side on eight cores, so each bench
+# process runs at most two ngspice decks at once, whatever its threads ask.
+PARALLEL_RUNS = 2
+_slots = threading.BoundedSemaphore(PARALLEL_RUNS)
 
 
 class SimulationError(RuntimeError):
@@ -47,13 +53,14 @@ def run(deck_text, folder, name="deck", timeout=3600):
     log = os.path.join(folder, name + ".log")
     with open(deck, "w") as handle:
         handle.write(deck_text)
-    print(f"ngspice {deck}", flush=True)
-    try:
-        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{deck}: timed out after {timeout} s") from error
+    with _slots:
+        print(f"ngspice {deck}", flush=True)
+        try:
+            result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder,
+                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                    text=True, timeout=timeout)
+        except subprocess.TimeoutExpired as error:
+            raise SimulationError(f"{deck}: timed out after {timeout} s") from error
     with open(log, "w") as handle:
         handle.write(result.stdout)
     bad = [line for line in result.stdout.splitlines() if FATAL.match(line.strip())]
@@ -61,6 +68,18 @@ def run(deck_text, folder, name="deck", timeout=3600):
         raise SimulationError(f"{deck}: ngspice failed (exit {result.returncode}): "
                               + "; ".join(bad[:5]) + f" (see {log})")
     return result.stdout
+
+
+def cpu_seconds():
+    """User and system CPU of this process and of every finished run it started"""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def print_cpu():
+    """The bench's CPU seconds as a figure, for the sign-off run's CPU table"""
+    print(f"bench_cpu_s = {cpu_seconds():.1f}", flush=True)
 
 
 NODE_VALUE = re.compile(r"^([A-Za-z_][\w.]*) = ([-+0-9.eE]+)$")

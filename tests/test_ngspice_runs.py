@@ -1,0 +1,53 @@
+import os
+import subprocess
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "sim"))
+import ngspice  # noqa: E402
+
+
+def test_a_process_runs_at_most_two_decks_at_once(tmp_path, monkeypatch):
+    running, most = [0], [0]
+    lock = threading.Lock()
+
+    def fake_run(*args, **kwargs):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.05)
+        with lock:
+            running[0] -= 1
+        return subprocess.CompletedProcess(args, 0, stdout="done\n")
+
+    monkeypatch.setattr(ngspice.subprocess, "run", fake_run)
+    with ThreadPoolExecutor(6) as pool:
+        logs = list(pool.map(lambda index: ngspice.run("title\n.end\n", str(tmp_path), f"deck{index}"), range(6)))
+    assert logs == ["done\n"] * 6
+    assert most[0] == ngspice.PARALLEL_RUNS == 2
+
+
+def test_a_failed_deck_gives_back_its_slot(tmp_path, monkeypatch):
+    def failing_run(*args, **kwargs):
+        return subprocess.CompletedProcess(args, 1, stdout="Error: no such model\n")
+
+    monkeypatch.setattr(ngspice.subprocess, "run", failing_run)
+    for index in range(3):
+        try:
+            ngspice.run("title\n.end\n", str(tmp_path), f"deck{index}")
+        except ngspice.SimulationError:
+            pass
+        else:
+            raise AssertionError("a failed deck must raise")
+    assert ngspice._slots.acquire(blocking=False) and ngspice._slots.acquire(blocking=False)
+    ngspice._slots.release()
+    ngspice._slots.release()
+
+
+def test_cpu_figure_is_printed_once(capsys):
+    ngspice.print_cpu()
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("bench_cpu_s = ")
+    assert float(lines[0].split("=")[1]) >= 0
