@@ -21,7 +21,13 @@ F_REF = 200e6
 T_REF = 1.0 / F_REF
 F_TANK = 32 * F_REF
 T_TANK = 1.0 / F_TANK
-STEP = T_TANK / 50
+# The tank decks take T_TANK/25 under trtol=1 and the held decks T_TANK/50. At typical this gave
+# gm_ratio 0.96663 and tracking_charge_fc 0.0244, as a run at T_TANK/100 did (schematic, runs/pump/after3_typ
+# and runs/pump/fine_typ). Held decks at T_TANK/25 lost 1.4% of the zero-input charge at the pulse edges
+# (runs/pump/exp2).
+TANK_STEP = T_TANK / 25
+HELD_STEP = T_TANK / 50
+TOLERANCE = ".option trtol=1"
 XO_AMPLITUDE = 0.4
 TANK_AMPLITUDE = 0.55
 TANK_COMMON_MODE = 0.65
@@ -40,6 +46,13 @@ CYCLES = 7
 HELD_CYCLES = 5
 COUNTED = 3
 EDGE = 30e-12
+PARALLEL = 2
+
+# A timing run ends 0.5 ns after the second cycle's probe, past the reference edge at 0.22 to 0.30 ns
+# into the cycle (runs/pump/after3_*), and the other runs 0.3 ns after the last reference edge they count.
+PROBE_AFTER_EDGE = 0.8e-9
+TIMING_STOP = T_REF + PROBE_AFTER_EDGE + 0.5e-9
+END_AFTER_EDGE = 0.3e-9
 
 
 # measurements
@@ -160,7 +173,16 @@ def copy_netlist(index, vdd, tank_zero=None, enable=True, inputs=None, div_start
     return "\n".join(lines)
 
 
-def deck(setting, copies, stop, name):
+def run_stop(cycles, edge):
+    """End of a run that takes in the reference edge after the given number of cycles"""
+    if not 0 <= edge < T_REF:
+        raise measure.MeasureError(f"reference edge {edge * 1e9:.3f} ns is not within a cycle")
+    if cycles < COUNTED + 1:
+        raise measure.MeasureError(f"{cycles} cycles hold no {COUNTED} counted ones after the first edge")
+    return cycles * T_REF + edge + END_AFTER_EDGE
+
+
+def deck(setting, copies, stop, name, step):
     header, netlist, vdd = setting
     vectors = []
     for index, _ in enumerate(copies):
@@ -168,10 +190,10 @@ def deck(setting, copies, stop, name):
                     f"i(VMETER{index})", f"i(VPUMP{index})", f"v(vctrl{index})"]
     lines = [f"pump tracking bench, {name}", header.rstrip(),
              f".include {corners.STDCELL}"] + [f".include {path}" for path in netlist]
-    lines += ["", OPTIONS, "VDD vdd 0 {vdd}", ""]
+    lines += ["", OPTIONS, TOLERANCE, "VDD vdd 0 {vdd}", ""]
     lines += [copy_netlist(index, vdd, **options) for index, options in enumerate(copies)]
     lines += [".control", "save " + " ".join(vectors),
-              f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
+              f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
               "rusage time tranpoints",
               f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -191,8 +213,8 @@ def run_deck(text, folder, name):
     return ngspice.run_settled(text, folder, name, OPTIONS, FALLBACKS)[0]
 
 
-def simulate(setting, copies, stop, folder, name):
-    """Run each copy in a deck of its own, side by side; return the waveforms of each copy and the CPU seconds.
+def simulate(setting, copies, stop, folder, name, step=TANK_STEP):
+    """Run each copy in a deck of its own, PARALLEL decks at a time; return the waveforms and the CPU seconds.
 
     Decks of two or three copies found no operating point at fast, and with
     the sampler's coupled switch inputs at typical too, where one copy alone
@@ -202,7 +224,7 @@ def simulate(setting, copies, stop, folder, name):
 
     def one(index, options):
         deck_name = f"{name}_{index}"
-        log = run_deck(deck(setting, [options], stop, deck_name), folder, deck_name)
+        log = run_deck(deck(setting, [options], stop, deck_name, step), folder, deck_name)
         data = measure.read_wrdata(os.path.join(folder, deck_name + ".txt"), [f"{v}0" for v in COPY_VECTORS])
         seconds = re.findall(r"Total analysis time \(seconds\) =\s*([0-9.eE+-]+)", log)
         if not seconds:
@@ -211,19 +233,19 @@ def simulate(setting, copies, stop, folder, name):
         wave["time"] = data["time"]
         return wave, float(seconds[-1])
 
-    with ThreadPoolExecutor(len(copies)) as pool:
+    with ThreadPoolExecutor(min(PARALLEL, len(copies))) as pool:
         done = [job.result() for job in [pool.submit(one, index, options) for index, options in enumerate(copies)]]
     return [wave for wave, _ in done], sum(seconds for _, seconds in done)
 
 
 def held_levels(setting, copies, vdd, folder, name):
     """Reference edge within the cycle and each copy's held difference 0.8 ns after it, second cycle"""
-    waves, seconds = simulate(setting, copies, 2.2 * T_REF, folder, name)
+    waves, seconds = simulate(setting, copies, TIMING_STOP, folder, name)
     edges = measure.crossings(waves[0]["time"], waves[0]["ref"], vdd / 2, rising=True)
-    edges = edges[edges + 0.8e-9 < waves[0]["time"][-1]]
+    edges = edges[edges + PROBE_AFTER_EDGE < waves[0]["time"][-1]]
     if edges.size < 1 or edges[-1] < T_REF:
         raise measure.MeasureError(f"{name}: no reference edge in the second cycle")
-    probe = edges[-1] + 0.8e-9
+    probe = edges[-1] + PROBE_AFTER_EDGE
     levels = [float(np.interp(probe, wave["time"], wave["sample_p"] - wave["sample_n"])) for wave in waves]
     return float(edges[-1] % T_REF), levels, seconds
 
@@ -283,7 +305,6 @@ def main():
     os.makedirs(folder, exist_ok=True)
     setting = (header, netlist, vdd)
     vctrl = args.vctrl if args.vctrl is not None else vdd / 2
-    stop = (CYCLES + 0.5) * T_REF
     print(f"corner {corner}, vdd {vdd:.3f} V, vctrl preset {vctrl:.3f} V", flush=True)
 
     try:
@@ -313,7 +334,7 @@ def main():
         tracked = [dict(tank_zero=sampling, enable=False, div_start=div_start, vctrl=vctrl),
                    dict(tank_zero=sampling + OFFSET, div_start=div_start, vctrl=vctrl),
                    dict(tank_zero=sampling - OFFSET, div_start=div_start, vctrl=vctrl)]
-        waves, seconds = simulate(setting, tracked, stop, folder, "tracking")
+        waves, seconds = simulate(setting, tracked, run_stop(CYCLES, edge), folder, "tracking")
         cpu += seconds
         idle, plus, minus = (pump_figures(wave, vdd, reference_edges(wave, vdd)) for wave in waves)
         if "held" not in plus or "held" not in minus:
@@ -332,7 +353,7 @@ def main():
                   (common, common)]
         levels += [(wave["common"] + wave["held"] / 2, wave["common"] - wave["held"] / 2) for wave in (plus, minus)]
         held = [dict(inputs=level, div_start=div_start, vctrl=vctrl) for level in levels]
-        waves, seconds = simulate(setting, held, (HELD_CYCLES + 0.5) * T_REF, folder, "held")
+        waves, seconds = simulate(setting, held, run_stop(HELD_CYCLES, edge), folder, "held", HELD_STEP)
         cpu += seconds
         dc_plus, dc_minus, dc_zero, own_plus, own_minus = (pump_figures(wave, vdd, reference_edges(wave, vdd))
                                                            for wave in waves)

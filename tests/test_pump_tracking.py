@@ -1,5 +1,7 @@
 import os
 import sys
+import threading
+import time
 
 import numpy as np
 import pytest
@@ -138,3 +140,86 @@ def test_failed_operating_point_reruns_under_the_plain_setting(tmp_path, monkeyp
     assert "optran" in calls[1][1]
     assert "optran" not in calls[2][1] and "reltol" not in calls[2][1]
     assert ".nodeset v(sample_p0)=0.61\n" in calls[2][1]
+
+
+# run lengths
+def ref_square(stop, edge, step=5e-12, vdd=1.2):
+    """ref rising edge at edge into each cycle and falling half a cycle later, from a high start"""
+    time = np.arange(int(round(stop / step)) + 1) * step
+    phase = np.mod(time - edge, T_REF)
+    return {"time": time, "ref": np.where((phase < T_REF / 2) | (time < edge), vdd, 0.0)}
+
+
+@pytest.mark.parametrize("edge", [0.22e-9, 0.30e-9])
+def test_run_ends_just_after_the_last_counted_edge(edge):
+    stop = pump_tracking.run_stop(pump_tracking.CYCLES, edge)
+    print("edge", edge, "stop", stop)
+    assert stop == pytest.approx(pump_tracking.CYCLES * T_REF + edge + pump_tracking.END_AFTER_EDGE)
+    edges = pump_tracking.reference_edges(ref_square(stop, edge), 1.2)
+    assert edges[-1] == pytest.approx(pump_tracking.CYCLES * T_REF + edge, abs=5e-12)
+    assert edges.size == pump_tracking.CYCLES
+
+
+def test_run_stop_refuses_an_edge_outside_the_cycle_and_too_few_cycles():
+    with pytest.raises(measure.MeasureError):
+        pump_tracking.run_stop(pump_tracking.CYCLES, -0.1e-9)
+    with pytest.raises(measure.MeasureError):
+        pump_tracking.run_stop(pump_tracking.CYCLES, T_REF)
+    with pytest.raises(measure.MeasureError):
+        pump_tracking.run_stop(pump_tracking.COUNTED, 0.3e-9)
+
+
+def test_timing_run_takes_in_the_probe_of_the_second_cycle():
+    assert pump_tracking.TIMING_STOP > T_REF + 0.35e-9 + pump_tracking.PROBE_AFTER_EDGE
+    assert pump_tracking.TIMING_STOP < 2 * T_REF
+
+
+# decks and their runs
+SETTING = ("* corner\n", ["/kit/cell.spice"], 1.2)
+
+
+def test_deck_carries_its_step_and_tolerance():
+    tank = [dict(tank_zero=0.0, enable=False)]
+    text = pump_tracking.deck(SETTING, tank, 6.3e-9, "timing_0", pump_tracking.TANK_STEP)
+    held = pump_tracking.deck(SETTING, [dict(inputs=(0.9, 0.8))], 25.6e-9, "held_0", pump_tracking.HELD_STEP)
+    assert f"tran {T_TANK / 25:.6g} 6.3e-09 0 {T_TANK / 25:.6g}\n" in text
+    assert f"tran {T_TANK / 50:.6g} 2.56e-08 0 {T_TANK / 50:.6g}\n" in held
+    assert pump_tracking.TOLERANCE + "\n" in text and pump_tracking.TOLERANCE + "\n" in held
+    assert "VTP0" in text and "VTP0" not in held
+
+
+def fake_runs(monkeypatch, seconds="1.5"):
+    """Stand-in for ngspice: each deck writes a short waveform and its analysis time"""
+    active = {"now": 0, "most": 0, "decks": 0}
+    lock = threading.Lock()
+
+    def run_deck(text, folder, name):
+        with lock:
+            active["now"] += 1
+            active["most"] = max(active["most"], active["now"])
+            active["decks"] += 1
+        time.sleep(0.05)
+        rows = np.array([[value for k in range(7) for value in (t, 0.1 * k)] for t in (0.0, 1e-9)])
+        np.savetxt(os.path.join(folder, name + ".txt"), rows)
+        with lock:
+            active["now"] -= 1
+        return "" if seconds is None else f"Total analysis time (seconds) = {seconds}\n"
+    monkeypatch.setattr(pump_tracking, "run_deck", run_deck)
+    return active
+
+
+def test_simulate_runs_two_decks_at_a_time_and_adds_their_time(tmp_path, monkeypatch):
+    active = fake_runs(monkeypatch)
+    copies = [dict(inputs=(0.9, 0.8))] * 5
+    waves, cpu = pump_tracking.simulate(SETTING, copies, 1e-9, str(tmp_path), "held", pump_tracking.HELD_STEP)
+    print("decks", active["decks"], "most at once", active["most"], "cpu", cpu)
+    assert active["decks"] == 5
+    assert active["most"] == pump_tracking.PARALLEL == 2
+    assert cpu == pytest.approx(7.5)
+    assert len(waves) == 5 and np.allclose(waves[4]["vctrl"], 0.6)
+
+
+def test_simulate_refuses_a_log_without_analysis_time(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, seconds=None)
+    with pytest.raises(measure.MeasureError):
+        pump_tracking.simulate(SETTING, [dict(inputs=(0.9, 0.8))], 1e-9, str(tmp_path), "held")
