@@ -389,6 +389,7 @@ def main():
     print(f"pulse_width_ns = {width * 1e9:.4f}")
     print(f"power_uw = {idle['power'] * 1e6:.2f}")
     print(f"cpu_s = {cpu:.1f}")
+    ngspice.print_cpu()
 
 
 if __name__ == "__main__":
