@@ -132,6 +132,13 @@ def bits(band):
 
 
 # oscillator tuning on its own
+# The tuning stays in decks of one band. A band-stepping deck over all 16 bands
+# at mid window runs 191 ns of transient against 68 ns for the bisection's four
+# decks, and the points after it are at other control voltages or one band at
+# mid window.
+TUNE_THREADS = 2
+
+
 def tune(setting):
     """Band and control voltage for 6.4 GHz, gain and tank levels, from the oscillator bench's deck.
 
@@ -146,7 +153,7 @@ def tune(setting):
         if not points:
             return []
         rows = vco_bench.simulate_parallel(setting.header, netlist, points, setting.folder, name,
-                                           threads=len(points))
+                                           threads=min(TUNE_THREADS, len(points)))
         for (band, vctrl), row in zip(points, rows):
             if vctrl == vmid:
                 measured[band] = row

@@ -1,7 +1,5 @@
 """Oscillator band and tuning bench"""
 import argparse
-import fcntl
-import hashlib
 import os
 import re
 import sys
@@ -52,13 +50,20 @@ def signoff_setting():
     return None
 
 
-def oscillator(index, band, vctrl, gate_side, enable="vdd"):
+def oscillator(index, band, vctrl, gate_side, enable="vdd", bit_nodes=None, common=None):
     """One oscillator with its own coil, loads, bias and supply meter; gate_side sizes the clock gate's MIM,
-    and enable is the bias block's en node"""
-    bits = " ".join("vdd" if (band >> bit) & 1 else "0" for bit in range(4))
+    enable is the bias block's en node, bit_nodes, where given, drive the band bits in place of band, and
+    common, where given, is the tank's starting common mode in volts"""
+    level = f"{COMMON_START}*vdd" if common is None else f"{common:.6f}"
+    if bit_nodes is None:
+        bits = " ".join("vdd" if (band >> bit) & 1 else "0" for bit in range(4))
+        title = f"* oscillator {index}, band {band}, vctrl {vctrl:.4f}"
+    else:
+        bits = " ".join(bit_nodes)
+        title = f"* oscillator {index}, bands stepped from band {band}, vctrl {vctrl:.4f}"
     p, n = f"tank_p{index}", f"tank_n{index}"
     return "\n".join([
-        f"* oscillator {index}, band {band}, vctrl {vctrl:.4f}",
+        title,
         f"VSUPPLY{index} vdd vdd{index} 0",
         f"VCTRL{index} vctrl{index} 0 {vctrl:.6f}",
         "* bias block, not presetting, its pump outputs into diodes like the pumps' own",
@@ -83,7 +88,7 @@ def oscillator(index, band, vctrl, gate_side, enable="vdd"):
         f"XTSPC{index} clk{index} 0 cap_cmim w=3.75u l=3.75u",
         f"XGATE{index} clk{index} 0 cap_cmim w={side_text(gate_side)} l={side_text(gate_side)}",
         f"XWCLK{index} clk{index} 0 cparasitic c=10f",
-        f".ic v({p})={{{COMMON_START}*vdd+0.02}} v({n})={{{COMMON_START}*vdd-0.02}}",
+        f".ic v({p})={{{level}+0.02}} v({n})={{{level}-0.02}}",
         "",
     ])
 
@@ -313,91 +318,204 @@ def windowed_frequency(edges, windows, minimum_cycles=6):
     return cycles / span
 
 
+def read_run(folder, name, bits=False):
+    """Tank, supply, reference and, for a band deck, bit vectors of one run"""
+    run = {"tank": measure.read_wrdata(os.path.join(folder, f"{name}_tank.txt"), ["p0", "n0"]),
+           "supply": measure.read_wrdata(os.path.join(folder, f"{name}_supply.txt"), ["i0"]),
+           "reference": measure.read_wrdata(os.path.join(folder, f"{name}_reference.txt"), ["ref"])}
+    if bits:
+        run["bits"] = measure.read_wrdata(os.path.join(folder, f"{name}_bits.txt"), [f"b{bit}" for bit in range(4)])
+    return run
+
+
 def measure_point(folder, name, point, stop):
     """Frequency, tank levels and supply current of one oscillator deck's run"""
     band, vctrl = point
-    start = stop - MEASURE_CYCLES * T_REFERENCE
-    tank = measure.read_wrdata(os.path.join(folder, f"{name}_tank.txt"), ["p0", "n0"])
-    supply = measure.read_wrdata(os.path.join(folder, f"{name}_supply.txt"), ["i0"])
-    reference = measure.read_wrdata(os.path.join(folder, f"{name}_reference.txt"), ["ref"])
+    row = {"band": band, "vctrl": vctrl}
+    row.update(window_figures(read_run(folder, name), stop - MEASURE_CYCLES * T_REFERENCE, stop,
+                              f"{name} (band {band}, vctrl {vctrl:.3f})"))
+    return row
+
+
+# band-stepping deck
+# Each band deck starts its tank at the common mode that a COMMON_RUN run of its
+# first band finds. At slow the fixed start of 0.59 VDD lies about 40 mV above
+# it, and the varactor bias nodes, 60 kOhm with about 0.29 pF, took that step and
+# drifted back for about 100 ns, which moved band 0 at the top of the window by
+# 6 MHz (runs/bands/drift_slow_1p14V_125C, schematic). The growing oscillation
+# still moves those nodes, so the first band is read from 32 ns, about two of
+# their time constants. Every band then read within 0.9 MHz at typical and slow,
+# and 1.2 MHz at fast, of a deck whose first window began at 102 ns
+# (runs/bands/after3_typ against runs/bands/start102_typ, and the same at slow
+# and fast, schematic).
+BAND_START = 32e-9
+COMMON_RUN = 4e-9
+COMMON_SETTLED = 1e-9
+# A step from band 7 to band 8 turns every bank bit over and the largest one on,
+# whose plates its 0.5 um pull-downs take to ground. Against the same deck with
+# band 8 held, the frequency over one reference cycle came within 2.2 MHz 2.5 ns
+# after the step at typical, 4 ns at slow and 1.5 ns at fast. It read 0.05 to
+# 1.7 MHz below it 5 ns after the step and 0 to 1.3 MHz below it 10 ns after
+# (runs/bands/settling/CORNER, schematic). The gap is one reference cycle, so
+# that each window starts on a reference rising edge. The decks step upward
+# through the codes, so that the largest bit switches once.
+BAND_GAP = 5e-9
+BAND_EDGE = 50e-12
+BIT_MARGIN = 0.1
+
+
+def band_schedule(count, gap=None, start=None):
+    """Step times and measured windows (start, stop) of a deck of count bands.
+
+    The first band runs from time zero and is measured over the reference
+    cycle after start. Each later band is stepped in where the previous window
+    ends and measured over the reference cycle that follows gap.
+    """
+    gap = BAND_GAP if gap is None else gap
+    start = BAND_START if start is None else start
+    if count < 1:
+        raise measure.MeasureError("a band deck needs a band")
+    if not gap >= 0:
+        raise measure.MeasureError(f"the settling gap must not be negative, is {gap:g} s")
+    steps, windows = [0.0], [(start, start + T_REFERENCE)]
+    for _ in range(count - 1):
+        step = windows[-1][1]
+        steps.append(step)
+        windows.append((step + gap, step + gap + T_REFERENCE))
+    return steps, windows
+
+
+def bit_nodes(index):
+    return [f"band{bit}_{index}" for bit in range(4)]
+
+
+def band_sources(bands, steps, index=0):
+    """Bench sources of the band bits with BAND_EDGE edges, each into a kit buffer as the logic drives them"""
+    if len(bands) != len(steps) or not bands:
+        raise measure.MeasureError("a band source needs one step time for each band")
+    if any(not 0 <= band <= 15 for band in bands):
+        raise measure.MeasureError(f"bands run from 0 to 15: {bands}")
+    lines = []
+    for bit, node in enumerate(bit_nodes(index)):
+        levels = ["{vdd}" if (band >> bit) & 1 else "0" for band in bands]
+        points = [f"0 {levels[0]}"]
+        for step, before, after in zip(steps[1:], levels, levels[1:]):
+            if after != before:
+                points += [f"{step:.9g} {before}", f"{step + BAND_EDGE:.9g} {after}"]
+        lines += [f"VBAND{bit}_{index} {node}_source 0 pwl({' '.join(points)})",
+                  f"XBAND{bit}_{index} {node} {node}_source vdd 0 sg13g2_buf_1"]
+    return lines
+
+
+def band_deck(header, netlist, bands, vctrl, name, gate_side, common, gap=None):
+    """One oscillator at vctrl stepping through bands in one transient, the clock gate's MIM gate_side square,
+    its tank started at the common mode common"""
+    steps, windows = band_schedule(len(bands), gap)
+    nodes = bit_nodes(0)
+    lines = [f"vco bench, {len(bands)} bands at vctrl {vctrl:.4f} V", header.rstrip()]
+    lines += includes(netlist)
+    lines += [
+        "",
+        "VDD vdd 0 {vdd}",
+        "* 200 MHz reference, inverted by the sampler's kit driver",
+        reference_source(),
+        "",
+        "* band bits through kit buffers, stepped where each window ends",
+    ]
+    lines += band_sources(bands, steps)
+    lines += ["", oscillator(0, bands[0], vctrl, gate_side, bit_nodes=nodes, common=common)]
+    tanks = "v(tank_p0) v(tank_n0)"
+    bits = " ".join(f"v({node})" for node in nodes)
+    lines += [
+        ".option method=trap",
+        ".control",
+        f"save {tanks} i(VSUPPLY0) v(ref0) {bits}",
+        f"tran {STEP:.6g} {windows[-1][1]:.9g} 0 {STEP:.6g}",
+        "rusage time tranpoints",
+        f"wrdata {name}_tank.txt {tanks}",
+        f"wrdata {name}_supply.txt i(VSUPPLY0)",
+        f"wrdata {name}_reference.txt v(ref0)",
+        f"wrdata {name}_bits.txt {bits}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def window_figures(run, start, stop, label):
+    """Frequency over the whole window [start, stop] and over its track and hold spans, tank levels and supply
+    current"""
+    tank, supply, reference = run["tank"], run["supply"], run["reference"]
     time, p, n = tank["time"], tank["p0"], tank["n0"]
+    if time[0] > start or time[-1] < stop - STEP / 2:
+        raise measure.MeasureError(f"{label}: the run covers {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns, "
+                                   f"not its window {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
     level = 0.5 * (np.max(reference["ref"]) + np.min(reference["ref"]))
     windows = state_windows(reference["time"], reference["ref"], level, start, stop)
-    late = time >= start
-    swing = np.max(np.abs(p[late] - n[late]))
+    inside = (time >= start) & (time <= stop)
+    swing = np.max(np.abs(p[inside] - n[inside]))
     if swing < MIN_SWING:
-        raise measure.MeasureError(f"{name} (band {band}, vctrl {vctrl:.3f}) "
-                                   f"did not start: {swing:.3f} V peak differential")
+        raise measure.MeasureError(f"{label} did not start: {swing:.3f} V peak differential")
     edges = measure.crossings(time, p - n, 0.0, rising=True)
+    drawn = (supply["time"] >= start) & (supply["time"] <= stop)
     return {
-        "band": band, "vctrl": vctrl,
-        "frequency": measure.frequency(time, p - n, 0.0, start=start),
+        "frequency": windowed_frequency(edges, [(start, stop)], minimum_cycles=8),
         "frequency_track": windowed_frequency(edges, windows["track"]),
         "frequency_hold": windowed_frequency(edges, windows["hold"]),
-        "amplitude": 0.25 * (np.max(p[late]) - np.min(p[late]) + np.max(n[late]) - np.min(n[late])),
-        "common_mode": float(np.mean(0.5 * (p[late] + n[late]))),
-        "supply_current": float(np.mean(supply["i0"][supply["time"] >= start])),
+        "amplitude": 0.25 * (np.ptp(p[inside]) + np.ptp(n[inside])),
+        "common_mode": float(np.mean(0.5 * (p[inside] + n[inside]))),
+        "supply_current": float(np.mean(supply["i0"][drawn])),
     }
 
 
-def shared_folder():
-    """Folder where the benches of one sign-off run share their oscillator runs, or None outside sign-off"""
-    if "SIGNOFF_DIR" not in os.environ:
-        return None
-    run_root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(os.environ["SIGNOFF_DIR"]))))
-    return os.path.join(run_root, "oscillator_runs")
+def band_code(bits, start, stop, vdd, label):
+    """Band code that the bit nodes hold over [start, stop]; a bit between the levels raises"""
+    inside = (bits["time"] >= start) & (bits["time"] <= stop)
+    if not np.any(inside):
+        raise measure.MeasureError(f"{label}: no bit values inside the window")
+    code = 0
+    for bit in range(4):
+        values = bits[f"b{bit}"][inside]
+        if np.min(values) > (1 - BIT_MARGIN) * vdd:
+            code |= 1 << bit
+        elif np.max(values) >= BIT_MARGIN * vdd:
+            raise measure.MeasureError(f"{label}: band bit {bit} spans {np.min(values):.3f} to "
+                                       f"{np.max(values):.3f} V inside the window")
+    return code
 
 
-# The kit's cells come from its own library, which every deck includes first.
-KIT_CELL_PREFIX = "sg13g2_"
-SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+)(.*?)^\.ends", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+def running_common_mode(run, start, label):
+    """Mean common mode of the tank from start to the end of a run"""
+    time, p, n = run["tank"]["time"], run["tank"]["p0"], run["tank"]["n0"]
+    inside = time >= start
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError(f"{label}: the run ends at {time[-1] * 1e9:.3f} ns, before {start * 1e9:.3f} ns")
+    swing = np.max(np.abs(p[inside] - n[inside]))
+    if swing < MIN_SWING:
+        raise measure.MeasureError(f"{label} did not start: {swing:.3f} V peak differential")
+    return float(np.mean(0.5 * (p[inside] + n[inside])))
 
 
-def subcircuit_text(netlist, names=("vco", "coil") + LOAD_CELLS):
-    """Text of the named subcircuits and of every netlist subcircuit they call, in name order"""
-    found = {}
-    for path in includes_paths(netlist):
-        if path == corners.STDCELL:
-            continue
-        with open(path) as handle:
-            for match in SUBCIRCUIT.finditer(handle.read()):
-                if not match.group(1).lower().startswith(KIT_CELL_PREFIX):
-                    found.setdefault(match.group(1).lower(), match.group(0))
-    wanted, queue = set(), [name.lower() for name in names]
-    while queue:
-        name = queue.pop()
-        if name in wanted or name not in found:
-            continue
-        wanted.add(name)
-        for line in found[name].splitlines():
-            if line[:1].lower() == "x":
-                queue += [token.lower() for token in line.split() if "=" not in token]
-    missing = [name for name in names if name.lower() not in wanted]
-    if missing:
-        raise measure.MeasureError(f"oscillator deck: no subcircuit {', '.join(missing)} in {netlist}")
-    return "\n".join(found[name] for name in sorted(wanted))
+def measure_bands(folder, name, bands, vctrl, gap=None):
+    """Figures of each band of a band deck's run, in the order of bands"""
+    run = read_run(folder, name, bits=True)
+    vdd = float(np.max(run["reference"]["ref"]))
+    _, windows = band_schedule(len(bands), gap)
+    results = []
+    for band, (start, stop) in zip(bands, windows):
+        label = f"{name} (band {band}, vctrl {vctrl:.3f})"
+        found = band_code(run["bits"], start, stop, vdd, label)
+        if found != band:
+            raise measure.MeasureError(f"{label}: the bits hold band {found}")
+        row = {"band": band, "vctrl": vctrl}
+        row.update(window_figures(run, start, stop, label))
+        results.append(row)
+    return results
 
 
-def run_shared(header, netlist, point, stop, shared, gate_side, cells=None):
-    """Run one oscillator deck once for every bench of a sign-off run; return its name, log and whether it was reused.
-
-    cells is subcircuit_text(netlist), which a caller with many points reads once.
-    """
-    os.makedirs(shared, exist_ok=True)
-    text = deck(header, netlist, [point], "oscillator", gate_side, stop)
-    body = "\n".join(line for line in text.splitlines() if not line.startswith(".include"))
-    cells = subcircuit_text(netlist) if cells is None else cells
-    digest = hashlib.sha256((body + cells).encode()).hexdigest()[:20]
-    name = f"oscillator_{digest}"
-    with open(os.path.join(shared, name + ".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        done = os.path.join(shared, name + ".done")
-        if os.path.exists(done):
-            with open(os.path.join(shared, name + ".log")) as handle:
-                return name, handle.read(), True
-        log = ngspice.run(deck(header, netlist, [point], name, gate_side, stop), shared, name)
-        open(done, "w").close()
-    return name, log, False
+def analysis_seconds(log):
+    found = re.findall(r"Total analysis time \(seconds\) =\s*([0-9.eE+-]+)", log)
+    return float(found[-1]) if found else float("nan")
 
 
 def simulate(header, netlist, points, folder, name, stop=None):
@@ -405,35 +523,23 @@ def simulate(header, netlist, points, folder, name, stop=None):
 
     One deck for all of them would run every oscillator at the time steps of
     every other one's buffer edges, which made the 32-point deck many times
-    slower than 32 decks of one. Under sign-off, the oscillator, model and loop
-    benches ask for many of the same decks at a corner, so each deck runs once
-    in a folder they share, keyed by its text and the subcircuits it uses.
+    slower than 32 decks of one.
     """
     stop = stop or T_STOP
     gate_side = gate_load(header, netlist, folder)
     print(f"{name}: {len(points)} oscillators, step {STEP * 1e12:.4g} ps, {stop * 1e9:.3g} ns", flush=True)
-    shared = shared_folder()
-    cells = subcircuit_text(netlist) if shared else None
     results = []
     seconds = 0.0
     for index, point in enumerate(points):
         run_name = f"{name}{index}"
-        if shared:
-            shared_name, log, reused = run_shared(header, netlist, point, stop, shared, gate_side, cells)
-            print(f"{run_name}: {'the shared run' if reused else 'ran as'} {shared_name}", flush=True)
-            run_folder = shared
-        else:
-            log = ngspice.run(deck(header, netlist, [point], run_name, gate_side, stop), folder, run_name)
-            run_folder, shared_name, reused = folder, run_name, False
-        found = re.findall(r"Total analysis time \(seconds\) =\s*([0-9.eE+-]+)", log)
-        if not reused:
-            seconds += float(found[-1]) if found else float("nan")
-        results.append(measure_point(run_folder, shared_name, point, stop))
+        log = ngspice.run(deck(header, netlist, [point], run_name, gate_side, stop), folder, run_name)
+        seconds += analysis_seconds(log)
+        results.append(measure_point(folder, run_name, point, stop))
     print(f"{name}: analysis {seconds:.0f} s", flush=True)
     return results
 
 
-def simulate_parallel(header, netlist, points, folder, name, threads=4, stop=None):
+def simulate_parallel(header, netlist, points, folder, name, threads=2, stop=None):
     """simulate() in up to threads decks side by side; results in the order of points"""
     parts = [points[index::threads] for index in range(threads)]
     with ThreadPoolExecutor(threads) as pool:
@@ -441,6 +547,39 @@ def simulate_parallel(header, netlist, points, folder, name, threads=4, stop=Non
                 for index, part in enumerate(parts) if part]
         results = [job.result() for job in jobs]
     return [results[position % threads][position // threads] for position in range(len(points))]
+
+
+def simulate_bands(header, netlist, sweeps, folder, name, threads=2):
+    """Run one band deck for each (vctrl, bands) of sweeps, up to threads side by side.
+
+    Returns a list of rows for each sweep, in the order of its bands.
+    """
+    if not sweeps or any(not bands for _, bands in sweeps):
+        raise measure.MeasureError(f"{name}: a band deck needs at least one band")
+    gate_side = gate_load(header, netlist, folder)
+
+    def run(index, vctrl, bands):
+        run_name = f"{name}{index}"
+
+        # find the tank's running common mode on the first band
+        start_name = f"{run_name}_common"
+        log = ngspice.run(deck(header, netlist, [(bands[0], vctrl)], start_name, gate_side, COMMON_RUN), folder,
+                          start_name)
+        common = running_common_mode(read_run(folder, start_name), COMMON_SETTLED, start_name)
+        print(f"{start_name}: band {bands[0]} at {vctrl:.3f} V runs at a common mode of {common:.4f} V, "
+              f"analysis {analysis_seconds(log):.1f} s", flush=True)
+
+        # step through the bands from that common mode
+        stop = band_schedule(len(bands))[1][-1][1]
+        print(f"{run_name}: bands {' '.join(str(band) for band in bands)} at {vctrl:.3f} V, "
+              f"step {STEP * 1e12:.4g} ps, {stop * 1e9:.4g} ns", flush=True)
+        log = ngspice.run(band_deck(header, netlist, bands, vctrl, run_name, gate_side, common), folder, run_name)
+        print(f"{run_name}: analysis {analysis_seconds(log):.0f} s", flush=True)
+        return measure_bands(folder, run_name, bands, vctrl)
+
+    with ThreadPoolExecutor(min(threads, len(sweeps))) as pool:
+        jobs = [pool.submit(run, index, vctrl, list(bands)) for index, (vctrl, bands) in enumerate(sweeps)]
+        return [job.result() for job in jobs]
 
 
 def bracket_band(frequency, target=F_NOMINAL):
@@ -470,19 +609,17 @@ def characterize(header, netlist, vdd, folder, ends):
     """Gain at mid window, the 6.4 GHz points, bias figures"""
     middle = vdd / 2
     delta = 0.05
-    points = [(band, middle + offset) for band in (0, 8, 15) for offset in (-delta, delta)]
-    points += [(band, middle) for band in range(16)]
-    results = simulate(header, netlist, points, folder, "characterize")
-    for band in (0, 8, 15):
-        low, high = [row["frequency"] for row in results[:6] if row["band"] == band]
-        print(f"kvco_band{band}_mhz_per_v = {(high - low) / (2 * delta) / 1e6:.1f}")
-    for row in results[6:]:
+    sweeps = [(middle - delta, [0, 8, 15]), (middle + delta, [0, 8, 15]), (middle, list(range(16)))]
+    below, above, results = simulate_bands(header, netlist, sweeps, folder, "characterize")
+    for low, high in zip(below, above):
+        print(f"kvco_band{low['band']}_mhz_per_v = {(high['frequency'] - low['frequency']) / (2 * delta) / 1e6:.1f}")
+    for row in results:
         print(f"band {row['band']:2d} at {middle:.2f} V: {row['frequency'] / 1e9:.4f} GHz, "
               f"amplitude {row['amplitude']:.3f} V, common mode {row['common_mode']:.3f} V, "
               f"supply {row['supply_current'] * 1e3:.3f} mA")
 
     # solve the three-point tuning curve of each band for 6.4 GHz
-    for row in results[6:]:
+    for row in results:
         band = row["band"]
         curve = sorted((point["vctrl"], point["frequency"]) for point in ends if point["band"] == band)
         curve.insert(1, (middle, row["frequency"]))
@@ -520,12 +657,12 @@ def main():
     window = (WINDOW_MARGIN, vdd - WINDOW_MARGIN)
     print(f"corner {corner}, vdd {vdd:.3f} V, window {window[0]:.2f} to {window[1]:.2f} V", flush=True)
 
-    # run both ends of the window for every band
-    points = [(band, vctrl) for vctrl in window for band in bands]
+    # step through the bands at each end of the window
     try:
-        results = simulate_parallel(header, netlist, points, folder, "tuning")
-        low = np.array([row["frequency"] for row in results if row["vctrl"] == window[0]])
-        high = np.array([row["frequency"] for row in results if row["vctrl"] == window[1]])
+        ends = simulate_bands(header, netlist, [(vctrl, sorted(bands)) for vctrl in window], folder, "tuning")
+        low, high = (np.array([row["frequency"] for row in rows]) for rows in ends)
+        bands = [row["band"] for row in ends[0]]
+        results = ends[0] + ends[1]
         write_table(os.path.join(folder, "tuning.csv"), results)
         overlap = measure.band_overlap_pct(low, high) if len(bands) > 1 else float("nan")
         if args.characterize:

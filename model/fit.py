@@ -179,19 +179,27 @@ def control_voltages(vdd):
 
 
 def tuning_table(setting, folder):
-    """Frequency of every band at each table voltage, from the oscillator bench's deck, and the tank's
-    common mode and amplitude at each point"""
+    """Frequency of every band at each table voltage, from one band deck of the oscillator bench at each
+    voltage, and the tank's common mode and amplitude at each point"""
     voltages = control_voltages(setting.vdd)
-    points = [(band, vctrl) for band in range(16) for vctrl in voltages]
-    results = vco_bench.simulate_parallel(setting.header, list(setting.netlist), points, folder, "fit_tuning")
-    levels = {point: (row["common_mode"], row["amplitude"]) for point, row in zip(points, results)}
+    sweeps = [(vctrl, list(range(16))) for vctrl in voltages]
+    results = vco_bench.simulate_bands(setting.header, list(setting.netlist), sweeps, folder, "fit_tuning")
+    levels = {(row["band"], vctrl): (row["common_mode"], row["amplitude"])
+              for (vctrl, _), rows in zip(sweeps, results) for row in rows}
     table = {"vco_v": voltages}
     for band in range(16):
-        table[f"vco_f_{band}"] = [row["frequency"] for row in results[band * len(voltages):(band + 1) * len(voltages)]]
-    for band in range(16):
+        table[f"vco_f_{band}"] = [rows[band]["frequency"] for rows in results]
         if np.any(np.diff(table[f"vco_f_{band}"]) <= 0):
             raise FitError(f"band {band} does not tune upward over the table: {table[f'vco_f_{band}']}")
     return table, levels
+
+
+# The lock table's points stay in decks of one band. A band-stepping deck of n
+# bands runs 31 + 10 n ns of transient against 17 n ns in decks of one band, so
+# it saves time from five bands at one control voltage. The bisection asks for
+# one band at a time, and the points that the table then needs at one control
+# voltage are two to four bands.
+LOCK_THREADS = 2
 
 
 def lock_table(setting, folder):
@@ -208,7 +216,7 @@ def lock_table(setting, folder):
         points = [point for point in points if point not in rows]
         if points:
             results = vco_bench.simulate_parallel(setting.header, list(setting.netlist), points, folder, name,
-                                                  threads=min(MEASURE_WORKERS, len(points)))
+                                                  threads=min(LOCK_THREADS, len(points)))
             rows.update({point: row["frequency"] for point, row in zip(points, results)})
 
     def frequency(band, vctrl):

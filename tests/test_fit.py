@@ -285,7 +285,7 @@ class FakeOscillator:
     """Bands 55 MHz apart, band 0 at 6.9 GHz at mid window, 250 MHz/V, counting its runs"""
 
     def __init__(self, top=6.9e9, step=55e6, gain=250e6):
-        self.top, self.step, self.gain, self.runs = top, step, gain, []
+        self.top, self.step, self.gain, self.runs, self.decks = top, step, gain, [], []
 
     def frequency(self, band, vctrl):
         return self.top - self.step * band + self.gain * (vctrl - 0.6)
@@ -295,7 +295,17 @@ class FakeOscillator:
         return [{"frequency": self.frequency(band, vctrl)} for band, vctrl in points]
 
     def simulate_parallel(self, header, netlist, points, folder, name, threads=4, stop=None):
+        assert threads <= 2
         return self.simulate(header, netlist, points, folder, name)
+
+    def simulate_bands(self, header, netlist, sweeps, folder, name, threads=2):
+        self.decks.append([(vctrl, list(bands)) for vctrl, bands in sweeps])
+        results = []
+        for vctrl, bands in sweeps:
+            self.runs += [(band, vctrl) for band in bands]
+            results.append([{"band": band, "vctrl": vctrl, "frequency": self.frequency(band, vctrl),
+                             "common_mode": 0.7 - 0.01 * band, "amplitude": 0.5 + vctrl / 10} for band in bands])
+        return results
 
 
 class LockSetting:
@@ -321,6 +331,42 @@ def test_lock_table_holds_exactly_the_bands_that_reach_6p4_ghz(monkeypatch):
     ends = fit.phase_loop.lock_range_ends(dict(table, window_low=0.3, window_high=0.9))
     # band 8 is at 6.46 GHz at mid window and band 10 at 6.35 GHz
     assert ends == pytest.approx((0.6 - 60e6 / 250e6, 0.6 + 50e6 / 250e6))
+
+
+# With 35 MHz a band and 75 MHz of tuning each side of mid window, 6.4 GHz lies
+# within reach of the bands whose mid-window frequency is 6.325 to 6.475 GHz.
+@pytest.mark.parametrize("top, bands", [(6.98e9, (15, 15)), (6.7e9, (7, 10)), (6.37e9, (0, 1))])
+def test_lock_table_takes_every_band_that_reaches(monkeypatch, top, bands):
+    print(f"band 0 at {top / 1e9:.2f} GHz, 35 MHz a band")
+    oscillator = FakeOscillator(top=top, step=35e6)
+    table = lock_table_with(monkeypatch, oscillator)
+    found = sorted(int(key[6:]) for key in table if key.startswith("vco_f_"))
+    assert (found[0], found[-1]) == bands and found == list(range(bands[0], bands[1] + 1))
+    for band in found:
+        assert table[f"vco_f_{band}"] == pytest.approx([oscillator.frequency(band, v) for v in (0.3, 0.6, 0.9)])
+    assert len(oscillator.runs) == len(set(oscillator.runs))
+
+
+def test_tuning_table_runs_one_band_deck_at_each_voltage(monkeypatch):
+    print("tuning table of a synthetic oscillator")
+    oscillator = FakeOscillator()
+    monkeypatch.setattr(fit.vco_bench, "simulate_bands", oscillator.simulate_bands)
+    table, levels = fit.tuning_table(LockSetting(), "unused")
+    voltages = fit.control_voltages(LockSetting.vdd)
+    assert oscillator.decks == [[(vctrl, list(range(16))) for vctrl in voltages]]
+    assert table["vco_v"] == voltages
+    for band in (0, 7, 15):
+        assert table[f"vco_f_{band}"] == pytest.approx([oscillator.frequency(band, v) for v in (0.3, 0.6, 0.9)])
+    assert levels[(12, 0.6)] == pytest.approx((0.58, 0.56))
+    assert levels[(3, voltages[2])] == pytest.approx((0.67, 0.59))
+
+
+def test_tuning_table_with_a_band_that_tunes_down_raises(monkeypatch):
+    oscillator = FakeOscillator()
+    oscillator.frequency = lambda band, vctrl: 6.9e9 - 55e6 * band + (-1 if band == 5 else 1) * 250e6 * (vctrl - 0.6)
+    monkeypatch.setattr(fit.vco_bench, "simulate_bands", oscillator.simulate_bands)
+    with pytest.raises(fit.FitError, match="band 5"):
+        fit.tuning_table(LockSetting(), "unused")
 
 
 def test_lock_table_with_a_band_that_tunes_down_raises(monkeypatch):

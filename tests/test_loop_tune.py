@@ -22,6 +22,7 @@ def oscillator(top, step=55e6, gain=250e6):
     runs = []
 
     def simulate_parallel(header, netlist, points, folder, name, threads=4, stop=None):
+        assert threads <= 2
         runs.extend(points)
         return [{"frequency": top - step * band + gain * (vctrl - 0.6), "common_mode": 0.7, "amplitude": 0.5}
                 for band, vctrl in points]

@@ -1,16 +1,0 @@
-* oscillator deck cells without the output buffer
-.subckt vco tank_p tank_n vctrl band0 band1 band2 band3 ibias vdd vss
-XVAR tank_p vctrl varactor_pair
-.ends
-.subckt varactor_pair a b
-C1 a b 1f
-.ends
-.subckt coil tank_p tank_n vss
-L1 tank_p tank_n 1n
-.ends
-.subckt bias en preset ibias_vco ibias_buffer ibias_ss ibias_helper vmid vb_xo vdd vss
-R1 vdd ibias_vco 1k
-.ends
-.subckt sampler ref tank_p tank_n sample_p sample_n vdd vss
-XINV ref gate vdd vss sg13g2_inv_1
-.ends

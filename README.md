@@ -55,7 +55,7 @@ The model's lock time is the worst of cold starts at 8 reference phases and relo
 
 The settling run stepped the reference after 276 ns at typical, 286 ns at slow and 596 ns at fast, with 0.08, 0.18 and 0.23 ps of spread over the 16 cycles before the step. At fast it starts about 15 ps from its locked phase, because the open-loop fit that places it held values near the limit of the detector, and the slow tail of the loop (the time constant of the filter zero, about 190 ns) then sets the wait.
 
-The whole `.ci/run` of commit f6406df took 4107 s (68 minutes) and 507 minutes of user CPU on this machine's 8 cores, against the 45 minutes aimed at (`ci_time` in `signoff/pending`): 3399 s of benches, 675 s of planted faults, and the installs and tests. That run ended SIGNOFF FAIL on `model_agreement` at slow alone, which was then listed in `signoff/pending`. The `.ci/run` of commit b26e84f on a clean clone gave the same figures and ended SIGNOFF OPEN with exit 0, in 4045 s (67 minutes) and 499 minutes of user CPU. The model fit now finds the divider chain's top in six runs of the divider bench's deck with the real clock gate and times the oscillator's start from the bias enable, about 16 minutes of CPU more a corner. The oscillator, model and loop benches of one sign-off run still share their oscillator decks. The pump, divider and loop-gain benches run their independent decks side by side, and the planted fault on the loop filter reruns the loop-gain bench at its six corner and temperature points.
+The whole `.ci/run` of commit f6406df took 4107 s (68 minutes) and 507 minutes of user CPU on this machine's 8 cores, against the 45 minutes aimed at (`ci_time` in `signoff/pending`): 3399 s of benches, 675 s of planted faults, and the installs and tests. That run ended SIGNOFF FAIL on `model_agreement` at slow alone, which was then listed in `signoff/pending`. The `.ci/run` of commit b26e84f on a clean clone gave the same figures and ended SIGNOFF OPEN with exit 0, in 4045 s (67 minutes) and 499 minutes of user CPU. The model fit now finds the divider chain's top in six runs of the divider bench's deck with the real clock gate and times the oscillator's start from the bias enable, about 16 minutes of CPU more a corner. Each bench now runs its own oscillator decks in its own folder, and the oscillator bench and the model fit step through the 16 bands in one transient at each control voltage. The pump, divider and loop-gain benches run their independent decks side by side, and the planted fault on the loop filter reruns the loop-gain bench at its six corner and temperature points.
 
 ![Oscillator bands](doc/figures/tuning_curves.png)
 
@@ -133,7 +133,7 @@ Corners are `typ_1p20V_27C` (tt), `slow_1p14V_125C` (ss, resistors, capacitors a
 
 | Bench | Kind | Prints |
 |---|---|---|
-| `vco` | command, `benches/vco.py` | `f_low_ghz`, `f_high_ghz` over all 16 bands at the ends of the 0.3 V to VDD - 0.3 V window, and `overlap_pct`; each tank carries the real sampler with its dummies and reference, the output buffer's input and the wire loads, with its bias from the bias block; the buffer drives a MIM of the open clock gate's input, measured at the corner in a short run of its own (`gate_cin_ff`) |
+| `vco` | command, `benches/vco.py` | `f_low_ghz`, `f_high_ghz` over all 16 bands at the ends of the 0.3 V to VDD - 0.3 V window, and `overlap_pct`, from one transient at each end that steps the band bits upward through kit buffers and reads each band over one reference cycle 5 ns after its step, the first from 32 ns, with the tank started at the common mode that a 4 ns run finds; each tank carries the real sampler with its dummies and reference, the output buffer's input and the wire loads, with its bias from the bias block; the buffer drives a MIM of the open clock gate's input, measured at the corner in a short run of its own (`gate_cin_ff`) |
 | `gate` | deck, `benches/gate.sp` | `min_pulse_pct` over `out_en` edges at 16 output phases, `gate_reset` with and without `en` at 16 phases, and both `en` edges, with `clk_cmos` from the real output buffer on a tank-like source |
 | `model` | command, `benches/loop.py --model` | the fitted parameters, then `pm_deg` and `bw_mhz` at both ends of the lock range, `lock_time_us`, `lor_cycles`, and `jitter_ps` at typical, where its row is given |
 | `loop_gain` | command, `benches/loop.py --gain`, at -40 C and 125 C at every corner | `pm_deg` and `bw_mhz` at both ends of the lock range, from the loop's gain factors and the table of the bands that reach 6.4 GHz, fitted at that temperature |
