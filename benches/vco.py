@@ -683,6 +683,7 @@ def main():
     print(f"f_high_ghz = {np.max(high) / 1e9:.4f}")
     print(f"overlap_pct = {overlap:.2f}")
     print(f"step_ps = {STEP * 1e12:.4f}")
+    ngspice.print_cpu()
 
 
 if __name__ == "__main__":
