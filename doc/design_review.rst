@@ -170,7 +170,7 @@ Review of the first loop
 Review of the corners
 ---------------------
 
-The logic, the model and the corners were read as built, from the netlists, the benches and the waveforms of a clean-clone sign-off run at every corner. Each finding below was checked against that run's waveforms or the files before it was kept. C10, the oscillator runs that benches shared, and the CI time are handled apart.
+The logic, the model and the corners were read as built, from the netlists, the benches and the waveforms of a clean-clone sign-off run at every corner. Each finding below was checked against that run's waveforms or the files before it was kept. C10, the oscillator runs that benches shared, was handled with the CI time.
 
 .. list-table::
    :header-rows: 1
@@ -226,6 +226,11 @@ The logic, the model and the corners were read as built, from the netlists, the 
      - moderate
      - The helper pump holds its own enable until the next fall of ``fb``, in the middle of the reference cycle. A kit flip-flop clocked by the inverted ``fb`` samples ``helper_en``, the pump's enable is the OR of both, and the flip-flop's reset follows ``helper_en`` through an ``rhigh`` and MIM delay of 5.4 to 7.4 ns, so the pump is off at power-up and when ``fb`` stops. Before the change the hand-over bench moved ``vctrl`` by up to 0.62, 0.97 and 0.60 mV at typical, slow and fast in 50 ps steps, and by 1.26 mV at slow in 10 ps steps (``runs/handover_unretimed``, ``runs/fine/slow``). With it the worst change is 0.030, 0.012 and 0.038 mV (``runs/handover``, schematic). The model's helper pump holds its enable the same way.
      - ``benches/blocks/handover.sp`` at every corner (``handover_vctrl_mv``); its measurement is tested in ``tests/test_handover_bench.py``.
+   * - C10
+     - The ``vco``, ``model``, ``loop`` and ``loop_gain`` benches of one sign-off run kept their oscillator runs in one folder (``benches/vco.py``, keyed by the deck's text and locked with ``fcntl``), so a bench could report figures from runs that another bench had made, and a planted fault did not rerun all that its row stood on.
+     - serious
+     - The shared folder, its lock and its test are removed, and every bench runs its own decks in its own run folder. To keep the CPU that the sharing saved, the oscillator bench and the model fit run one transient at each control voltage that steps the band bits through kit buffers and reads each band over its own reference cycle (``doc/failures/vco-bench-band-deck-start.md``). Each bench process runs at most two ngspice decks at once (``sim/ngspice.py``), so a sign-off run keeps about as many simulations as cores.
+     - ``vco``, ``model``, ``loop`` and ``loop_gain`` benches at every corner; ``grep -rn oscillator_runs`` finds nothing. The band deck's windows are tested in ``tests/test_vco_bench.py`` and the two-run bound in ``tests/test_ngspice_runs.py``.
    * - C11
      - The gate's stop bench read 19.96 % in all three cases at typical from the first pulse after opening, so it did not see the stop.
      - moderate
