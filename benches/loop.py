@@ -653,7 +653,7 @@ def model_bench(setting, modules):
 
 def loop_gain_parameters(setting, modules, band, vctrl, gain):
     """The factors of the loop gain at the fitted band and vctrl, from the model's block runs"""
-    factors = modules["fit"].gain_factors(setting, os.path.join(setting.folder, "model"), band, vctrl)
+    factors = modules["fit"].gain_factors(setting, os.path.join(setting.folder, "model"), band, vctrl, limit=False)
     return modules["loop"].Loop(kpd=factors["kpd_v_per_s"], gm=factors["pump_gm"],
                                 pulse_width=factors["pulse_width_s"], t_ref=T_REF, kvco=gain, r=factors["filter_r"],
                                 c1=factors["filter_c1"], c2=factors["filter_c2"],

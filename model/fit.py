@@ -250,12 +250,14 @@ def lock_table(setting, folder):
 DETECTOR_AND_PUMP = ("kpd_v_per_s", "held_limit_v", "held_common_v", "pump_gm", "pump_offset_a")
 
 
-def gain_factors(setting, folder, band=None, vctrl=None, locate=None):
+def gain_factors(setting, folder, band=None, vctrl=None, locate=None, limit=True):
     """The loop gain's factors: the pulse and the filter beside the detector on band at vctrl and the pump after it.
 
     The pump runs at the held common mode that the detector finds. With
     locate given, the pulser and filter runs start first, and locate() then
-    returns the band and vctrl for the detector.
+    returns the band and vctrl for the detector. Without limit the detector
+    leaves out its two runs at the held peaks, and held_limit_v, which only
+    the model reads, is not returned.
     """
     os.makedirs(folder, exist_ok=True)
     with ThreadPoolExecutor(3) as pool:
@@ -263,8 +265,11 @@ def gain_factors(setting, folder, band=None, vctrl=None, locate=None):
                 ("filter_r", "filter_c1", "filter_c2", "preset_tau_s"): pool.submit(loop_filter, setting, folder)}
         if locate is not None:
             band, vctrl = locate()
-        jobs[DETECTOR_AND_PUMP] = pool.submit(detector_and_pump, setting, folder, band, vctrl)
-        return {name: value for names, job in jobs.items() for name, value in zip(names, job.result())}
+        jobs[DETECTOR_AND_PUMP] = pool.submit(detector_and_pump, setting, folder, band, vctrl, limit)
+        factors = {name: value for names, job in jobs.items() for name, value in zip(names, job.result())}
+    if not limit:
+        del factors["held_limit_v"]
+    return factors
 
 
 def loop_gain(setting, folder):
@@ -280,7 +285,7 @@ def loop_gain(setting, folder):
         print(f"loop gain at {setting.corner}: detector on band {band} at {vctrl:.3f} V", flush=True)
         return band, vctrl
 
-    parameters.update(gain_factors(setting, folder, locate=locate))
+    parameters.update(gain_factors(setting, folder, locate=locate, limit=False))
     print(f"loop gain at {setting.corner}: done, {cpu() - start:.0f} s of CPU", flush=True)
     return parameters
 
@@ -352,7 +357,7 @@ def common_at_zero(leads, commons, zero):
     return float(np.polyval(np.polyfit(leads, commons, 1), zero))
 
 
-def detector(setting, folder, band, vctrl):
+def detector(setting, folder, band, vctrl, limit=True):
     """Slope and limit of the held differential against the reference's lead on the stable crossing.
 
     A first run finds the tank's falling crossings and the driver's delay,
@@ -361,7 +366,8 @@ def detector(setting, folder, band, vctrl):
     a quarter period either side of it, where the held differential peaks.
     If the zero lies outside the offsets, those runs are repeated once
     around it. Each run is a deck of its own, as in the oscillator bench,
-    and the runs of one placement go side by side.
+    and the runs of one placement go side by side. Without limit the two
+    peak runs are left out and the limit is None.
     """
     late = DETECTOR_EDGE + 0.2e-9
     data = detector_run(setting, folder, band, vctrl, late, late + 0.2e-9, "fit_detector_phase")
@@ -381,7 +387,7 @@ def detector(setting, folder, band, vctrl):
     for attempt in range(2):
         # lead = crossing - edge
         wanted = [centre + offset for offset in DETECTOR_OFFSETS]
-        if attempt == 0:
+        if attempt == 0 and limit:
             wanted += [centre + T_OUT / 4, centre - T_OUT / 4]
         def lead_run(index, lead):
             name = f"fit_detector{attempt}_{index}"
@@ -406,20 +412,23 @@ def detector(setting, folder, band, vctrl):
     slope, zero, limit = detector_figures(leads + [row[0] for row in peaks], helds + [row[1] for row in peaks],
                                           near)
     common = common_at_zero(leads, [row[2] for row in found[:near]], zero)
+    limit_text = f"limit {limit * 1e3:.0f} mV" if limit is not None else "no limit run"
     print(f"fit_detector: {slope * 1e-9:.2f} mV/ps, held zero at a lead of {zero * 1e12:.2f} ps, "
-          f"limit {limit * 1e3:.0f} mV, held common mode {common:.4f} V", flush=True)
+          f"{limit_text}, held common mode {common:.4f} V", flush=True)
     return slope, limit, common
 
 
-def detector_and_pump(setting, folder, band, vctrl):
+def detector_and_pump(setting, folder, band, vctrl, limit=True):
     """The detector on band at vctrl, then the pump at the held common mode that the detector found"""
-    slope, limit, common = detector(setting, folder, band, vctrl)
+    slope, limit, common = detector(setting, folder, band, vctrl, limit)
     gm, offset = pump(setting, folder, common)
     return slope, limit, common, gm, offset
 
 
 def detector_figures(leads, helds, count):
     """Slope at the held zero, the lead of that zero, and the larger peak of the points after the first count.
+
+    With no points after the first count the peak is None.
 
     The first count points are fitted with a line, or with a parabola when there
     are three or more, and the slope is taken at the zero, where the loop locks.
@@ -452,7 +461,9 @@ def detector_figures(leads, helds, count):
         slope = gradient(position) / scale
         if abs(zero - centre) > 0.5 * np.ptp(leads[near]) or slope <= 0:
             raise FitError(f"the held zero on the parabola, {zero * 1e12:.1f} ps, lies outside the measured leads")
-    if helds[far].size == 0 or np.max(helds[far]) <= 0 or np.min(helds[far]) >= 0:
+    if helds[far].size == 0:
+        return float(slope), float(zero), None
+    if np.max(helds[far]) <= 0 or np.min(helds[far]) >= 0:
         raise FitError("the quarter-period runs do not give a positive and a negative peak")
     return float(slope), float(zero), float(np.max(np.abs(helds[far])))
 

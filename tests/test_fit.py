@@ -390,7 +390,7 @@ def test_gain_factors_locate_the_detector_while_the_blocks_run(monkeypatch, tmp_
         return run
     monkeypatch.setattr(fit, "pulser", block((6.2e-10, 1.3e-9)))
     monkeypatch.setattr(fit, "loop_filter", block((1e4, 25e-12, 1.7e-12, 3e-9)))
-    monkeypatch.setattr(fit, "detector", lambda setting, folder, band, vctrl: calls.append((band, vctrl))
+    monkeypatch.setattr(fit, "detector", lambda setting, folder, band, vctrl, limit: calls.append((band, vctrl))
                         or (3e10, 0.43, 0.917))
     monkeypatch.setattr(fit, "pump", lambda setting, folder, common: calls.append(common) or (20e-6, 1e-7))
 
@@ -407,11 +407,24 @@ def test_gain_factors_at_a_given_band(monkeypatch, tmp_path):
     calls = []
     for name, values in (("pulser", (6e-10, 1e-9)), ("loop_filter", (1e4, 2e-11, 2e-12, 3e-9))):
         monkeypatch.setattr(fit, name, lambda setting, folder, values=values: values)
-    monkeypatch.setattr(fit, "detector", lambda setting, folder, band, vctrl: calls.append((band, vctrl))
-                        or (3e10, 0.43, 0.95))
+    monkeypatch.setattr(fit, "detector", lambda setting, folder, band, vctrl, limit: calls.append((band, vctrl, limit))
+                        or (3e10, 0.43 if limit else None, 0.95))
     monkeypatch.setattr(fit, "pump", lambda setting, folder, common: calls.append(common) or (2e-5, 0.0))
-    fit.gain_factors(object(), str(tmp_path), 8, 0.576)
-    assert calls == [(8, 0.576), 0.95]
+    factors = fit.gain_factors(object(), str(tmp_path), 8, 0.576)
+    assert calls == [(8, 0.576, True), 0.95] and factors["held_limit_v"] == 0.43
+    calls.clear()
+    factors = fit.gain_factors(object(), str(tmp_path), 8, 0.576, limit=False)
+    assert calls == [(8, 0.576, False), 0.95] and "held_limit_v" not in factors
+    assert factors["kpd_v_per_s"] == 3e10 and factors["held_common_v"] == 0.95
+
+
+def test_detector_figures_without_peak_points_give_no_limit():
+    leads = [-10e-12, 0.0, 10e-12]
+    helds = [-0.2, 0.1, 0.4]
+    with_peaks = fit.detector_figures(leads + [39e-12, -39e-12], helds + [0.43, -0.44], 3)
+    without = fit.detector_figures(leads, helds, 3)
+    assert without[2] is None and with_peaks[2] == pytest.approx(0.44)
+    assert without[:2] == pytest.approx(with_peaks[:2])
 
 
 class PumpSetting:
@@ -579,3 +592,35 @@ def test_start_deck_enables_the_bias_through_a_kit_buffer():
     assert "XENABLE enable enable_source vdd 0 sg13g2_buf_1" in text
     assert " enable 0 bias" in text
     assert f"tran {fit.T_OUT / 20:.6g} {fit.START_ENABLE + fit.START_STOP:.6g} 0 {fit.T_OUT / 20:.6g}" in text
+
+
+def test_detector_without_limit_leaves_out_the_peak_runs(monkeypatch, tmp_path):
+    print("the detector runs its phase run and three leads, and the two peak runs only for the limit")
+    period = 1 / 6.4e9
+    names = []
+
+    def run(setting, folder, band, vctrl, fall, stop, name):
+        names.append(name)
+        time = np.arange(0.0, stop, 1e-12)
+        ref = np.where(time >= fall, 1.2, 0.0)
+        return {"time": time, "p": 0.6 + 0.3 * np.sin(2 * np.pi * time / period),
+                "n": 0.6 - 0.3 * np.sin(2 * np.pi * time / period), "ref": ref, "fall": fall}
+
+    crossing = {}
+
+    def held(data, vdd):
+        if not crossing:
+            falling = fit.waveform.crossings(data["time"], data["p"] - data["n"], 0.0, rising=False)
+            crossing["time"] = falling[np.argmin(np.abs(falling - fit.DETECTOR_EDGE))]
+        lead = crossing["time"] - data["fall"]
+        return data["fall"], lead, 3e10 * (lead + 2e-12) if abs(lead) < 20e-12 else np.sign(lead) * 0.43, 1.1
+
+    monkeypatch.setattr(fit, "detector_run", run)
+    monkeypatch.setattr(fit, "held_against_lead", held)
+    setting = PumpSetting()
+    slope, limit, common = fit.detector(setting, str(tmp_path), 8, 0.6, limit=False)
+    assert names == ["fit_detector_phase", "fit_detector0_0", "fit_detector0_1", "fit_detector0_2"]
+    assert limit is None and slope == pytest.approx(3e10, rel=1e-3) and common == pytest.approx(1.1)
+    names.clear()
+    slope, limit, _ = fit.detector(setting, str(tmp_path), 8, 0.6)
+    assert len(names) == 6 and limit == pytest.approx(0.43) and slope == pytest.approx(3e10, rel=1e-3)
