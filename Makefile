@@ -5,7 +5,8 @@ PYTHON ?= python3
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 CROSSINGS := slow_1p14V_m40C fast_1p14V_125C fast_wcs_1p14V_125C slow_bcs_1p14V_125C
 
-.PHONY: all signoff test bench loop model vco pump-tracking divider-margin kpd logic synth cpu-probe crossings clean
+.PHONY: all signoff test bench loop model vco pump-tracking divider-margin kpd logic synth cpu-probe crossings \
+	vco-settled pump-tracking-fine cpu-table clean
 
 all: test
 
@@ -53,6 +54,17 @@ synth:
 # 20 ns of the whole transistor loop at typical, for its CPU time
 cpu-probe:
 	$(PYTHON) benches/loop.py --corner typ_1p20V_27C --cpu-probe
+
+# references for the shorter sign-off decks, outside sign-off (doc/sweeps.rst)
+vco-settled:
+	$(PYTHON) benches/vco.py --corner $(CORNER) --first-window 102 --folder runs/vco_settled/$(CORNER)
+
+pump-tracking-fine:
+	$(PYTHON) benches/pump_tracking.py --corner $(CORNER) --fine --folder runs/pump_tracking_fine/$(CORNER)
+
+# CPU minutes of each bench run of the last sign-off run
+cpu-table:
+	$(PYTHON) doc/cpu_table.py build/signoff/alsspll
 
 # every block bench at the crossings, once, outside sign-off
 crossings:

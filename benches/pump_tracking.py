@@ -213,13 +213,14 @@ def run_deck(text, folder, name):
     return ngspice.run_settled(text, folder, name, OPTIONS, FALLBACKS)[0]
 
 
-def simulate(setting, copies, stop, folder, name, step=TANK_STEP):
+def simulate(setting, copies, stop, folder, name, step=None):
     """Run each copy in a deck of its own, PARALLEL decks at a time; return the waveforms and the CPU seconds.
 
     Decks of two or three copies found no operating point at fast, and with
     the sampler's coupled switch inputs at typical too, where one copy alone
     converged.
     """
+    step = TANK_STEP if step is None else step
     print(f"{name}: {len(copies)} copies, {stop * 1e9:.1f} ns", flush=True)
 
     def one(index, options):
@@ -288,7 +289,11 @@ def main():
     parser.add_argument("--div800", type=float, default=DIV800_AFTER_EDGE * 1e9,
                         help="div800 rising edge after the reference edge, ns")
     parser.add_argument("--pump", help="trial ss_pump netlist in place of ip/ss_pump.spice")
+    parser.add_argument("--fine", action="store_true", help="every deck at T_TANK/100, the reference for the steps")
     args = parser.parse_args()
+    if args.fine:
+        global TANK_STEP, HELD_STEP
+        TANK_STEP = HELD_STEP = T_TANK / 100
 
     ngspice.background_priority()
     signoff = signoff_setting()

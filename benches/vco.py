@@ -641,7 +641,12 @@ def main():
     parser.add_argument("--characterize", action="store_true",
                         help="also measure the gain at mid window and the bias figures")
     parser.add_argument("--points", help="comma list of band:vctrl points to measure as well, e.g. 7:0.3627")
+    parser.add_argument("--first-window", type=float,
+                        help="start of the first band's window, ns (default 32); 102 gives the settled reference")
     args = parser.parse_args()
+    if args.first_window is not None:
+        global BAND_START
+        BAND_START = args.first_window * 1e-9
 
     signoff = signoff_setting()
     if signoff:
