@@ -23,11 +23,19 @@ OSCILLATOR_STOP = 42e-9
 WARM_TIME = 30e-9
 COUNTED_CYCLES = 64
 RATIOS = {"div400": 16, "fb": 32}
+# The third fb edge that count_outputs judges comes at most 96.5 input cycles
+# after the warm-up, so a run stops 1.5 cycles later.
+SPAN_CYCLES = COUNTED_CYCLES + max(RATIOS.values()) + 2
 STEPS_PER_CYCLE = 50
-# Three probes a round for three rounds split the bracket 64 ways, as six
-# bisection steps would, in half the sequential runs.
+# Three probes a round for three rounds split the bracket 64 ways. The probes
+# of a round run one after the other from the lowest, and its first failure
+# ends the round. A bisection on the same grid is not used, because just above
+# its top the chain can fail at one frequency and divide at a higher one, as at
+# 8.63 and 8.97 GHz at fast (schematic, runs/divider/after_fast and
+# bisection_fast).
 SEARCH_ROUNDS = 3
 SEARCH_PROBES = 3
+PARALLEL_RUNS = 2
 BRACKET = (0.6, 1.4)
 F_NOMINAL = 6.4e9
 CELLS = ("bias", "output_buffer", "clock_gate", "tspc_stage")
@@ -46,10 +54,12 @@ def setting(args):
     return corner, corners.header(corner), netlist, corners.CORNERS[corner][1], folder
 
 
-def divider_deck(header, netlist, frequency, common, amplitude, name):
-    """Tank-like sines through the output buffer into the divider and the clock gate"""
+def divider_deck(header, netlist, frequency, common, amplitude, name, span=SPAN_CYCLES):
+    """Tank-like sines through the output buffer into the divider and the clock gate, span cycles past the warm-up"""
+    if span < SPAN_CYCLES:
+        raise measure.MeasureError(f"a run of {span} cycles past the warm-up ends before the count's last edge")
     period = 1.0 / frequency
-    stop = (warm_cycles(frequency) + COUNTED_CYCLES + 2 * max(RATIOS.values()) + 1) * period
+    stop = (warm_cycles(frequency) + span) * period
     step = period / STEPS_PER_CYCLE
     paths = [corners.STDCELL] + list(netlist) + [DIVIDER]
     holds = ["clk_cmos"] + [f"xdivider.{node}" for node in STAGE_NODES]
@@ -172,12 +182,14 @@ def divides(counts, cycles=COUNTED_CYCLES):
 
 
 def search(works, low, high, rounds, probes=SEARCH_PROBES):
-    """Highest working frequency found by a search of fixed length, probes side by side in each round.
+    """Highest working frequency found by a search of fixed length, probes handed to works a round at a time.
 
-    works(frequencies) returns one pass or fail for each. works(low) is taken as
-    true and works(high) as false. Each round probes evenly inside the bracket
-    and keeps the span from the highest probe below the first failure to that
-    failure; the result is the last such probe, or low when none worked.
+    works(frequencies) returns one pass or fail for each in order, and may stop
+    after a failure, because no probe above the first failure is used.
+    works(low) is taken as true and works(high) as false. Each round probes
+    evenly inside the bracket and keeps the span from the highest probe below
+    the first failure to that failure; the result is the last such probe, or
+    low when none worked.
     """
     if not 0 < low < high:
         raise measure.MeasureError(f"the search needs 0 < low < high, got {low:g} and {high:g}")
@@ -188,7 +200,7 @@ def search(works, low, high, rounds, probes=SEARCH_PROBES):
     for _ in range(int(rounds)):
         points = [low + (high - low) * (index + 1) / (probes + 1) for index in range(int(probes))]
         passed = [bool(result) for result in works(points)]
-        if len(passed) != len(points):
+        if len(passed) > len(points) or (len(passed) < len(points) and all(passed)):
             raise measure.MeasureError(f"{len(passed)} results for {len(points)} probes")
         trials += list(zip(points, passed))
         for point, result in zip(points, passed):
@@ -220,15 +232,29 @@ class Divider:
         self.common, self.amplitude = common, amplitude
         self.runs = 0
         self.seconds = 0.0
+        self.nominal = None
 
     def run(self, frequencies):
-        """Pass or fail and divider power at each frequency, the runs side by side"""
+        """Pass or fail and divider power at each frequency, up to PARALLEL_RUNS runs side by side"""
         names = [f"divider{self.runs + index}" for index in range(len(frequencies))]
         self.runs += len(frequencies)
-        with ThreadPoolExecutor(len(frequencies)) as pool:
+        with ThreadPoolExecutor(min(len(frequencies), PARALLEL_RUNS)) as pool:
             results = list(pool.map(self.run_one, frequencies, names))
         self.seconds += sum(seconds for _, _, seconds in results)
         return [(passed, power) for passed, power, _ in results]
+
+    def works(self, frequencies):
+        """Pass or fail at each frequency in turn up to the first failure, the first run with one at 6.4 GHz beside it"""
+        results = []
+        for frequency in frequencies:
+            extra = [] if self.nominal else [F_NOMINAL]
+            found = self.run([frequency] + extra)
+            if extra:
+                self.nominal = found[1]
+            results.append(found[0][0])
+            if not results[-1]:
+                break
+        return results
 
     def run_one(self, frequency, name):
         text, stop = divider_deck(self.header, self.netlist, frequency, self.common, self.amplitude, name)
@@ -269,18 +295,9 @@ def main():
 
         # search for its top, with the divider's power at 6.4 GHz in the first round
         divider = Divider(header, netlist, vdd, folder, top["common_mode"], top["amplitude"])
-        nominal = []
-
-        def works(frequencies):
-            extra = [] if nominal else [F_NOMINAL]
-            results = divider.run(frequencies + extra)
-            if extra:
-                nominal.append(results.pop())
-            return [passed for passed, _ in results]
-
         low, high = BRACKET[0] * f_oscillator, BRACKET[1] * f_oscillator
-        f_divider, f_failed, trials = search(works, low, high, SEARCH_ROUNDS)
-        passed_nominal, power = nominal[0]
+        f_divider, f_failed, trials = search(divider.works, low, high, SEARCH_ROUNDS)
+        passed_nominal, power = divider.nominal
         if not passed_nominal:
             print("the divider fails at 6.4 GHz", flush=True)
         if not any(passed for _, passed in trials) and not divider.run([low])[0][0]:

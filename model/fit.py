@@ -734,11 +734,17 @@ def divider(setting, folder):
 # The bracket holds the chain's top at every corner, 5.1 GHz at slow and 6.9 GHz
 # at typical with the real gate, 9.7 GHz at fast with the MIM that stood in for it.
 # Three rounds of two probes, spaced evenly in log frequency, split it 27 ways, 3.8%
-# apart.
+# apart. The probes of a round run one after the other, so a round whose first
+# probe fails takes one run.
 CHAIN_BRACKET = (4e9, 11e9)
 CHAIN_ROUNDS = 3
 CHAIN_PROBES = 2
 CHAIN_COLUMNS = ("clk_cmos", "div400", "fb", "current")
+# The share of passed cycles is taken over the whole run, so the fit's runs go
+# 129 cycles past the warm-up, 31 more than the divider bench's. The run at
+# 8.79 GHz at fast passes a share of 0.741, and 0.750 when cut after 98 cycles
+# (schematic, runs/divider/chain_before_fast).
+CHAIN_SPAN_CYCLES = divider_bench.COUNTED_CYCLES + 2 * max(divider_bench.RATIOS.values()) + 1
 
 
 def passed_share(data, vdd, period, warm):
@@ -759,7 +765,8 @@ def passed_share(data, vdd, period, warm):
 
 def chain_run(setting, folder, common, amplitude, frequency, name):
     """The divider bench's deck at frequency: whether the chain divides, and the share of input cycles it passes"""
-    text, _ = divider_bench.divider_deck(setting.header, list(setting.netlist), frequency, common, amplitude, name)
+    text, _ = divider_bench.divider_deck(setting.header, list(setting.netlist), frequency, common, amplitude, name,
+                                         CHAIN_SPAN_CYCLES)
     run(text, folder, name)
     data = waveform.read_wrdata(os.path.join(folder, name + ".txt"), list(CHAIN_COLUMNS))
     period = 1.0 / frequency
@@ -775,21 +782,29 @@ def chain_top(setting, folder, common, amplitude, submit):
     """Highest input the divider divides through the real output buffer with the open clock gate on clk_cmos,
     and the share of input cycles it passes at the failing probe nearest 6.4 GHz.
 
-    submit(function, *arguments) runs one deck in the fit's worker pool, so
-    the probes of a round go side by side. Just above its top the chain may
-    stop for a while and skip cycles a little higher, so the share is taken
-    where the loop runs.
+    submit(function, *arguments) runs one deck in the fit's worker pool.
+    Just above its top the chain may stop for a while and skip cycles a little
+    higher, so the share is taken where the loop runs. The search uses no probe
+    above a round's first failure, so a failure ends the round unless a probe
+    above it lies nearer 6.4 GHz than every failing probe so far.
     """
     shares = {}
     names = iter(range(CHAIN_ROUNDS * CHAIN_PROBES + 2))
 
     def works(logarithms):
         frequencies = [float(np.exp(value)) for value in logarithms]
-        jobs = [submit(chain_run, setting, folder, common, amplitude, frequency, f"fit_chain{next(names)}")
-                for frequency in frequencies]
-        results = [job.result() for job in jobs]
-        shares.update((frequency, share) for frequency, (divides, share) in zip(frequencies, results) if not divides)
-        return [divides for divides, _ in results]
+        results = []
+        for index, frequency in enumerate(frequencies):
+            divides, share = submit(chain_run, setting, folder, common, amplitude, frequency,
+                                    f"fit_chain{next(names)}").result()
+            results.append(divides)
+            if divides:
+                continue
+            shares[frequency] = share
+            nearest = min(abs(failed - F_OUT) for failed in shares)
+            if all(abs(later - F_OUT) >= nearest for later in frequencies[index + 1:]):
+                break
+        return results
 
     low, high = (math.log(value) for value in CHAIN_BRACKET)
     top, failed, trials = divider_bench.search(works, low, high, CHAIN_ROUNDS, CHAIN_PROBES)

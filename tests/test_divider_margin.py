@@ -21,16 +21,16 @@ def square(frequency, time, phase=0.1):
 WARM = 16
 
 
-def divider_waves(div400_ratio=16, fb_ratio=32, drop=None):
+def divider_waves(div400_ratio=16, fb_ratio=32, drop=None, cycles=None, clock_phase=0.1, fb_phase=0.7):
     """Clock and outputs sampled at 40 points a clock cycle; drop removes one clock cycle"""
     period = 1.0 / F_IN
-    cycles = WARM + divider_margin.COUNTED_CYCLES + 2 * fb_ratio + 2
+    cycles = cycles or WARM + divider_margin.COUNTED_CYCLES + 2 * fb_ratio + 2
     time = np.arange(cycles * 40 + 1) * period / 40
-    clock = square(F_IN, time)
+    clock = square(F_IN, time, clock_phase)
     if drop is not None:
         clock[(time >= (drop - 0.2) * period) & (time < (drop + 0.6) * period)] = 0.0
     return {"time": time, "clk_cmos": clock, "div400": square(F_IN / div400_ratio, time, 0.3),
-            "fb": square(F_IN / fb_ratio, time, 0.7)}, period
+            "fb": square(F_IN / fb_ratio, time, fb_phase)}, period
 
 
 # edge counts of the divider path
@@ -93,6 +93,40 @@ def test_output_delay_drift_near_a_clock_edge_still_divides():
     assert divider_margin.divides(divider_margin.count_outputs(data, VDD, period, WARM))
 
 
+def test_the_run_span_holds_every_judged_edge():
+    print("a clean divider cut where the run stops, at 8 clock and 32 fb phases")
+    for clock_phase in np.arange(8) / 8:
+        for fb_phase in np.arange(32) / 32:
+            data, period = divider_waves(cycles=WARM + divider_margin.SPAN_CYCLES, clock_phase=clock_phase,
+                                         fb_phase=fb_phase)
+            counts = divider_margin.count_outputs(data, VDD, period, WARM)
+            assert divider_margin.divides(counts), (clock_phase, fb_phase, counts)
+
+
+def test_a_shorter_run_fails_or_refuses_a_clean_divider():
+    print("a clean divider cut one cycle after the counted clock, and after half the span")
+    data, period = divider_waves(cycles=WARM + divider_margin.COUNTED_CYCLES + 2)
+    counts = divider_margin.count_outputs(data, VDD, period, WARM)
+    assert counts["clk_cmos"] == 64 and len(counts["fb"]) < 2
+    assert not divider_margin.divides(counts)
+    data, period = divider_waves(cycles=WARM + divider_margin.SPAN_CYCLES // 2)
+    with pytest.raises(measure.MeasureError):
+        divider_margin.count_outputs(data, VDD, period, WARM)
+
+
+def test_the_deck_stops_at_the_end_of_the_span():
+    print("the deck's stop at 7 GHz")
+    text, stop = divider_margin.divider_deck("* header\n", [], F_IN, 0.7, 0.5, "span")
+    cycles = divider_margin.warm_cycles(F_IN) + divider_margin.SPAN_CYCLES
+    assert divider_margin.warm_cycles(F_IN) == 210 and divider_margin.SPAN_CYCLES == 98
+    assert stop == pytest.approx(cycles / F_IN)
+    assert f"tran {1 / F_IN / 50:.6g} {stop:.6g} 0" in text
+    _, longer = divider_margin.divider_deck("* header\n", [], F_IN, 0.7, 0.5, "span", 129)
+    assert longer == pytest.approx((210 + 129) / F_IN)
+    with pytest.raises(measure.MeasureError):
+        divider_margin.divider_deck("* header\n", [], F_IN, 0.7, 0.5, "span", divider_margin.SPAN_CYCLES - 1)
+
+
 def test_a_missing_count_is_an_error():
     with pytest.raises(measure.MeasureError):
         divider_margin.divides({"clk_cmos": 64, "div400": [16] * 4})
@@ -137,6 +171,14 @@ def test_search_keeps_the_first_failure_when_passes_are_not_monotonic():
     assert (low, high) == (5e9, 6e9)
 
 
+def test_search_takes_a_round_that_stops_at_its_failure():
+    print("a round that stops after its first failure, at each of three probes")
+    for failure in range(3):
+        low, high, record = divider_margin.search(lambda points: [True] * failure + [False], 4e9, 8e9, 1)
+        assert (low, high) == ([4e9, 5e9, 6e9][failure], [5e9, 6e9, 7e9][failure])
+        assert record == [(5e9 + 1e9 * index, index < failure) for index in range(failure + 1)]
+
+
 def test_search_that_never_works_stays_at_the_bottom():
     low, high, record = divider_margin.search(lambda points: [False] * len(points), 3.5e9, 10.5e9, 2)
     assert low == 3.5e9
@@ -150,6 +192,56 @@ def test_search_refuses_a_swapped_bracket_no_rounds_or_short_answers():
         divider_margin.search(lambda points: [True] * len(points), 3.5e9, 10.5e9, 0)
     with pytest.raises(measure.MeasureError):
         divider_margin.search(lambda points: [True], 3.5e9, 10.5e9, 2)
+    with pytest.raises(measure.MeasureError):
+        divider_margin.search(lambda points: [], 3.5e9, 10.5e9, 2)
+
+
+def test_search_refuses_a_round_that_stops_without_a_failure_or_runs_over():
+    for answer in ([True, True], [True], [True, True, False, False], [False, True, True, True]):
+        with pytest.raises(measure.MeasureError):
+            divider_margin.search(lambda points: answer, 3.5e9, 10.5e9, 2)
+
+
+# probes of a round
+def divider_limited_at(monkeypatch, limit):
+    asked = []
+
+    def run_one(self, frequency, name):
+        asked.append(frequency)
+        return frequency <= limit, frequency * 1e-13, 1.0
+    monkeypatch.setattr(divider_margin.Divider, "run_one", run_one)
+    return divider_margin.Divider("* header\n", [], VDD, "unused", 0.7, 0.5), asked
+
+
+def test_a_round_runs_its_probes_up_to_the_first_failure(monkeypatch):
+    print("a divider that works up to 6.0 GHz, probed at 5.5, 6.5 and 7.5 GHz")
+    divider, asked = divider_limited_at(monkeypatch, 6.0e9)
+    assert divider.works([5.5e9, 6.5e9, 7.5e9]) == [True, False]
+    assert sorted(asked) == [5.5e9, 6.4e9, 6.5e9]
+    assert divider.nominal == (False, pytest.approx(6.4e-4))
+    assert divider.runs == 3 and divider.seconds == 3.0
+    # the next round has no 6.4 GHz run
+    assert divider.works([5.6e9, 5.8e9, 5.9e9]) == [True, True, True]
+    assert divider.runs == 6 and asked.count(6.4e9) == 1
+
+
+def test_a_round_whose_first_probe_fails_takes_one_run_and_the_6p4_ghz_run(monkeypatch):
+    print("a divider that works up to 6.45 GHz, probed at 6.5, 7.5 and 8.5 GHz")
+    divider, asked = divider_limited_at(monkeypatch, 6.45e9)
+    assert divider.works([6.5e9, 7.5e9, 8.5e9]) == [False]
+    assert sorted(asked) == [6.4e9, 6.5e9]
+    assert divider.nominal == (True, pytest.approx(6.4e-4))
+
+
+def test_the_search_on_rounds_that_stop_finds_the_same_limit(monkeypatch):
+    print("the bench's search with rounds that stop at a failure, against rounds of three")
+    for limit, runs in ((5.0e9, 7), (6.8e9, 9), (7.7e9, 9), (9.9e9, 10)):
+        divider, asked = divider_limited_at(monkeypatch, limit)
+        low, high, record = divider_margin.search(divider.works, 3.5e9, 10.5e9, 3)
+        *bracket, nine = divider_margin.search(limit_at(limit, []), 3.5e9, 10.5e9, 3)
+        assert (low, high) == tuple(bracket)
+        assert len(asked) == runs and [point for point, _ in record] == [point for point in asked if point != 6.4e9]
+        assert set(record) <= set(nine)
 
 
 # margin

@@ -226,6 +226,35 @@ def test_chain_share_is_taken_nearest_6p4_ghz(monkeypatch):
     assert share == 0.0
 
 
+def test_the_chain_deck_runs_129_cycles_past_the_warm_up():
+    print("the chain deck's stop at 7 GHz")
+    _, stop = fit.divider_bench.divider_deck("* header\n", [], 7e9, 0.7, 0.5, "chain", fit.CHAIN_SPAN_CYCLES)
+    assert fit.CHAIN_SPAN_CYCLES == 129
+    assert stop == pytest.approx((210 + 129) / 7e9)
+
+
+def test_a_round_ends_at_its_first_failure(monkeypatch):
+    print("a chain with its top at 5.1 GHz: the first probe of two rounds fails")
+    (top, share), asked = chain_top_with(monkeypatch, 5.1e9)
+    grid = {step: 4e9 * (11 / 4) ** (step / 27) for step in (3, 6, 7, 9)}
+    assert asked == pytest.approx([grid[9], grid[3], grid[6], grid[7]])
+    assert top == pytest.approx(grid[6]) and share == 0.5
+
+
+def test_a_failure_below_6p4_ghz_keeps_a_nearer_probe_of_its_round(monkeypatch):
+    print("a bracket of 6.0 to 6.6 GHz whose first probe fails")
+    monkeypatch.setattr(fit, "CHAIN_BRACKET", (6.0e9, 6.6e9))
+    (top, share), asked = chain_top_with(monkeypatch, 6.1e9, share=lambda frequency: frequency / 1e10)
+    first, second = (6.0e9 * 1.1 ** (step / 3) for step in (1, 2))
+    assert asked[:2] == pytest.approx([first, second])
+    assert share == pytest.approx(second / 1e10)
+    # above 6.4 GHz the nearer probe is the first, so its failure ends the round
+    monkeypatch.setattr(fit, "CHAIN_BRACKET", (6.5e9, 7.2e9))
+    (top, share), asked = chain_top_with(monkeypatch, 6.55e9, share=lambda frequency: frequency / 1e10)
+    assert asked[0] == pytest.approx(6.5e9 * (7.2 / 6.5) ** (1 / 3)) and asked[1] < asked[0]
+    assert share == pytest.approx(min(frequency for frequency in asked if frequency > 6.55e9) / 1e10)
+
+
 def test_a_chain_failing_at_the_bottom_of_its_bracket_raises(monkeypatch):
     with pytest.raises(fit.FitError, match="bottom"):
         chain_top_with(monkeypatch, 3.5e9)

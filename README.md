@@ -55,7 +55,7 @@ The model's lock time is the worst of cold starts at 8 reference phases and relo
 
 The settling run stepped the reference after 276 ns at typical, 286 ns at slow and 596 ns at fast, with 0.08, 0.18 and 0.23 ps of spread over the 16 cycles before the step. At fast it starts about 15 ps from its locked phase, because the open-loop fit that places it held values near the limit of the detector, and the slow tail of the loop (the time constant of the filter zero, about 190 ns) then sets the wait.
 
-The whole `.ci/run` of commit f6406df took 4107 s (68 minutes) and 507 minutes of user CPU on this machine's 8 cores, against the 45 minutes aimed at (`ci_time` in `signoff/pending`): 3399 s of benches, 675 s of planted faults, and the installs and tests. That run ended SIGNOFF FAIL on `model_agreement` at slow alone, which was then listed in `signoff/pending`. The `.ci/run` of commit b26e84f on a clean clone gave the same figures and ended SIGNOFF OPEN with exit 0, in 4045 s (67 minutes) and 499 minutes of user CPU. The model fit now finds the divider chain's top in six runs of the divider bench's deck with the real clock gate and times the oscillator's start from the bias enable, about 16 minutes of CPU more a corner. The oscillator, model and loop benches of one sign-off run still share their oscillator decks. The pump, divider and loop-gain benches run their independent decks side by side, and the planted fault on the loop filter reruns the loop-gain bench at its six corner and temperature points.
+The whole `.ci/run` of commit f6406df took 4107 s (68 minutes) and 507 minutes of user CPU on this machine's 8 cores, against the 45 minutes aimed at (`ci_time` in `signoff/pending`): 3399 s of benches, 675 s of planted faults, and the installs and tests. That run ended SIGNOFF FAIL on `model_agreement` at slow alone, which was then listed in `signoff/pending`. The `.ci/run` of commit b26e84f on a clean clone gave the same figures and ended SIGNOFF OPEN with exit 0, in 4045 s (67 minutes) and 499 minutes of user CPU. The model fit now finds the divider chain's top in six runs of the divider bench's deck with the real clock gate and times the oscillator's start from the bias enable, about 16 minutes of CPU more a corner. The oscillator, model and loop benches of one sign-off run still share their oscillator decks. The pump, divider and loop-gain benches run their independent decks side by side, and the planted fault on the loop filter reruns the loop-gain bench at its six corner and temperature points. The divider bench now runs the probes of a round one after the other and ends the round at its first failure, with the 6.4 GHz run beside the first, and ends each run 1.5 input cycles after the last `fb` edge its count can judge. It ran 132079 time points against 165143 at typical and 102816 against 151494 at slow, with the same figures (schematic, `runs/divider/before_typ`, `after_typ`, `before_slow` and `after_slow`). The fit's chain search stops a round the same way. Its runs keep their length, because the share of passed cycles is taken over the whole run, so it saves nothing at typical, where every round's first probe divides, and ran 56406 time points against 89235 at slow, with the same top and share (`runs/divider/chain_before_slow` and `chain_after_slow`).
 
 ![Oscillator bands](doc/figures/tuning_curves.png)
 
@@ -99,7 +99,7 @@ The registers sit behind a mode-0 SPI slave (`sclk` up to 25 MHz). A frame is 16
 
 ## The model
 
-`model/` holds one SystemVerilog module a block with real-valued ports, around the real RTL, with assertions (the two pumps never on together, `vctrl` inside the rails, the band changing only in SEARCH and CHECK or on a manual write, `out_en` only after `locked` unless forced). The oscillator's phase advances analytically between events, and the filter is advanced exactly for the pumps' piecewise-constant currents. Icarus Verilog 13 runs it; a 10 us cold start takes about 2.5 s of CPU. Its parameters come from `model/fit.py`, which measures the blocks at the corner in short runs: the band table at the ends and middle of the control window, the detector's slope on the real oscillator and the held common mode at its zero, the pump's gm at that common mode, the oscillator's start after the bias enable, the pulse, the filter, the helper current, the monitors' thresholds and delays, and the divider's delay. The divider's top frequency is found on the chain the chip has, in the divider bench's deck: tank-like sines through the output buffer, with the open clock gate and the divider on `clk_cmos`, three rounds of two probes from 4 to 11 GHz, spaced evenly in log frequency and 3.8% apart at the end. The same runs give the share of input cycles that reach `div400` at the failing probe nearest 6.4 GHz, where the loop runs. Above its top the model's divider passes that share of the oscillator's edges, by a deterministic credit, so `div800`, `div400`, `fb` and `clk100` run slow and irregular, as they do when the first TSPC stage skips cycles. `model/loop.py` holds the phase-domain equations (margin, bandwidth, the noise transfer of each source and the sampled step response), and `model/noise_budget.py` builds the jitter estimate from `.noise` of each block and the oscillator's impulse sensitivity, found by 32 charge kicks in one transient. The crystal is assumed at -145 dBc/Hz at 10 kHz with a -160 dBc/Hz floor.
+`model/` holds one SystemVerilog module a block with real-valued ports, around the real RTL, with assertions (the two pumps never on together, `vctrl` inside the rails, the band changing only in SEARCH and CHECK or on a manual write, `out_en` only after `locked` unless forced). The oscillator's phase advances analytically between events, and the filter is advanced exactly for the pumps' piecewise-constant currents. Icarus Verilog 13 runs it; a 10 us cold start takes about 2.5 s of CPU. Its parameters come from `model/fit.py`, which measures the blocks at the corner in short runs: the band table at the ends and middle of the control window, the detector's slope on the real oscillator and the held common mode at its zero, the pump's gm at that common mode, the oscillator's start after the bias enable, the pulse, the filter, the helper current, the monitors' thresholds and delays, and the divider's delay. The divider's top frequency is found on the chain the chip has, in the divider bench's deck: tank-like sines through the output buffer, with the open clock gate and the divider on `clk_cmos`, three rounds of two probes from 4 to 11 GHz, spaced evenly in log frequency and 3.8% apart at the end. A round's second probe runs only when its first divides, or when it lies nearer 6.4 GHz than every failing probe so far. The same runs give the share of input cycles that reach `div400` at the failing probe nearest 6.4 GHz, where the loop runs. Above its top the model's divider passes that share of the oscillator's edges, by a deterministic credit, so `div800`, `div400`, `fb` and `clk100` run slow and irregular, as they do when the first TSPC stage skips cycles. `model/loop.py` holds the phase-domain equations (margin, bandwidth, the noise transfer of each source and the sampled step response), and `model/noise_budget.py` builds the jitter estimate from `.noise` of each block and the oscillator's impulse sensitivity, found by 32 charge kicks in one transient. The crystal is assumed at -145 dBc/Hz at 10 kHz with a -160 dBc/Hz floor.
 
 ## Getting started
 
