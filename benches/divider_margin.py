@@ -312,6 +312,7 @@ def main():
     print(f"f_div_fail_ghz = {f_failed / 1e9:.4f}")
     print(f"divider_power_mw = {power * 1e3:.3f}")
     print(f"divider_margin_pct = {margin:.2f}")
+    ngspice.print_cpu()
 
 
 if __name__ == "__main__":
