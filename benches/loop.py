@@ -77,6 +77,8 @@ def simulate(deck, folder, name):
     return log
 
 
+MODEL_PARALLEL_RUNS = 4
+
 # the switches open early in the reference edge, about 15 ps before its midpoint
 SAMPLING_LEAD = -15e-12
 CELLS = ["bias", "ref_buffer", "sampler", "pulser", "ss_pump", "loop_filter", "vco", "coil",
@@ -695,7 +697,10 @@ def main():
             ngspice.print_cpu()
             return
         if args.model:
-            ngspice.background_priority()
+            # The model fit holds the most independent runs and, with its long band
+            # decks and chain search, sets the length of a sign-off run, so it runs
+            # at normal priority and four decks at a time.
+            ngspice.set_parallel_runs(MODEL_PARALLEL_RUNS)
             print(f"model bench at {setting.corner}", flush=True)
             model_bench(setting, modules)
             ngspice.print_cpu()

@@ -230,7 +230,7 @@ The logic, the model and the corners were read as built, from the netlists, the 
      - The ``vco``, ``model``, ``loop`` and ``loop_gain`` benches of one sign-off run kept their oscillator runs in one folder (``benches/vco.py``, keyed by the deck's text and locked with ``fcntl``), so a bench could report figures from runs that another bench had made, and a planted fault did not rerun all that its row stood on.
      - serious
      - The shared folder, its lock and its test are removed, and every bench runs its own decks in its own run folder. To keep the CPU that the sharing saved, the oscillator bench and the model fit run one transient at each control voltage that steps the band bits through kit buffers and reads each band over its own reference cycle (``doc/failures/vco-bench-band-deck-start.md``). Each bench process runs at most two ngspice decks at once (``sim/ngspice.py``), so a sign-off run keeps about as many simulations as cores.
-     - ``vco``, ``model``, ``loop`` and ``loop_gain`` benches at every corner; a search of the project for the shared folder's name finds nothing. The band deck's windows are tested in ``tests/test_vco_bench.py`` and the two-run bound in ``tests/test_ngspice_runs.py``.
+     - ``vco``, ``model``, ``loop`` and ``loop_gain`` benches at every corner (CI run of 57df192, where the ``model`` bench ran past its time-out; see the README); a search of the project for the shared folder's name finds nothing. The band deck's windows are tested in ``tests/test_vco_bench.py`` and the two-run bound in ``tests/test_ngspice_runs.py``.
    * - C11
      - The gate's stop bench read 19.96 % in all three cases at typical from the first pulse after opening, so it did not see the stop.
      - moderate

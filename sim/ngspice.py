@@ -27,6 +27,14 @@ PARALLEL_RUNS = 2
 _slots = threading.BoundedSemaphore(PARALLEL_RUNS)
 
 
+def set_parallel_runs(count):
+    """Let this process run count decks at once; call it before any run starts"""
+    global _slots
+    if int(count) != count or count < 1:
+        raise ValueError(f"a process runs one deck or more at once, not {count}")
+    _slots = threading.BoundedSemaphore(int(count))
+
+
 class SimulationError(RuntimeError):
     pass
 

@@ -29,6 +29,33 @@ def test_a_process_runs_at_most_two_decks_at_once(tmp_path, monkeypatch):
     assert most[0] == ngspice.PARALLEL_RUNS == 2
 
 
+def test_a_process_may_allow_more_runs(tmp_path, monkeypatch):
+    running, most = [0], [0]
+    lock = threading.Lock()
+
+    def fake_run(*args, **kwargs):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.05)
+        with lock:
+            running[0] -= 1
+        return subprocess.CompletedProcess(args, 0, stdout="done\n")
+
+    monkeypatch.setattr(ngspice.subprocess, "run", fake_run)
+    monkeypatch.setattr(ngspice, "_slots", ngspice._slots)
+    ngspice.set_parallel_runs(4)
+    with ThreadPoolExecutor(8) as pool:
+        list(pool.map(lambda index: ngspice.run("title\n.end\n", str(tmp_path), f"deck{index}"), range(8)))
+    assert most[0] == 4
+    for count in (0, 1.5, -2):
+        try:
+            ngspice.set_parallel_runs(count)
+        except ValueError:
+            continue
+        raise AssertionError(f"{count} runs at once must be refused")
+
+
 def test_a_failed_deck_gives_back_its_slot(tmp_path, monkeypatch):
     def failing_run(*args, **kwargs):
         return subprocess.CompletedProcess(args, 1, stdout="Error: no such model\n")

@@ -20,13 +20,13 @@ Every analog block is a hand-written SPICE subcircuit of kit devices in `ip/`. T
 
 ## Results
 
-The specification's rows and the project's own, from the `signoff run` in the `.ci/run` of commit f6406df on a clean clone with an empty HOME (run folders `build/signoff/alsspll/spec/BENCH/CORNER`). Every figure comes from the schematic, from the loop bench's settling run (transistors with a behavioural oscillator and dividers), or from the real-number model and the loop equations fitted at the corner, as the source column says. No block is drawn yet.
+The specification's rows and the project's own, from the `signoff run` in the `.ci/run` of commit 57df192 on a clean clone with an empty HOME (run folders `build/signoff/alsspll/spec/BENCH/CORNER`). In that run the `model` bench ran past its time-out at every corner, so the rows it prints (`phase_margin`, `bandwidth`, `lock_time`, `loss_of_reference`, `jitter`) are those of the `.ci/run` of commit f6406df, whose model fit was the same but for the oscillator table, which it read from single-band decks. Every figure comes from the schematic, from the loop bench's settling run (transistors with a behavioural oscillator and dividers), or from the real-number model and the loop equations fitted at the corner, as the source column says. No block is drawn yet.
 
 | Row | Limit | typical | slow | fast | Source, bench | State |
 |---|---|---|---|---|---|---|
-| band_low, GHz | at most 6.304 | 5.982 | 5.955 | 5.969 | schematic, `vco` | met |
-| band_high, GHz | at least 6.496 | 6.964 | 7.026 | 6.862 | schematic, `vco` | met |
-| band_overlap, % | at least 30 | 116.6 | 89.4 | 143.5 | schematic, `vco` | met |
+| band_low, GHz | at most 6.304 | 5.983 | 5.950 | 5.975 | schematic, `vco` | met |
+| band_high, GHz | at least 6.496 | 6.963 | 7.019 | 6.868 | schematic, `vco` | met |
+| band_overlap, % | at least 30 | 113.0 | 89.4 | 140.9 | schematic, `vco` | met |
 | gate_pulse, % | at least 40 | 43.1 | 3.6 | 48.6 | schematic, `gate` | pending at slow |
 | lock_typical, lock, output cycles against 320 | 0 | 0 | 36 | 0 | schematic, `loop` transistor run | pending at slow |
 | divider_count, `fb` edges against 10 | 0 | 0 | 4 | 0 | schematic, `loop` transistor run | pending at slow |
@@ -34,11 +34,11 @@ The specification's rows and the project's own, from the `signoff run` in the `.
 | power, mW | at most 36, typical | 21.3 | 17.5 | 24.7 | schematic, `loop` transistor run | met |
 | settling, ps | at most 1 | 0.127 | 0.221 | 0.130 | settling run, `loop` | met |
 | model_agreement, % | at most 20 | 8.67 | 20.08 | 8.11 | loop equations against the settling run, `loop` | pending at slow |
-| phase_margin, deg | at least 50 | 59.5, 59.4 | 59.2, 57.9 | 59.2, 59.3 | loop equations, both ends of the lock range, `model` | met |
-| bandwidth, MHz | 2 to 6 | 3.93, 3.47 | 2.44, 2.03 | 4.45, 4.55 | loop equations, both ends of the lock range, `model` | met |
-| lock_time, us | at most 10 | 6.95 | 30.0 | 7.06 | model, `model` | pending at slow |
-| loss_of_reference, cycles | at most 16 | 6460 | 6523 | 10.4 | model, `model` | pending at typical and slow |
-| jitter, ps | at most 1.5, typical | 0.95 | | | estimate from `.noise` and the impulse sensitivity, `model` | met |
+| phase_margin, deg | at least 50 | 59.5, 59.4 | 59.2, 57.9 | 59.2, 59.3 | loop equations, both ends of the lock range, `model`, CI run of f6406df | met |
+| bandwidth, MHz | 2 to 6 | 3.93, 3.47 | 2.44, 2.03 | 4.45, 4.55 | loop equations, both ends of the lock range, `model`, CI run of f6406df | met |
+| lock_time, us | at most 10 | 6.95 | 30.0 | 7.06 | model, `model`, CI run of f6406df | pending at slow |
+| loss_of_reference, cycles | at most 16 | 6460 | 6523 | 10.4 | model, `model`, CI run of f6406df | pending at typical and slow |
+| jitter, ps | at most 1.5, typical | 0.95 | | | estimate from `.noise` and the impulse sensitivity, `model`, CI run of f6406df | met |
 | pm_temperature, deg, at -40 C / 125 C | at least 50 | 59.2 / 58.5 | 59.5 / 57.9 | 59.2 / 57.7 | loop equations with the gain factors fitted at the temperature, worst end, `loop_gain` | met |
 | bw_temperature, MHz, at -40 C / 125 C | 2 to 6 | 3.98 to 4.45 / 2.74 to 2.93 | 2.68 to 3.53 / 2.03 to 2.44 | 4.45 to 4.55 / 3.17 to 3.21 | the same, both ends, `loop_gain` | met |
 | pump_tracking_charge, fC | at most 0.5 | 0.024 | 0.002 | 0.006 | schematic, `pump_tracking` | met |
@@ -53,9 +53,30 @@ The rows now read what the chip does at slow. The lock rows count `out` as well 
 
 The model's lock time is the worst of cold starts at 8 reference phases and relocks after a dropout in LOCKED with the reference returning at 8 phases. It includes the oscillator's start after the bias turns on (`vco_start_s`, 0.54 us at typical, 0.71 at slow and 0.41 at fast, fitted from the bias enable) and the 1.92 us of BIAS that follow it on `clk100`. The pump is fitted at the held common mode that the detector runs find, 1.18 V at typical and 1.12 V at slow, rather than at 0.65 V, and its gm falls by 7 to 11 %. That takes the bandwidth at slow and 125 C to 2.03 MHz at the top of the lock range, 1.5 % above the row's limit, and the loop equations' answer to a reference step at slow to 20.08 % from the settling run's, against 20 (`doc/failures/model-agreement-at-slow-pump-common-mode.md`). The jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient, and assumes the crystal's phase noise.
 
-The settling run stepped the reference after 276 ns at typical, 286 ns at slow and 596 ns at fast, with 0.08, 0.18 and 0.23 ps of spread over the 16 cycles before the step. At fast it starts about 15 ps from its locked phase, because the open-loop fit that places it held values near the limit of the detector, and the slow tail of the loop (the time constant of the filter zero, about 190 ns) then sets the wait.
+The settling run stepped the reference after 276 ns at typical, 286 ns at slow and 596 ns at fast, with 0.08, 0.18 and 0.23 ps of spread over the 16 cycles before the step. At fast it starts about 15 ps from its locked phase, because the open-loop fit that places it held values near the limit of the detector, and the slow tail of the loop (the time constant of the filter zero, about 190 ns) then sets the wait. Most of that wait comes from the sampler's hold capacitors, which the run's operating point leaves at about 0.46 V against 1.13 V in lock, so the sampler's bias node is pulled down 25 mV at the first track and recovers over about 0.1 us. A warm start from short runs stepped at the first check at every corner but raised the settling error to 0.144, 0.250 and 0.131 ps, so it was not taken (`doc/failures/loop-settling-cold-sampler-holds.md`).
 
-The whole `.ci/run` of commit f6406df took 4107 s (68 minutes) and 507 minutes of user CPU on this machine's 8 cores, against the 45 minutes aimed at (`ci_time` in `signoff/pending`): 3399 s of benches, 675 s of planted faults, and the installs and tests. That run ended SIGNOFF FAIL on `model_agreement` at slow alone, which was then listed in `signoff/pending`. The `.ci/run` of commit b26e84f on a clean clone gave the same figures and ended SIGNOFF OPEN with exit 0, in 4045 s (67 minutes) and 499 minutes of user CPU. The model fit now finds the divider chain's top in six runs of the divider bench's deck with the real clock gate and times the oscillator's start from the bias enable, about 16 minutes of CPU more a corner. Each bench now runs its own oscillator decks in its own folder, and the oscillator bench and the model fit step through the 16 bands in one transient at each control voltage. The divider bench now runs the probes of a round one after the other and ends the round at its first failure, with the 6.4 GHz run beside the first, and ends each run 1.5 input cycles after the last `fb` edge its count can judge. It ran 132079 time points against 165143 at typical and 102816 against 151494 at slow, with the same figures (schematic, `runs/divider/before_typ`, `after_typ`, `before_slow` and `after_slow`). The fit's chain search stops a round the same way. Its runs keep their length, because the share of passed cycles is taken over the whole run, so it saves nothing at typical, where every round's first probe divides, and ran 56406 time points against 89235 at slow, with the same top and share (`runs/divider/chain_before_slow` and `chain_after_slow`). The pump, divider and loop-gain benches run their independent decks side by side, and the planted fault on the loop filter reruns the loop-gain bench at its six corner and temperature points.
+Each bench runs its own decks in its own run folder, and no bench reads a file that another wrote. The oscillator bench and the model fit step the 16 bands through one transient at each control voltage, the pump tracking bench runs its tank decks at T_TANK/25 and ends each run after its last counted edge, the divider bench and the fit's chain search end a round at its first failure, and the loop-gain and loop benches fit the detector without the two runs at the held peaks, which only the model's limit needs. Each bench process runs at most two ngspice decks at once, and the `model` bench four.
+
+The `.ci/run` of commit 57df192 on a clean clone with an empty HOME took 5148 s (86 minutes) and 556 minutes of user CPU on this machine's 8 cores, against 45 minutes and 5 hours (`ci_time` in `signoff/pending`), and ended SIGNOFF FAIL, so `.ci/run` exited with 2. The `model` bench, at low priority and two decks at a time, ran past its 60-minute time-out at every corner while the fit's oscillator table and chain search were still running, so the rows that it prints gave no value in that run. The load average had a median of 11.7 and a peak of 16, and a bench's CPU in the run came out 1.4 to 1.7 times the same bench's CPU alone on the machine (the oscillator bench 494 against 339 s, the pump bench 462 against 279 s, the loop bench 3715 against 2652 s at typical). The commit after it runs the `model` bench at normal priority with four decks at a time and gives it 90 minutes, and the pump and divider benches 45. No whole `.ci/run` of it was made.
+
+CPU minutes of each bench run in the `.ci/run` of commit 57df192, read from the `bench_cpu_s` that each command bench prints (for the `gate` deck, the sum of ngspice's analysis times):
+
+| Runs | Bench | typical | slow | fast | Total |
+|---|---|---|---|---|---|
+| benches | divider_margin | 19.4 | 15.2 | 18.7 | 53.3 |
+| benches | gate | 5.9 | 5.5 | 5.8 | 17.2 |
+| benches | logic | 4.1 |  |  | 4.1 |
+| benches | loop | 61.9 | 55.4 | 75.2 | 192.5 |
+| benches | loop_gain | 7.5 / 7.5 | 9.0 / 7.7 | 8.0 / 7.0 | 46.8 |
+| benches | model | time-out | time-out | time-out | 0.0 |
+| benches | pump_tracking | 7.7 | 9.3 | 7.9 | 24.9 |
+| benches | vco | 8.2 | 8.2 | 8.0 | 24.5 |
+| fault filter_resistor_short | loop_gain | 7.9 / 7.5 | 7.9 / 7.2 | 6.3 / 5.3 | 42.0 |
+| fault logic_gate_reset_early | logic | 4.6 |  |  | 4.6 |
+| fault pump_steering_swapped | pump_tracking | 8.1 | 8.4 | 7.1 | 23.6 |
+| all that printed a figure | | | | | 433.5 |
+
+The model bench's time-outs leave out about 120 of the 556 minutes. The faults took 1026 s after the 4079 s of the benches.
 
 ![Oscillator bands](doc/figures/tuning_curves.png)
 
@@ -126,6 +147,8 @@ While designing, these run one thing at one corner outside sign-off:
 | `make synth` | Yosys synthesis of the logic, which must infer no latch |
 | `make cpu-probe` | 20 ns of the whole transistor loop at typical, for its CPU time |
 | `make crossings` | every block bench at the crossings of the specification's ranges |
+| `make vco-settled CORNER=...`, `make pump-tracking-fine CORNER=...` | the longer decks that the sign-off decks were set against, with their results in `doc/sweeps.rst` |
+| `make cpu-table` | the CPU minutes of each bench run of the last sign-off run, from `doc/cpu_table.py` |
 
 Corners are `typ_1p20V_27C` (tt), `slow_1p14V_125C` (ss, resistors, capacitors and bipolars wcs) and `fast_1p26V_m40C` (ff, bcs). The crossings are listed in `sim/corners.py`, and their results are in `doc/crossings.rst`.
 
@@ -136,11 +159,13 @@ Corners are `typ_1p20V_27C` (tt), `slow_1p14V_125C` (ss, resistors, capacitors a
 | `vco` | command, `benches/vco.py` | `f_low_ghz`, `f_high_ghz` over all 16 bands at the ends of the 0.3 V to VDD - 0.3 V window, and `overlap_pct`, from one transient at each end that steps the band bits upward through kit buffers and reads each band over one reference cycle 5 ns after its step, the first from 32 ns, with the tank started at the common mode that a 4 ns run finds; each tank carries the real sampler with its dummies and reference, the output buffer's input and the wire loads, with its bias from the bias block; the buffer drives a MIM of the open clock gate's input, measured at the corner in a short run of its own (`gate_cin_ff`) |
 | `gate` | deck, `benches/gate.sp` | `min_pulse_pct` over `out_en` edges at 16 output phases, `gate_reset` with and without `en` at 16 phases, and both `en` edges, with `clk_cmos` from the real output buffer on a tank-like source |
 | `model` | command, `benches/loop.py --model` | the fitted parameters, then `pm_deg` and `bw_mhz` at both ends of the lock range, `lock_time_us`, `lor_cycles`, and `jitter_ps` at typical, where its row is given |
-| `loop_gain` | command, `benches/loop.py --gain`, at -40 C and 125 C at every corner | `pm_deg` and `bw_mhz` at both ends of the lock range, from the loop's gain factors and the table of the bands that reach 6.4 GHz, fitted at that temperature |
+| `loop_gain` | command, `benches/loop.py --gain`, at -40 C and 125 C at every corner | `pm_deg` and `bw_mhz` at both ends of the lock range, from the loop's gain factors and the table of the bands that reach 6.4 GHz, fitted at that temperature; its detector fit leaves out the two runs at the held peaks, whose limit only the model reads |
 | `loop` | command, `benches/loop.py` | the transistor run and the settling run below, and `step_error_pct` |
-| `pump_tracking` | command, `benches/pump_tracking.py` | `tracking_charge_fc` with the pulses off and `gm_ratio` with the tank 5 ps either side, on the real sampler, reference buffer, pulser and filter |
+| `pump_tracking` | command, `benches/pump_tracking.py` | `tracking_charge_fc` with the pulses off and `gm_ratio` with the tank 5 ps either side, on the real sampler, reference buffer, pulser and filter; the tank decks run at T_TANK/25 and the held decks at T_TANK/50, against T_TANK/100 in `make pump-tracking-fine` (`doc/sweeps.rst`) |
 | `divider_margin` | command, `benches/divider_margin.py` | `divider_margin_pct`, the divider's highest working input through the real output buffer, with the open clock gate on `clk_cmos`, over the oscillator's band 0 at `vctrl` = VDD |
 | `logic` | command, `benches/logic.py`, no corners | `failures` of the self-checking logic bench and `unknown_outputs` of the reset test |
+
+Every command bench prints `bench_cpu_s`, the CPU seconds of its own process and of every run it started, and a bench process runs at most two ngspice decks at once, the `model` bench four (`sim/ngspice.py`). No bench reads a file that another bench wrote.
 
 The loop bench first tunes the oscillator on the oscillator bench's deck and fits the whole loop in open-loop runs: the control voltage for 6.4 GHz within 0.5 MHz, and the crystal delay that puts the sampling instant 5 ps ahead of the tank's stable zero crossing. Three runs then go side by side.
 
