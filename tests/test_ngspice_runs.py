@@ -9,7 +9,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "sim"))
 import ngspice  # noqa: E402
 
 
-def test_a_process_runs_at_most_two_decks_at_once(tmp_path, monkeypatch):
+def counting_run(monkeypatch):
+    """Stand in for ngspice with a run that records the most runs at once"""
     running, most = [0], [0]
     lock = threading.Lock()
 
@@ -23,6 +24,11 @@ def test_a_process_runs_at_most_two_decks_at_once(tmp_path, monkeypatch):
         return subprocess.CompletedProcess(args, 0, stdout="done\n")
 
     monkeypatch.setattr(ngspice.subprocess, "run", fake_run)
+    return most
+
+
+def test_a_process_runs_at_most_two_decks_at_once(tmp_path, monkeypatch):
+    most = counting_run(monkeypatch)
     with ThreadPoolExecutor(6) as pool:
         logs = list(pool.map(lambda index: ngspice.run("title\n.end\n", str(tmp_path), f"deck{index}"), range(6)))
     assert logs == ["done\n"] * 6
@@ -30,19 +36,7 @@ def test_a_process_runs_at_most_two_decks_at_once(tmp_path, monkeypatch):
 
 
 def test_a_process_may_allow_more_runs(tmp_path, monkeypatch):
-    running, most = [0], [0]
-    lock = threading.Lock()
-
-    def fake_run(*args, **kwargs):
-        with lock:
-            running[0] += 1
-            most[0] = max(most[0], running[0])
-        time.sleep(0.05)
-        with lock:
-            running[0] -= 1
-        return subprocess.CompletedProcess(args, 0, stdout="done\n")
-
-    monkeypatch.setattr(ngspice.subprocess, "run", fake_run)
+    most = counting_run(monkeypatch)
     monkeypatch.setattr(ngspice, "_slots", ngspice._slots)
     ngspice.set_parallel_runs(4)
     with ThreadPoolExecutor(8) as pool:
