@@ -57,7 +57,7 @@ The settling run stepped the reference after 276 ns at typical, 286 ns at slow a
 
 Each bench runs its own decks in its own run folder, and no bench reads a file that another wrote. The oscillator bench and the model fit step the 16 bands through one transient at each control voltage, the pump tracking bench runs its tank decks at T_TANK/25 and ends each run after its last counted edge, the divider bench and the fit's chain search end a round at its first failure, and the loop-gain and loop benches fit the detector without the two runs at the held peaks, which only the model's limit needs. Each bench process runs at most two ngspice decks at once, and the `model` bench four.
 
-The `.ci/run` of commit 57df192 on a clean clone with an empty HOME took 5148 s (86 minutes) and 556 minutes of user CPU on this machine's 8 cores, against 45 minutes and 5 hours (`ci_time` in `signoff/pending`), and ended SIGNOFF FAIL, so `.ci/run` exited with 2. The `model` bench, at low priority and two decks at a time, ran past its 60-minute time-out at every corner while the fit's oscillator table and chain search were still running, so the rows that it prints gave no value in that run. The load average had a median of 11.7 and a peak of 16, and a bench's CPU in the run came out 1.4 to 1.7 times the same bench's CPU alone on the machine (the oscillator bench 494 against 339 s, the pump bench 462 against 279 s, the loop bench 3715 against 2652 s at typical). The commit after it runs the `model` bench at normal priority with four decks at a time and gives it 90 minutes, and the pump and divider benches 45. No whole `.ci/run` of it was made.
+The `.ci/run` of commit 57df192 on a clean clone with an empty HOME took 5148 s (86 minutes) and 556 minutes of user CPU on this machine's 8 cores, against 45 minutes and 5 hours (`ci_time` in `signoff/pending`), and ended SIGNOFF FAIL, so `.ci/run` exited with 2. The `model` bench, at low priority and two decks at a time, ran past its 60-minute time-out at every corner while the fit's oscillator table and chain search were still running, so the rows that it prints gave no value in that run. The load average had a median of 11.7 and a peak of 16, and a bench's CPU in the run came out 1.4 to 1.7 times the same bench's CPU alone on the machine (the oscillator bench 494 against 339 s, the pump bench 462 against 279 s, the loop bench 3715 against 2652 s at typical). The commit after it runs the `model` bench at normal priority with four decks at a time and gives it 90 minutes, and the pump and divider benches 45. No whole `.ci/run` of it was made. Run alone at typical on that commit, the model bench took 26.8 minutes and 2928 s of CPU, with part of the machine busy, and read `pm_deg` 59.47 and 59.36, `bw_mhz` 3.882 and 3.415, `lock_time_us` 6.954, `lor_cycles` 6459 and `jitter_ps` 0.964 (`runs/profile/model_fix_typ`, model). Its band table now comes from the band decks, which moved the bandwidth by -1.2 and -1.6 % and the jitter estimate by +1 % against the CI run of f6406df.
 
 CPU minutes of each bench run in the `.ci/run` of commit 57df192, read from the `bench_cpu_s` that each command bench prints (for the `gate` deck, the sum of ngspice's analysis times):
 
