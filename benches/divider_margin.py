@@ -35,7 +35,7 @@ STEPS_PER_CYCLE = 50
 # bisection_fast).
 SEARCH_ROUNDS = 3
 SEARCH_PROBES = 3
-PARALLEL_RUNS = 2
+PARALLEL_RUNS = ngspice.PARALLEL_RUNS
 BRACKET = (0.6, 1.4)
 F_NOMINAL = 6.4e9
 CELLS = ("bias", "output_buffer", "clock_gate", "tspc_stage")

@@ -46,7 +46,7 @@ CYCLES = 7
 HELD_CYCLES = 5
 COUNTED = 3
 EDGE = 30e-12
-PARALLEL = 2
+PARALLEL = ngspice.PARALLEL_RUNS
 
 # A timing run ends 0.5 ns after the second cycle's probe, past the reference edge at 0.22 to 0.30 ns
 # into the cycle (runs/pump/after3_*), and the other runs 0.3 ns after the last reference edge they count.
