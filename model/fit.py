@@ -148,8 +148,27 @@ def run(text, folder, name):
     """Run a deck and return its figures"""
     start = cpu()
     log = ngspice.run(text, folder, name)
-    print(f"{name}: {cpu() - start:.1f} s of CPU", flush=True)
+    print(f"{name}: {cpu() - start:.1f} s of CPU, {analysis_text(log)}", flush=True)
     return plain_figures(log), log
+
+
+ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) =\s*(\S+)", re.M)
+
+
+def analysis_seconds(log):
+    """Sum of the analysis times that a log prints, or None when it prints none"""
+    found = ANALYSIS_TIME.findall(log)
+    if not found:
+        return None
+    try:
+        return sum(float(value) for value in found)
+    except ValueError:
+        raise FitError(f"garbled analysis time in a log: {found}") from None
+
+
+def analysis_text(log):
+    seconds = analysis_seconds(log)
+    return "no analysis time in its log" if seconds is None else f"analysis {seconds:.1f} s"
 
 
 def plain_figures(log):
@@ -679,6 +698,10 @@ def loop_filter(setting, folder):
 
 
 # helper loop and monitors
+# The static cells hold every input at a DC level, so the currents come from
+# the operating point. At all three corners they matched the bench's average
+# over 10 to 14 ns of a 14 ns run to the seven digits that meas prints
+# (runs/fitcpu/base_CORNER/helper_pump against after_CORNER, schematic).
 def helper_pump(setting, folder):
     """Mean of the up and down currents with vctrl at vmid, by the helper_pump bench's static cells"""
     lines = ["helper_pump, static currents at vmid, model fit", setting.header.rstrip(), includes(setting),
@@ -687,10 +710,9 @@ def helper_pump(setting, folder):
              "Vdd vdd 0 {vdd}",
              "XUP vdd 0 static_cell up_level={vdd} level={vdd/2}",
              "XDN vdd 0 static_cell dn_level={vdd} level={vdd/2}",
-             ".tran 2p 14n",
-             ".meas tran up_mid avg i(v.xup.vc) from=10n to=14n",
-             ".meas tran dn_mid avg i(v.xdn.vc) from=10n to=14n",
-             ".end"]
+             ".control", "op", "rusage time",
+             "let up_mid = i(v.xup.vc)", "let dn_mid = i(v.xdn.vc)", "print up_mid dn_mid",
+             ".endc", ".end"]
     figures, _ = run("\n".join(lines) + "\n", folder, "fit_helper")
     up = figure(figures, "up_mid", "fit_helper")
     down = -figure(figures, "dn_mid", "fit_helper")
@@ -700,11 +722,17 @@ def helper_pump(setting, folder):
     return 0.5 * (up + down)
 
 
+# Both reset pulses start at the third reference edge, at 12 ns, and the fit
+# fails a pulse longer than 2.5 ns, so the run stops at 15 ns.
+PFD_STOP = 15e-9
+
+
 def pfd(setting, folder):
     """Reset pulse with ref and fb together: the shorter of up and dn in the third cycle, as the pfd bench reads it"""
     deck = block_deck(setting, "pfd")
     control = deck.index(".control")
-    lines = [deck[:control].rstrip(), ".control", "tran 1p 16n 0 1p", "let half = 0.5*v(vdd)[0]",
+    lines = [deck[:control].rstrip(), ".control", f"tran 1p {PFD_STOP * 1e9:g}n 0 1p", "rusage time",
+             "let half = 0.5*v(vdd)[0]",
              "meas tran up_width trig v(up) val=$&half rise=1 td=10n targ v(up) val=$&half fall=1 td=10n",
              "meas tran dn_width trig v(dn) val=$&half rise=1 td=10n targ v(dn) val=$&half fall=1 td=10n",
              ".endc", ".end"]
@@ -716,34 +744,50 @@ def pfd(setting, folder):
 
 
 def tune_monitor(setting, folder):
-    """Slowest of the tune_monitor bench's step delays; its enable runs are left out"""
+    """Slowest of the tune_monitor bench's step delays; its input load and enable runs are left out"""
     deck = block_deck(setting, "tune_monitor")
+    load = re.search(r"^\* input load with the monitor on and off.*?(?=^\* slow sweep up and back)", deck, re.M | re.S)
     enable = re.search(r"^\* enable on at 200 ns.*?(?=^\.endc)", deck, re.M | re.S)
-    if not enable:
-        raise FitError("tune_monitor.sp: no enable runs to leave out")
-    figures, _ = run(deck[:enable.start()] + deck[enable.end():], folder, "fit_monitor")
+    if not load or not enable:
+        raise FitError("tune_monitor.sp: no input load or enable runs to leave out")
+
+    # The load runs end with ctrl_ac at 0, as the sweep needs it, and the sweep sets the others they alter.
+    if "alterparam ctrl_ac = 0" not in load.group(0) or "ctrl_ac=0" not in deck[:load.start()]:
+        raise FitError("tune_monitor.sp: the sweep would not start with ctrl_ac at 0")
+    text = deck[:load.start()] + deck[load.end():enable.start()] + "rusage time\n" + deck[enable.end():]
+    figures, _ = run(text, folder, "fit_monitor")
     delay = figure(figures, "delay_max_ns", "fit_monitor") * 1e-9
     if delay <= 0:
         raise FitError(f"fit_monitor: step delay {delay:g} s")
     return delay
 
 
+# The walk reads the second fb edge after 2.5 ns, which follows the clock edge
+# at 7.45 ns by the chain's delay, so it came at 8.30 ns at typical and at
+# 8.68 ns at slow (runs/fitcpu/after_CORNER/divider, schematic). The run
+# stops at 10 ns, and an edge after that fails the walk's measure. Against the
+# 15 ns run, the delay read the same at all three corners.
+DIVIDER_STOP = 10e-9
+
+
 def divider(setting, folder):
     """Tank crossing to fb: the output buffer's delay at 6.4 GHz and the divider's clock to fb"""
-    edits = [("foreach case 1 2 3 4", "foreach case 1")]
+    edits = [("foreach case 1 2 3 4", "foreach case 1"),
+             ("tran $&step $&stop 0 $&step", "tran $&step $&stop 0 $&step\n  rusage time")]
     figures, _ = run(block_deck(setting, "output_buffer", edits), folder, "fit_buffer")
     names = [name for name in figures if re.fullmatch(r"delay_ps_f6400_a\d+", name)]
     if len(names) != 1:
         raise FitError(f"fit_buffer: expected one 6.4 GHz delay figure, found {names}")
     buffer = figure(figures, names[0], "fit_buffer") * 1e-12
-    # Only the bench's walk back from fb is run, over 15 ns at 50 steps a cycle, against its 23 ns at 200.
+    # Only the bench's walk back from fb is run, over DIVIDER_STOP at 50 steps a cycle, against its 23 ns at 200.
     deck = block_deck(setting, "divider", [(".tran {1/fclk/200} 23n 0 {1/fclk/200}",
-                                            ".tran {1/fclk/50} 15n 0 {1/fclk/50}")])
+                                            f".tran {{1/fclk/50}} {DIVIDER_STOP * 1e9:g}n 0 {{1/fclk/50}}")])
     control = deck.index(".control")
     walk = re.search(r"^\* walk back from one rising fb edge.*?^echo \"delay_fb_ps.*?$", deck, re.M | re.S)
     if not walk:
         raise FitError("divider.sp: no walk back from fb")
-    lines = [deck[:control].rstrip(), ".control", "run", "let t0 = 2.5e-9", walk.group(0), ".endc", ".end"]
+    lines = [deck[:control].rstrip(), ".control", "run", "rusage time", "let t0 = 2.5e-9", walk.group(0), ".endc",
+             ".end"]
     figures, _ = run("\n".join(lines) + "\n", folder, "fit_divider")
     chain = figure(figures, "delay_fb_ps", "fit_divider") * 1e-12
     print(f"fit_divider: buffer {buffer * 1e12:.1f} ps, clock to fb {chain * 1e12:.1f} ps", flush=True)
@@ -840,9 +884,22 @@ def chain_top(setting, folder, common, amplitude, submit):
     return top, shares[nearest]
 
 
+# The delays come from the crystals' first rising crossing after 14.5 ns, at
+# 15.0 ns, and the ref edge 250 to 280 ps after it at typical. The bench's
+# supply step at 20 ns and its later edges are left out, and the run stops
+# half a crystal period after that crossing.
+REF_STOP = 17.5e-9
+REF_FIGURES = re.compile(r"^\.meas tran (cross|rise|delay_ps)_(0p6|1p2) ")
+
+
 def ref_buffer(setting, folder):
     """Crystal crossing to ref, mean of the bench's 0.6 and 1.2 V peak-to-peak crystals"""
-    figures, _ = run(block_deck(setting, "ref_buffer"), folder, "fit_ref")
+    deck = block_deck(setting, "ref_buffer", [(".tran 5p 35n 0 5p", f".tran 5p {REF_STOP * 1e9:g}n 0 5p")])
+    lines = [line for line in deck.splitlines() if not line.startswith(".meas") or REF_FIGURES.match(line)]
+    kept = sum(1 for line in lines if line.startswith(".meas"))
+    if kept != 6:
+        raise FitError(f"ref_buffer.sp: expected the crossing, rise and delay of both crystals, found {kept} lines")
+    figures, _ = run("\n".join(lines) + "\n", folder, "fit_ref")
     delays = [figure(figures, f"delay_ps_{swing}", "fit_ref") for swing in ("0p6", "1p2")]
     return 0.5 * sum(delays) * 1e-12
 
@@ -868,6 +925,7 @@ def phase_monitor(setting, folder):
                      ("let outside = 2.2n", f"let outside = {outer}"),
                      ("let inside_edge = 0.5n", f"let inside_edge = {inner}"),
                      ("while step < 6", f"while step < {WINDOW_STEPS}"),
+                     ("tran 2p 12.5n 0 25p", "tran 2p 12.5n 0 25p\n  rusage time"),
                      ("let early_edge = inside_edge", "let early_edge = inside_edge\nlet early_outside = outside"),
                      ("let late_edge = inside_edge", "let late_edge = inside_edge\nlet late_outside = outside")):
         if old not in steps:

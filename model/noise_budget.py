@@ -421,7 +421,8 @@ def isf_run(setting, band, vctrl, f_nominal, folder):
         ".endc", ".end"]
     print(f"isf: band {band}, vctrl {vctrl:.3f} V, {KICKS} kicks of {KICK_SHARE:.0%} of the tank charge, "
           f"{stop * 1e9:.1f} ns at {STEPS_PER_CYCLE} steps a cycle", flush=True)
-    ngspice.run("\n".join(lines) + "\n", folder, "isf")
+    log = ngspice.run("\n".join(lines) + "\n", folder, "isf")
+    print(f"isf: analysis {vco_bench.analysis_seconds(log):.0f} s", flush=True)
 
     # read the kicks against the unkicked twin
     tank = measure.read_wrdata(os.path.join(folder, "isf_tank.txt"),
