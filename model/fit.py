@@ -493,7 +493,11 @@ START_BAND = 8
 START_ENABLE = 5e-9
 # The oscillator starts 0.41 us (fast) to 0.71 us (slow) after the enable,
 # when the tail gate crosses the pair's threshold, so the run stops by count
-# at 0.9 us, and a start it does not reach fails the fit.
+# at 0.9 us, and a start it does not reach fails the fit. The amplitude still
+# grows slowly at 0.9 us, so an earlier stop lowers the quarter level. The
+# typical run of runs/profile/model_fix_typ cut at 0.6 to 0.8 us gives a start
+# 3.5 to 1.4 ns earlier (schematic), and lock_time_us follows vco_start_s one
+# for one (runs/fitcpu/lock_sense, model).
 START_STOP = 0.9e-6
 # Twenty steps a cycle resolve the growing tank, which needs no finer step
 # before it settles.
