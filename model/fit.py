@@ -200,6 +200,46 @@ def tuning_table(setting, folder):
 # one band at a time, and the points that the table then needs at one control
 # voltage are two to four bands.
 LOCK_THREADS = 2
+# The band nearest 6.4 GHz at mid window is band 8 at typical and 27 C, and
+# lies between bands 2 and 11 at -40 and 125 C over the corners, with
+# neighbouring bands 28 to 61 MHz apart (runs/gaincpu/before_*, schematic). So
+# the bisection starts at band 8 and then tries the band that 60 MHz a band
+# predicts from its last probe, for its first three probes.
+LOCK_FIRST_BAND = 8
+LOCK_BAND_STEP = 60e6
+LOCK_PREDICTED_PROBES = 3
+
+
+def bracket_from(frequency, first, step, target=F_OUT, predicted=LOCK_PREDICTED_PROBES):
+    """Neighbouring bands (low, high) between which target lies, from probes of frequency(band).
+
+    The bands fall in frequency with their index, by about step a band. The
+    band first runs first, and then the band that step predicts from the last
+    probe, moved inside the bracket where it lies outside. After predicted
+    probes the search halves the bracket. The answer is the one that
+    vco_bench.bracket_band gives: a target beyond either end gives the end
+    band and its neighbour, and neither end band is run.
+    """
+    if first not in range(16):
+        raise FitError(f"no band {first} to start the bisection at")
+    if not step > 0:
+        raise FitError(f"a band step of {step:g} Hz predicts no band")
+    low, high = 0, 15
+    probe = first
+    probes = 0
+    while high - low > 1:
+        if probes >= predicted:
+            probe = (low + high) // 2
+        probe = min(max(probe, low + 1), high - 1)
+        value = frequency(probe)
+        probes += 1
+        if value >= target:
+            low = probe
+            probe += 1 + int((value - target) // step)
+        else:
+            high = probe
+            probe -= math.ceil((target - value) / step)
+    return low, high
 
 
 def lock_table(setting, folder):
@@ -224,7 +264,7 @@ def lock_table(setting, folder):
         return rows[(band, vctrl)]
 
     # bisect on the band at mid window
-    low, high = vco_bench.bracket_band(lambda band: frequency(band, voltages[1]), F_OUT)
+    low, high = bracket_from(lambda band: frequency(band, voltages[1]), LOCK_FIRST_BAND, LOCK_BAND_STEP)
     measure_points([(low, voltages[1]), (high, voltages[1])], "fit_lock_pair")
     nearest = min((low, high), key=lambda band: abs(rows[(band, voltages[1])] - F_OUT))
 
@@ -296,31 +336,115 @@ DETECTOR_STEP = T_OUT / 100
 # the varactor bias settles from start-up for tens of ns.
 DETECTOR_EDGE = vco_bench.T_SETTLE
 DETECTOR_HOLD = 1.2e-9
+DETECTOR_STOP = DETECTOR_EDGE + DETECTOR_HOLD + 0.1e-9
+DETECTOR_RAMP = 30e-12
 DETECTOR_OFFSETS = (-10e-12, 0.0, 10e-12)
 # The held differential crosses zero with the reference edge's midpoint within
 # a few ps of the tank's falling crossing.
 APERTURE = 0.0
 DETECTOR_COLUMNS = ("p", "n", "ref", "sp", "sn")
+DETECTOR_VECTORS = "v(tank_p0) v(tank_n0) v(ref0) v(sample_p0) v(sample_n0)"
+# The lead runs are the phase run up to their clock edge. The phase run saves
+# its state with ngspice's snsave after a count of time points near 11.5 ns,
+# and each lead run loads it with snload and resumes from there. A stop at a
+# given time would set a breakpoint and move every later step, a count does
+# not. At typical the resumed runs held within 0.02 uV of whole runs, and the
+# slope within 1e-8 (runs/gaincpu/snaptest, schematic).
+DETECTOR_STATE_POINTS = int((DETECTOR_EDGE - 0.5e-9) / DETECTOR_STEP)
+# A lead run whose clock starts less than 100 ps after the saved state runs whole.
+DETECTOR_STATE_MARGIN = 100e-12
+SNAPSHOT_FAULT = re.compile(r"(?im)^.*(snapshot saved with different|unable to read|but got|size for vector).*$")
 
 
-def detector_deck(setting, band, vctrl, fall, stop, name, gate_side):
-    """The oscillator bench's oscillator with its loads, one reference edge at fall"""
+class DetectorState:
+    """The phase run's saved state: its file, its time and the circuit it holds, less the clock"""
+
+    def __init__(self, path, time, circuit):
+        self.path, self.time, self.circuit = path, time, circuit
+
+
+def detector_deck(setting, band, vctrl, fall, stop, name, gate_side, save_state=False):
+    """The oscillator bench's oscillator with its loads, one reference edge at fall.
+
+    With save_state the run goes on to DETECTOR_STOP's final time, saves its
+    state to name.snap after DETECTOR_STATE_POINTS time points, and ends at
+    stop, and prints the state's time as state_time.
+    """
     lines = [f"sampler on the oscillator, band {band}, vctrl {vctrl:.4f} V", setting.header.rstrip()]
     lines += vco_bench.includes(setting.netlist)
     lines += ["", "VDD vdd 0 {vdd}",
               "* reference low (tracking) until one rising edge",
-              f"VCLOCK clock 0 pulse({{vdd}} 0 {fall - 15e-12:.9g} 30p 30p 5n 20n)", "",
+              f"VCLOCK clock 0 pulse({{vdd}} 0 {fall - DETECTOR_RAMP / 2:.9g} 30p 30p 5n 20n)", "",
               vco_bench.oscillator(0, band, vctrl, gate_side)]
-    vectors = "v(tank_p0) v(tank_n0) v(ref0) v(sample_p0) v(sample_n0)"
-    lines += [".option method=trap", ".control", f"save {vectors}",
-              f"tran {DETECTOR_STEP:.6g} {stop:.6g} 0 {DETECTOR_STEP:.6g}",
-              f"wrdata {name}.txt {vectors}", ".endc", ".end"]
+    lines += [".option method=trap", ".control", f"save {DETECTOR_VECTORS}"]
+    if save_state:
+        lines += [f"stop after {DETECTOR_STATE_POINTS}",
+                  f"tran {DETECTOR_STEP:.6g} {DETECTOR_STOP:.6g} 0 {DETECTOR_STEP:.6g}",
+                  "let state_time = time[length(time) - 1]", "print state_time",
+                  f"snsave {name}.snap", "delete all", f"stop when time > {stop:.6g}", "resume"]
+    else:
+        lines.append(f"tran {DETECTOR_STEP:.6g} {stop:.6g} 0 {DETECTOR_STEP:.6g}")
+    lines += [f"wrdata {name}.txt {DETECTOR_VECTORS}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def detector_run(setting, folder, band, vctrl, fall, stop, name):
+def circuit_of(deck):
+    """A deck's title and elements, without its control section"""
+    return deck[:deck.index(".control")] + ".end\n"
+
+
+def without_clock(circuit):
+    return "\n".join(line for line in circuit.splitlines()[1:] if not line.startswith("VCLOCK "))
+
+
+def resume_deck(name, circuit, state):
+    """A deck that loads circuit at the saved state and runs it on to the state's final time.
+
+    ngspice -b fails a deck whose current circuit ran no analysis, and snload
+    loads beside another circuit only when that one's title holds 'script'. So
+    the deck's own circuit is a titled one-resistor circuit that runs an
+    operating point first and is made current again at the end.
+    """
+    lines = [f"script, {name} resumed from a saved state", "VDUMMY dummy 0 1", "RDUMMY dummy 0 1",
+             ".control", "op", f"snload {circuit} {state}", "resume", f"wrdata {name}.txt {DETECTOR_VECTORS}",
+             "setcirc 2", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def detector_phase_run(setting, folder, band, vctrl, fall, stop, name):
+    """A detector run to stop that saves its state for the lead runs; returns its data and a DetectorState"""
     gate_side = vco_bench.gate_load(setting.header, list(setting.netlist), folder)
-    run(detector_deck(setting, band, vctrl, fall, stop, name, gate_side), folder, name)
+    deck = detector_deck(setting, band, vctrl, fall, stop, name, gate_side, save_state=True)
+    path = os.path.join(folder, name + ".snap")
+    if os.path.exists(path):
+        os.remove(path)
+    figures, log = run(deck, folder, name)
+    if "Snapshot saved to" not in log or not os.path.exists(path):
+        raise FitError(f"{name}: ngspice saved no state")
+    state = DetectorState(path, figure(figures, "state_time", name), without_clock(circuit_of(deck)))
+    if not 0 < state.time < DETECTOR_EDGE:
+        raise FitError(f"{name}: state saved at {state.time * 1e9:.3f} ns, not before {DETECTOR_EDGE * 1e9:g} ns")
+    print(f"{name}: state saved at {state.time * 1e9:.3f} ns", flush=True)
+    return waveform.read_wrdata(os.path.join(folder, name + ".txt"), list(DETECTOR_COLUMNS)), state
+
+
+def detector_run(setting, folder, band, vctrl, fall, stop, name, state=None):
+    """One detector run to stop; with state it resumes from the phase run's state where its clock starts
+    DETECTOR_STATE_MARGIN or more after it"""
+    gate_side = vco_bench.gate_load(setting.header, list(setting.netlist), folder)
+    deck = detector_deck(setting, band, vctrl, fall, stop, name, gate_side)
+    if state is not None and stop == DETECTOR_STOP and fall - DETECTOR_RAMP / 2 - state.time >= DETECTOR_STATE_MARGIN:
+        circuit = circuit_of(deck)
+        if without_clock(circuit) != state.circuit:
+            raise FitError(f"{name}: the circuit differs from the saved state's beyond its clock")
+        with open(os.path.join(folder, name + "_circuit.sp"), "w") as handle:
+            handle.write(circuit)
+        _, log = run(resume_deck(name, name + "_circuit.sp", os.path.basename(state.path)), folder, name)
+        fault = SNAPSHOT_FAULT.search(log)
+        if fault:
+            raise FitError(f"{name}: loading the saved state: {fault.group(0).strip()}")
+    else:
+        run(deck, folder, name)
     return waveform.read_wrdata(os.path.join(folder, name + ".txt"), list(DETECTOR_COLUMNS))
 
 
@@ -366,11 +490,12 @@ def detector(setting, folder, band, vctrl, limit=True):
     a quarter period either side of it, where the held differential peaks.
     If the zero lies outside the offsets, those runs are repeated once
     around it. Each run is a deck of its own, as in the oscillator bench,
-    and the runs of one placement go side by side. Without limit the two
+    and the runs of one placement go side by side, resumed from the state
+    that the first run saves before their clock edges. Without limit the two
     peak runs are left out and the limit is None.
     """
     late = DETECTOR_EDGE + 0.2e-9
-    data = detector_run(setting, folder, band, vctrl, late, late + 0.2e-9, "fit_detector_phase")
+    data, state = detector_phase_run(setting, folder, band, vctrl, late, late + 0.2e-9, "fit_detector_phase")
     falling = waveform.crossings(data["time"], data["p"] - data["n"], 0.0, rising=False)
     if falling.size < 10:
         raise FitError("fit_detector_phase: the oscillator did not start")
@@ -391,8 +516,7 @@ def detector(setting, folder, band, vctrl, limit=True):
             wanted += [centre + T_OUT / 4, centre - T_OUT / 4]
         def lead_run(index, lead):
             name = f"fit_detector{attempt}_{index}"
-            data = detector_run(setting, folder, band, vctrl, crossing - lead - driver,
-                                DETECTOR_EDGE + DETECTOR_HOLD + 0.1e-9, name)
+            data = detector_run(setting, folder, band, vctrl, crossing - lead - driver, DETECTOR_STOP, name, state)
             edge, measured, held, common = held_against_lead(data, setting.vdd)
             print(f"{name}: reference edge {edge * 1e9:.4f} ns, lead {measured * 1e12:.2f} ps, "
                   f"held {held * 1e3:.1f} mV, common mode {common:.4f} V", flush=True)
@@ -606,21 +730,68 @@ def pump(setting, folder, common):
     return gm, offset
 
 
-def pulser(setting, folder):
-    """Width farthest from nominal and latest start after ref, over div800 phases a quarter period apart.
+# The fit reads the pulser bench's worst width and latest start and its count
+# of pulses a cycle. Over the five div800 phases a quarter period apart and
+# the three cycles of each, the latest start came at phase 0.75 ns, or at
+# phase 0.5 ns at fast and -40 C, where the pulser takes the div800 rise 0.76 ns
+# after ref. The worst width came at phase 0 in the first cycle at slow, and
+# every phase and cycle read the same width to the six digits that the bench
+# prints elsewhere. This held at 27 C at typical and at -40 and 125 C at every
+# corner (runs/gaincpu/before_*, schematic). So the fit's deck runs those three
+# phases over the first cycle and stops at its end, and leaves out the bench's
+# supply current, input charge and disabled pulses.
+PULSER_PHASES = ("0", "0.5n", "0.75n")
+PULSER_CYCLES = ("6n",)
+PULSER_CYCLE = 5e-9
+PULSER_VECTORS = "v(ref) v(div800) v(pulse) v(pulse_b) v(vdd)"
+PULSER_FIGURES = ("pulse_width_ns", "delay_max_ns", "pulses_min", "pulses_max")
 
-    The bench's ten phases are cut to five: 250 ps more delay moves the
-    margin by about 0.2 degrees.
-    """
+
+def pulser_deck(setting, phases=PULSER_PHASES, cycles=PULSER_CYCLES):
+    """The pulser bench's deck at the given div800 phases and reference cycles, cut to the width, start and
+    pulse count of each cycle"""
+    if not phases or not cycles:
+        raise FitError("the pulser deck needs a phase and a cycle")
+    stop = max(ngspice_value(cycle) for cycle in cycles) + PULSER_CYCLE
     edits = [("foreach offset 0 0.125n 0.25n 0.375n 0.5n 0.625n 0.75n 0.875n 1n 1.125n",
-              "foreach offset 0 0.25n 0.5n 0.75n 1n")]
-    figures, _ = run(block_deck(setting, "pulser", edits), folder, "fit_pulser")
-    width = figure(figures, "pulse_width_ns", "fit_pulser") * 1e-9
-    delay = figure(figures, "delay_max_ns", "fit_pulser") * 1e-9
-    for name, low, high in (("pulses_min", 1, 1), ("pulses_max", 1, 1)):
-        if not low <= figure(figures, name, "fit_pulser") <= high:
-            raise FitError(f"fit_pulser: {name} is {figures[name]:g}, one pulse a cycle expected")
-    return width, delay
+              "foreach offset " + " ".join(phases)),
+             ("tran 2p 25n 0 6.25p", f"tran 2p {stop * 1e9:.6g}n 0 6.25p"),
+             ("foreach start 6n 11n 16n", "foreach start " + " ".join(cycles)),
+             (".control\n", f".control\nsave {PULSER_VECTORS}\n")]
+    text = block_deck(setting, "pulser", edits)
+
+    # drop the supply, input and disabled sums and their figures
+    cuts = [(r"^let (disabled_max|current_max|idle_max|ref_cap|div_cap|en_cap) = 0\n", "", 6),
+            (r"^  \* pulses while disabled\n.*?(?=^  \* one reference cycle at a time$)", "", 1),
+            (r"^\* figures\n.*?(?=^\.endc$)",
+             "* figures\nlet pulse_width_ns = worst_width*1e9\nlet delay_max_ns = delay_max*1e9\n"
+             "let pulses_min = count_min\nlet pulses_max = count_max\nprint " + " ".join(PULSER_FIGURES) + "\n", 1)]
+    for pattern, replacement, expected in cuts:
+        text, count = re.subn(pattern, replacement, text, flags=re.M | re.S)
+        if count != expected:
+            raise FitError(f"pulser.sp: expected {expected} of '{pattern}', found {count}")
+    return text
+
+
+def ngspice_value(text):
+    """A number with an ngspice scale letter, as the pulser bench writes its times"""
+    match = re.fullmatch(r"([-+]?\d*\.?\d+)([pnum]?)", text)
+    if not match:
+        raise FitError(f"'{text}' is not a time")
+    return float(match.group(1)) * {"p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}[match.group(2)]
+
+
+def pulser(setting, folder):
+    """Width farthest from nominal and latest start after ref, over the div800 phases and cycles of pulser_deck.
+
+    The bench's phase 0.875 ns starts 125 ps later than phase 0.75 ns, and
+    250 ps more delay moves the margin by about 0.2 degrees.
+    """
+    figures, _ = run(pulser_deck(setting), folder, "fit_pulser")
+    width, delay, fewest, most = (figure(figures, name, "fit_pulser") for name in PULSER_FIGURES)
+    if fewest != 1 or most != 1:
+        raise FitError(f"fit_pulser: {fewest:g} to {most:g} pulses a cycle, one pulse a cycle expected")
+    return width * 1e-9, delay * 1e-9
 
 
 def filter_values(frequencies, impedances):

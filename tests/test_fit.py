@@ -628,7 +628,7 @@ def test_detector_without_limit_leaves_out_the_peak_runs(monkeypatch, tmp_path):
     period = 1 / 6.4e9
     names = []
 
-    def run(setting, folder, band, vctrl, fall, stop, name):
+    def run(setting, folder, band, vctrl, fall, stop, name, state=None):
         names.append(name)
         time = np.arange(0.0, stop, 1e-12)
         ref = np.where(time >= fall, 1.2, 0.0)
@@ -645,6 +645,7 @@ def test_detector_without_limit_leaves_out_the_peak_runs(monkeypatch, tmp_path):
         return data["fall"], lead, 3e10 * (lead + 2e-12) if abs(lead) < 20e-12 else np.sign(lead) * 0.43, 1.1
 
     monkeypatch.setattr(fit, "detector_run", run)
+    monkeypatch.setattr(fit, "detector_phase_run", lambda *arguments: (run(*arguments), None))
     monkeypatch.setattr(fit, "held_against_lead", held)
     setting = PumpSetting()
     slope, limit, common = fit.detector(setting, str(tmp_path), 8, 0.6, limit=False)
@@ -653,3 +654,189 @@ def test_detector_without_limit_leaves_out_the_peak_runs(monkeypatch, tmp_path):
     names.clear()
     slope, limit, _ = fit.detector(setting, str(tmp_path), 8, 0.6)
     assert len(names) == 6 and limit == pytest.approx(0.43) and slope == pytest.approx(3e10, rel=1e-3)
+
+
+# bisection from the expected band
+def falling_bands(top=6.9e9, step=55e6):
+    probes = []
+
+    def frequency(band):
+        probes.append(band)
+        return top - step * band
+
+    return frequency, probes
+
+
+@pytest.mark.parametrize("step", [20e6, 55e6, 60e6, 200e6])
+@pytest.mark.parametrize("target", [7.0e9, 6.9e9, 6.87e9, 6.5e9, 6.47e9, 6.45e9, 6.43e9, 6.4e9, 6.1e9, 6.07e9,
+                                    6.0e9])
+def test_bracket_from_a_first_band_gives_the_bisection_answer(target, step):
+    print(f"target {target / 1e9:.2f} GHz, predicted with {step / 1e6:g} MHz a band, against the plain bisection")
+    frequency, probes = falling_bands()
+    expected = fit.vco_bench.bracket_band(falling_bands()[0], target)
+    assert fit.bracket_from(frequency, 8, step, target) == expected
+    assert 0 not in probes and 15 not in probes and len(probes) <= 3 + 4
+
+
+# 6.9 GHz - 55 MHz a band: band 8 at 6.46 GHz, band 9 at 6.405 GHz, band 10 at 6.35 GHz
+@pytest.mark.parametrize("target, probes", [(6.43e9, [8, 9]), (6.5e9, [8, 7]), (6.38e9, [8, 10, 9]),
+                                            (6.7e9, [8, 4, 3]), (6.1e9, [8, 14])])
+def test_bracket_from_a_first_band_runs_the_predicted_bands(target, probes):
+    print(f"target {target / 1e9:.2f} GHz, probes {probes}")
+    frequency, found = falling_bands()
+    fit.bracket_from(frequency, 8, 60e6, target)
+    assert found == probes
+
+
+def test_bracket_from_halves_after_its_predicted_probes():
+    print("a band step four times too small: three predicted probes, then halving")
+    frequency, found = falling_bands(step=220e6)
+    low, high = fit.bracket_from(frequency, 8, 55e6, 4.6e9)
+    assert (low, high) == (10, 11)
+    assert found == [8, 14, 9, 11, 10]
+
+
+def test_bracket_from_a_band_that_does_not_exist_or_no_step_raises():
+    frequency, found = falling_bands()
+    with pytest.raises(fit.FitError, match="no band 16"):
+        fit.bracket_from(frequency, 16, 60e6)
+    with pytest.raises(fit.FitError, match="band step"):
+        fit.bracket_from(frequency, 8, 0.0)
+    assert not found
+
+
+# detector runs resumed from the phase run's state
+class DetectorSetting(PumpSetting):
+    header = "* nokit header\n.param vdd=1.2\n.temp 27\n"
+
+
+def detector_decks(monkeypatch, tmp_path, log="Snapshot saved to fit_detector_phase.snap.", state_time=11.49e-9):
+    """detector_phase_run and detector_run on a recorded ngspice; returns the decks and the runs' names"""
+    decks = {}
+
+    def run(text, folder, name):
+        decks[name] = text
+        if "snsave" in text:
+            with open(os.path.join(folder, name + ".snap"), "w") as handle:
+                handle.write("state")
+        return {"state_time": state_time}, log if "snsave" in text else ""
+
+    monkeypatch.setattr(fit, "run", run)
+    monkeypatch.setattr(fit.vco_bench, "gate_load", lambda header, netlist, folder: 8e-6)
+    monkeypatch.setattr(fit.waveform, "read_wrdata", lambda path, columns: {"file": os.path.basename(path)})
+    return decks
+
+
+def test_phase_run_saves_its_state_after_a_count_of_points(monkeypatch, tmp_path):
+    print("the phase run pauses after 7360 points, saves its state, and ends at its own stop")
+    decks = detector_decks(monkeypatch, tmp_path)
+    data, state = fit.detector_phase_run(DetectorSetting(), str(tmp_path), 8, 0.6, 12.2e-9, 12.4e-9,
+                                         "fit_detector_phase")
+    deck = decks["fit_detector_phase"]
+    assert fit.DETECTOR_STATE_POINTS == 7360
+    steps = [line for line in deck.splitlines() if line.split()[:1] in (["stop"], ["tran"], ["snsave"], ["resume"])]
+    assert steps == ["stop after 7360", "tran 1.5625e-12 1.33e-08 0 1.5625e-12", "snsave fit_detector_phase.snap",
+                     "stop when time > 1.24e-08", "resume"]
+    assert data == {"file": "fit_detector_phase.txt"}
+    assert state.time == pytest.approx(11.49e-9)
+    assert state.path == os.path.join(str(tmp_path), "fit_detector_phase.snap")
+    assert "VCLOCK" not in state.circuit and "XSAMPLER0" in state.circuit
+
+
+@pytest.mark.parametrize("log, state_time, words", [("", 11.49e-9, "saved no state"),
+                                                      ("Snapshot saved to x.", 12.1e-9, "not before 12 ns")])
+def test_phase_run_without_a_state_before_the_edge_raises(monkeypatch, tmp_path, log, state_time, words):
+    detector_decks(monkeypatch, tmp_path, log, state_time)
+    with pytest.raises(fit.FitError, match=words):
+        fit.detector_phase_run(DetectorSetting(), str(tmp_path), 8, 0.6, 12.2e-9, 12.4e-9, "fit_detector_phase")
+
+
+def test_lead_runs_resume_only_where_the_clock_starts_well_after_the_state(monkeypatch, tmp_path):
+    print("a lead whose clock starts 450 ps after the state resumes, one 50 ps after runs whole")
+    decks = detector_decks(monkeypatch, tmp_path)
+    setting = DetectorSetting()
+    _, state = fit.detector_phase_run(setting, str(tmp_path), 8, 0.6, 12.2e-9, 12.4e-9, "fit_detector_phase")
+    fit.detector_run(setting, str(tmp_path), 8, 0.6, 11.955e-9, fit.DETECTOR_STOP, "late", state)
+    fit.detector_run(setting, str(tmp_path), 8, 0.6, 11.555e-9, fit.DETECTOR_STOP, "early", state)
+    fit.detector_run(setting, str(tmp_path), 8, 0.6, 11.955e-9, fit.DETECTOR_STOP, "alone")
+    assert "snload late_circuit.sp fit_detector_phase.snap" in decks["late"]
+    assert decks["late"].splitlines()[0].startswith("script")
+    with open(os.path.join(str(tmp_path), "late_circuit.sp")) as handle:
+        circuit = handle.read()
+    assert "VCLOCK clock 0 pulse({vdd} 0 1.194e-08 30p 30p 5n 20n)" in circuit and ".control" not in circuit
+    for name in ("early", "alone"):
+        assert "snload" not in decks[name] and "tran 1.5625e-12 1.33e-08 0 1.5625e-12" in decks[name]
+
+
+def test_lead_run_on_another_circuit_or_a_bad_state_raises(monkeypatch, tmp_path):
+    decks = detector_decks(monkeypatch, tmp_path)
+    setting = DetectorSetting()
+    _, state = fit.detector_phase_run(setting, str(tmp_path), 8, 0.6, 12.2e-9, 12.4e-9, "fit_detector_phase")
+    with pytest.raises(fit.FitError, match="differs"):
+        fit.detector_run(setting, str(tmp_path), 9, 0.6, 11.955e-9, fit.DETECTOR_STOP, "other band", state)
+
+    def faulty(text, folder, name):
+        return {}, "expected 1024, but got 512 for ckt->CKTrhs\n"
+    monkeypatch.setattr(fit, "run", faulty)
+    with pytest.raises(fit.FitError, match="but got"):
+        fit.detector_run(setting, str(tmp_path), 8, 0.6, 11.955e-9, fit.DETECTOR_STOP, "late", state)
+
+
+# pulser deck cut to the fit's figures
+class PulserSetting(PumpSetting):
+    header = "* nokit header\n.param vdd=1.2\n.temp 27\n"
+
+
+def test_pulser_deck_runs_the_chosen_phases_over_the_chosen_cycles():
+    print("phases 0, 0.5 and 0.75 ns over the first cycle, stopped at its end")
+    text = fit.pulser_deck(PulserSetting())
+    assert "foreach offset 0 0.5n 0.75n\n" in text and "foreach start 6n\n" in text
+    assert "tran 2p 11n 0 6.25p\n" in text
+    assert ".control\nsave v(ref) v(div800) v(pulse) v(pulse_b) v(vdd)\n" in text
+    for gone in ("i(vsup)", "i(vref_probe)", "current_max", "ref_cap", "disabled_max", "supply_ua"):
+        assert gone not in text
+    assert "print pulse_width_ns delay_max_ns pulses_min pulses_max\n.endc" in text
+    assert "if delay > delay_max" in text and "let count = total(inside)/2" in text
+    longer = fit.pulser_deck(PulserSetting(), ("0.25n",), ("6n", "16n"))
+    assert "foreach offset 0.25n\n" in longer and "tran 2p 21n 0 6.25p\n" in longer
+
+
+def test_pulser_deck_on_a_changed_bench_raises(monkeypatch, tmp_path):
+    with open(os.path.join(fit.BLOCKS, "pulser.sp")) as handle:
+        text = handle.read()
+    with open(os.path.join(str(tmp_path), "pulser.sp"), "w") as handle:
+        handle.write(text.replace("  * pulses while disabled\n", "  * disabled pulses\n"))
+    monkeypatch.setattr(fit, "BLOCKS", str(tmp_path))
+    with pytest.raises(fit.FitError, match="pulses while disabled"):
+        fit.pulser_deck(PulserSetting())
+    with pytest.raises(fit.FitError, match="a phase and a cycle"):
+        fit.pulser_deck(PulserSetting(), (), ("6n",))
+
+
+@pytest.mark.parametrize("text, value", [("6n", 6e-9), ("0.75n", 0.75e-9), ("1.125n", 1.125e-9), ("0", 0.0),
+                                         ("250p", 250e-12), ("2u", 2e-6)])
+def test_ngspice_value_reads_the_scale_letter(text, value):
+    assert fit.ngspice_value(text) == pytest.approx(value, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("text", ["", "6ns", "n", "1e-9x", "six"])
+def test_ngspice_value_of_garbled_text_raises(text):
+    with pytest.raises(fit.FitError):
+        fit.ngspice_value(text)
+
+
+@pytest.mark.parametrize("figures, words", [
+    ({"pulse_width_ns": 0.62, "delay_max_ns": 2.16, "pulses_min": 1, "pulses_max": 2}, "1 to 2 pulses"),
+    ({"pulse_width_ns": 0.62, "delay_max_ns": 2.16, "pulses_min": 0, "pulses_max": 1}, "0 to 1 pulses"),
+    ({"pulse_width_ns": 0.62, "pulses_min": 1, "pulses_max": 1}, "no figure delay_max_ns")])
+def test_pulser_with_other_than_one_pulse_a_cycle_or_a_missing_figure_raises(monkeypatch, tmp_path, figures, words):
+    monkeypatch.setattr(fit, "run", lambda text, folder, name: (figures, ""))
+    with pytest.raises(fit.FitError, match=words):
+        fit.pulser(PulserSetting(), str(tmp_path))
+
+
+def test_pulser_returns_width_and_start_in_seconds(monkeypatch, tmp_path):
+    figures = {"pulse_width_ns": 0.6203, "delay_max_ns": 2.1572, "pulses_min": 1, "pulses_max": 1}
+    monkeypatch.setattr(fit, "run", lambda text, folder, name: (figures, ""))
+    width, delay = fit.pulser(PulserSetting(), str(tmp_path))
+    assert width == pytest.approx(0.6203e-9) and delay == pytest.approx(2.1572e-9)
