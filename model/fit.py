@@ -348,27 +348,37 @@ DETECTOR_VECTORS = "v(tank_p0) v(tank_n0) v(ref0) v(sample_p0) v(sample_n0)"
 # its state with ngspice's snsave after a count of time points near 11.5 ns,
 # and each lead run loads it with snload and resumes from there. A stop at a
 # given time would set a breakpoint and move every later step, a count does
-# not. At typical the resumed runs held within 0.02 uV of whole runs, and the
-# slope within 1e-8 (runs/gaincpu/snaptest, schematic).
+# not. The resumed runs held within 0.02 uV of whole runs, and the slope within
+# 2e-8, at typical and 27 and -40 C (runs/gaincpu/snaptest, snaptest_cold,
+# schematic).
 DETECTOR_STATE_POINTS = int((DETECTOR_EDGE - 0.5e-9) / DETECTOR_STEP)
 # A lead run whose clock starts less than 100 ps after the saved state runs whole.
 DETECTOR_STATE_MARGIN = 100e-12
-SNAPSHOT_FAULT = re.compile(r"(?im)^.*(snapshot saved with different|unable to read|but got|size for vector).*$")
+# snload sets the devices up at 27 C whatever the deck's temperature, and
+# resume keeps them so. An altermod makes ngspice set every device up again at
+# the loaded state's temperature, so the lead runs write the MIM model's tc1
+# back unchanged. Both runs print a hold MIM's capacitance, which follows the
+# temperature, and the lead runs must read the phase run's.
+STATE_MODEL = "cmim_core"
+STATE_PROBE = "@c.xpump_p0.c1[c]"
+STATE_FAULT = re.compile(r"(?im)^.*(snapshot saved with different|unable to read|but got|size for vector).*$")
 
 
 class DetectorState:
-    """The phase run's saved state: its file, its time and the circuit it holds, less the clock"""
+    """The phase run's saved state: its file, its time, its hold MIM's capacitance and the circuit it holds,
+    less the clock"""
 
-    def __init__(self, path, time, circuit):
-        self.path, self.time, self.circuit = path, time, circuit
+    def __init__(self, path, time, capacitance, circuit):
+        self.path, self.time, self.capacitance, self.circuit = path, time, capacitance, circuit
 
 
 def detector_deck(setting, band, vctrl, fall, stop, name, gate_side, save_state=False):
     """The oscillator bench's oscillator with its loads, one reference edge at fall.
 
-    With save_state the run goes on to DETECTOR_STOP's final time, saves its
-    state to name.snap after DETECTOR_STATE_POINTS time points, and ends at
-    stop, and prints the state's time as state_time.
+    With save_state the run is set to end at DETECTOR_STOP, saves its state
+    to name.snap after DETECTOR_STATE_POINTS time points, prints the state's
+    time and a hold MIM's capacitance as state_time and state_capacitance, and
+    stops at stop.
     """
     lines = [f"sampler on the oscillator, band {band}, vctrl {vctrl:.4f} V", setting.header.rstrip()]
     lines += vco_bench.includes(setting.netlist)
@@ -380,7 +390,8 @@ def detector_deck(setting, band, vctrl, fall, stop, name, gate_side, save_state=
     if save_state:
         lines += [f"stop after {DETECTOR_STATE_POINTS}",
                   f"tran {DETECTOR_STEP:.6g} {DETECTOR_STOP:.6g} 0 {DETECTOR_STEP:.6g}",
-                  "let state_time = time[length(time) - 1]", "print state_time",
+                  "let state_time = time[length(time) - 1]", f"let state_capacitance = {STATE_PROBE}",
+                  "print state_time state_capacitance",
                   f"snsave {name}.snap", "delete all", f"stop when time > {stop:.6g}", "resume"]
     else:
         lines.append(f"tran {DETECTOR_STEP:.6g} {stop:.6g} 0 {DETECTOR_STEP:.6g}")
@@ -406,8 +417,10 @@ def resume_deck(name, circuit, state):
     operating point first and is made current again at the end.
     """
     lines = [f"script, {name} resumed from a saved state", "VDUMMY dummy 0 1", "RDUMMY dummy 0 1",
-             ".control", "op", f"snload {circuit} {state}", "resume", f"wrdata {name}.txt {DETECTOR_VECTORS}",
-             "setcirc 2", ".endc", ".end"]
+             ".control", "op", f"snload {circuit} {state}",
+             f"let state_tc1 = @{STATE_MODEL}[tc1]", f"altermod {STATE_MODEL} tc1 = $&state_tc1",
+             f"let state_capacitance = {STATE_PROBE}", "print state_capacitance",
+             "resume", f"wrdata {name}.txt {DETECTOR_VECTORS}", "setcirc 2", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -421,7 +434,8 @@ def detector_phase_run(setting, folder, band, vctrl, fall, stop, name):
     figures, log = run(deck, folder, name)
     if "Snapshot saved to" not in log or not os.path.exists(path):
         raise FitError(f"{name}: ngspice saved no state")
-    state = DetectorState(path, figure(figures, "state_time", name), without_clock(circuit_of(deck)))
+    state = DetectorState(path, figure(figures, "state_time", name), figure(figures, "state_capacitance", name),
+                          without_clock(circuit_of(deck)))
     if not 0 < state.time < DETECTOR_EDGE:
         raise FitError(f"{name}: state saved at {state.time * 1e9:.3f} ns, not before {DETECTOR_EDGE * 1e9:g} ns")
     print(f"{name}: state saved at {state.time * 1e9:.3f} ns", flush=True)
@@ -439,10 +453,14 @@ def detector_run(setting, folder, band, vctrl, fall, stop, name, state=None):
             raise FitError(f"{name}: the circuit differs from the saved state's beyond its clock")
         with open(os.path.join(folder, name + "_circuit.sp"), "w") as handle:
             handle.write(circuit)
-        _, log = run(resume_deck(name, name + "_circuit.sp", os.path.basename(state.path)), folder, name)
-        fault = SNAPSHOT_FAULT.search(log)
+        figures, log = run(resume_deck(name, name + "_circuit.sp", os.path.basename(state.path)), folder, name)
+        fault = STATE_FAULT.search(log)
         if fault:
             raise FitError(f"{name}: loading the saved state: {fault.group(0).strip()}")
+        capacitance = figure(figures, "state_capacitance", name)
+        if not math.isclose(capacitance, state.capacitance, rel_tol=1e-9):
+            raise FitError(f"{name}: a hold MIM of {capacitance * 1e15:.6f} fF against the saved state's "
+                           f"{state.capacitance * 1e15:.6f} fF; the devices are not at its temperature")
     else:
         run(deck, folder, name)
     return waveform.read_wrdata(os.path.join(folder, name + ".txt"), list(DETECTOR_COLUMNS))
@@ -784,7 +802,7 @@ def ngspice_value(text):
 def pulser(setting, folder):
     """Width farthest from nominal and latest start after ref, over the div800 phases and cycles of pulser_deck.
 
-    The bench's phase 0.875 ns starts 125 ps later than phase 0.75 ns, and
+    The bench's ten phases an eighth of a period apart are cut to the fit's:
     250 ps more delay moves the margin by about 0.2 degrees.
     """
     figures, _ = run(pulser_deck(setting), folder, "fit_pulser")

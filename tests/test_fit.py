@@ -710,8 +710,10 @@ class DetectorSetting(PumpSetting):
     header = "* nokit header\n.param vdd=1.2\n.temp 27\n"
 
 
-def detector_decks(monkeypatch, tmp_path, log="Snapshot saved to fit_detector_phase.snap.", state_time=11.49e-9):
-    """detector_phase_run and detector_run on a recorded ngspice; returns the decks and the runs' names"""
+def detector_decks(monkeypatch, tmp_path, log="Snapshot saved to fit_detector_phase.snap.", state_time=11.49e-9,
+                   resumed=5.45707e-15):
+    """detector_phase_run and detector_run on a recorded ngspice whose resumed runs read a hold MIM of resumed;
+    returns the decks by run name"""
     decks = {}
 
     def run(text, folder, name):
@@ -719,7 +721,8 @@ def detector_decks(monkeypatch, tmp_path, log="Snapshot saved to fit_detector_ph
         if "snsave" in text:
             with open(os.path.join(folder, name + ".snap"), "w") as handle:
                 handle.write("state")
-        return {"state_time": state_time}, log if "snsave" in text else ""
+            return {"state_time": state_time, "state_capacitance": 5.45707e-15}, log
+        return ({"state_capacitance": resumed} if "snload" in text else {}), ""
 
     monkeypatch.setattr(fit, "run", run)
     monkeypatch.setattr(fit.vco_bench, "gate_load", lambda header, netlist, folder: 8e-6)
@@ -759,7 +762,8 @@ def test_lead_runs_resume_only_where_the_clock_starts_well_after_the_state(monke
     fit.detector_run(setting, str(tmp_path), 8, 0.6, 11.955e-9, fit.DETECTOR_STOP, "late", state)
     fit.detector_run(setting, str(tmp_path), 8, 0.6, 11.555e-9, fit.DETECTOR_STOP, "early", state)
     fit.detector_run(setting, str(tmp_path), 8, 0.6, 11.955e-9, fit.DETECTOR_STOP, "alone")
-    assert "snload late_circuit.sp fit_detector_phase.snap" in decks["late"]
+    assert "snload late_circuit.sp fit_detector_phase.snap\n" in decks["late"]
+    assert "altermod cmim_core tc1 = $&state_tc1\n" in decks["late"].split("snload")[1].split("resume")[0]
     assert decks["late"].splitlines()[0].startswith("script")
     with open(os.path.join(str(tmp_path), "late_circuit.sp")) as handle:
         circuit = handle.read()
@@ -840,3 +844,13 @@ def test_pulser_returns_width_and_start_in_seconds(monkeypatch, tmp_path):
     monkeypatch.setattr(fit, "run", lambda text, folder, name: (figures, ""))
     width, delay = fit.pulser(PulserSetting(), str(tmp_path))
     assert width == pytest.approx(0.6203e-9) and delay == pytest.approx(2.1572e-9)
+
+
+def test_lead_run_with_devices_at_another_temperature_raises(monkeypatch, tmp_path):
+    print("a resumed run whose hold MIM reads its 27 C value, 5.45834 fF, against 5.45707 fF at -40 C")
+    detector_decks(monkeypatch, tmp_path, resumed=5.45834e-15)
+    setting = DetectorSetting()
+    _, state = fit.detector_phase_run(setting, str(tmp_path), 8, 0.6, 12.2e-9, 12.4e-9, "fit_detector_phase")
+    assert state.capacitance == pytest.approx(5.45707e-15)
+    with pytest.raises(fit.FitError, match="not at its temperature"):
+        fit.detector_run(setting, str(tmp_path), 8, 0.6, 11.955e-9, fit.DETECTOR_STOP, "late", state)
