@@ -20,3 +20,14 @@ Holds in the operating point, which vanish at the first step as the filter holds
 | fast | warm start (runs/settle/after_fast) | 106.2 ns | 0.1307 | 6.44 | 876 s and 157 s |
 
 The earlier step ends the 0.5 us step run closer to the slow drift that remains, and `settling_error_ps`, the spread over the last 16 cycles, rose at every corner. Without the hold on `xg` the typical run stepped at 146 ns and read 0.1362 ps (runs/settle/variant_typ, same deck less that hold). The bench therefore keeps its cold start until the remaining drift is found and started at its settled value.
+
+## Warm start at no net pump charge, tried and left out
+
+The isolated pump's null might have left the warm start a few ps from the lock, whose slow tail would then reach the end of the step run. The short runs were therefore moved until the loop filter gained no charge over a reference cycle, C1 and C2 taken from the model's filter fit. At typical the third short run read 0.03 fC a cycle, 0.12 ps from no charge, 3.8 ps of crystal delay from the cold start (runs/loopcpu/warm_typ, schematic, from `benches/loop.py --only settling` with that start). The three short runs took 90 s of analysis and the settling run 62090 points instead of 79549.
+
+| Start at typical | Wait before the step | settling_error_ps | step_error_pct |
+|---|---|---|---|
+| cold (runs/profile/loop_typ) | 276.2 ns | 0.1273 | 8.67 |
+| warm, no net charge (runs/loopcpu/warm_typ) | 106.2 ns | 0.1447 | 7.65 |
+
+The settling error rose again. After the step the two runs' changes differ by a slow term that fits an exponential of 155 ns, 0.62 ps in amplitude and settling 0.48 ps lower in the cold run. Over the last 16 cycles that term falls by 0.017 ps in the cold run, the whole difference between the two figures, and it runs against the step's own tail, which rises. The cold start is still relaxing along the loop's slow pole when it steps, and that relaxation lowers its settling error. A start that is settled shows the step's tail alone, so a warm start cannot hold `settling_error_ps` at the cold start's figure while the run ends 0.5 us after the step.
