@@ -23,11 +23,11 @@ The earlier step ends the 0.5 us step run closer to the slow drift that remains,
 
 ## Warm start at no net pump charge, tried and left out
 
-The isolated pump's null might have left the warm start a few ps from the lock, whose slow tail would then reach the end of the step run. The short runs were therefore moved until the loop filter gained no charge over a reference cycle, C1 and C2 taken from the model's filter fit. At typical the third short run read 0.03 fC a cycle, 0.12 ps from no charge, 3.8 ps of crystal delay from the cold start (runs/loopcpu/warm_typ, schematic, from `benches/loop.py --only settling` with that start). The three short runs took 90 s of analysis and the settling run 62090 points instead of 79549.
+The isolated pump's null might have left the warm start a few ps from the lock, whose slow tail would then reach the end of the step run. The short runs therefore moved the crystal until the loop filter gained no charge over a reference cycle, with C1 and C2 from the model's filter fit. At typical the third short run read 0.03 fC a cycle, or 0.12 ps from no charge, with the crystal 3.8 ps earlier than in the cold start (runs/loopcpu/warm_typ, schematic, from `benches/loop.py --only settling` with that start). The three short runs took 90 s of analysis and the settling run 62090 points instead of 79549.
 
 | Start at typical | Wait before the step | settling_error_ps | step_error_pct |
 |---|---|---|---|
 | cold (runs/profile/loop_typ) | 276.2 ns | 0.1273 | 8.67 |
 | warm, no net charge (runs/loopcpu/warm_typ) | 106.2 ns | 0.1447 | 7.65 |
 
-The settling error rose again. After the step the two runs' changes differ by a slow term that fits an exponential of 155 ns, 0.62 ps in amplitude and settling 0.48 ps lower in the cold run. Over the last 16 cycles that term falls by 0.017 ps in the cold run, the whole difference between the two figures, and it runs against the step's own tail, which rises. The cold start is still relaxing along the loop's slow pole when it steps, and that relaxation lowers its settling error. A start that is settled shows the step's tail alone, so a warm start cannot hold `settling_error_ps` at the cold start's figure while the run ends 0.5 us after the step.
+The settling error rose again. After the step the two runs' changes differ by a slow term that fits an exponential of 155 ns, 0.62 ps in amplitude and settling 0.48 ps lower in the cold run. Over the last 16 cycles that term falls by 0.017 ps in the cold run, the whole difference between the two figures, and it runs against the step's own tail, which rises. The cold start is still relaxing along the loop's slow pole when it steps, and that relaxation lowers its settling error. A settled start leaves the step's own tail alone, which at typical reads 0.1447 ps over the last 16 cycles of the 0.5 us step run, so the bench keeps its cold start.

@@ -1,6 +1,6 @@
 # Loop bench: the settling run needs the disabled helper pump
 
-The helper pump is disabled in lock and touches the loop only through its off switches and the dump follower's gates on `vctrl`, so it looked as idle as the pfd and the tune monitor that the settling run already leaves out. It is not. Disabled, it puts 67 fF on `vctrl` at typical and fast and 72 fF at slow, about 4 % of C2, and draws 0.44 nA from `vctrl` at slow against under 2 pA at the other corners (runs/loopcpu/helper_load, schematic, `vctrl` at 0.58 V). The tune monitor, which the run leaves out, puts 12 fF and under 1 pA on it. It also took about a quarter of the run's time a point (61.7 s against 83.9 s of analysis for the same 40 ns side by side, runs/loopcpu/diag).
+The helper pump is disabled in lock and touches the loop only through its off switches and the dump follower's gates on `vctrl`, so it looked as idle as the pfd and the tune monitor that the settling run already leaves out. It is not. Disabled, it puts 67 fF on `vctrl` at typical and fast and 72 fF at slow, about 4 % of C2, and draws 0.44 nA from `vctrl` at slow against under 2 pA at the other corners (runs/loopcpu/helper_load, schematic, `vctrl` at 0.58 V). It also took about a quarter of the run's time a point (61.7 s against 83.9 s of analysis for the same 40 ns side by side, runs/loopcpu/diag). The tune monitor, which the run leaves out, puts 12 fF and under 1 pA on `vctrl`.
 
 Left out of the settling run, it moved the figures as below. The typical run is `benches/loop.py --only settling` (runs/loopcpu/nohelper_typ). The slow and fast runs are the sign-off's settling decks of the same code less the `Xhelper` line (runs/loopcpu/ci_nohelper_slow and ci_nohelper_fast), read with the bench's measures against the sign-off run's model column. The rows with the helper pump come from runs/profile/loop_typ at typical and from the sign-off run of 57df192 at slow and fast, on the same bench code.
 
