@@ -26,6 +26,12 @@ RATIOS = {"div400": 16, "fb": 32}
 # The third fb edge that count_outputs judges comes at most 96.5 input cycles
 # after the warm-up, so a run stops 1.5 cycles later.
 SPAN_CYCLES = COUNTED_CYCLES + max(RATIOS.values()) + 2
+# Check for the judged edges about every two cycles once the counted clock is
+# in, and stop there. The checks halt the transient after a count of time
+# points, which leaves its time steps as they were, where a halt at a set time
+# adds a step. Checks go on to half a cycle before the end of SPAN_CYCLES, and a
+# run without its edges by then goes on to the end of its span.
+CHECK_CYCLES = 2
 STEPS_PER_CYCLE = 50
 # Three probes a round for three rounds split the bracket 64 ways. The probes
 # of a round run one after the other from the lowest, and its first failure
@@ -54,13 +60,20 @@ def setting(args):
     return corner, corners.header(corner), netlist, corners.CORNERS[corner][1], folder
 
 
-def divider_deck(header, netlist, frequency, common, amplitude, name, span=SPAN_CYCLES):
-    """Tank-like sines through the output buffer into the divider and the clock gate, span cycles past the warm-up"""
+def divider_deck(header, netlist, frequency, common, amplitude, name, span=SPAN_CYCLES, level=None,
+                 steps=STEPS_PER_CYCLE):
+    """Tank-like sines through the output buffer into the divider and the clock gate, span cycles past the warm-up.
+
+    With a level, the run ends at the first check at which every edge that
+    count_outputs judges has crossed it.
+    """
     if span < SPAN_CYCLES:
         raise measure.MeasureError(f"a run of {span} cycles past the warm-up ends before the count's last edge")
     period = 1.0 / frequency
     stop = (warm_cycles(frequency) + span) * period
-    step = period / STEPS_PER_CYCLE
+    if steps < 1 or int(steps) != steps:
+        raise measure.MeasureError(f"a deck takes a whole number of steps a cycle, not {steps}")
+    step = period / steps
     paths = [corners.STDCELL] + list(netlist) + [DIVIDER]
     holds = ["clk_cmos"] + [f"xdivider.{node}" for node in STAGE_NODES]
     lines = [f"divider margin, {frequency / 1e9:.4f} GHz", header.rstrip()]
@@ -115,17 +128,78 @@ def divider_deck(header, netlist, frequency, common, amplitude, name, span=SPAN_
     ]
     lines += [f"BSTART{index} {node} 0 i=time > 0 ? 0 : v({node})" for index, node in enumerate(holds)]
     vectors = "v(clk_cmos) v(div400) v(fb) i(VDIVIDER)"
+    lines += [".option method=trap", ".control", f"save {vectors}"]
+    if level is None:
+        lines.append(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}")
+    else:
+        lines += judged_stop(frequency, step, stop, level)
     lines += [
-        ".option method=trap",
-        ".control",
-        f"save {vectors}",
-        f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
         "rusage time tranpoints",
         f"wrdata {name}.txt {vectors}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n", stop
+
+
+def judged_stop(frequency, step, stop, level):
+    """Control lines of a transient that ends at the first check with every judged edge in.
+
+    Edges are counted only where the point before the crossing lies half a
+    cycle past the warm-up, so each lies after the count's start, which may be
+    up to half a cycle later than the warm-up. A crossing nearer than that is
+    left out and the run goes on to the next output edge, so the check never
+    stops a run before count_outputs has its edges.
+    """
+    if not level > 0:
+        raise measure.MeasureError(f"the judged edges need a level above zero, not {level:g} V")
+    period = 1.0 / frequency
+    warm = warm_cycles(frequency)
+    points = int(round(period / step))
+    lines = [
+        f"let level = {level:.6g}",
+        f"let after = {(warm + 0.5) * period:.9g}",
+        f"let counted = {(warm + COUNTED_CYCLES + 1) * period:.9g}",
+        f"let last = {(warm + SPAN_CYCLES - 0.5) * period:.9g}",
+        f"let check = {(warm + COUNTED_CYCLES + 1) * points}",
+        "let done = 0",
+        "stop after $&check",
+        f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+        "let points = length(time)",
+        "while time[points-1] < last",
+        "  let late = time[0,points-2] gt after",
+    ]
+
+    # count rising crossings after the start, a mean times a length that can fall just short of a whole number
+    found = []
+    for node, ratio in RATIOS.items():
+        lines += [
+            f"  let wave = v({node})",
+            f"  let {node}_edges = mean((wave[0,points-2] lt level) * (wave[1,points-1] ge level) * late) "
+            "* (points - 1)",
+        ]
+        found.append(f"({node}_edges gt {COUNTED_CYCLES // ratio + 0.5})")
+
+    # stop once the counted clock and every output's judged edges are in, else run about two more cycles
+    lines += [
+        f"  if {' and '.join(found)} and (time[points-1] gt counted)",
+        "    let done = 1",
+        "    break",
+        "  end",
+        "  delete all",
+        f"  let check = check + {CHECK_CYCLES * points}",
+        "  stop after $&check",
+        "  resume",
+        "  let points = length(time)",
+        "end",
+        "",
+        "* finish a run halted after the last check",
+        "if done eq 0",
+        "  delete all",
+        "  resume",
+        "end",
+    ]
+    return lines
 
 
 def warm_cycles(frequency):
@@ -257,7 +331,8 @@ class Divider:
         return results
 
     def run_one(self, frequency, name):
-        text, stop = divider_deck(self.header, self.netlist, frequency, self.common, self.amplitude, name)
+        text, stop = divider_deck(self.header, self.netlist, frequency, self.common, self.amplitude, name,
+                                  level=self.vdd / 2)
         log = ngspice.run(text, self.folder, name)
         seconds = analysis_seconds(log)
         data = measure.read_wrdata(os.path.join(self.folder, name + ".txt"),
@@ -269,9 +344,11 @@ class Divider:
         power = -measure.mean_power(data["time"], np.full(data["time"].shape, self.vdd), data["current"],
                                     start, start + COUNTED_CYCLES * period)
         passed = divides(counts)
+        ended = data["time"][-1] / period - warm
         print(f"{name}: {frequency / 1e9:.4f} GHz, clk_cmos {counts['clk_cmos']} edges in {COUNTED_CYCLES} cycles, "
               f"clock cycles in each div400 period {counts['div400']}, in each fb period {counts['fb']}, "
-              f"{'divides' if passed else 'fails'}, divider {power * 1e3:.2f} mW", flush=True)
+              f"{'divides' if passed else 'fails'}, divider {power * 1e3:.2f} mW, run ended {ended:.1f} cycles "
+              "past the warm-up", flush=True)
         return passed, power, seconds
 
 

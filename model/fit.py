@@ -761,9 +761,20 @@ CHAIN_PROBES = 2
 CHAIN_COLUMNS = ("clk_cmos", "div400", "fb", "current")
 # The share of passed cycles is taken over the whole run, so the fit's runs go
 # 129 cycles past the warm-up, 31 more than the divider bench's. The run at
-# 8.79 GHz at fast passes a share of 0.741, and 0.750 when cut after 98 cycles
-# (schematic, runs/divider/chain_before_fast).
+# 8.79 GHz at fast at 50 steps a cycle passes a share of 0.741, and 0.750 when
+# cut after 98 cycles (schematic, runs/divider/chain_before_fast). Only a failing probe's share is
+# used, so a run ends at its judged edges as the bench's do, and a run that ends
+# there and fails runs again over the whole span.
 CHAIN_SPAN_CYCLES = divider_bench.COUNTED_CYCLES + 2 * max(divider_bench.RATIOS.values()) + 1
+# The chain runs take 25 steps a cycle, against the divider bench's 50. They
+# found the same tops as at 50 steps, 6.759, 5.008 and 8.462 GHz at typical,
+# slow and fast, and the same shares at typical and slow, 0.500 and 0.667
+# (schematic, runs/divcpu/chain_after_typ, _slow and _fast, against
+# runs/profile/model_fix_typ and the CI run of 57df192). At fast the share at
+# 8.785 GHz reads 0.500 against 0.748, because the skip pattern there moves with
+# the step, and no band reaches that frequency at fast. Near its top the chain's
+# verdict can turn on the step (divider-start-up-skip-mode.md).
+CHAIN_STEPS_PER_CYCLE = 25
 
 
 def passed_share(data, vdd, period, warm):
@@ -784,13 +795,20 @@ def passed_share(data, vdd, period, warm):
 
 def chain_run(setting, folder, common, amplitude, frequency, name):
     """The divider bench's deck at frequency: whether the chain divides, and the share of input cycles it passes"""
-    text, _ = divider_bench.divider_deck(setting.header, list(setting.netlist), frequency, common, amplitude, name,
-                                         CHAIN_SPAN_CYCLES)
-    run(text, folder, name)
-    data = waveform.read_wrdata(os.path.join(folder, name + ".txt"), list(CHAIN_COLUMNS))
     period = 1.0 / frequency
     warm = divider_bench.warm_cycles(frequency)
-    divides = divider_bench.divides(divider_bench.count_outputs(data, setting.vdd, period, warm))
+
+    # run to the judged edges, and over the whole span where the chain fails
+    for level, deck_name in ((setting.vdd / 2, name), (None, name + "_whole")):
+        text, stop = divider_bench.divider_deck(setting.header, list(setting.netlist), frequency, common, amplitude,
+                                                deck_name, CHAIN_SPAN_CYCLES, level, CHAIN_STEPS_PER_CYCLE)
+        run(text, folder, deck_name)
+        data = waveform.read_wrdata(os.path.join(folder, deck_name + ".txt"), list(CHAIN_COLUMNS))
+        divides = divider_bench.divides(divider_bench.count_outputs(data, setting.vdd, period, warm))
+        whole = data["time"][-1] > stop - 0.5 * period
+        if divides or whole:
+            break
+        print(f"{deck_name}: fails at its judged edges, so the run goes again over the whole span", flush=True)
     share = passed_share(data, setting.vdd, period, warm)
     print(f"{name}: {frequency / 1e9:.4f} GHz, {'divides' if divides else 'fails'}, "
           f"div400 passes {share:.3f} of the input cycles", flush=True)

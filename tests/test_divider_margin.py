@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.join(ROOT, "sim"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import divider_margin  # noqa: E402
 import measure  # noqa: E402
+import ngspice  # noqa: E402
 
 F_IN = 7.0e9
 VDD = 1.2
@@ -120,7 +121,11 @@ def test_the_deck_stops_at_the_end_of_the_span():
     cycles = divider_margin.warm_cycles(F_IN) + divider_margin.SPAN_CYCLES
     assert divider_margin.warm_cycles(F_IN) == 210 and divider_margin.SPAN_CYCLES == 98
     assert stop == pytest.approx(cycles / F_IN)
-    assert f"tran {1 / F_IN / 50:.6g} {stop:.6g} 0" in text
+    assert f"tran {1 / F_IN / 50:.6g} {stop:.6g} 0" in text and "stop after" not in text
+    text, _ = divider_margin.divider_deck("* header\n", [], F_IN, 0.7, 0.5, "span", level=0.6, steps=25)
+    assert f"tran {1 / F_IN / 25:.6g} {stop:.6g} 0" in text and "stop after" in text
+    with pytest.raises(measure.MeasureError):
+        divider_margin.divider_deck("* header\n", [], F_IN, 0.7, 0.5, "span", steps=0)
     _, longer = divider_margin.divider_deck("* header\n", [], F_IN, 0.7, 0.5, "span", 129)
     assert longer == pytest.approx((210 + 129) / F_IN)
     with pytest.raises(measure.MeasureError):
@@ -255,3 +260,72 @@ def test_margin_refuses_garbled_frequencies():
         divider_margin.margin_pct(float("nan"), 7.0e9)
     with pytest.raises(measure.MeasureError):
         divider_margin.margin_pct(7.7e9, 0.0)
+
+
+# judged stop in ngspice
+def wave(ratio, delay):
+    """A sine that rises through VDD / 2 every ratio input cycles from delay cycles on, with no time step breakpoints"""
+    return f"sin({VDD / 2} {VDD / 2} {F_IN / ratio:.9g} 0 0 {-360.0 * delay / ratio:.6g})"
+
+
+def judged_run(folder, div400=(16, 0.4), fb=(32, 0.3), level=VDD / 2, span=divider_margin.SPAN_CYCLES):
+    """The deck's judged stop on sources for clk_cmos, div400 and fb, each (ratio, delay in cycles) or None"""
+    period = 1.0 / F_IN
+    stop = (divider_margin.warm_cycles(F_IN) + span) * period
+    lines = ["judged stop on sine sources", f"VCLOCK clk_cmos 0 {wave(1, 0.2)}"]
+    lines += [f"V{node} {node} 0 {wave(*shape) if shape else 0}" for node, shape in (("div400", div400), ("fb", fb))]
+    lines += [".control", "save v(clk_cmos) v(div400) v(fb)"]
+    lines += divider_margin.judged_stop(F_IN, period / divider_margin.STEPS_PER_CYCLE, stop, level)
+    lines += ["wrdata judged.txt v(clk_cmos) v(div400) v(fb)", ".endc", ".end"]
+    print(f"judged stop, div400 {div400}, fb {fb}", flush=True)
+    ngspice.run("\n".join(lines) + "\n", str(folder), "judged")
+    return measure.read_wrdata(os.path.join(str(folder), "judged.txt"), ["clk_cmos", "div400", "fb"]), period, stop
+
+
+def test_a_clean_divider_stops_two_cycles_after_its_last_judged_edge(tmp_path):
+    warm = divider_margin.warm_cycles(F_IN)
+    # fb phases with an edge just before, on and just after the warm-up's end
+    for delay in (0.3, 7.6, 17.2, 17.8, 18.4, 31.7):
+        data, period, stop = judged_run(tmp_path, fb=(32, delay))
+        counts = divider_margin.count_outputs(data, VDD, period, warm)
+        assert divider_margin.divides(counts), (delay, counts)
+        edges = measure.crossings(data["time"], data["fb"], VDD / 2)
+        last = edges[edges >= (warm + 0.5) * period][2]
+        end = data["time"][-1]
+        assert last < end <= last + (divider_margin.CHECK_CYCLES + 0.25) * period, (delay, last / period, end / period)
+        assert end < stop - period / 2
+
+
+def test_the_stop_waits_for_a_third_fb_edge_that_sits_on_the_start(tmp_path):
+    warm = divider_margin.warm_cycles(F_IN)
+    data, period, _ = judged_run(tmp_path, fb=(32, 18.05))
+    edges = measure.crossings(data["time"], data["fb"], VDD / 2)
+    assert abs(edges[edges > warm * period][0] / period - warm - 0.05) < 0.02
+    assert data["time"][-1] > (warm + 96) * period
+    assert divider_margin.divides(divider_margin.count_outputs(data, VDD, period, warm))
+
+
+def test_outputs_without_their_edges_run_the_whole_span(tmp_path):
+    warm = divider_margin.warm_cycles(F_IN)
+    for div400, fb in (((16, 0.4), None), ((32, 0.4), (16, 0.3)), ((16, 0.4), (48, 0.3))):
+        data, period, stop = judged_run(tmp_path, div400=div400, fb=fb)
+        assert data["time"][-1] == pytest.approx(stop, rel=1e-6), (div400, fb)
+        assert not divider_margin.divides(divider_margin.count_outputs(data, VDD, period, warm))
+
+
+def test_a_longer_run_without_its_edges_goes_on_past_the_last_check(tmp_path):
+    data, period, stop = judged_run(tmp_path, fb=None, span=129)
+    assert data["time"][-1] == pytest.approx(stop, rel=1e-6)
+    data, period, stop = judged_run(tmp_path, span=129)
+    assert data["time"][-1] < (divider_margin.warm_cycles(F_IN) + divider_margin.SPAN_CYCLES) * period
+
+
+def test_a_level_above_the_outputs_runs_the_whole_span(tmp_path):
+    data, _, stop = judged_run(tmp_path, level=1.5 * VDD)
+    assert data["time"][-1] == pytest.approx(stop, rel=1e-6)
+
+
+def test_the_judged_stop_needs_a_level():
+    for level in (0.0, -0.6, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            divider_margin.judged_stop(F_IN, 1 / F_IN / 25, 1e-8, level)

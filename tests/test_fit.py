@@ -233,6 +233,57 @@ def test_the_chain_deck_runs_129_cycles_past_the_warm_up():
     assert stop == pytest.approx((210 + 129) / 7e9)
 
 
+def chain_waves(path, frequency, cycles, div400_ratio=16, fb_ratio=32):
+    """A wrdata file of the chain deck's columns at 20 points a cycle over cycles input cycles"""
+    time = np.arange(cycles * 20 + 1) / (20 * frequency)
+    columns = [np.mod(time * frequency + 0.1, 1.0) < 0.5, np.mod(time * frequency / div400_ratio + 0.3, 1.0) < 0.5,
+               np.mod(time * frequency / fb_ratio + 0.7, 1.0) < 0.5]
+    columns = [1.2 * column for column in columns] + [np.full(time.shape, -4e-4)]
+    np.savetxt(path, np.column_stack([value for column in columns for value in (time, column)]))
+
+
+def chain_run_with(monkeypatch, tmp_path, first, whole):
+    """chain_run at 7 GHz on stand-in runs: first (cycles past the warm-up, div400 ratio, fb ratio) for the deck
+    that stops at its judged edges, whole the same for the deck over the whole span"""
+    from types import SimpleNamespace
+    runs = []
+
+    def run(text, folder, name):
+        runs.append((name, "stop after" in text))
+        cycles, div400_ratio, fb_ratio = whole if name.endswith("_whole") else first
+        chain_waves(os.path.join(folder, name + ".txt"), 7e9, 210 + cycles, div400_ratio, fb_ratio)
+        return {}, ""
+    monkeypatch.setattr(fit, "run", run)
+    setting = SimpleNamespace(header="* header\n", netlist=[], vdd=1.2)
+    return fit.chain_run(setting, str(tmp_path), 0.7, 0.5, 7e9, "chain"), runs
+
+
+def test_a_chain_that_divides_stops_at_its_judged_edges(monkeypatch, tmp_path):
+    print("a chain that divides, cut 90 cycles past the warm-up")
+    (divides, share), runs = chain_run_with(monkeypatch, tmp_path, (90, 16, 32), (129, 24, 48))
+    assert divides and share == 1.0
+    assert runs == [("chain", True)]
+
+
+def test_a_chain_cut_at_its_judged_edges_that_fails_runs_the_whole_span(monkeypatch, tmp_path):
+    print("a chain whose fb fails at its judged edges, and passes two of three cycles over the whole span")
+    (divides, share), runs = chain_run_with(monkeypatch, tmp_path, (97, 16, 31), (129, 24, 48))
+    assert not divides and share == pytest.approx(2 / 3, abs=0.01)
+    assert runs == [("chain", True), ("chain_whole", False)]
+
+
+def test_a_chain_that_ran_its_whole_span_runs_once(monkeypatch, tmp_path):
+    print("a chain in a skip mode, run over the whole span")
+    (divides, share), runs = chain_run_with(monkeypatch, tmp_path, (129, 32, 64), (129, 16, 32))
+    assert not divides and share == pytest.approx(0.5, abs=0.01)
+    assert runs == [("chain", True)]
+
+
+def test_a_chain_run_with_too_few_edges_raises(monkeypatch, tmp_path):
+    with pytest.raises(fit.waveform.MeasureError):
+        chain_run_with(monkeypatch, tmp_path, (40, 16, 32), (129, 16, 32))
+
+
 def test_a_round_ends_at_its_first_failure(monkeypatch):
     print("a chain with its top at 5.1 GHz: the first probe of two rounds fails")
     (top, share), asked = chain_top_with(monkeypatch, 5.1e9)
