@@ -1003,15 +1003,11 @@ CHAIN_COLUMNS = ("clk_cmos", "div400", "fb", "current")
 # used, so a run ends at its judged edges as the bench's do, and a run that ends
 # there and fails runs again over the whole span.
 CHAIN_SPAN_CYCLES = divider_bench.COUNTED_CYCLES + 2 * max(divider_bench.RATIOS.values()) + 1
-# The chain runs take 25 steps a cycle, against the divider bench's 50. They
-# found the same tops as at 50 steps, 6.759, 5.008 and 8.462 GHz at typical,
-# slow and fast, and the same shares at typical and slow, 0.500 and 0.667
-# (schematic, runs/divcpu/chain_after_typ, _slow and _fast, against
-# runs/profile/model_fix_typ and the CI run of 57df192). At fast the share at
-# 8.785 GHz reads 0.500 against 0.748, because the skip pattern there moves with
-# the step, and no band reaches that frequency at fast. Near its top the chain's
-# verdict can turn on the step (divider-start-up-skip-mode.md).
-CHAIN_STEPS_PER_CYCLE = 25
+# The chain runs take the divider bench's 50 steps a cycle. At 25 they found the
+# same tops at every corner, but 5.12 GHz at slow divides at 40, 50 and 100 steps
+# a cycle and fails at 30 and 25, so near its top the chain's verdict turns on a
+# coarser step (runs/divcpu/t25, schematic; divider-start-up-skip-mode.md).
+CHAIN_STEPS_PER_CYCLE = divider_bench.STEPS_PER_CYCLE
 
 
 def passed_share(data, vdd, period, warm):

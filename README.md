@@ -120,7 +120,7 @@ The registers sit behind a mode-0 SPI slave (`sclk` up to 25 MHz). A frame is 16
 
 ## The model
 
-`model/` holds one SystemVerilog module a block with real-valued ports, around the real RTL, with assertions (the two pumps never on together, `vctrl` inside the rails, the band changing only in SEARCH and CHECK or on a manual write, `out_en` only after `locked` unless forced). The oscillator's phase advances analytically between events, and the filter is advanced exactly for the pumps' piecewise-constant currents. Icarus Verilog 13 runs it; a 10 us cold start takes about 2.5 s of CPU. Its parameters come from `model/fit.py`, which measures the blocks at the corner in short runs: the band table at the ends and middle of the control window, the detector's slope on the real oscillator and the held common mode at its zero, the pump's gm at that common mode, the oscillator's start after the bias enable, the pulse, the filter, the helper current, the monitors' thresholds and delays, and the divider's delay. The divider's top frequency is found on the chain the chip has, in the divider bench's deck: tank-like sines through the output buffer, with the open clock gate and the divider on `clk_cmos`, three rounds of two probes from 4 to 11 GHz, spaced evenly in log frequency and 3.8% apart at the end, at 25 steps a cycle against the divider bench's 50. A round's second probe runs only when its first divides, or when it lies nearer 6.4 GHz than every failing probe so far. The same runs give the share of input cycles that reach `div400` at the failing probe nearest 6.4 GHz, where the loop runs. Above its top the model's divider passes that share of the oscillator's edges, by a deterministic credit, so `div800`, `div400`, `fb` and `clk100` run slow and irregular, as they do when the first TSPC stage skips cycles. `model/loop.py` holds the phase-domain equations (margin, bandwidth, the noise transfer of each source and the sampled step response), and `model/noise_budget.py` builds the jitter estimate from `.noise` of each block and the oscillator's impulse sensitivity, found by 32 charge kicks in one transient. The crystal is assumed at -145 dBc/Hz at 10 kHz with a -160 dBc/Hz floor.
+`model/` holds one SystemVerilog module a block with real-valued ports, around the real RTL, with assertions (the two pumps never on together, `vctrl` inside the rails, the band changing only in SEARCH and CHECK or on a manual write, `out_en` only after `locked` unless forced). The oscillator's phase advances analytically between events, and the filter is advanced exactly for the pumps' piecewise-constant currents. Icarus Verilog 13 runs it; a 10 us cold start takes about 2.5 s of CPU. Its parameters come from `model/fit.py`, which measures the blocks at the corner in short runs: the band table at the ends and middle of the control window, the detector's slope on the real oscillator and the held common mode at its zero, the pump's gm at that common mode, the oscillator's start after the bias enable, the pulse, the filter, the helper current, the monitors' thresholds and delays, and the divider's delay. The divider's top frequency is found on the chain the chip has, in the divider bench's deck: tank-like sines through the output buffer, with the open clock gate and the divider on `clk_cmos`, three rounds of two probes from 4 to 11 GHz, spaced evenly in log frequency and 3.8% apart at the end, at the divider bench's 50 steps a cycle. A round's second probe runs only when its first divides, or when it lies nearer 6.4 GHz than every failing probe so far. The same runs give the share of input cycles that reach `div400` at the failing probe nearest 6.4 GHz, where the loop runs. Above its top the model's divider passes that share of the oscillator's edges, by a deterministic credit, so `div800`, `div400`, `fb` and `clk100` run slow and irregular, as they do when the first TSPC stage skips cycles. `model/loop.py` holds the phase-domain equations (margin, bandwidth, the noise transfer of each source and the sampled step response), and `model/noise_budget.py` builds the jitter estimate from `.noise` of each block and the oscillator's impulse sensitivity, found by 32 charge kicks in one transient. The crystal is assumed at -145 dBc/Hz at 10 kHz with a -160 dBc/Hz floor.
 
 ## Getting started
 

@@ -8,4 +8,4 @@ A deck that steps the input through 5.12, 5.21 and 5.30 GHz after one warm-up ga
 
 Cause: just above its top the first stage holds either a clean divide or a skip mode, and which one it holds, and how far its delay has settled, depends on how it got there. A stepped deck measures how far a dividing chain can be pushed, and a separate deck whether a chain started at the frequency has settled into the divide by the count. Fix: none in the chain, which waits for the clock path's redesign (`divider-clock-gate-on-clk_cmos.md`). The bench and the model fit keep one deck with its own 30 ns warm-up for every probe of their searches. They save runs by ending a round of the search at its first failure, and the bench ends each run after the last edge its count judges.
 
-The verdict just above the top also depends on the time step. At slow_1p14V_125C at 5.12 GHz the chain divides at 40, 50 and 100 steps a cycle, but at 30 and 25 steps, and at 25 steps under `trtol=1`, it skips single input cycles after the warm-up (`div400` periods of 16, 17, 17 and 19 cycles at 25 steps) and fails (schematic, `runs/divcpu/exp40_slow`, `exp100_slow`, `exp30_slow`, `exp25t1_slow` and `t25/after_slow`). With every deck at 25 steps the bench read -28.75 % at slow against -27.50 %, and -1.25 % at typical as at 50 steps (`runs/divcpu/t25`). At fast the run at 8.97 GHz and 25 steps holds 30 cycles in its first `div400` period and fails (`runs/divcpu/exp25_fast`), where at 50 steps it divides. The bench keeps 50 steps a cycle, where the slow corner's top agrees with 40 and 100. The model fit's chain runs take 25 steps on their coarser grid and find the same tops at all three corners, but the shares of the failing probes move: 0.333 against 0.667 at 5.20 GHz at slow, and 0.500 against 0.748 at 8.79 GHz at fast, which is the share the fit keeps there (`runs/divcpu/chain_after_slow` and `chain_after_fast`, against the CI run of 57df192).
+The verdict just above the top also depends on the time step. At slow_1p14V_125C at 5.12 GHz the chain divides at 40, 50 and 100 steps a cycle, but at 30 and 25 steps, and at 25 steps under `trtol=1`, it skips single input cycles after the warm-up (`div400` periods of 16, 17, 17 and 19 cycles at 25 steps) and fails (schematic, `runs/divcpu/exp40_slow`, `exp100_slow`, `exp30_slow`, `exp25t1_slow` and `t25/after_slow`). With every deck at 25 steps the bench read -28.75 % at slow against -27.50 %, and -1.25 % at typical as at 50 steps (`runs/divcpu/t25`). At fast the run at 8.97 GHz and 25 steps holds 30 cycles in its first `div400` period and fails (`runs/divcpu/exp25_fast`), where at 50 steps it divides. The bench keeps 50 steps a cycle, where the slow corner's top agrees with 40 and 100. At 25 steps the model fit's chain runs found the same tops at all three corners, but the shares of the failing probes moved: 0.333 against 0.667 at 5.20 GHz at slow, and 0.500 against 0.748 at 8.79 GHz at fast (`runs/divcpu/chain_after_slow` and `chain_after_fast`, against the CI run of 57df192). So the fit's chain runs keep the bench's 50 steps a cycle too, and take only the stop at their judged edges.
