@@ -15,6 +15,12 @@ class Setting:
     corner = "test"
 
 
+def edit_bench(monkeypatch, old, new):
+    """Make the fit read its block bench with old replaced by new"""
+    real = fit.block_deck
+    monkeypatch.setattr(fit, "block_deck", lambda setting, bench, edits=(): real(setting, bench, edits).replace(old, new))
+
+
 def recording(figures_by_name, decks):
     """A stand-in for fit.run that keeps each deck and answers with the figures given for its name"""
     def run(text, folder, name):
@@ -63,9 +69,7 @@ def test_ref_buffer_without_a_delay_raises(monkeypatch):
 
 
 def test_ref_buffer_bench_without_its_measures_raises(monkeypatch):
-    real = fit.block_deck
-    monkeypatch.setattr(fit, "block_deck", lambda setting, bench, edits=(): real(setting, bench, edits).replace(
-        ".meas tran rise_1p2", "* rise_1p2"))
+    edit_bench(monkeypatch, ".meas tran rise_1p2", "* rise_1p2")
     monkeypatch.setattr(fit, "run", recording({"fit_ref": {"delay_ps_0p6": 280.0, "delay_ps_1p2": 250.0}}, {}))
     with pytest.raises(fit.FitError, match="found 5 lines"):
         fit.ref_buffer(Setting(), "unused")
@@ -143,9 +147,7 @@ def test_helper_current_of_the_wrong_sign_raises(monkeypatch, up, down):
 
 
 def test_tune_monitor_bench_whose_load_runs_leave_ctrl_ac_on_raises(monkeypatch):
-    real = fit.block_deck
-    monkeypatch.setattr(fit, "block_deck", lambda setting, bench, edits=(): real(setting, bench, edits).replace(
-        "alterparam ctrl_ac = 0", "alterparam ctrl_ac = 1"))
+    edit_bench(monkeypatch, "alterparam ctrl_ac = 0", "alterparam ctrl_ac = 1")
     monkeypatch.setattr(fit, "run", recording({"fit_monitor": {"delay_max_ns": 19.46}}, {}))
     with pytest.raises(fit.FitError, match="ctrl_ac"):
         fit.tune_monitor(Setting(), "unused")

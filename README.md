@@ -55,7 +55,7 @@ The model's lock time is the worst of cold starts at 8 reference phases and relo
 
 The settling run stepped the reference after 276 ns at typical, 286 ns at slow and 596 ns at fast, with 0.08, 0.18 and 0.23 ps of spread over the 16 cycles before the step. At fast it starts about 15 ps from its locked phase, because the open-loop fit that places it held values near the limit of the detector, and the slow tail of the loop (the time constant of the filter zero, about 190 ns) then sets the wait. Most of that wait comes from the sampler's hold capacitors, which the run's operating point leaves at about 0.46 V against 1.13 V in lock, so the sampler's bias node is pulled down 25 mV at the first track and recovers over about 0.1 us. A warm start from short runs stepped at the first check at every corner but raised the settling error to 0.144, 0.250 and 0.131 ps, so it was not taken (`doc/failures/loop-settling-cold-sampler-holds.md`).
 
-Each bench runs its own decks in its own run folder, and no bench reads a file that another wrote. The oscillator bench and the model fit step the 16 bands through one transient at each control voltage, the pump tracking bench runs its tank decks at T_TANK/25 and ends each run after its last counted edge, the divider bench and the fit's chain search end a round at its first failure and each run once every edge that the count judges is in, and the loop-gain and loop benches fit the detector without the two runs at the held peaks, which only the model's limit needs. Each bench process runs at most two ngspice decks at once, and the `model` bench four.
+Each bench runs its own decks in its own run folder, and no bench reads a file that another wrote. The oscillator bench and the model fit step the 16 bands through one transient at each control voltage, the pump tracking bench runs its tank decks at T_TANK/25 and ends each run after its last counted edge, the divider bench and the fit's chain search end a round at its first failure and each run once every edge that the count judges is in, and the loop-gain and loop benches fit the detector without the two runs at the held peaks, which only the model's limit needs. In the fit, the detector's lead runs load the state that its first run saves 0.5 ns before their reference edge and resume from it. ngspice marks `snsave` and `snload` as experimental, so a lead run fails the fit when its hold capacitor reads differently from the first run's. The pulser run takes the three `div800` phases and the one reference cycle where the worst width and the latest start came at every corner and at both temperature ends, and the lock table's band search starts at band 8 and steps by the 60 MHz a band that the table predicts. The helper pump's currents come from an operating point, and the runs of the divider, reference buffer, pfd and tune monitor end after the figures that the fit reads. Each bench process runs at most two ngspice decks at once, and the `model` bench four.
 
 The `.ci/run` of commit 57df192 on a clean clone with an empty HOME took 5148 s (86 minutes) and 556 minutes of user CPU on this machine's 8 cores, against 45 minutes and 5 hours (`ci_time` in `signoff/pending`), and ended SIGNOFF FAIL, so `.ci/run` exited with 2. The `model` bench, at low priority and two decks at a time, ran past its 60-minute time-out at every corner while the fit's oscillator table and chain search were still running, so the rows that it prints gave no value in that run. The load average had a median of 11.7 and a peak of 16, and a bench's CPU in the run came out 1.4 to 1.7 times the same bench's CPU alone on the machine (the oscillator bench 494 against 339 s, the pump bench 462 against 279 s, the loop bench 3715 against 2652 s at typical). The commit after it runs the `model` bench at normal priority with four decks at a time and gives it 90 minutes, and the pump and divider benches 45. No whole `.ci/run` of it was made. Run alone at typical on that commit, the model bench took 26.8 minutes and 2928 s of CPU, with part of the machine busy, and read `pm_deg` 59.47 and 59.36, `bw_mhz` 3.882 and 3.415, `lock_time_us` 6.954, `lor_cycles` 6459 and `jitter_ps` 0.964 (`runs/profile/model_fix_typ`, model). Its band table now comes from the band decks, which moved the bandwidth by -1.2 and -1.6 % and the jitter estimate by +1 % against the CI run of f6406df.
 
