@@ -20,7 +20,7 @@ Every analog block is a hand-written SPICE subcircuit of kit devices in `ip/`. T
 
 ## Results
 
-The specification's rows and the project's own, from the `signoff run` in the `.ci/run` of commit 57df192 on a clean clone with an empty HOME (run folders `build/signoff/alsspll/spec/BENCH/CORNER`). In that run the `model` bench ran past its time-out at every corner, so the rows it prints (`phase_margin`, `bandwidth`, `lock_time`, `loss_of_reference`, `jitter`) are those of the `.ci/run` of commit f6406df, whose model fit was the same but for the oscillator table, which it read from single-band decks. Every figure comes from the schematic, from the loop bench's settling run (transistors with a behavioural oscillator and dividers), or from the real-number model and the loop equations fitted at the corner, as the source column says. No block is drawn yet.
+The specification's rows and the project's own, from the `signoff run` in the `.ci/run` of commit 885a05d on a clean clone with an empty HOME (run folders `build/signoff/alsspll/spec/BENCH/CORNER`). Every figure comes from the schematic, from the loop bench's settling run (transistors with a behavioural oscillator and dividers), or from the real-number model and the loop equations fitted at the corner, as the source column says. No block is drawn yet.
 
 | Row | Limit | typical | slow | fast | Source, bench | State |
 |---|---|---|---|---|---|---|
@@ -34,11 +34,11 @@ The specification's rows and the project's own, from the `signoff run` in the `.
 | power, mW | at most 36, typical | 21.3 | 17.5 | 24.7 | schematic, `loop` transistor run | met |
 | settling, ps | at most 1 | 0.127 | 0.221 | 0.130 | settling run, `loop` | met |
 | model_agreement, % | at most 20 | 8.67 | 20.08 | 8.11 | loop equations against the settling run, `loop` | pending at slow |
-| phase_margin, deg | at least 50 | 59.5, 59.4 | 59.2, 57.9 | 59.2, 59.3 | loop equations, both ends of the lock range, `model`, CI run of f6406df | met |
-| bandwidth, MHz | 2 to 6 | 3.93, 3.47 | 2.44, 2.03 | 4.45, 4.55 | loop equations, both ends of the lock range, `model`, CI run of f6406df | met |
-| lock_time, us | at most 10 | 6.95 | 30.0 | 7.06 | model, `model`, CI run of f6406df | pending at slow |
-| loss_of_reference, cycles | at most 16 | 6460 | 6523 | 10.4 | model, `model`, CI run of f6406df | pending at typical and slow |
-| jitter, ps | at most 1.5, typical | 0.95 | | | estimate from `.noise` and the impulse sensitivity, `model`, CI run of f6406df | met |
+| phase_margin, deg | at least 50 | 59.5, 59.4 | 59.2, 59.2 | 59.2, 59.2 | loop equations, both ends of the lock range, `model` | met |
+| bandwidth, MHz | 2 to 6 | 3.88, 3.42 | 2.43, 2.40 | 4.51, 4.39 | loop equations, both ends of the lock range, `model` | met |
+| lock_time, us | at most 10 | 6.95 | 30.0 | 7.06 | model, `model` | pending at slow |
+| loss_of_reference, cycles | at most 16 | 6459 | 6516 | 10.6 | model, `model` | pending at typical and slow |
+| jitter, ps | at most 1.5, typical | 0.96 | | | estimate from `.noise` and the impulse sensitivity, `model` | met |
 | pm_temperature, deg, at -40 C / 125 C | at least 50 | 59.2 / 58.5 | 59.5 / 57.9 | 59.2 / 57.7 | loop equations with the gain factors fitted at the temperature, worst end, `loop_gain` | met |
 | bw_temperature, MHz, at -40 C / 125 C | 2 to 6 | 3.98 to 4.45 / 2.74 to 2.93 | 2.68 to 3.53 / 2.03 to 2.44 | 4.45 to 4.55 / 3.17 to 3.21 | the same, both ends, `loop_gain` | met |
 | pump_tracking_charge, fC | at most 0.5 | 0.024 | 0.002 | 0.006 | schematic, `pump_tracking` | met |
@@ -49,34 +49,36 @@ The specification's rows and the project's own, from the `signoff run` in the `.
 | spur, dBc | at most -40 | | | | needs the layout and the spur bench | pending |
 | setup_slack, hold_slack, routing | | | | | need the OpenROAD flow of the logic | pending |
 
-The rows now read what the chip does at slow. The lock rows count `out` as well as the tank, and at slow the transistor run counts 320 tank cycles, 284 of `out` and 6 `fb` edges in ten reference cycles: the first TSPC stage skips cycles on the output buffer's rounded clock and the gate drops pulses. The `divider_margin` bench and the model fit now carry the real open clock gate on `clk_cmos`, whose clocked NAND pulls the clock's levels about 30 mV toward mid-supply, so the chain divides to 6.91 GHz at typical and 5.12 GHz at slow against 7.00 and 7.06 GHz at band 0 with `vctrl` at VDD. The model fit reads the chain's top as 6.76 GHz at typical and 5.01 GHz at slow, and above it the model's divider skips the share of cycles that the chain skips. At slow no cold start locks, and the model bench stops at its 30 us limit. At typical the 16 cases of the loss-of-reference bench that must first lock on band 0 never do, because the helper loop pulls the oscillator above the divider's top, `fb` runs slow and `vctrl` is held at the top rail until the sequencer fails. At slow none of its 32 LOCKED and HELPER cases locks. `lor_cycles` then reads the bench's never-flagged figure. The reference stopped in SEARCH is flagged within 7.8 to 10.5 reference cycles at typical, 11.8 to 15.7 at slow and 8.4 to 10.4 at fast, and every case at fast within 10.4. These rows stand in `signoff/pending` with the clock path, which is redesigned once the specification is built.
+The rows now read what the chip does at slow. The lock rows count `out` as well as the tank, and at slow the transistor run counts 320 tank cycles, 284 of `out` and 6 `fb` edges in ten reference cycles: the first TSPC stage skips cycles on the output buffer's rounded clock and the gate drops pulses. The `divider_margin` bench and the model fit now carry the real open clock gate on `clk_cmos`, whose clocked NAND pulls the clock's levels about 30 mV toward mid-supply, so the chain divides to 6.91 GHz at typical and 5.12 GHz at slow against 7.00 and 7.06 GHz at band 0 with `vctrl` at VDD. The model fit reads the chain's top as 6.76 GHz at typical and 5.01 GHz at slow, and above it the model's divider skips the share of cycles that the chain skips. At slow no cold start locks, and the model bench stops at its 30 us limit. At typical the 16 cases of the loss-of-reference bench that must first lock on band 0 never do, because the helper loop pulls the oscillator above the divider's top, `fb` runs slow and `vctrl` is held at the top rail until the sequencer fails. At slow none of its 32 LOCKED and HELPER cases locks. `lor_cycles` then reads the bench's never-flagged figure. The reference stopped in SEARCH is flagged within 7.8 to 10.5 reference cycles at typical, 11.8 to 15.7 at slow and 8.4 to 10.4 at fast, and every case at fast within 10.4 (model, CI run of f6406df). These rows stand in `signoff/pending` with the clock path, which is redesigned once the specification is built.
 
 The model's lock time is the worst of cold starts at 8 reference phases and relocks after a dropout in LOCKED with the reference returning at 8 phases. It includes the oscillator's start after the bias turns on (`vco_start_s`, 0.54 us at typical, 0.71 at slow and 0.41 at fast, fitted from the bias enable) and the 1.92 us of BIAS that follow it on `clk100`. The pump is fitted at the held common mode that the detector runs find, 1.18 V at typical and 1.12 V at slow, rather than at 0.65 V, and its gm falls by 7 to 11 %. That takes the bandwidth at slow and 125 C to 2.03 MHz at the top of the lock range, 1.5 % above the row's limit, and the loop equations' answer to a reference step at slow to 20.08 % from the settling run's, against 20 (`doc/failures/model-agreement-at-slow-pump-common-mode.md`). The jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient, and assumes the crystal's phase noise.
+
+At slow the model's lock range runs from 0.344 to 0.561 V, against 0.318 to 0.830 V in the `loop_gain` bench at the same corner and 125 C, and so its bandwidth at the top of the range reads 2.40 MHz against 2.03. The model's table comes from the band decks, where band 9 reads 6.3962 GHz at 0.84 V, 3.8 MHz short of 6.4 GHz, so it adds no lock point inside the window. The loop-gain bench's lock table is made of single-band decks, which read a few MHz higher at slow, and there band 9 reaches 6.4 GHz at 0.830 V, where the varactor's gain has fallen to 206 MHz/V (CI run of 885a05d, schematic). The `bw_temperature` row keeps that end, 2.03 MHz at slow and 125 C.
 
 The settling run stepped the reference after 276 ns at typical, 286 ns at slow and 596 ns at fast, with 0.08, 0.18 and 0.23 ps of spread over the 16 cycles before the step. At fast it starts about 15 ps from its locked phase, because the open-loop fit that places it held values near the limit of the detector, and the slow tail of the loop (the time constant of the filter zero, about 190 ns) then sets the wait. Most of that wait comes from the sampler's hold capacitors, which the run's operating point leaves at about 0.46 V against 1.13 V in lock, so the sampler's bias node is pulled down 25 mV at the first track and recovers over about 0.1 us. A warm start from short runs stepped at the first check at every corner but raised the settling error to 0.144, 0.250 and 0.131 ps, so it was not taken (`doc/failures/loop-settling-cold-sampler-holds.md`).
 
 Each bench runs its own decks in its own run folder, and no bench reads a file that another wrote. The oscillator bench and the model fit step the 16 bands through one transient at each control voltage, the pump tracking bench runs its tank decks at T_TANK/25 and ends each run after its last counted edge, the divider bench and the fit's chain search end a round at its first failure and each run once every edge that the count judges is in, and the loop-gain and loop benches fit the detector without the two runs at the held peaks, which only the model's limit needs. In the fit, the detector's lead runs load the state that its first run saves 0.5 ns before their reference edge and resume from it. ngspice marks `snsave` and `snload` as experimental, so a lead run fails the fit when its hold capacitor reads differently from the first run's. The pulser run takes the three `div800` phases and the one reference cycle where the worst width and the latest start came at every corner and at both temperature ends, and the lock table's band search starts at band 8 and steps by the 60 MHz a band that the table predicts. The helper pump's currents come from an operating point, and the runs of the divider, reference buffer, pfd and tune monitor end after the figures that the fit reads. Each bench process runs at most two ngspice decks at once, and the `model` bench four.
 
-The `.ci/run` of commit 57df192 on a clean clone with an empty HOME took 5148 s (86 minutes) and 556 minutes of user CPU on this machine's 8 cores, against 45 minutes and 5 hours (`ci_time` in `signoff/pending`), and ended SIGNOFF FAIL, so `.ci/run` exited with 2. The `model` bench, at low priority and two decks at a time, ran past its 60-minute time-out at every corner while the fit's oscillator table and chain search were still running, so the rows that it prints gave no value in that run. The load average had a median of 11.7 and a peak of 16, and a bench's CPU in the run came out 1.4 to 1.7 times the same bench's CPU alone on the machine (the oscillator bench 494 against 339 s, the pump bench 462 against 279 s, the loop bench 3715 against 2652 s at typical). The commit after it runs the `model` bench at normal priority with four decks at a time and gives it 90 minutes, and the pump and divider benches 45. No whole `.ci/run` of it was made. Run alone at typical on that commit, the model bench took 26.8 minutes and 2928 s of CPU, with part of the machine busy, and read `pm_deg` 59.47 and 59.36, `bw_mhz` 3.882 and 3.415, `lock_time_us` 6.954, `lor_cycles` 6459 and `jitter_ps` 0.964 (`runs/profile/model_fix_typ`, model). Its band table now comes from the band decks, which moved the bandwidth by -1.2 and -1.6 % and the jitter estimate by +1 % against the CI run of f6406df.
+The `.ci/run` of commit 885a05d on a clean clone with an empty HOME took 4898 s (82 minutes), with 32239 s (537 minutes) of user CPU and 109 s of system CPU, on this machine's 8 cores, against 45 minutes and 5 hours (`ci_time` in `signoff/pending`). It ended SIGNOFF OPEN, and `.ci/run` exited with 0. The load average had a median of 12.1 and a peak of 17. The benches took 4152 s and the faults 693 s after them. The last 20 minutes of the benches ran the three `divider_margin` benches with little else beside them, because sign-off starts the benches in the order of the configuration.
 
-CPU minutes of each bench run in the `.ci/run` of commit 57df192, read from the `bench_cpu_s` that each command bench prints (for the `gate` deck, the sum of ngspice's analysis times):
+CPU minutes of each bench run in that `.ci/run`, read from the `bench_cpu_s` that each command bench prints (for the `gate` deck, the sum of ngspice's analysis times), by `make cpu-table`:
 
-| Runs | Bench | typical | slow | fast | Total |
-|---|---|---|---|---|---|
-| benches | divider_margin | 19.4 | 15.2 | 18.7 | 53.3 |
-| benches | gate | 5.9 | 5.5 | 5.8 | 17.2 |
-| benches | logic | 4.1 |  |  | 4.1 |
-| benches | loop | 61.9 | 55.4 | 75.2 | 192.5 |
-| benches | loop_gain | 7.5 / 7.5 | 9.0 / 7.7 | 8.0 / 7.0 | 46.8 |
-| benches | model | time-out | time-out | time-out | 0.0 |
-| benches | pump_tracking | 7.7 | 9.3 | 7.9 | 24.9 |
-| benches | vco | 8.2 | 8.2 | 8.0 | 24.5 |
-| fault filter_resistor_short | loop_gain | 7.9 / 7.5 | 7.9 / 7.2 | 6.3 / 5.3 | 42.0 |
-| fault logic_gate_reset_early | logic | 4.6 |  |  | 4.6 |
-| fault pump_steering_swapped | pump_tracking | 8.1 | 8.4 | 7.1 | 23.6 |
-| all that printed a figure | | | | | 433.5 |
+| Runs | Bench | typical | slow | fast | Total | CPU of |
+|---|---|---|---|---|---|---|
+| benches | divider_margin | 19.9 | 16.0 | 18.9 | 54.8 | process |
+| benches | gate | 10.9 | 11.1 | 11.6 | 33.7 | analysis |
+| benches | logic | 5.2 |  |  | 5.2 | process |
+| benches | loop | 60.2 | 55.8 | 72.1 | 188.1 | process |
+| benches | loop_gain | 4.9 / 5.2 | 5.9 / 6.0 | 6.3 / 5.3 | 33.6 | process |
+| benches | model | 50.0 | 40.0 | 41.6 | 131.6 | process |
+| benches | pump_tracking | 7.6 | 9.1 | 7.9 | 24.6 | process |
+| benches | vco | 9.1 | 9.0 | 9.5 | 27.5 | process |
+| fault filter_resistor_short | loop_gain | 4.8 / 4.7 | 5.2 / 4.8 | 4.7 / 4.1 | 28.3 | process |
+| fault logic_gate_reset_early | logic | 5.2 |  |  | 5.2 | process |
+| fault pump_steering_swapped | pump_tracking | 7.6 | 7.4 | 7.0 | 22.0 | process |
+| all | | | | | 554.6 | |
 
-The model bench's time-outs leave out about 120 of the 556 minutes. The faults took 1026 s after the 4079 s of the benches.
+Against the run of 57df192, the `loop_gain` runs and the filter fault's fell from 88.8 to 61.9 minutes, and the faults from 1026 to 693 s. The `model` bench now finishes at every corner, in 132 CPU minutes. The `loop` bench, at 188 minutes, is a third of the total, and its transistor and settling runs keep every block that its rows name (`doc/failures/loop-settling-without-helper-pump.md`, `loop-settling-cold-sampler-holds.md`). A bench's CPU in the run again came out well above the same bench alone, the oscillator bench 546 s against 339 s at typical. The table adds up to 554.6 minutes against the run's 539 minutes of user and system CPU. The one entry not read from a process's CPU is the `gate` deck's sum of analysis times, 33.7 minutes against 17.2 in the run of 57df192 for the same deck, so that sum most likely counts time in which the deck waited for a core.
 
 ![Oscillator bands](doc/figures/tuning_curves.png)
 
