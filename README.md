@@ -59,7 +59,7 @@ The settling run stepped the reference after 276 ns at typical, 286 ns at slow a
 
 Each bench runs its own decks in its own run folder, and no bench reads a file that another wrote. The oscillator bench and the model fit step the 16 bands through one transient at each control voltage, the pump tracking bench runs its tank decks at T_TANK/25 and ends each run after its last counted edge, the divider bench and the fit's chain search end a round at its first failure and each run once every edge that the count judges is in, and the loop-gain and loop benches fit the detector without the two runs at the held peaks, which only the model's limit needs. In the fit, the detector's lead runs load the state that its first run saves 0.5 ns before their reference edge and resume from it. ngspice marks `snsave` and `snload` as experimental, so a lead run fails the fit when its hold capacitor reads differently from the first run's. The pulser run takes the three `div800` phases and the one reference cycle where the worst width and the latest start came at every corner and at both temperature ends, and the lock table's band search starts at band 8 and steps by the 60 MHz a band that the table predicts. The helper pump's currents come from an operating point, and the runs of the divider, reference buffer, pfd and tune monitor end after the figures that the fit reads. Each bench process runs at most two ngspice decks at once, and the `model` bench four.
 
-The `.ci/run` of commit 885a05d on a clean clone with an empty HOME took 4898 s (82 minutes), with 32239 s (537 minutes) of user CPU and 109 s of system CPU, on this machine's 8 cores, against 45 minutes and 5 hours (`ci_time` in `signoff/pending`). It ended SIGNOFF OPEN, and `.ci/run` exited with 0. The load average had a median of 12.1 and a peak of 17. The benches took 4152 s and the faults 693 s after them. The last 20 minutes of the benches ran the three `divider_margin` benches with little else beside them, because sign-off starts the benches in the order of the configuration.
+The `.ci/run` of commit 885a05d on a clean clone with an empty HOME took 4898 s (82 minutes), with 32239 s (537 minutes) of user CPU and 109 s of system CPU, on this machine's 8 cores, against 45 minutes and 5 hours (`ci_time` in `signoff/pending`). It ended SIGNOFF OPEN, and `.ci/run` exited with 0. The load average had a median of 12.1 and a peak of 17. The benches took 4152 s and the faults 693 s after them. The last 20 minutes of the benches ran the three `divider_margin` benches with little else beside them, because sign-off started the benches in the order of their rows. The commit after the run moves the `divider_margin` row ahead of the pump and loop-gain rows, and no whole `.ci/run` of it was made.
 
 CPU minutes of each bench run in that `.ci/run`, read from the `bench_cpu_s` that each command bench prints (for the `gate` deck, the sum of ngspice's analysis times), by `make cpu-table`:
 
