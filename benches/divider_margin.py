@@ -1,7 +1,6 @@
 """Divider margin over the oscillator's top frequency"""
 import argparse
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -292,10 +291,10 @@ def margin_pct(f_divider, f_oscillator):
 
 
 def analysis_seconds(log):
-    found = re.findall(r"Total analysis time \(seconds\) =\s*([0-9.eE+-]+)", log)
-    if not found:
+    seconds = ngspice.analysis_seconds(log)
+    if seconds is None:
         raise measure.MeasureError("ngspice printed no analysis time")
-    return float(found[-1])
+    return seconds
 
 
 class Divider:

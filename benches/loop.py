@@ -189,11 +189,11 @@ def tune(setting):
 # whole transistor loop
 def analysis_cost(log):
     """Analysis seconds and transient time points that ngspice's rusage printed"""
-    seconds = re.findall(r"Total analysis time \(seconds\) =\s*([0-9.eE+-]+)", log)
+    seconds = ngspice.analysis_seconds(log)
     points = re.findall(r"Transient timepoints =\s*([0-9]+)", log)
-    if not seconds or not points:
+    if seconds is None or not points:
         raise measure.MeasureError("ngspice printed no analysis time or time points")
-    return float(seconds[-1]), int(points[-1])
+    return seconds, int(points[-1])
 
 
 def hold_divider():

@@ -1,7 +1,6 @@
 """Sub-sampling pump on a tracking sampler"""
 import argparse
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -227,12 +226,12 @@ def simulate(setting, copies, stop, folder, name, step=None):
         deck_name = f"{name}_{index}"
         log = run_deck(deck(setting, [options], stop, deck_name, step), folder, deck_name)
         data = measure.read_wrdata(os.path.join(folder, deck_name + ".txt"), [f"{v}0" for v in COPY_VECTORS])
-        seconds = re.findall(r"Total analysis time \(seconds\) =\s*([0-9.eE+-]+)", log)
-        if not seconds:
+        seconds = ngspice.analysis_seconds(log)
+        if seconds is None:
             raise measure.MeasureError(f"{deck_name}: ngspice printed no analysis time")
         wave = {vector: data[f"{vector}0"] for vector in COPY_VECTORS}
         wave["time"] = data["time"]
-        return wave, float(seconds[-1])
+        return wave, seconds
 
     with ThreadPoolExecutor(min(PARALLEL, len(copies))) as pool:
         done = [job.result() for job in [pool.submit(one, index, options) for index, options in enumerate(copies)]]

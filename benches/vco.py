@@ -1,7 +1,6 @@
 """Oscillator band and tuning bench"""
 import argparse
 import os
-import re
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -514,8 +513,8 @@ def measure_bands(folder, name, bands, vctrl, gap=None):
 
 
 def analysis_seconds(log):
-    found = re.findall(r"Total analysis time \(seconds\) =\s*([0-9.eE+-]+)", log)
-    return float(found[-1]) if found else float("nan")
+    seconds = ngspice.analysis_seconds(log)
+    return float("nan") if seconds is None else seconds
 
 
 def simulate(header, netlist, points, folder, name, stop=None):

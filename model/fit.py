@@ -152,22 +152,8 @@ def run(text, folder, name):
     return plain_figures(log), log
 
 
-ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) =\s*(\S+)", re.M)
-
-
-def analysis_seconds(log):
-    """Sum of the analysis times that a log prints, or None when it prints none"""
-    found = ANALYSIS_TIME.findall(log)
-    if not found:
-        return None
-    try:
-        return sum(float(value) for value in found)
-    except ValueError:
-        raise FitError(f"garbled analysis time in a log: {found}") from None
-
-
 def analysis_text(log):
-    seconds = analysis_seconds(log)
+    seconds = ngspice.analysis_seconds(log)
     return "no analysis time in its log" if seconds is None else f"analysis {seconds:.1f} s"
 
 

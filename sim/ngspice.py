@@ -90,6 +90,20 @@ def print_cpu():
     print(f"bench_cpu_s = {cpu_seconds():.1f}", flush=True)
 
 
+ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) =\s*(\S+)", re.M)
+
+
+def analysis_seconds(log_text):
+    """Sum of the analysis times that rusage printed in a log, or None where it printed none"""
+    found = ANALYSIS_TIME.findall(log_text)
+    if not found:
+        return None
+    try:
+        return sum(float(value) for value in found)
+    except ValueError:
+        raise SimulationError(f"garbled analysis time in a log: {found}") from None
+
+
 NODE_VALUE = re.compile(r"^([A-Za-z_][\w.]*) = ([-+0-9.eE]+)$")
 
 

@@ -30,22 +30,12 @@ def recording(figures_by_name, decks):
 
 
 # analysis time
-def test_analysis_time_sums_every_run_of_a_log():
-    print("analysis time of a log with two runs")
+def test_analysis_text_of_a_log_with_two_runs_and_of_one_without():
+    print("analysis time of a log with two runs, and of an empty one")
     log = ("Total analysis time (seconds) = 1.5\nother line\n"
            "Total analysis time (seconds) = 2.25\nTotal elapsed time (seconds) = 9.0\n")
-    assert fit.analysis_seconds(log) == pytest.approx(3.75)
     assert fit.analysis_text(log) == "analysis 3.8 s"
-
-
-def test_a_log_without_analysis_time_gives_none():
-    assert fit.analysis_seconds("No. of Data Rows : 5964\n") is None
     assert fit.analysis_text("") == "no analysis time in its log"
-
-
-def test_a_garbled_analysis_time_raises():
-    with pytest.raises(fit.FitError, match="garbled"):
-        fit.analysis_seconds("Total analysis time (seconds) = 1.2.3\n")
 
 
 # reference buffer

@@ -72,3 +72,23 @@ def test_cpu_figure_is_printed_once(capsys):
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 1 and lines[0].startswith("bench_cpu_s = ")
     assert float(lines[0].split("=")[1]) >= 0
+
+
+def test_analysis_time_sums_every_run_of_a_log():
+    print("analysis time of a log with two runs")
+    log = ("Total analysis time (seconds) = 1.5\nother line\n"
+           "Total analysis time (seconds) = 2.25\nTotal elapsed time (seconds) = 9.0\n")
+    assert abs(ngspice.analysis_seconds(log) - 3.75) < 1e-12
+
+
+def test_a_log_without_analysis_time_gives_none():
+    assert ngspice.analysis_seconds("No. of Data Rows : 5964\n") is None
+
+
+def test_a_garbled_analysis_time_raises():
+    try:
+        ngspice.analysis_seconds("Total analysis time (seconds) = 1.2.3\n")
+    except ngspice.SimulationError as error:
+        assert "garbled" in str(error)
+    else:
+        raise AssertionError("a garbled analysis time was read")
