@@ -4,12 +4,10 @@
 * input coupling and bias
 XC1 xo xg cap_cmim w=26u l=26u  ; 1 pF, keeps kT/C at xg near 64 uV rms
 XR1 vb_xo xg vss rhigh w=0.5u l=40u  ; about 120 kOhm, 1.3 MHz pole with XC1
-XW1 xg vss cparasitic c=3f
 
 * crystal-driven pull-down and pulsed pull-up
 XN1 x xg vss vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14e-12 as=1.59e-12 pd=7.52e-06 ps=1.112e-05  ; x falls within 0.3 ns of the crystal crossing at 0.6 Vpp
 XP1 x pg vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 ad=1.14e-12 as=1.59e-12 pd=7.52e-06 ps=1.112e-05  ; resets x against XN2 within the pulse
-XW2 x vss cparasitic c=2f
 
 * hold latch on x
 XN2 x xb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06  ; regenerates the x fall, weak enough for XP1
@@ -17,13 +15,11 @@ XP2 x xb vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 ad=5.1e-14 as=5.1e-14 pd=9.8e-07
 
 * sampling clock driver
 XN3 xb x vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=3.8e-13 as=6.8e-13 pd=2.76e-06 ps=5.36e-06  ; skewed high so xb answers early in the x fall
-XP3 xb x vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52e-12 as=2.12e-12 pd=9.52e-06 ps=1.412e-05  ; xb rise 0.1 ns into XN4
-XN4 xd xb vss vss sg13_lv_nmos w=28u l=0.13u ng=14 ad=5.32e-12 as=5.92e-12 pd=3.332e-05 ps=3.792e-05  ; xd falls in 60 ps into XP5, sampling edge
+XP3 xb x vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.28e-12 as=2.88e-12 pd=1.428e-05 ps=1.888e-05  ; xb rise 0.2 ns into XN4 at slow, widened from 8u with XN4
+XN4 xd xb vss vss sg13_lv_nmos w=36u l=0.13u ng=18 ad=6.84e-12 as=7.44e-12 pd=4.284e-05 ps=4.744e-05  ; xd falls in 70 ps into XP5 at slow, sampling edge; widened from 28u with XP5
 XP4 xd xb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 ad=9.5e-13 as=1.7e-12 pd=5.76e-06 ps=1.136e-05  ; track edge only
 XN5 ref xd vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52e-12 as=2.12e-12 pd=9.52e-06 ps=1.412e-05  ; track edge, about 0.1 ns
-XP5 ref xd vdd vdd sg13_lv_pmos w=56u l=0.13u ng=28 ad=1.064e-11 as=1.124e-11 pd=6.664e-05 ps=7.124e-05  ; ref rise under 30 ps into 60 fF at slow
-XW3 xd vss cparasitic c=2f
-XW4 ref vss cparasitic c=5f
+XP5 ref xd vdd vdd sg13_lv_pmos w=80u l=0.13u ng=32 ad=1.52e-11 as=1.595e-11 pd=9.216e-05 ps=9.776e-05  ; ref rise under 30 ps at slow into the sampler, pulser, pfd, monitor and 20 fF of wire; 56u gave 30.1 ps there
 
 * reset timing
 XN6 xi xg vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06  ; long channel limits crossover current on the sine
@@ -37,6 +33,5 @@ XD2 d1 d0 vdd vss sg13g2_dlygate4sd3_1
 * pulse on the rising d1 for one delay
 XD3 d2 d1 vdd vss sg13g2_dlygate4sd2_1
 XG1 pg d2 d1 vdd vss sg13g2_nand2b_1
-XW5 pg vss cparasitic c=2f
 
 .ends ref_buffer

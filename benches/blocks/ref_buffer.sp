@@ -39,10 +39,13 @@ XLB3 lb3 refb vddl 0 sg13g2_inv_1
 * Limit the step to 5 ps because a 25 ps limit reads the ref edge up to 10 ps slow.
 .tran 5p 35n 0 5p
 
+* The falls are looked for from 16 ns, after the rise near 15 ns, because at slow
+* the fall of the cycle before reaches past 14.5 ns.
+
 * 0p6 V peak to peak
 .meas tran cross_0p6 when v(xoa)=0 rise=1 td=14.5n
 .meas tran rise_0p6 when v(refa)={vdd/2} rise=1 td=14.5n
-.meas tran fall_0p6 when v(refa)={vdd/2} fall=1 td=14.5n
+.meas tran fall_0p6 when v(refa)={vdd/2} fall=1 td=16n
 .meas tran rise_late_0p6 when v(refa)={vdd/2} rise=1 td=29.5n
 .meas tran cross_late_0p6 when v(xoa)=0 rise=1 td=29.5n
 .meas tran ref_high_ns_0p6 param='(fall_0p6-rise_0p6)*1e9'
@@ -50,7 +53,7 @@ XLB3 lb3 refb vddl 0 sg13g2_inv_1
 .meas tran delay_vdd_fs_per_mv_0p6 param='((rise_late_0p6-cross_late_0p6)-(rise_0p6-cross_0p6))*1e15/(dv*1e3)'
 .meas tran rt_0p6 trig v(refa) val={0.1*vdd} rise=1 td=14.5n targ v(refa) val={0.9*vdd} rise=1 td=14.5n
 .meas tran ref_rise_ps_0p6 param='rt_0p6*1e12'
-.meas tran ft_0p6 trig v(refa) val={0.9*vdd} fall=1 td=14.5n targ v(refa) val={0.1*vdd} fall=1 td=14.5n
+.meas tran ft_0p6 trig v(refa) val={0.9*vdd} fall=1 td=16n targ v(refa) val={0.1*vdd} fall=1 td=16n
 .meas tran ref_fall_ps_0p6 param='ft_0p6*1e12'
 .meas tran idd_0p6 avg i(Vdda) from=5n to=20n
 .meas tran idd_ua_0p6 param='-idd_0p6*1e6'
@@ -59,7 +62,7 @@ XLB3 lb3 refb vddl 0 sg13g2_inv_1
 * 1p2 V peak to peak
 .meas tran cross_1p2 when v(xob)=0 rise=1 td=14.5n
 .meas tran rise_1p2 when v(refb)={vdd/2} rise=1 td=14.5n
-.meas tran fall_1p2 when v(refb)={vdd/2} fall=1 td=14.5n
+.meas tran fall_1p2 when v(refb)={vdd/2} fall=1 td=16n
 .meas tran rise_late_1p2 when v(refb)={vdd/2} rise=1 td=29.5n
 .meas tran cross_late_1p2 when v(xob)=0 rise=1 td=29.5n
 .meas tran ref_high_ns_1p2 param='(fall_1p2-rise_1p2)*1e9'
@@ -67,7 +70,7 @@ XLB3 lb3 refb vddl 0 sg13g2_inv_1
 .meas tran delay_vdd_fs_per_mv_1p2 param='((rise_late_1p2-cross_late_1p2)-(rise_1p2-cross_1p2))*1e15/(dv*1e3)'
 .meas tran rt_1p2 trig v(refb) val={0.1*vdd} rise=1 td=14.5n targ v(refb) val={0.9*vdd} rise=1 td=14.5n
 .meas tran ref_rise_ps_1p2 param='rt_1p2*1e12'
-.meas tran ft_1p2 trig v(refb) val={0.9*vdd} fall=1 td=14.5n targ v(refb) val={0.1*vdd} fall=1 td=14.5n
+.meas tran ft_1p2 trig v(refb) val={0.9*vdd} fall=1 td=16n targ v(refb) val={0.1*vdd} fall=1 td=16n
 .meas tran ref_fall_ps_1p2 param='ft_1p2*1e12'
 .meas tran idd_1p2 avg i(Vddb) from=5n to=20n
 .meas tran idd_ua_1p2 param='-idd_1p2*1e6'
