@@ -47,15 +47,4 @@ XCDN dummy_n vss cap_cmim w=1.775u l=1.775u
 XCPP dummy_p vss cap_cmim w=2u l=2u  ; 6.32 fF, the tracked pump input as the tank reads it through the switch
 XCPN dummy_n vss cap_cmim w=2u l=2u
 
-* wire estimates
-XW1 gate_s vss cparasitic c=1f
-XW2 gate_d vss cparasitic c=1f
-XW3 tank_p vss cparasitic c=1f
-XW4 tank_n vss cparasitic c=1f
-XW5 sample_p vss cparasitic c=0.3f
-XW6 sample_n vss cparasitic c=0.3f
-XW7 dummy_p vss cparasitic c=0.3f
-XW8 dummy_n vss cparasitic c=0.3f
-XW9 in_p vss cparasitic c=1f
-XW10 in_n vss cparasitic c=1f
 .ends sampler
