@@ -6,7 +6,7 @@ BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 CROSSINGS := slow_1p14V_m40C fast_1p14V_125C fast_wcs_1p14V_125C slow_bcs_1p14V_125C
 
 .PHONY: all signoff test bench loop model vco pump-tracking divider-margin kpd logic synth cpu-probe crossings \
-	vco-settled pump-tracking-fine cpu-table clean
+	vco-settled pump-tracking-fine cpu-table layout clean
 
 all: test
 
@@ -71,6 +71,10 @@ crossings:
 	for corner in $(CROSSINGS); do for block in $(BLOCKS); do \
 	  $(PYTHON) sim/bench.py benches/blocks/$$block.sp --corner $$corner || echo "FAILED $$block $$corner"; \
 	done; done
+
+# GDS of the drawn blocks into build/gds
+layout:
+	$(PYTHON_EXE) layout/draw.py
 
 clean:
 	rm -rf build runs

@@ -102,7 +102,7 @@ SWITCH_ROW = 4.0
 COUPLING_ROW = 7.4
 RAIL_VSS = 10.9
 RAIL_VDD = 11.9
-BIAS_TOP = -18.8
+BIAS_TOP = -21.0
 MIRRORS = {
     ("sampler", "p"): db.DCplxTrans(1, 0, False, 0, 0),
     ("sampler", "n"): db.DCplxTrans(1, 0, True, 0, 0),
@@ -199,11 +199,18 @@ def sampler_side(part):
     part.via("Metal1", "Metal3", -8.21, -2.2)
     part.box("Metal3", -RAIL_VSS - 0.3, -2.4, -5.0, -2.0)
 
+    # vb from the middle of the cell down each side to the decoupling's top plate,
+    # clear of the couplings' bottom plates
+    part.box("Metal4", -7.35, -1.15, 0, -0.85)
+    part.box("Metal4", -7.35, BIAS_TOP - 1.2, -7.05, -0.85)
+    part.via("Metal4", "TopMetal1", -7.2, BIAS_TOP - 1.2)
+    part.box("TopMetal1", -8.02, BIAS_TOP - 2.02, -3.9, BIAS_TOP - 0.38)
+
     # rails down to the bias block
-    part.box("Metal3", -RAIL_VSS - 0.3, SWITCH_ROW + 1.3, -RAIL_VSS + 0.3, -53.0)
-    part.box("Metal4", -RAIL_VDD - 0.3, 2.4, -RAIL_VDD + 0.3, -52.0)
-    part.box("Metal5", -RAIL_VSS - 0.3, -25.7, -6.0, -25.1)
-    part.via("Metal3", "Metal5", -RAIL_VSS, -25.4)
+    part.box("Metal3", -RAIL_VSS - 0.3, SWITCH_ROW + 1.3, -RAIL_VSS + 0.3, BIAS_TOP - 34.2)
+    part.box("Metal4", -RAIL_VDD - 0.3, 2.4, -RAIL_VDD + 0.3, BIAS_TOP - 33.2)
+    part.box("Metal5", -RAIL_VSS - 0.3, BIAS_TOP - 6.9, -6.0, BIAS_TOP - 6.3)
+    part.via("Metal3", "Metal5", -RAIL_VSS, BIAS_TOP - 6.6)
 
 
 def mos_strips(part, left, bottom, top, fingers, layer="Metal1"):
@@ -273,15 +280,13 @@ def sampler_bias(drawing, top):
     # join the bias resistors' inner ends and take vb down the axis
     part.box("Metal1", -0.23, -0.45, 0.23, 0.45)
     part.via("Metal1", "Metal4", 0, 0.3)
-    part.box("Metal4", -0.15, 0.45, 0.15, -38.0)
+    part.box("Metal4", -0.15, 0.45, 0.15, -1.15)
 
-    # decoupling, vb on its top plate from below
+    # decoupling under the tank_n coupling
     part.device("cmim", {"w": "12u", "l": "12u"}, -6.0, BIAS_TOP - 12.6)
-    part.via("Metal4", "TopMetal1", 0, BIAS_TOP - 14.2)
-    part.box("TopMetal1", -0.82, BIAS_TOP - 15.02, 0.82, BIAS_TOP - 12.1)
 
     # divider strips, 3 of 11 um from vdd to vb and 9 of 13 um from vb to vss
-    pitch, first = 1.4, -35.0
+    pitch, first = 1.4, BIAS_TOP - 16.2
     lengths = [11.0] * 3 + [13.0] * 9
     for index, length in enumerate(lengths):
         part.device("rhigh", {"w": "0.5u", "l": f"{length:g}u"}, -length / 2, first - pitch * index + 0.25, 270)
@@ -296,7 +301,8 @@ def sampler_bias(drawing, top):
     part.box("Metal1", 5.65, y - 0.23, 6.91, y + 0.23)
     part.box("Metal1", 6.65, y - pitch - 0.23, 6.91, y + 0.23)
     part.via("Metal1", "Metal4", 6.78, y)
-    part.box("Metal4", -0.15, y - 0.15, 6.925, y + 0.15)
+    part.box("Metal4", 6.635, y - 0.15, 7.35, y + 0.15)
+    part.box("Metal4", 7.05, y - 0.15, 7.35, BIAS_TOP - 1.2)
 
     # vdd into the first strip, vss out of the last
     part.via("Metal1", "Metal4", -5.78, first)
@@ -306,8 +312,8 @@ def sampler_bias(drawing, top):
     part.box("Metal3", -RAIL_VSS - 0.3, y - 0.15, -6.635, y + 0.15)
 
     # join the rails under the divider
-    part.box("Metal4", -RAIL_VDD - 0.3, -52.0, RAIL_VDD + 0.3, -51.4)
-    part.box("Metal3", -RAIL_VSS - 0.3, -53.0, RAIL_VSS + 0.3, -52.4)
+    part.box("Metal4", -RAIL_VDD - 0.3, BIAS_TOP - 33.2, RAIL_VDD + 0.3, BIAS_TOP - 32.6)
+    part.box("Metal3", -RAIL_VSS - 0.3, BIAS_TOP - 34.2, RAIL_VSS + 0.3, BIAS_TOP - 33.6)
 
 
 def draw_sampler(drawing):
@@ -324,7 +330,7 @@ def draw_sampler(drawing):
     # ports
     for layer, text, x, y in (("TopMetal1", "tank_p", 0, 12.25), ("TopMetal1", "tank_n", 0, -12.25),
                               ("TopMetal1", "sample_p", -6.1, SWITCH_ROW + 1), ("TopMetal1", "sample_n", -6.1, -SWITCH_ROW - 1),
-                              ("Metal3", "ref", 0, -0.22), ("Metal4", "vdd", -RAIL_VDD, -20), ("Metal3", "vss", -RAIL_VSS, -20)):
+                              ("Metal3", "ref", 0, -0.22), ("Metal4", "vdd", -RAIL_VDD, -10), ("Metal3", "vss", -RAIL_VSS, -10)):
         drawing.label(top, layer, text, x, y)
     return drawing.write(top)
 

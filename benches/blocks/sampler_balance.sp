@@ -1,7 +1,7 @@
 sampler dummy balance testbench: tank load with the sampler tracking and with the dummy tracking
 .include $ROOT/ip/sampler.spice
 .include $ROOT/ip/ss_pump.spice
-.include $STDCELL
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=trap rshunt=1e12
 .options optran 1 1 1 10p 2n 0
 
@@ -48,11 +48,14 @@ Xpump sample_p sample_n 0 vdd ibias vctrl vdd 0 ss_pump
 
 * drive the tank sides, falling zero of tank_p at zero1 and zero2
 * Copy 5 lags copy 1 while the held zero is searched, and then runs on the
-* same phase.
-Vtp1 srcp1 0 SIN({cm} {-amp} {ftank} 0 0 {-360*ftank*zero1})
-Vtn1 srcn1 0 SIN({cm} {amp} {ftank} 0 0 {-360*ftank*zero1})
-Vtp5 srcp5 0 SIN({cm} {-amp} {ftank} 0 0 {-360*ftank*zero2})
-Vtn5 srcn5 0 SIN({cm} {amp} {ftank} 0 0 {-360*ftank*zero2})
+* same phase. Each tank starts at its falling zero and sits at the common
+* mode before it, so the operating point is the same for every copy and
+* phase. Started on the phase at time zero, a tank near its peaks left the
+* operating point without a solution in some runs.
+Vtp1 srcp1 0 SIN({cm} {-amp} {ftank} {zero1} 0 0)
+Vtn1 srcn1 0 SIN({cm} {amp} {ftank} {zero1} 0 0)
+Vtp5 srcp5 0 SIN({cm} {-amp} {ftank} {zero2} 0 0)
+Vtn5 srcn5 0 SIN({cm} {amp} {ftank} {zero2} 0 0)
 Rtp1 srcp1 tank_p1 {rtank}
 Rtn1 srcn1 tank_n1 {rtank}
 Rtp2 srcp1 tank_p2 {rtank}
