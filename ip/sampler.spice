@@ -44,7 +44,10 @@ XCDP dummy_p vss cap_cmim w=1.775u l=1.775u
 XCDN dummy_n vss cap_cmim w=1.775u l=1.775u
 
 * ss_pump input copy on the dummies
-XCPP dummy_p vss cap_cmim w=2u l=2u  ; 6.32 fF, the tracked pump input as the tank reads it through the switch
-XCPN dummy_n vss cap_cmim w=2u l=2u
+* 2.06u (6.70 fF) against 6.32 fF that nulled the typical schematic: the copy's MIM
+* falls 10% at the fast corner's capacitors while the pump's MOS input does not, and
+* the extracted dummy then read 0.25 fF light at fast, so the copy sits above centre.
+XCPP dummy_p vss cap_cmim w=2.06u l=2.06u  ; 6.70 fF, the tracked pump input as the tank reads it through the switch
+XCPN dummy_n vss cap_cmim w=2.06u l=2.06u
 
 .ends sampler

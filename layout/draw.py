@@ -138,7 +138,7 @@ class Mirrored:
 def sampler_quarter(part, side):
     """Track switch, hold and gate wire, in the top-left quarter's frame"""
     row, left, hold_via, hold = SWITCH_ROW, -3.96, -4.0, -6.985
-    copy = hold - 2.6
+    copy = hold - 2.66
 
     # switch with the coupled input on its middle diffusion
     part.device("pmos", {"w": "4u", "l": "0.13u", "ng": 2}, left, row)
@@ -167,7 +167,7 @@ def sampler_quarter(part, side):
 
     # pump input copy on the dummy
     if side == "dummy":
-        part.device("cmim", {"w": "2u", "l": "2u"}, copy, row)
+        part.device("cmim", {"w": "2.06u", "l": "2.06u"}, copy, row)
 
     # bottom plates to the vss rail
     part.box("Metal5", hold - 0.6, row + 0.7, -RAIL_VSS - 0.3, row + 1.3)
@@ -330,7 +330,8 @@ def draw_sampler(drawing):
     # ports
     for layer, text, x, y in (("TopMetal1", "tank_p", 0, 12.25), ("TopMetal1", "tank_n", 0, -12.25),
                               ("TopMetal1", "sample_p", -6.1, SWITCH_ROW + 1), ("TopMetal1", "sample_n", -6.1, -SWITCH_ROW - 1),
-                              ("Metal3", "ref", 0, -0.22), ("Metal4", "vdd", -RAIL_VDD, -10), ("Metal3", "vss", -RAIL_VSS, -10)):
+                              ("Metal3", "ref", 0, -0.22), ("Metal1", "gate_s", -3.3, 1.0), ("Metal1", "gate_d", 3.3, 1.0),
+                              ("Metal4", "vdd", -RAIL_VDD, -10), ("Metal3", "vss", -RAIL_VSS, -10)):
         drawing.label(top, layer, text, x, y)
     return drawing.write(top)
 
