@@ -86,6 +86,13 @@ X3 load_p3 load_n3 sample_p3 sample_n3 ref3 vdd vdrv copy shift={shift3}
 X4 load_p4 load_n4 sample_p4 sample_n4 ref4 vdd vdrv copy shift={shift4}
 X5 load_p5 load_n5 sample_p5 sample_n5 ref5 vdd vdrv copy shift={shift1}
 
+* start every sample node at 1.1 V
+* The sampler holds at time zero, and at -40 C its sample nodes have almost
+* no path to anything, so the operating point of five copies failed at fast.
+* Their start is a free initial charge that the search passes settle.
+.ic v(sample_p1)=1.1 v(sample_n1)=1.1 v(sample_p2)=1.1 v(sample_n2)=1.1 v(sample_p3)=1.1 v(sample_n3)=1.1
+.ic v(sample_p4)=1.1 v(sample_n4)=1.1 v(sample_p5)=1.1 v(sample_n5)=1.1
+
 * known loads on copy 5
 * They lag its tank by under 1 ps, which only slows the search below.
 XKP load_p5 0 cap_cmim w=1.775u l=1.775u
