@@ -161,9 +161,10 @@ def sampler_quarter(part, side):
     part.via("Metal2", "TopMetal1", hold_via, row + 1)
 
     # hold on a TopMetal1 strip, 1.64 um wide for TM1.a
+    # The strip runs on over the dummy's pump input copy, and as far on the
+    # sampler's side, where the sample port is, so both hold wires extract alike.
     part.device("cmim", {"w": "1.775u", "l": "1.775u"}, hold, row + 0.11)
-    end = copy
-    part.box("TopMetal1", end + 0.065, row + 0.18, hold_via + 0.82, row + 1.82)
+    part.box("TopMetal1", copy + 0.065, row + 0.18, hold_via + 0.82, row + 1.82)
 
     # pump input copy on the dummy
     if side == "dummy":
