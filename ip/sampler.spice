@@ -44,18 +44,10 @@ XCDP dummy_p vss cap_cmim w=1.775u l=1.775u
 XCDN dummy_n vss cap_cmim w=1.775u l=1.775u
 
 * ss_pump input copy on the dummies
-XCPP dummy_p vss cap_cmim w=2u l=2u  ; 6.32 fF, the tracked pump input as the tank reads it through the switch
-XCPN dummy_n vss cap_cmim w=2u l=2u
+* 2.06u (6.70 fF) against 6.32 fF that nulled the typical schematic: the copy's MIM
+* falls 10% at the fast corner's capacitors while the pump's MOS input does not, and
+* the extracted dummy then read 0.25 fF light at fast, so the copy sits above centre.
+XCPP dummy_p vss cap_cmim w=2.06u l=2.06u  ; 6.70 fF, the tracked pump input as the tank reads it through the switch
+XCPN dummy_n vss cap_cmim w=2.06u l=2.06u
 
-* wire estimates
-XW1 gate_s vss cparasitic c=1f
-XW2 gate_d vss cparasitic c=1f
-XW3 tank_p vss cparasitic c=1f
-XW4 tank_n vss cparasitic c=1f
-XW5 sample_p vss cparasitic c=0.3f
-XW6 sample_n vss cparasitic c=0.3f
-XW7 dummy_p vss cparasitic c=0.3f
-XW8 dummy_n vss cparasitic c=0.3f
-XW9 in_p vss cparasitic c=1f
-XW10 in_n vss cparasitic c=1f
 .ends sampler

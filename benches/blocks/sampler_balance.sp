@@ -1,7 +1,7 @@
 sampler dummy balance testbench: tank load with the sampler tracking and with the dummy tracking
 .include $ROOT/ip/sampler.spice
 .include $ROOT/ip/ss_pump.spice
-.include $STDCELL
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=trap rshunt=1e12
 .options optran 1 1 1 10p 2n 0
 
@@ -48,11 +48,14 @@ Xpump sample_p sample_n 0 vdd ibias vctrl vdd 0 ss_pump
 
 * drive the tank sides, falling zero of tank_p at zero1 and zero2
 * Copy 5 lags copy 1 while the held zero is searched, and then runs on the
-* same phase.
-Vtp1 srcp1 0 SIN({cm} {-amp} {ftank} 0 0 {-360*ftank*zero1})
-Vtn1 srcn1 0 SIN({cm} {amp} {ftank} 0 0 {-360*ftank*zero1})
-Vtp5 srcp5 0 SIN({cm} {-amp} {ftank} 0 0 {-360*ftank*zero2})
-Vtn5 srcn5 0 SIN({cm} {amp} {ftank} 0 0 {-360*ftank*zero2})
+* same phase. Each tank starts at its falling zero and sits at the common
+* mode before it, so the operating point is the same for every copy and
+* phase. Started on the phase at time zero, a tank near its peaks left the
+* operating point without a solution in some runs.
+Vtp1 srcp1 0 SIN({cm} {-amp} {ftank} {zero1} 0 0)
+Vtn1 srcn1 0 SIN({cm} {amp} {ftank} {zero1} 0 0)
+Vtp5 srcp5 0 SIN({cm} {-amp} {ftank} {zero2} 0 0)
+Vtn5 srcn5 0 SIN({cm} {amp} {ftank} {zero2} 0 0)
 Rtp1 srcp1 tank_p1 {rtank}
 Rtn1 srcn1 tank_n1 {rtank}
 Rtp2 srcp1 tank_p2 {rtank}
@@ -82,6 +85,13 @@ X2 load_p2 load_n2 sample_p2 sample_n2 ref2 vdd vdrv copy shift={shift2}
 X3 load_p3 load_n3 sample_p3 sample_n3 ref3 vdd vdrv copy shift={shift3}
 X4 load_p4 load_n4 sample_p4 sample_n4 ref4 vdd vdrv copy shift={shift4}
 X5 load_p5 load_n5 sample_p5 sample_n5 ref5 vdd vdrv copy shift={shift1}
+
+* start every sample node at 1.1 V
+* The sampler holds at time zero, and at -40 C its sample nodes have almost
+* no path to anything, so the operating point of five copies failed at fast.
+* Their start is a free initial charge that the search passes settle.
+.ic v(sample_p1)=1.1 v(sample_n1)=1.1 v(sample_p2)=1.1 v(sample_n2)=1.1 v(sample_p3)=1.1 v(sample_n3)=1.1
+.ic v(sample_p4)=1.1 v(sample_n4)=1.1 v(sample_p5)=1.1 v(sample_n5)=1.1
 
 * known loads on copy 5
 * They lag its tank by under 1 ps, which only slows the search below.
