@@ -20,20 +20,24 @@ CORNERS = {
 }
 
 
-def header(name):
+def header(name, seed=None):
+    """Models of a corner; a seed of 1 or more draws one mismatch sample, as sign-off's samples do"""
     process, vdd, temp, res, cap, hbt = CORNERS[name]
     mos = "mos_" + process
+    end = "_mismatch" if seed else ""
     lines = [
-        f"* {name}",
-        f".lib {MODELS}/cornerMOSlv.lib {mos}",
-        f".lib {MODELS}/cornerMOShv.lib {mos}",
-        f".lib {MODELS}/cornerRES.lib res_{res}",
-        f".lib {MODELS}/cornerCAP.lib cap_{cap}",
-        f".lib {MODELS}/cornerHBT.lib hbt_{hbt}",
+        f"* {name}" + (f", mismatch sample {seed}" if seed else ""),
+        f".lib {MODELS}/cornerMOSlv.lib {mos}{end}",
+        f".lib {MODELS}/cornerMOShv.lib {mos}{end}",
+        f".lib {MODELS}/cornerRES.lib res_{res}{end}",
+        f".lib {MODELS}/cornerCAP.lib cap_{cap}{end}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{hbt}{end}",
         f".lib {MODELS}/cornerDIO.lib dio_{'tt' if process == 'tt' else process}",
         f".temp {temp}",
         f".param vdd={vdd}",
     ]
+    if seed:
+        lines.append(f".option seed={int(seed)}")
     return "\n".join(lines) + "\n"
 
 

@@ -158,3 +158,132 @@ def mean_power(time, voltage, current, start, stop):
     grid = np.concatenate(([start], time[inside], [stop]))
     values = np.interp(grid, time, power)
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (stop - start))
+
+
+def folded_phase(times, ratio, cycles, edges=2):
+    """Phase of an edge train over one reference cycle, in radians of the carrier, less a straight line.
+
+    times holds edges crossings an output cycle (rising and falling in turn
+    for 2) over ratio output cycles a reference cycle, for cycles whole
+    reference cycles. The line and the phase at each place in the reference
+    cycle are fitted together, because a line fitted first takes part of a
+    reference-rate term over a window of a few cycles.
+    """
+    times = np.asarray(times, dtype=float)
+    places = int(ratio) * int(edges)
+    if ratio < 1 or edges < 1 or int(ratio) != ratio or int(edges) != edges:
+        raise MeasureError("the ratio and edges a cycle must be positive whole numbers")
+    if cycles < 2 or int(cycles) != cycles:
+        raise MeasureError("the fold needs two whole reference cycles or more")
+    if times.ndim != 1 or times.size != places * int(cycles):
+        raise MeasureError(f"expected {places * int(cycles)} edges over {cycles} reference cycles, "
+                           f"found {times.size}")
+    if not np.all(np.isfinite(times)):
+        raise MeasureError("edge times that are not numbers")
+    spacing = np.diff(times)
+    typical = np.median(spacing)
+    if not typical > 0 or np.any(spacing < 0.5 * typical) or np.any(spacing > 1.5 * typical):
+        raise MeasureError("edge spacing strays more than half an edge from its median")
+
+    # fit the line and the fold together
+    index = np.arange(times.size)
+    place = index % places
+    design = np.zeros((times.size, places + 1))
+    design[index, place] = 1.0
+    design[:, places] = index
+    solution, _, rank, _ = np.linalg.lstsq(design, times - times[0], rcond=None)
+    if rank != places + 1:
+        raise MeasureError("the edge train does not fix a line and a fold")
+    offsets, step = solution[:places], solution[places]
+
+    # each kind of edge keeps its own mean delay
+    for kind in range(int(edges)):
+        offsets[kind::int(edges)] -= np.mean(offsets[kind::int(edges)])
+    return -2.0 * np.pi / edges * offsets / step
+
+
+def sidebands(phase):
+    """Upper and lower first sidebands, in dBc, of a carrier phase-modulated by one period of phase"""
+    phase = np.asarray(phase, dtype=float)
+    if phase.ndim != 1 or phase.size < 4 or not np.all(np.isfinite(phase)):
+        raise MeasureError("the phase needs four or more finite points a period")
+    spectrum = np.abs(np.fft.fft(np.exp(1j * phase))) / phase.size
+    if not spectrum[0] > 0:
+        raise MeasureError("the carrier vanishes under this modulation")
+    floor = np.finfo(float).tiny
+    upper = 20 * np.log10(max(spectrum[1], floor) / spectrum[0])
+    lower = 20 * np.log10(max(spectrum[-1], floor) / spectrum[0])
+    return float(upper), float(lower)
+
+
+def reference_spur(times, ratio, cycles, edges=2):
+    """The larger first reference sideband in dBc, from an edge train (see folded_phase), and both sidebands"""
+    upper, lower = sidebands(folded_phase(times, ratio, cycles, edges))
+    return max(upper, lower), upper, lower
+
+
+def held_spread(time, held, edges, delay):
+    """Peak-to-peak of held, read delay after each edge"""
+    time = np.asarray(time, dtype=float)
+    held = np.asarray(held, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if time.shape != held.shape or time.size < 2:
+        raise MeasureError("time and held must be equal vectors of two points or more")
+    if edges.size < 2:
+        raise MeasureError("the spread needs two edges or more")
+    reads = edges + delay
+    if not np.all(np.isfinite(reads)) or reads.min() < time[0] or reads.max() > time[-1]:
+        raise MeasureError("a read of the held value lies outside the waveform")
+    values = np.interp(reads, time, held)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("held values that are not numbers")
+    return float(np.ptp(values))
+
+
+def cycle_means(time, value, edges):
+    """Mean of value over each interval between consecutive edges, trapezoidal, and the intervals' midpoints"""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal vectors of two points or more")
+    if edges.size < 2 or np.any(np.diff(edges) <= 0) or edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasureError("the edges must rise and lie inside the waveform")
+    means = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time > start) & (time < stop)
+        grid = np.concatenate(([start], time[inside], [stop]))
+        values = np.interp(grid, time, value)
+        means.append(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (stop - start))
+    return 0.5 * (edges[1:] + edges[:-1]), np.array(means)
+
+
+def relaxation(time, value, final=None, shortest=3e-9, longest=300e-9):
+    """Final value, amplitude at time zero and time constant of value = final + amplitude exp(-time / tau).
+
+    The time constant is searched on a log grid between shortest and longest,
+    and the amplitude, with the final value where it is not given, fitted by
+    least squares at each.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 4:
+        raise MeasureError("the relaxation needs four points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("relaxation points that are not numbers")
+    if final is not None and not np.isfinite(final):
+        raise MeasureError("a final value that is not a number")
+    best = None
+    for tau in np.geomspace(shortest, longest, 300):
+        decay = np.exp(-time / tau)
+        if final is None:
+            design = np.column_stack((np.ones_like(time), decay))
+            solution = np.linalg.lstsq(design, value, rcond=None)[0]
+            fitted, level, amplitude = design @ solution, float(solution[0]), float(solution[1])
+        else:
+            amplitude = float(np.dot(decay, value - final) / np.dot(decay, decay))
+            level, fitted = float(final), final + amplitude * decay
+        residual = float(np.sum((fitted - value) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, level, amplitude, float(tau))
+    return best[1], best[2], best[3]

@@ -1,0 +1,187 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+from scipy.special import jv
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+sys.path.insert(0, os.path.join(ROOT, "sim"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure  # noqa: E402
+import spur  # noqa: E402
+
+F_OUT = 6.4e9
+F_REF = 200e6
+RATIO = 32
+CYCLES = 8
+
+
+def edge_train(terms=(), frequency=F_OUT, cycles=CYCLES, start=0.3e-9):
+    """Zero crossings of cos(2 pi f t + sum of b sin(2 pi h f_ref t + p)), both edges, from start.
+
+    terms holds (b, h, p): peak phase in rad, harmonic of the reference and its phase.
+    """
+    def modulation(time):
+        return sum(peak * np.sin(2 * np.pi * harmonic * F_REF * time + phase) for peak, harmonic, phase in terms)
+
+    first = np.ceil(2 * frequency * start - 0.5)
+    index = first + np.arange(2 * RATIO * cycles)
+    target = (index + 0.5) * np.pi
+    times = target / (2 * np.pi * frequency)
+    for _ in range(60):
+        times = (target - modulation(times)) / (2 * np.pi * frequency)
+    return times
+
+
+def dense_sidebands(terms):
+    """Sidebands of the same modulation from a dense sampling of one reference period"""
+    time = np.arange(4096) / (4096 * F_REF)
+    phase = sum(peak * np.sin(2 * np.pi * harmonic * F_REF * time + offset) for peak, harmonic, offset in terms)
+    spectrum = np.abs(np.fft.fft(np.exp(1j * phase))) / time.size
+    return 20 * np.log10(spectrum[1] / spectrum[0]), 20 * np.log10(spectrum[-1] / spectrum[0])
+
+
+# the fold and its sidebands
+def test_clean_edge_train_has_no_spur():
+    print("clean edge train")
+    worst, _, _ = measure.reference_spur(edge_train(), RATIO, CYCLES)
+    assert worst < -100
+
+
+@pytest.mark.parametrize("peak", [0.004, 0.02, 0.08])
+def test_sinusoidal_modulation_reads_its_bessel_sideband(peak):
+    expected = 20 * np.log10(jv(1, peak) / jv(0, peak))
+    worst, upper, lower = measure.reference_spur(edge_train([(peak, 1, 0.7)]), RATIO, CYCLES)
+    print(f"peak {peak} rad: {worst:.2f} dBc against {expected:.2f}")
+    assert worst == pytest.approx(expected, abs=0.5)
+    assert upper == pytest.approx(lower, abs=0.01)
+
+
+def test_sideband_grows_by_6_db_with_twice_the_modulation():
+    single, _, _ = measure.reference_spur(edge_train([(0.01, 1, 0.0)]), RATIO, CYCLES)
+    double, _, _ = measure.reference_spur(edge_train([(0.02, 1, 0.0)]), RATIO, CYCLES)
+    assert double - single == pytest.approx(6.02, abs=0.1)
+
+
+@pytest.mark.parametrize("error", [1e6, -1e6, 0.1e6])
+def test_frequency_error_does_not_move_the_spur(error):
+    terms = [(0.02, 1, 1.1)]
+    locked, _, _ = measure.reference_spur(edge_train(terms), RATIO, CYCLES)
+    off, _, _ = measure.reference_spur(edge_train(terms, frequency=F_OUT + error), RATIO, CYCLES)
+    print(f"{error / 1e6:+.1f} MHz: {off:.3f} dBc against {locked:.3f}")
+    assert off == pytest.approx(locked, abs=0.05)
+
+
+def test_frequency_error_alone_reads_no_spur():
+    worst, _, _ = measure.reference_spur(edge_train(frequency=F_OUT + 1e6), RATIO, CYCLES)
+    assert worst < -80
+
+
+def test_harmonic_modulation_is_not_read_as_the_fundamental():
+    worst, _, _ = measure.reference_spur(edge_train([(0.05, 2, 0.3)]), RATIO, CYCLES)
+    assert worst < -100
+    # beside a fundamental, the second harmonic leaves the first sideband near its own value
+    alone, _, _ = measure.reference_spur(edge_train([(0.01, 1, 0.0)]), RATIO, CYCLES)
+    with_harmonic, _, _ = measure.reference_spur(edge_train([(0.01, 1, 0.0), (0.003, 2, 0.0)]), RATIO, CYCLES)
+    assert with_harmonic == pytest.approx(alone, abs=0.1)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_larger_of_unequal_sidebands_is_taken_on_either_side(sign):
+    # a second harmonic in sine phase with the fundamental tilts the sidebands
+    terms = [(0.05, 1, 0.0), (sign * 0.4, 2, 0.0)]
+    expected_upper, expected_lower = dense_sidebands(terms)
+    worst, upper, lower = measure.reference_spur(edge_train(terms), RATIO, CYCLES)
+    print(f"sign {sign}: upper {upper:.2f} lower {lower:.2f} against {expected_upper:.2f} {expected_lower:.2f}")
+    assert abs(expected_upper - expected_lower) > 3
+    assert upper == pytest.approx(expected_upper, abs=0.2)
+    assert lower == pytest.approx(expected_lower, abs=0.2)
+    assert worst == pytest.approx(max(expected_upper, expected_lower), abs=0.2)
+    assert (upper > lower) == (sign < 0)
+
+
+def test_sideband_does_not_depend_on_where_the_window_starts():
+    terms = [(0.02, 1, 0.0)]
+    first, _, _ = measure.reference_spur(edge_train(terms, start=0.3e-9), RATIO, CYCLES)
+    later, _, _ = measure.reference_spur(edge_train(terms, start=1.7e-9), RATIO, CYCLES)
+    assert later == pytest.approx(first, abs=0.05)
+
+
+def test_too_few_edges_fail():
+    times = edge_train([(0.02, 1, 0.0)])
+    with pytest.raises(measure.MeasureError):
+        measure.reference_spur(times[:-1], RATIO, CYCLES)
+    with pytest.raises(measure.MeasureError):
+        measure.reference_spur(times[:2 * RATIO], RATIO, 1)
+
+
+def test_a_missing_edge_fails_even_when_the_count_is_made_up():
+    times = edge_train([(0.02, 1, 0.0)], cycles=CYCLES + 1)
+    gapped = np.delete(times, 100)[:2 * RATIO * CYCLES]
+    with pytest.raises(measure.MeasureError):
+        measure.reference_spur(gapped, RATIO, CYCLES)
+
+
+def test_garbled_edges_fail():
+    times = edge_train([(0.02, 1, 0.0)])
+    for bad in (np.where(np.arange(times.size) == 7, np.nan, times), times[::-1], np.zeros_like(times)):
+        with pytest.raises(measure.MeasureError):
+            measure.reference_spur(bad, RATIO, CYCLES)
+    with pytest.raises(measure.MeasureError):
+        measure.sidebands([0.0, np.nan, 0.0, 0.0])
+
+
+# held spread
+def test_held_spread_of_known_steps():
+    time = np.linspace(0, 10e-9, 1001)
+    held = np.where(time < 4.5e-9, 0.010, -0.004) + np.where(time > 8e-9, 0.020, 0.0)
+    edges = np.array([1e-9, 3e-9, 5e-9, 7e-9])
+    assert measure.held_spread(time, held, edges, 1e-9) == pytest.approx(0.014)
+    assert measure.held_spread(time, held, edges[::-1], 1e-9) == pytest.approx(0.014)
+    assert measure.held_spread(time, held, np.append(edges, 8.5e-9), 1e-9) == pytest.approx(0.020)
+
+
+def test_held_spread_needs_reads_inside_the_waveform():
+    time = np.linspace(0, 10e-9, 101)
+    held = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError):
+        measure.held_spread(time, held, np.array([1e-9, 9.5e-9]), 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.held_spread(time, held, np.array([1e-9]), 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.held_spread(time, held[:-1], np.array([1e-9, 2e-9]), 1e-9)
+
+
+# relaxation of a settling node
+def test_relaxation_finds_a_known_exponential_under_ripple():
+    time = np.linspace(1.5e-9, 10e-9, 60)
+    value = 0.690 - 0.013 * np.exp(-time / 25e-9) + 0.0004 * np.sin(2 * np.pi * time / 5e-9)
+    final, amplitude, tau = measure.relaxation(time, value, final=0.690)
+    print(f"amplitude {amplitude * 1e3:.2f} mV, tau {tau * 1e9:.1f} ns")
+    assert final == 0.690
+    assert amplitude == pytest.approx(-0.013, rel=0.1)
+    final, amplitude, tau = measure.relaxation(time, 0.690 + 0.020 * np.exp(-time / 25e-9))
+    assert final == pytest.approx(0.690, abs=1e-4)
+    assert amplitude == pytest.approx(0.020, rel=0.01)
+    assert tau == pytest.approx(25e-9, rel=0.05)
+
+
+def test_relaxation_refuses_short_or_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.relaxation(np.arange(3.0), np.zeros(3))
+    with pytest.raises(measure.MeasureError):
+        measure.relaxation(np.arange(6.0), np.array([0, 1, np.nan, 0, 0, 0]))
+
+
+def test_cycle_means_remove_the_ripple_of_whole_cycles():
+    time = np.linspace(0, 10e-9, 20001)
+    value = 1.0 + 0.4 * np.sin(2 * np.pi * 6.4e9 * time)
+    edges = np.arange(1, 60) / 6.4e9
+    middles, means = measure.cycle_means(time, value, edges)
+    assert np.allclose(means, 1.0, atol=1e-4)
+    assert middles[0] == pytest.approx(1.5 / 6.4e9)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_means(time, value, edges[::-1])
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_means(time, value, np.array([1e-9, 11e-9]))

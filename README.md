@@ -16,7 +16,7 @@ alsspll is a 6.4 GHz sub-sampling PLL on IHP SG13G2 that clocks a high-speed dat
                                                                   └─> kit /2 ─> clk100 ─> logic
 ```
 
-Every analog block is a hand-written SPICE subcircuit of kit devices in `ip/`. The logic that sequences start-up, watches the reference and holds the registers is synthesisable SystemVerilog in `rtl/`, and a real-number model of every block in `model/` closes its loops. The layout and the logic's flow are not built yet, and `signoff/pending` lists them.
+Every analog block is a hand-written SPICE subcircuit of kit devices in `ip/`. The logic that sequences start-up, watches the reference and holds the registers is synthesisable SystemVerilog in `rtl/`, and a real-number model of every block in `model/` closes its loops. The sampler and the reference buffer, whose capacitance sets the reference spur, are drawn from kit PCells by `layout/draw.py` and extracted, and every loop bench simulates their extracted netlists. The logic's flow is not built yet, and `signoff/pending` lists it.
 
 ## Results
 
@@ -46,7 +46,9 @@ The specification's rows and the project's own, from the `signoff run` in the `.
 | divider_margin, % | at least 10 | -1.25 | -27.5 | 23.75 | schematic, `divider_margin` | pending at typical and slow |
 | logic_bench, failures | 0 | 0 | | | model with the fitted typical parameters, `logic`, three listed misses apart | met |
 | reset_test, unknown outputs | 0 | 0 | | | Icarus, `logic` | met |
-| spur, dBc | at most -40 | | | | needs the layout and the spur bench | pending |
+| spur, dBc | at most -40 | SPUR_TYP | SPUR_SLOW | SPUR_FAST | extracted sampler and reference buffer, schematic elsewhere, `spur`, worst of 3 mismatch samples | met |
+| spur_held_spread, mV | at most 20 | HELD_TYP | HELD_SLOW | HELD_FAST | the same | pending |
+| spur_fit, MHz | at most 0.1 | FIT_TYP | FIT_SLOW | FIT_FAST | the same | stretch, printed |
 | setup_slack, hold_slack, routing | | | | | need the OpenROAD flow of the logic | pending |
 
 The rows now read what the chip does at slow. The lock rows count `out` as well as the tank, and at slow the transistor run counts 320 tank cycles, 284 of `out` and 6 `fb` edges in ten reference cycles: the first TSPC stage skips cycles on the output buffer's rounded clock and the gate drops pulses. The `divider_margin` bench and the model fit now carry the real open clock gate on `clk_cmos`, whose clocked NAND pulls the clock's levels about 30 mV toward mid-supply, so the chain divides to 6.91 GHz at typical and 5.12 GHz at slow against 7.00 and 7.06 GHz at band 0 with `vctrl` at VDD. The model fit reads the chain's top as 6.76 GHz at typical and 5.01 GHz at slow, and above it the model's divider skips the share of cycles that the chain skips. At slow no cold start locks, and the model bench stops at its 30 us limit. At typical the 16 cases of the loss-of-reference bench that must first lock on band 0 never do, because the helper loop pulls the oscillator above the divider's top, `fb` runs slow and `vctrl` is held at the top rail until the sequencer fails. At slow none of its 32 LOCKED and HELPER cases locks. `lor_cycles` then reads the bench's never-flagged figure. The reference stopped in SEARCH is flagged within 7.8 to 10.5 reference cycles at typical, 11.8 to 15.7 at slow and 8.4 to 10.4 at fast, and every case at fast within 10.4 (model, CI run of f6406df). These rows stand in `signoff/pending` with the clock path, which is redesigned once the specification is built.
@@ -92,6 +94,31 @@ Sign-off is done by the `signoff` command, which this project needs installed (i
 
 The sampler's PMOS switches take the tank through 150 fF couplings and sit at 0.78 VDD, set inside the cell, so their gate drive no longer follows the tank's common mode. The held differential drives a degenerated NMOS pair (55 kOhm of `rppd`) whose tails are cascoded and always on, folded into PMOS cascodes. One output is steered into `vctrl` for one high phase of `div800` (0.625 ns) and the other into a dump node that a follower holds at `vctrl`. The filter is 10 kOhm of `rppd` with 25 pF and 1.7 pF of MIM. The loop is centred on the factors that the model fit measures on the real blocks: the detector's slope at its held zero, 29.9 mV/ps at typical (18.8 at slow, 36.4 at fast) in the model bench of the CI run above, the pump's 12.5 uA/V (12.37 in the fit at the held common mode) and the oscillator's 210 to 270 MHz/V.
 
+## Layout
+
+`layout/draw.py` draws the two blocks whose capacitance sets the reference spur, `sampler` and `ref_buffer`, from the kit's PCells, its standard cells and plain shapes, one GDS each in `build/gds/` (`make layout`; GDS and extraction output are never committed). Each has a configuration of kind analog that includes its locked row, `signoff/sampler.toml` and `signoff/ref_buffer.toml`, where `signoff` checks DRC with the kit's KLayout deck, LVS and a capacitance extraction, and runs the row's bench on the extracted netlist. The models configuration `signoff/alsspll.toml` gives both cells their `layout` with `parasitics = "c"`, so every bench of the loop simulates them extracted, and their schematics in `ip/` carry no estimated wire loads. All other blocks are still schematics with estimated wire loads.
+
+The sampler and its dummy are drawn as mirror images about the tank couplings: one quarter (track switch, hold capacitor, hold wire on TopMetal1 and gate wire) is drawn four times through mirrors, and the dummy's hold node carries a MIM copy of the pump's input where the sampler's goes to the pump. The bias wire `vb` runs down both sides clear of the couplings (`doc/failures/sampler-vb-under-tank-coupling.md`), and the sampler's hold strip runs as far as the dummy's (`doc/failures/sampler-hold-wire-extraction.md`). The reference buffer is its schematic in kit devices and standard cells, beside the 1 pF MIM that couples the crystal to its input.
+
+| Cell | Area | Extracted wiring | DRC, LVS |
+|---|---|---|---|
+| sampler | AREA_SAMPLER um2 (24.4 x 72.9 um) | WIRING_SAMPLER fF | clean, match |
+| ref_buffer | AREA_REF um2 (35.3 x 41.2 um) | WIRING_REF fF | clean, match |
+
+Tank load over a reference cycle with the sampler tracking and with the dummy tracking, the balance bench on the extracted sampler with its pump as the load (`benches/blocks/sampler_balance.sp`, BALANCE_RUN):
+
+| Corner | sampler tracking, fF | dummy tracking, fF | difference, fF (at most 0.25) |
+|---|---|---|---|
+BALANCE_ROWS
+
+The reference edge at the sampler's gates, 10 to 90%, with the sampler, pulser, pfd and phase monitor as its load (`benches/edge.sp`, EDGE_RUN): EDGE_TEXT.
+
+The spur bench closes the sub-sampling loop with the extracted sampler and reference buffer, the pulser, pump, filter, oscillator, coil, bias, output buffer and divider as transistors, the supply through the package and the crystal through 50 Ohm. It tunes the oscillator on the oscillator bench's deck and fits the open loop in runs of 15 to 18 ns on the same deck and step until the frequency is within 0.1 MHz and the held differential within 10 mV of zero; the eighth run closes whatever its check reads, and `spur_fit` judges the fit's error. The loop then closes 2 ns before a reference edge, and after four reference cycles the bench takes the tank's zero crossings over eight more, fits a straight line and the phase at each of the 64 crossings of a reference cycle together, and prints `spur_dbc`, the larger first sideband of that reference-rate phase, and `held_spread_mv`, the peak-to-peak held differential read 1 ns after each reference edge. It leaves out the blocks that are off in lock (helper pump, tune monitor), the phase monitor and pfd, which only drive the logic and more than doubled a run's time, and the output gate, whose MIM of measured input stays on `clk_cmos` (`doc/failures/spur-closed-run-time.md`). SPUR_TEXT
+
+The held differential does not hold still in the closed run: the loop's lock point lies where the pump's charge a cycle is nil, 130 to 380 mV of held from the held zero where the fit starts it, and the loop walks there at its 4 MHz bandwidth over the twelve cycles (`doc/failures/spur-held-drift-after-close.md`, `spur_held_spread` in `signoff/pending`).
+
+![Layout](doc/figures/layout.png)
+
 ## Start-up and logic
 
 The logic in `rtl/` runs on `clk100`, which the divider makes from the oscillator. Its asynchronous reset is `rst_n` alone, and it leaves reset two `clk100` cycles after `rst_n` rises. `en` and every status input from the analog blocks pass two-flop synchronisers. The analog blocks are powered while `en`, the logic's `keep_on` or the output gate's open latch is high (a kit OR gate in the top level), so the gate can close before power goes.
@@ -126,11 +153,11 @@ The registers sit behind a mode-0 SPI slave (`sclk` up to 25 MHz). A frame is 16
 
 ## Getting started
 
-You need ngspice 45, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, and Python 3.11 with numpy, scipy, matplotlib and pytest (`.ci/run` installs the Python packages into `build/venv`, and Icarus with apt where it is missing). Two commands do everything on a new machine:
+You need ngspice 45, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, and Python 3.11 with numpy, scipy, matplotlib, pytest and the `klayout` module (`.ci/run` installs the Python packages into `build/venv`, and Icarus with apt where it is missing). `make layout` runs the layout script with `$PYTHON_EXE` where it is set, else with the Python that runs the benches. Two commands do everything on a new machine:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | runs `signoff run signoff/alsspll.toml`, every bench at every corner and the planted faults |
+| `make signoff` | draws the layout, then runs `signoff run` on `signoff/alsspll.toml` (every bench at every corner and the planted faults) with `signoff/sampler.toml` and `signoff/ref_buffer.toml` beside it, and prints their logs after it |
 | `make test` | the measurement tests |
 
 While designing, these run one thing at one corner outside sign-off:
@@ -150,6 +177,9 @@ While designing, these run one thing at one corner outside sign-off:
 | `make cpu-probe` | 20 ns of the whole transistor loop at typical, for its CPU time |
 | `make crossings` | every block bench at the crossings of the specification's ranges |
 | `make vco-settled CORNER=...`, `make pump-tracking-fine CORNER=...` | the longer decks that the sign-off decks were set against, with their results in `doc/sweeps.rst` |
+| `make layout`, `make layout-plot` | the GDS of the sampler and reference buffer into `build/gds/`, and `doc/figures/layout.png` from them |
+| `make spur CORNER=...` | the spur bench at one corner outside sign-off, on the schematics (`--seed N` for a mismatch sample) |
+| `make spur-offset` | the spur bench at typical, then the same deck closed from the fitted start moved 1 MHz off; its record is in `doc/sweeps.rst` |
 | `make cpu-table` | the CPU minutes of each bench run of the last sign-off run, from `doc/cpu_table.py` |
 
 Corners are `typ_1p20V_27C` (tt), `slow_1p14V_125C` (ss, resistors, capacitors and bipolars wcs) and `fast_1p26V_m40C` (ff, bcs). The crossings are listed in `sim/corners.py`, and their results are in `doc/crossings.rst`.
@@ -165,6 +195,9 @@ Corners are `typ_1p20V_27C` (tt), `slow_1p14V_125C` (ss, resistors, capacitors a
 | `loop` | command, `benches/loop.py` | the transistor run and the settling run below, and `step_error_pct` |
 | `pump_tracking` | command, `benches/pump_tracking.py` | `tracking_charge_fc` with the pulses off and `gm_ratio` with the tank 5 ps either side, on the real sampler, reference buffer, pulser and filter; the tank decks run at T_TANK/25 and the held decks at T_TANK/50, against T_TANK/100 in `make pump-tracking-fine` (`doc/sweeps.rst`) |
 | `divider_margin` | command, `benches/divider_margin.py` | `divider_margin_pct`, the divider's highest working input through the real output buffer, with the open clock gate on `clk_cmos`, over the oscillator's band 0 at `vctrl` = VDD |
+| `spur` | command, `benches/spur.py`, 3 mismatch samples a corner | `spur_dbc`, `held_spread_mv`, `fit_error_mhz` and `fit_error_abs_mhz`, `closed_cpu_s`, from the closed loop described under Layout |
+| `balance` (`signoff/sampler.toml`) | deck, `benches/blocks/sampler_balance.sp` | `load_difference_ff`, the largest over four falling-edge phases of the difference between the tank load with the sampler tracking and with the dummy tracking, with a known 5 fF and 1 fF load on a fifth copy read within 10% |
+| `edge` (`signoff/ref_buffer.toml`) | deck, `benches/edge.sp` | `rise_ps`, 10 to 90% of `ref` at the sampler's gates, loaded by the sampler, pulser, pfd and phase monitor |
 | `logic` | command, `benches/logic.py`, no corners | `failures` of the self-checking logic bench and `unknown_outputs` of the reset test |
 
 Every command bench prints `bench_cpu_s`, the CPU seconds of its own process and of every run it started, and a bench process runs at most two ngspice decks at once, the `model` bench four (`sim/ngspice.py`). No bench reads a file that another bench wrote.
@@ -175,7 +208,7 @@ The loop bench first tunes the oscillator on the oscillator bench's deck and fit
 - The settling run replaces the oscillator and dividers with a behavioural model fitted at the corner (`benches/models/oscillator.spice`); every other block of the loop is transistors. It stops every two reference cycles and steps the reference by 10 ps once the spread of the reference-to-output delay has stayed within 0.3 ps for 16 reference cycles, or at 1 us, then runs 0.5 us more. It prints `settling_wait_ns`, `settling_before_step_ps` and `settling_error_ps`, the spread over the last 16 cycles.
 - The model's factors of the loop gain (detector slope, pump gm, pulse, filter) are measured in short block runs, and `step_error_pct` is the largest difference between the loop equations' answer to the same step and the settling run's, as a share of the step.
 
-The measurements (`sim/measure.py`, the bench scripts, `benches/measures/`, `model/fit.py`, `model/loop.py`, `model/noise_budget.py`) are product code with their own tests in `tests/`. The planted faults are patches in `tests/faults/`, each caught by its row: `logic_gate_reset_early` by `logic_bench`, which counts every check of the logic bench but the three listed with their reasons in `model/tb/logic_bench_misses.txt` (a listed check that passes fails the bench), `filter_resistor_short` (the filter resistor a tenth of its length) by `pm_temperature`, the loop equations with the gain factors fitted at -40 C and 125 C, and `pump_steering_swapped` by `pump_tracking_charge`.
+The measurements (`sim/measure.py`, the bench scripts, `benches/measures/`, `model/fit.py`, `model/loop.py`, `model/noise_budget.py`) are product code with their own tests in `tests/`. The planted faults are patches in `tests/faults/`, each caught by its row: `logic_gate_reset_early` by `logic_bench`, which counts every check of the logic bench but the three listed with their reasons in `model/tb/logic_bench_misses.txt` (a listed check that passes fails the bench), `filter_resistor_short` (the filter resistor a tenth of its length) by `pm_temperature`, the loop equations with the gain factors fitted at -40 C and 125 C, and `pump_steering_swapped` by `pump_tracking_charge`. The layout fault `sampler_dummy_hold_strip_long` in `signoff/sampler.toml` draws the dummy's hold strip 10 um longer, over the rails, and must be caught by `load_balance`.
 
 ## Blocks
 
@@ -208,11 +241,12 @@ Figures from each block's own bench in `benches/blocks/`, schematic, at typical 
 | `model/` | the real-number model of each block, its testbenches in `model/tb/`, the fit, the loop equations and the noise budget; `model/params/typical.txt` is a fit at typical that the logic bench uses |
 | `benches/` | sign-off benches, block benches in `benches/blocks/`, measures that the decks include in `benches/measures/`, the behavioural oscillator of the settling run |
 | `sim/` | corner headers for design runs, the ngspice runner, the measurements |
-| `signoff/` | the configuration, the locked limits (a copy, never edited) and `pending` |
+| `layout/` | `draw.py`, the layout of the sampler and the reference buffer, and `plot.py`, their plot |
+| `signoff/` | the configurations, the locked limits (a copy, never edited) and `pending` |
 | `doc/` | the design review table, the crossings, design failures with cause and fix, plots and their generators |
 | `tests/` | measurement tests, their cases, and the planted faults in `tests/faults/` |
 
-The plots in `doc/figures/` are made by `doc/plots.py` (tuning curves, lock transient) and `model/noise_budget.py --replot` (phase noise) from the run folders named in each plot.
+The plots in `doc/figures/` are made by `doc/plots.py` (tuning curves, lock transient) and `model/noise_budget.py --replot` (phase noise) from the run folders named in each plot, and by `layout/plot.py` (layout) from `build/gds/`.
 
 ## Design notes
 
