@@ -270,6 +270,9 @@ def oscillator_phase_density(phases, isf, q_max, bias_phases, carrier_density, b
 
 
 # netlist handling
+GROUNDS = ("0", "gnd")
+
+
 def subckt_nodes(paths, name):
     """Ports and inner nodes of subcircuit name"""
     text = ""
@@ -291,7 +294,8 @@ def subckt_nodes(paths, name):
         if inside and key[0] in "xmrcl":
             connections = [word.lower() for word in words[1:] if "=" not in word]
             nodes = connections[:-1] if key[0] == "x" else connections[:2 if key[0] in "rcl" else 4]
-            inner += [node for node in nodes if node not in ports and node not in inner]
+            # ground is global: an extracted netlist ties its floating nets to 0 inside the cell
+            inner += [node for node in nodes if node not in ports and node not in inner and node not in GROUNDS]
     if ports is None:
         raise NoiseError(f"no subcircuit {name} in {', '.join(paths)}")
     return ports, inner

@@ -187,6 +187,12 @@ def test_subcircuit_nodes():
         budget.subckt_nodes([os.path.join(CASES, "noise_subckt.spice")], "nokit")
 
 
+def test_subcircuit_nodes_leave_out_ground():
+    ports, inner = budget.subckt_nodes([os.path.join(CASES, "noise_subckt_extracted.spice")], "tank")
+    assert ports == ["a", "b", "bias", "vss"]
+    assert inner == ["tail", "spare", "gate"]
+
+
 # saved spectra
 def test_saved_spectra_give_the_jitter_of_a_flat_floor(tmp_path):
     offsets = budget.OFFSETS

@@ -46,9 +46,9 @@ The specification's rows and the project's own, from the `signoff run` in the `.
 | divider_margin, % | at least 10 | -1.25 | -27.5 | 23.75 | schematic, `divider_margin` | pending at typical and slow |
 | logic_bench, failures | 0 | 0 | | | model with the fitted typical parameters, `logic`, three listed misses apart | met |
 | reset_test, unknown outputs | 0 | 0 | | | Icarus, `logic` | met |
-| spur, dBc | at most -40 | SPUR_TYP | SPUR_SLOW | SPUR_FAST | extracted sampler and reference buffer, schematic elsewhere, `spur`, worst of 3 mismatch samples | met |
-| spur_held_spread, mV | at most 20 | HELD_TYP | HELD_SLOW | HELD_FAST | the same | pending |
-| spur_fit, MHz | at most 0.1 | FIT_TYP | FIT_SLOW | FIT_FAST | the same | stretch, printed |
+| spur, dBc | at most -40 | -64.73 | -67.21 | -58.17 | extracted sampler and reference buffer, schematic elsewhere, `spur`, worst of 3 mismatch samples | met |
+| spur_held_spread, mV | at most 20 | 107.54 | 64.95 | 89.57 | the same | pending |
+| spur_fit, MHz | at most 0.1 | 0.095 | 0.156 | 0.048 | the same | stretch, printed |
 | setup_slack, hold_slack, routing | | | | | need the OpenROAD flow of the logic | pending |
 
 The rows now read what the chip does at slow. The lock rows count `out` as well as the tank, and at slow the transistor run counts 320 tank cycles, 284 of `out` and 6 `fb` edges in ten reference cycles: the first TSPC stage skips cycles on the output buffer's rounded clock and the gate drops pulses. The `divider_margin` bench and the model fit now carry the real open clock gate on `clk_cmos`, whose clocked NAND pulls the clock's levels about 30 mV toward mid-supply, so the chain divides to 6.91 GHz at typical and 5.12 GHz at slow against 7.00 and 7.06 GHz at band 0 with `vctrl` at VDD. The model fit reads the chain's top as 6.76 GHz at typical and 5.01 GHz at slow, and above it the model's divider skips the share of cycles that the chain skips. At slow no cold start locks, and the model bench stops at its 30 us limit. At typical the 16 cases of the loss-of-reference bench that must first lock on band 0 never do, because the helper loop pulls the oscillator above the divider's top, `fb` runs slow and `vctrl` is held at the top rail until the sequencer fails. At slow none of its 32 LOCKED and HELPER cases locks. `lor_cycles` then reads the bench's never-flagged figure. The reference stopped in SEARCH is flagged within 7.8 to 10.5 reference cycles at typical, 11.8 to 15.7 at slow and 8.4 to 10.4 at fast, and every case at fast within 10.4 (model, CI run of f6406df). These rows stand in `signoff/pending` with the clock path, which is redesigned once the specification is built.
@@ -102,18 +102,30 @@ The sampler and its dummy are drawn as mirror images about the tank couplings: o
 
 | Cell | Area | Extracted wiring | DRC, LVS |
 |---|---|---|---|
-| sampler | AREA_SAMPLER um2 (24.4 x 72.9 um) | WIRING_SAMPLER fF | clean, match |
-| ref_buffer | AREA_REF um2 (35.3 x 41.2 um) | WIRING_REF fF | clean, match |
+| sampler | 1778.8 um2 (24.4 x 72.9 um) | 73.4 fF | clean, match |
+| ref_buffer | 1453.4 um2 (35.3 x 41.2 um) | 76.4 fF | clean, match |
 
-Tank load over a reference cycle with the sampler tracking and with the dummy tracking, the balance bench on the extracted sampler with its pump as the load (`benches/blocks/sampler_balance.sp`, BALANCE_RUN):
+Tank load over a reference cycle with the sampler tracking and with the dummy tracking, the balance bench on the extracted sampler with its pump as the load (`benches/blocks/sampler_balance.sp`, CI run of 1927093):
 
-| Corner | sampler tracking, fF | dummy tracking, fF | difference, fF (at most 0.25) |
-|---|---|---|---|
-BALANCE_ROWS
+| Corner | sampler tracking, fF | dummy tracking, fF | difference at that phase, fF | load_difference_ff, worst of four falling-edge phases (at most 0.25) |
+|---|---|---|---|---|
+| typical | 19.489 | 19.657 | +0.168 | 0.168 |
+| slow | 18.572 | 18.645 | +0.072 | 0.130 |
+| fast | 20.370 | 20.227 | -0.143 | 0.164 |
 
-The reference edge at the sampler's gates, 10 to 90%, with the sampler, pulser, pfd and phase monitor as its load (`benches/edge.sp`, EDGE_RUN): EDGE_TEXT.
+The two loads are those of the first copy, whose falling reference edge comes where the reference buffer puts it; the other three copies move that edge by an eighth of a tank period each.
 
-The spur bench closes the sub-sampling loop with the extracted sampler and reference buffer, the pulser, pump, filter, oscillator, coil, bias, output buffer and divider as transistors, the supply through the package and the crystal through 50 Ohm. It tunes the oscillator on the oscillator bench's deck and fits the open loop in runs of 15 to 18 ns on the same deck and step until the frequency is within 0.1 MHz and the held differential within 10 mV of zero; the eighth run closes whatever its check reads, and `spur_fit` judges the fit's error. The loop then closes 2 ns before a reference edge, and after four reference cycles the bench takes the tank's zero crossings over eight more, fits a straight line and the phase at each of the 64 crossings of a reference cycle together, and prints `spur_dbc`, the larger first sideband of that reference-rate phase, and `held_spread_mv`, the peak-to-peak held differential read 1 ns after each reference edge. It leaves out the blocks that are off in lock (helper pump, tune monitor), the phase monitor and pfd, which only drive the logic and more than doubled a run's time, and the output gate, whose MIM of measured input stays on `clk_cmos` (`doc/failures/spur-closed-run-time.md`). SPUR_TEXT
+The reference edge at the sampler's gates, 10 to 90%, with the sampler, pulser, pfd and phase monitor as its load (`benches/edge.sp`, CI run of 1927093): 22.26 ps at typical, 27.33 at slow and 18.63 at fast against 30, where the schematic read 22.68, 27.76 and 18.99.
+
+The spur bench closes the sub-sampling loop with the extracted sampler and reference buffer, the pulser, pump, filter, oscillator, coil, bias, output buffer and divider as transistors, the supply through the package and the crystal through 50 Ohm. It tunes the oscillator on the oscillator bench's deck and fits the open loop in runs of 15 to 18 ns on the same deck and step until the frequency is within 0.1 MHz and the held differential within 10 mV of zero; the eighth run closes whatever its check reads, and the stretch row `spur_fit` prints the fit's error. The loop then closes 2 ns before a reference edge, and after four reference cycles the bench takes the tank's zero crossings over eight more, fits a straight line and the phase at each of the 64 crossings of a reference cycle together, and prints `spur_dbc`, the larger first sideband of that reference-rate phase, and `held_spread_mv`, the peak-to-peak held differential read 1 ns after each reference edge. It leaves out the blocks that are off in lock (helper pump, tune monitor), the phase monitor and pfd, which only drive the logic and more than doubled a run's time, and the output gate, whose MIM of measured input stays on `clk_cmos` (`doc/failures/spur-closed-run-time.md`).
+
+| Corner | spur_dbc of samples 1, 2, 3 | held_spread_mv | fit error, MHz | bench CPU, s |
+|---|---|---|---|---|
+| typical | -65.22, -67.53, -64.73 | 18.00, 107.54, 40.21 | +0.053, -0.023, +0.095 | 635, 877, 792 |
+| slow | -71.34, -67.97, -67.21 | 20.50, 64.95, 18.58 | +0.156 (the eighth run), -0.003, -0.053 | 773, 694, 590 |
+| fast | -58.17, -63.05, -68.27 | 8.24, 89.57, 31.01 | +0.048, +0.012, +0.003 | 736, 802, 913 |
+
+Extracted sampler and reference buffer, schematics elsewhere, CI run of 1927093. Run alone, a sample took 490 to 635 s of CPU (`signoff sim` runs before that CI run, on the same netlists and seeds, which gave the same spurs); in the CI run, on a loaded machine, 590 to 913 s, against the 10 minutes that review L11 asks (`spur_cpu` in `signoff/pending`).
 
 The held differential does not hold still in the closed run: the loop's lock point lies where the pump's charge a cycle is nil, 130 to 380 mV of held from the held zero where the fit starts it, and the loop walks there at its 4 MHz bandwidth over the twelve cycles (`doc/failures/spur-held-drift-after-close.md`, `spur_held_spread` in `signoff/pending`).
 
