@@ -20,30 +20,30 @@ Every analog block is a hand-written SPICE subcircuit of kit devices in `ip/`. T
 
 ## Results
 
-The specification's rows and the project's own, from the `signoff run` in the `.ci/run` of commit 885a05d on a clean clone with an empty HOME (run folders `build/signoff/alsspll/spec/BENCH/CORNER`). Every figure comes from the schematic, from the loop bench's settling run (transistors with a behavioural oscillator and dividers), or from the real-number model and the loop equations fitted at the corner, as the source column says. No block is drawn yet.
+The specification's rows and the project's own, from the `signoff run` in the `.ci/run` of commit 8eded84 on a clean clone with an empty HOME (run folders `build/signoff/alsspll/spec/BENCH/CORNER`). The sampler and the reference buffer are simulated from their extracted layouts (capacitance only) in every bench; every other block is a schematic with estimated wire loads, so 'schematic' in the source column means the other blocks' schematics with those two cells extracted. The other sources are the loop bench's settling run (transistors with a behavioural oscillator and dividers) and the real-number model and loop equations fitted at the corner. The pm_temperature and bw_temperature cells give the worst and the range over both temperature ends and both ends of the lock range.
 
 | Row | Limit | typical | slow | fast | Source, bench | State |
 |---|---|---|---|---|---|---|
-| band_low, GHz | at most 6.304 | 5.983 | 5.950 | 5.975 | schematic, `vco` | met |
-| band_high, GHz | at least 6.496 | 6.963 | 7.019 | 6.868 | schematic, `vco` | met |
-| band_overlap, % | at least 30 | 113.0 | 89.4 | 140.9 | schematic, `vco` | met |
+| band_low, GHz | at most 6.304 | 5.978 | 5.947 | 5.971 | schematic, `vco` | met |
+| band_high, GHz | at least 6.496 | 6.956 | 7.013 | 6.861 | schematic, `vco` | met |
+| band_overlap, % | at least 30 | 114.2 | 90.0 | 142.6 | schematic, `vco` | met |
 | gate_pulse, % | at least 40 | 43.1 | 3.6 | 48.6 | schematic, `gate` | pending at slow |
-| lock_typical, lock, output cycles against 320 | 0 | 0 | 36 | 0 | schematic, `loop` transistor run | pending at slow |
+| lock_typical, lock, output cycles against 320 | 0 | 0 | 38 | 0 | schematic, `loop` transistor run | pending at slow |
 | divider_count, `fb` edges against 10 | 0 | 0 | 4 | 0 | schematic, `loop` transistor run | pending at slow |
 | lock_correction | at least 1 | 1 | 1 | 1 | schematic, `loop` transistor run | met |
-| power, mW | at most 36, typical | 21.3 | 17.5 | 24.7 | schematic, `loop` transistor run | met |
-| settling, ps | at most 1 | 0.127 | 0.221 | 0.130 | settling run, `loop` | met |
-| model_agreement, % | at most 20 | 8.67 | 20.08 | 8.11 | loop equations against the settling run, `loop` | pending at slow |
-| phase_margin, deg | at least 50 | 59.5, 59.4 | 59.2, 59.2 | 59.2, 59.2 | loop equations, both ends of the lock range, `model` | met |
-| bandwidth, MHz | 2 to 6 | 3.88, 3.42 | 2.43, 2.40 | 4.51, 4.39 | loop equations, both ends of the lock range, `model` | met |
-| lock_time, us | at most 10 | 6.95 | 30.0 | 7.06 | model, `model` | pending at slow |
-| loss_of_reference, cycles | at most 16 | 6459 | 6516 | 10.6 | model, `model` | pending at typical and slow |
-| jitter, ps | at most 1.5, typical | 0.96 | | | estimate from `.noise` and the impulse sensitivity, `model` | met |
-| pm_temperature, deg, at -40 C / 125 C | at least 50 | 59.2 / 58.5 | 59.5 / 57.9 | 59.2 / 57.7 | loop equations with the gain factors fitted at the temperature, worst end, `loop_gain` | met |
-| bw_temperature, MHz, at -40 C / 125 C | 2 to 6 | 3.98 to 4.45 / 2.74 to 2.93 | 2.68 to 3.53 / 2.03 to 2.44 | 4.45 to 4.55 / 3.17 to 3.21 | the same, both ends, `loop_gain` | met |
-| pump_tracking_charge, fC | at most 0.5 | 0.024 | 0.002 | 0.006 | schematic, `pump_tracking` | met |
-| pump_tracking_gm | 0.9 to 1.1 | 0.967 | 0.946 | 0.969 | schematic, `pump_tracking` | met |
-| divider_margin, % | at least 10 | -1.25 | -27.5 | 23.75 | schematic, `divider_margin` | pending at typical and slow |
+| power, mW | at most 36, typical | 21.4 | 17.5 | 24.8 | schematic, `loop` transistor run | met |
+| settling, ps | at most 1 | 0.149 | 0.126 | 0.178 | settling run, `loop` | met |
+| model_agreement, % | at most 20 | 8.21 | 32.50 | 11.43 | loop equations against the settling run, `loop` | pending at slow |
+| phase_margin, deg | at least 50 | 59.3, 59.5 | 58.9, 57.9 | 59.2, 59.2 | loop equations, both ends of the lock range, `model` | met |
+| bandwidth, MHz | 2 to 6 | 4.40, 3.86 | 2.29, 2.02 | 5.00, 4.85 | loop equations, both ends of the lock range, `model` | met |
+| lock_time, us | at most 10 | 6.93 | 30.00 | 7.06 | model, `model` | pending at slow |
+| loss_of_reference, cycles | at most 16 | 6453.7 | 6509.6 | 10.5 | model, `model` | pending at typical and slow |
+| jitter, ps | at most 1.5, typical | 0.87 | | | estimate from `.noise` and the impulse sensitivity, `model` | met |
+| pm_temperature, deg, at -40 C / 125 C | at least 50 | 58.7 worst of 4 | 58.9 worst of 4 | 57.2 worst of 4 | loop equations with the gain factors fitted at the temperature, worst end, `loop_gain` | met |
+| bw_temperature, MHz, at -40 C / 125 C | 2 to 6 | 3.20 to 5.04 | 2.30 to 3.40 | 3.01 to 5.09 | the same, both ends, `loop_gain` | met |
+| pump_tracking_charge, fC | at most 0.5 | 0.033 | 0.002 | 0.007 | schematic, `pump_tracking` | met |
+| pump_tracking_gm | 0.9 to 1.1 | 1.018 | 0.930 | 0.944 | schematic, `pump_tracking` | met |
+| divider_margin, % | at least 10 | -1.25 | -25.00 | 23.75 | schematic, `divider_margin` | pending at typical and slow |
 | logic_bench, failures | 0 | 0 | | | model with the fitted typical parameters, `logic`, three listed misses apart | met |
 | reset_test, unknown outputs | 0 | 0 | | | Icarus, `logic` | met |
 | spur, dBc | at most -40 | -64.73 | -67.21 | -58.17 | extracted sampler and reference buffer, schematic elsewhere, `spur`, worst of 3 mismatch samples | met |
@@ -51,7 +51,7 @@ The specification's rows and the project's own, from the `signoff run` in the `.
 | spur_fit, MHz | at most 0.1 | 0.095 | 0.156 | 0.048 | the same | stretch, printed |
 | setup_slack, hold_slack, routing | | | | | need the OpenROAD flow of the logic | pending |
 
-The rows now read what the chip does at slow. The lock rows count `out` as well as the tank, and at slow the transistor run counts 320 tank cycles, 284 of `out` and 6 `fb` edges in ten reference cycles: the first TSPC stage skips cycles on the output buffer's rounded clock and the gate drops pulses. The `divider_margin` bench and the model fit now carry the real open clock gate on `clk_cmos`, whose clocked NAND pulls the clock's levels about 30 mV toward mid-supply, so the chain divides to 6.91 GHz at typical and 5.12 GHz at slow against 7.00 and 7.06 GHz at band 0 with `vctrl` at VDD. The model fit reads the chain's top as 6.76 GHz at typical and 5.01 GHz at slow, and above it the model's divider skips the share of cycles that the chain skips. At slow no cold start locks, and the model bench stops at its 30 us limit. At typical the 16 cases of the loss-of-reference bench that must first lock on band 0 never do, because the helper loop pulls the oscillator above the divider's top, `fb` runs slow and `vctrl` is held at the top rail until the sequencer fails. At slow none of its 32 LOCKED and HELPER cases locks. `lor_cycles` then reads the bench's never-flagged figure. The reference stopped in SEARCH is flagged within 7.8 to 10.5 reference cycles at typical, 11.8 to 15.7 at slow and 8.4 to 10.4 at fast, and every case at fast within 10.4 (model, CI run of f6406df). These rows stand in `signoff/pending` with the clock path, which is redesigned once the specification is built.
+The rows now read what the chip does at slow. The lock rows count `out` as well as the tank, and at slow the transistor run counts 320 tank cycles, 282 of `out` and 6 `fb` edges in ten reference cycles: the first TSPC stage skips cycles on the output buffer's rounded clock and the gate drops pulses. The `divider_margin` bench and the model fit now carry the real open clock gate on `clk_cmos`, whose clocked NAND pulls the clock's levels about 30 mV toward mid-supply, so the chain divides to 6.91 GHz at typical and 5.12 GHz at slow against 7.00 and 7.06 GHz at band 0 with `vctrl` at VDD. The model fit reads the chain's top as 6.76 GHz at typical and 5.01 GHz at slow, and above it the model's divider skips the share of cycles that the chain skips. At slow no cold start locks, and the model bench stops at its 30 us limit. At typical the 16 cases of the loss-of-reference bench that must first lock on band 0 never do, because the helper loop pulls the oscillator above the divider's top, `fb` runs slow and `vctrl` is held at the top rail until the sequencer fails. At slow none of its 32 LOCKED and HELPER cases locks. `lor_cycles` then reads the bench's never-flagged figure. The reference stopped in SEARCH is flagged within 7.8 to 10.5 reference cycles at typical, 11.8 to 15.7 at slow and 8.4 to 10.4 at fast, and every case at fast within 10.4 (model, CI run of f6406df). These rows stand in `signoff/pending` with the clock path, which is redesigned once the specification is built.
 
 The model's lock time is the worst of cold starts at 8 reference phases and relocks after a dropout in LOCKED with the reference returning at 8 phases. It includes the oscillator's start after the bias turns on (`vco_start_s`, 0.54 us at typical, 0.71 at slow and 0.41 at fast, fitted from the bias enable) and the 1.92 us of BIAS that follow it on `clk100`. The pump is fitted at the held common mode that the detector runs find, 1.18 V at typical and 1.12 V at slow, rather than at 0.65 V, and its gm falls by 7 to 11 %. That takes the bandwidth at slow and 125 C to 2.03 MHz at the top of the lock range, 1.5 % above the row's limit, and the loop equations' answer to a reference step at slow to 20.08 % from the settling run's, against 20 (`doc/failures/model-agreement-at-slow-pump-common-mode.md`). The jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient, and assumes the crystal's phase noise.
 
@@ -61,26 +61,27 @@ The settling run stepped the reference after 276 ns at typical, 286 ns at slow a
 
 Each bench runs its own decks in its own run folder, and no bench reads a file that another wrote. The oscillator bench and the model fit step the 16 bands through one transient at each control voltage, the pump tracking bench runs its tank decks at T_TANK/25 and ends each run after its last counted edge, the divider bench and the fit's chain search end a round at its first failure and each run once every edge that the count judges is in, and the loop-gain and loop benches fit the detector without the two runs at the held peaks, which only the model's limit needs. In the fit, the detector's lead runs load the state that its first run saves 0.5 ns before their reference edge and resume from it. ngspice marks `snsave` and `snload` as experimental, so a lead run fails the fit when its hold capacitor reads differently from the first run's. The pulser run takes the three `div800` phases and the one reference cycle where the worst width and the latest start came at every corner and at both temperature ends, and the lock table's band search starts at band 8 and steps by the 60 MHz a band that the table predicts. The helper pump's currents come from an operating point, and the runs of the divider, reference buffer, pfd and tune monitor end after the figures that the fit reads. Each bench process runs at most two ngspice decks at once, and the `model` bench four.
 
-The `.ci/run` of commit 885a05d on a clean clone with an empty HOME took 4898 s (82 minutes), with 32239 s (537 minutes) of user CPU and 109 s of system CPU, on this machine's 8 cores, against 45 minutes and 5 hours (`ci_time` in `signoff/pending`). It ended SIGNOFF OPEN, and `.ci/run` exited with 0. The load average had a median of 12.1 and a peak of 17. The benches took 4152 s and the faults 693 s after them. The last 20 minutes of the benches ran the three `divider_margin` benches with little else beside them, because sign-off started the benches in the order of their rows. The commit after the run moves the `divider_margin` row ahead of the pump and loop-gain rows, and no whole `.ci/run` of it was made.
+The `.ci/run` of commit 8eded84 on a clean clone with an empty HOME took 3919 s (65 minutes), with 28792 s (480 minutes) of user CPU and 116 s of system CPU, on this machine's 8 cores, against 45 minutes and 5 hours (`ci_time` in `signoff/pending`). It ended SIGNOFF OPEN for `signoff/alsspll.toml` and SIGNOFF PASS for `signoff/sampler.toml` and `signoff/ref_buffer.toml`, which ran beside it, and `.ci/run` exited with 0. The load average, read every 30 s, had a median of 12.7 and a peak of 19.9. The alsspll benches took 3452 s and its three faults 415 s after them; the sampler's configuration took 1052 s for its balance bench and 1338 s for its layout fault.
 
-CPU minutes of each bench run in that `.ci/run`, read from the `bench_cpu_s` that each command bench prints (for the `gate` deck, the sum of ngspice's analysis times), by `make cpu-table`:
+CPU minutes of each bench run of the alsspll configuration in that `.ci/run`, read from the `bench_cpu_s` that each command bench prints (for the `gate` deck, the sum of ngspice's analysis times), by `make cpu-table` (`doc/cpu_table.py`); the sampler's and reference buffer's configurations are not in it:
 
 | Runs | Bench | typical | slow | fast | Total | CPU of |
 |---|---|---|---|---|---|---|
-| benches | divider_margin | 19.9 | 16.0 | 18.9 | 54.8 | process |
-| benches | gate | 10.9 | 11.1 | 11.6 | 33.7 | analysis |
-| benches | logic | 5.2 |  |  | 5.2 | process |
-| benches | loop | 60.2 | 55.8 | 72.1 | 188.1 | process |
-| benches | loop_gain | 4.9 / 5.2 | 5.9 / 6.0 | 6.3 / 5.3 | 33.6 | process |
-| benches | model | 50.0 | 40.0 | 41.6 | 131.6 | process |
-| benches | pump_tracking | 7.6 | 9.1 | 7.9 | 24.6 | process |
-| benches | vco | 9.1 | 9.0 | 9.5 | 27.5 | process |
-| fault filter_resistor_short | loop_gain | 4.8 / 4.7 | 5.2 / 4.8 | 4.7 / 4.1 | 28.3 | process |
-| fault logic_gate_reset_early | logic | 5.2 |  |  | 5.2 | process |
-| fault pump_steering_swapped | pump_tracking | 7.6 | 7.4 | 7.0 | 22.0 | process |
-| all | | | | | 554.6 | |
+| benches | divider_margin | 10.1 | 6.1 | 9.6 | 25.9 | process |
+| benches | gate | 3.8 | 5.0 | 5.9 | 14.7 | analysis |
+| benches | logic | 2.1 |  |  | 2.1 | process |
+| benches | loop | 40.3 | 36.1 | 40.7 | 117.1 | process |
+| benches | loop_gain | 2.3 / 2.3 | 2.5 / 2.4 | 2.7 / 2.3 | 14.6 | process |
+| benches | model | 26.8 | 21.3 | 22.9 | 71.0 | process |
+| benches | pump_tracking | 4.7 | 4.8 | 4.4 | 13.9 | process |
+| benches | spur | 9.0 / 12.6 / 11.7 | 11.4 / 9.9 / 8.9 | 10.9 / 12.1 / 14.7 | 101.1 | process |
+| benches | vco | 4.8 | 4.8 | 4.8 | 14.4 | process |
+| fault filter_resistor_short | loop_gain | 2.9 / 2.8 | 3.0 / 2.8 | 3.0 / 2.5 | 17.0 | process |
+| fault logic_gate_reset_early | logic | 2.3 |  |  | 2.3 | process |
+| fault pump_steering_swapped | pump_tracking | 5.3 | 5.3 | 4.5 | 15.1 | process |
+| all | | | | | 409.1 | |
 
-Against the run of 57df192, the `loop_gain` runs and the filter fault's fell from 88.8 to 61.9 minutes, and the faults from 1026 to 693 s. The `model` bench now finishes at every corner, in 132 CPU minutes. The `loop` bench, at 188 minutes, is a third of the total, and its transistor and settling runs keep every block that its rows name (`doc/failures/loop-settling-without-helper-pump.md`, `loop-settling-cold-sampler-holds.md`). A bench's CPU in the run again came out well above the same bench alone, the oscillator bench 546 s against 339 s at typical. The table adds up to 554.6 minutes against the run's 539 minutes of user and system CPU. The one entry not read from a process's CPU is the `gate` deck's sum of analysis times, 33.7 minutes against 17.2 in the run of 57df192 for the same deck, so that sum most likely counts time in which the deck waited for a core.
+The table adds up to 409 minutes of the run's 482 minutes of user and system CPU; the rest is not broken down here, and it holds the sampler's and reference buffer's configurations, which ran beside it. The spur bench's nine samples took 101 minutes.
 
 ![Oscillator bands](doc/figures/tuning_curves.png)
 
@@ -105,7 +106,7 @@ The sampler and its dummy are drawn as mirror images about the tank couplings: o
 | sampler | 1778.8 um2 (24.4 x 72.9 um) | 73.4 fF | clean, match |
 | ref_buffer | 1453.4 um2 (35.3 x 41.2 um) | 76.4 fF | clean, match |
 
-Tank load over a reference cycle with the sampler tracking and with the dummy tracking, the balance bench on the extracted sampler with its pump as the load (`benches/blocks/sampler_balance.sp`, CI run of 1927093):
+Tank load over a reference cycle with the sampler tracking and with the dummy tracking, the balance bench on the extracted sampler with its pump as the load (`benches/blocks/sampler_balance.sp`, CI run of 8eded84):
 
 | Corner | sampler tracking, fF | dummy tracking, fF | difference at that phase, fF | load_difference_ff, worst of four falling-edge phases (at most 0.25) |
 |---|---|---|---|---|
@@ -115,17 +116,17 @@ Tank load over a reference cycle with the sampler tracking and with the dummy tr
 
 The two loads are those of the first copy, whose falling reference edge comes where the reference buffer puts it; the other three copies move that edge by an eighth of a tank period each.
 
-The reference edge at the sampler's gates, 10 to 90%, with the sampler, pulser, pfd and phase monitor as its load (`benches/edge.sp`, CI run of 1927093): 22.26 ps at typical, 27.33 at slow and 18.63 at fast against 30, where the schematic read 22.68, 27.76 and 18.99.
+The reference edge at the sampler's gates, 10 to 90%, with the sampler, pulser, pfd and phase monitor as its load (`benches/edge.sp`, CI run of 8eded84): 22.26 ps at typical, 27.33 at slow and 18.63 at fast against 30, where the schematic read 22.68, 27.76 and 18.99.
 
 The spur bench closes the sub-sampling loop with the extracted sampler and reference buffer, the pulser, pump, filter, oscillator, coil, bias, output buffer and divider as transistors, the supply through the package and the crystal through 50 Ohm. It tunes the oscillator on the oscillator bench's deck and fits the open loop in runs of 15 to 18 ns on the same deck and step until the frequency is within 0.1 MHz and the held differential within 10 mV of zero; the eighth run closes whatever its check reads, and the stretch row `spur_fit` prints the fit's error. The loop then closes 2 ns before a reference edge, and after four reference cycles the bench takes the tank's zero crossings over eight more, fits a straight line and the phase at each of the 64 crossings of a reference cycle together, and prints `spur_dbc`, the larger first sideband of that reference-rate phase, and `held_spread_mv`, the peak-to-peak held differential read 1 ns after each reference edge. It leaves out the blocks that are off in lock (helper pump, tune monitor), the phase monitor and pfd, which only drive the logic and more than doubled a run's time, and the output gate, whose MIM of measured input stays on `clk_cmos` (`doc/failures/spur-closed-run-time.md`).
 
 | Corner | spur_dbc of samples 1, 2, 3 | held_spread_mv | fit error, MHz | bench CPU, s |
 |---|---|---|---|---|
-| typical | -65.22, -67.53, -64.73 | 18.00, 107.54, 40.21 | +0.053, -0.023, +0.095 | 635, 877, 792 |
-| slow | -71.34, -67.97, -67.21 | 20.50, 64.95, 18.58 | +0.156 (the eighth run), -0.003, -0.053 | 773, 694, 590 |
-| fast | -58.17, -63.05, -68.27 | 8.24, 89.57, 31.01 | +0.048, +0.012, +0.003 | 736, 802, 913 |
+| typical | -65.22, -67.53, -64.73 | 18.00, 107.54, 40.21 | +0.053, -0.023, +0.095 | 540, 756, 701 |
+| slow | -71.34, -67.97, -67.21 | 20.50, 64.95, 18.58 | +0.156 (the eighth run), -0.003, -0.053 | 681, 593, 533 |
+| fast | -58.17, -63.05, -68.27 | 8.24, 89.57, 31.01 | +0.048, +0.012, +0.003 | 654, 726, 881 |
 
-Extracted sampler and reference buffer, schematics elsewhere, CI run of 1927093. Run alone, a sample took 490 to 635 s of CPU (`signoff sim` runs before that CI run, on the same netlists and seeds, which gave the same spurs); in the CI run, on a loaded machine, 590 to 913 s, against the 10 minutes that review L11 asks (`spur_cpu` in `signoff/pending`).
+Extracted sampler and reference buffer, schematics elsewhere, CI run of 8eded84. Run alone, a sample took 490 to 635 s of CPU (`signoff sim` runs before that CI run, on the same netlists and seeds, which gave the same spurs); in the CI run, on a loaded machine, 533 to 881 s, against the 10 minutes that review L11 asks (`spur_cpu` in `signoff/pending`).
 
 The held differential does not hold still in the closed run: the loop's lock point lies where the pump's charge a cycle is nil, 130 to 380 mV of held from the held zero where the fit starts it, and the loop walks there at its 4 MHz bandwidth over the twelve cycles (`doc/failures/spur-held-drift-after-close.md`, `spur_held_spread` in `signoff/pending`).
 
@@ -191,7 +192,7 @@ While designing, these run one thing at one corner outside sign-off:
 | `make vco-settled CORNER=...`, `make pump-tracking-fine CORNER=...` | the longer decks that the sign-off decks were set against, with their results in `doc/sweeps.rst` |
 | `make layout`, `make layout-plot` | the GDS of the sampler and reference buffer into `build/gds/`, and `doc/figures/layout.png` from them |
 | `make spur CORNER=...` | the spur bench at one corner outside sign-off, on the schematics (`--seed N` for a mismatch sample) |
-| `make spur-offset` | the spur bench at typical, then the same deck closed from the fitted start moved 1 MHz off; its record is in `doc/sweeps.rst` |
+| `make spur-offset` | the spur bench at typical, then the same deck closed from the fitted start moved 1 MHz off; not run yet, and its record goes in `doc/sweeps.rst` (`spur_offset` in `signoff/pending`) |
 | `make cpu-table` | the CPU minutes of each bench run of the last sign-off run, from `doc/cpu_table.py` |
 
 Corners are `typ_1p20V_27C` (tt), `slow_1p14V_125C` (ss, resistors, capacitors and bipolars wcs) and `fast_1p26V_m40C` (ff, bcs). The crossings are listed in `sim/corners.py`, and their results are in `doc/crossings.rst`.
@@ -220,7 +221,7 @@ The loop bench first tunes the oscillator on the oscillator bench's deck and fit
 - The settling run replaces the oscillator and dividers with a behavioural model fitted at the corner (`benches/models/oscillator.spice`); every other block of the loop is transistors. It stops every two reference cycles and steps the reference by 10 ps once the spread of the reference-to-output delay has stayed within 0.3 ps for 16 reference cycles, or at 1 us, then runs 0.5 us more. It prints `settling_wait_ns`, `settling_before_step_ps` and `settling_error_ps`, the spread over the last 16 cycles.
 - The model's factors of the loop gain (detector slope, pump gm, pulse, filter) are measured in short block runs, and `step_error_pct` is the largest difference between the loop equations' answer to the same step and the settling run's, as a share of the step.
 
-The measurements (`sim/measure.py`, the bench scripts, `benches/measures/`, `model/fit.py`, `model/loop.py`, `model/noise_budget.py`) are product code with their own tests in `tests/`. The planted faults are patches in `tests/faults/`, each caught by its row: `logic_gate_reset_early` by `logic_bench`, which counts every check of the logic bench but the three listed with their reasons in `model/tb/logic_bench_misses.txt` (a listed check that passes fails the bench), `filter_resistor_short` (the filter resistor a tenth of its length) by `pm_temperature`, the loop equations with the gain factors fitted at -40 C and 125 C, and `pump_steering_swapped` by `pump_tracking_charge`. The layout fault `sampler_dummy_hold_strip_long` in `signoff/sampler.toml` draws the dummy's hold strip 10 um longer, over the rails, and must be caught by `load_balance`.
+The measurements (`sim/measure.py`, the bench scripts, `benches/measures/`, `model/fit.py`, `model/loop.py`, `model/noise_budget.py`) are product code with their own tests in `tests/`. The planted faults are patches in `tests/faults/`, each caught by its row: `logic_gate_reset_early` by `logic_bench`, which counts every check of the logic bench but the three listed with their reasons in `model/tb/logic_bench_misses.txt` (a listed check that passes fails the bench), `filter_resistor_short` (the filter resistor a tenth of its length) by `pm_temperature`, the loop equations with the gain factors fitted at -40 C and 125 C, and `pump_steering_swapped` by `pump_tracking_charge`. The layout fault `sampler_dummy_hold_strip_long` in `signoff/sampler.toml` draws the dummy's hold strip 10 um longer, over the rails; `load_balance` reads 0.512 fF at typical, 0.317 at slow and 0.466 at fast with it and catches it (CI run of 8eded84).
 
 ## Blocks
 
