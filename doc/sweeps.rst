@@ -16,6 +16,9 @@ Sign-off runs short decks. The make targets below run the longer decks that thos
    * - ``make pump-tracking-fine CORNER=...``
      - The pump tracking bench with every deck at T_TANK/100 in place of T_TANK/25 for the tank decks and T_TANK/50 for the held decks.
      - At typical ``tracking_charge_fc`` 0.0244 fC and ``gm_ratio`` 0.9666 (``runs/pump_tracking_fine/typ_1p20V_27C``, 933 s of CPU), the same as the sign-off decks give.
+   * - ``make spur-offset``
+     - The spur bench at typical without mismatch, on the schematics of every block, then the same deck closed from the fitted start with the control level moved by 1 MHz of tuning (review L9).
+     - Fitted start: 6.400059 GHz, -0.9 mV held, -65.11 dBc, held spread 13.79 mV. Started 1 MHz off (6.400915 GHz and -72.3 mV held at the check): -60.07 dBc, held spread 60.89 mV, 5.03 dB above the fitted start against the 2 dB that L9 asks, as the held differential is still walking from -202 to -263 mV over the measured cycles (``runs/spur_offset/typ_1p20V_27C``, 832 s of CPU).
    * - ``make crossings``
      - Every block bench at the four crossings.
      - ``doc/crossings.rst``.

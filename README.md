@@ -192,7 +192,7 @@ While designing, these run one thing at one corner outside sign-off:
 | `make vco-settled CORNER=...`, `make pump-tracking-fine CORNER=...` | the longer decks that the sign-off decks were set against, with their results in `doc/sweeps.rst` |
 | `make layout`, `make layout-plot` | the GDS of the sampler and reference buffer into `build/gds/`, and `doc/figures/layout.png` from them |
 | `make spur CORNER=...` | the spur bench at one corner outside sign-off, on the schematics (`--seed N` for a mismatch sample) |
-| `make spur-offset` | the spur bench at typical, then the same deck closed from the fitted start moved 1 MHz off; not run yet, and its record goes in `doc/sweeps.rst` (`spur_offset` in `signoff/pending`) |
+| `make spur-offset` | the spur bench at typical, then the same deck closed from the fitted start moved 1 MHz off; its record is in `doc/sweeps.rst`: 5.03 dB above the fitted start at typical, against 2 (`spur_offset` in `signoff/pending`) |
 | `make cpu-table` | the CPU minutes of each bench run of the last sign-off run, from `doc/cpu_table.py` |
 
 Corners are `typ_1p20V_27C` (tt), `slow_1p14V_125C` (ss, resistors, capacitors and bipolars wcs) and `fast_1p26V_m40C` (ff, bcs). The crossings are listed in `sim/corners.py`, and their results are in `doc/crossings.rst`.
