@@ -3,7 +3,7 @@ Crossings
 
 Each block's own bench in ``benches/blocks/`` was run once outside CI at the four crossings of the specification's ranges that the sign-off corners leave out: slow transistors at -40 C, fast transistors at 125 C and 1.14 V, and the passives against the transistors at 125 C and 1.14 V. ``make crossings`` runs them. The figures below are from the schematic, from one run of each bench at each crossing with the commands of ``make crossings`` (run folders ``runs/me/crossings/BLOCK/CORNER``). The sampler's detector gain on the real oscillator comes from ``benches/sampler_kpd.py`` (run folders ``runs/kpd/final``).
 
-The reference buffer's rows were run again after its driver was widened for the sampling edge (XP5 80 um, XN4 36 um, XP3 12 um), in run folders ``runs/ref_buffer/CORNER``.
+The reference buffer's rows come from its block bench with ``vb_xo`` from the bias block and the reset timed from the crystal, in run folders ``runs/ref_buffer/CORNER``.
 
 .. list-table::
    :header-rows: 1
@@ -17,16 +17,22 @@ The reference buffer's rows were run again after its driver was widened for the 
      - slow, bcs passives
    * - ref_buffer
      - delay from the crystal's crossing at 0.6 V pp, ps
-     - 604
-     - -136
-     - -131
-     - 293
+     - 492
+     - 244
+     - 294
+     - 347
    * - ref_buffer
-     - ``ref`` rise, ps / high time, ns
-     - 21 / 3.63
-     - 27 / 4.16
-     - 27 / 4.17
-     - 26 / 4.22
+     - ``ref`` rise, ps / high time, ns / low time, ns, at 0.6 V pp
+     - 21 / 3.69 / 1.30
+     - 26 / 3.32 / 1.68
+     - 26 / 3.41 / 1.59
+     - 27 / 3.53 / 1.47
+   * - ref_buffer
+     - ``vb_xo`` from the bias block, V
+     - 0.532
+     - 0.361
+     - 0.344
+     - 0.472
    * - sampler
      - slope at lock on an ideal tank, mV/ps
      - 18.4
@@ -143,6 +149,6 @@ The loop filter's preset missed its 50 ns at slow and -40 C (96 ns), because the
 
 The detector gain falls to 24.3 mV/ps at slow and -40 C, a third below typical, because the constant-gm tail current falls to 0.62 of typical there and the tank amplitude with it. This is the open part of the Kpd row (``doc/failures/bias-vco-tail-at-cold-slow.md``).
 
-These are listed in ``signoff/pending`` and were known before: the first TSPC stage misses 8 GHz at both slow crossings (``tspc_8ghz_slow``), the helper pump's 100 ps pulse delivers 55 to 64 % of its charge with slow transistors (``helper_pump_short_pulse``), and the reference buffer's delay moves from -136 to +604 ps (``ref_buffer_supply_sensitivity``). The gate's first pulse on its block bench's ideal clock is 31.8 % at slow and -40 C, which belongs to the open ``gate_pulse`` row. On the output buffer's clock in ``benches/gate.sp`` the gate closed only 27 times of 48 at slow and -40 C and its shortest pulse was 36.4 % at fast, 125 C and 1.14 V (``gate_crossings``). The pulse width of the pulser at the crossings is in the pulser row above; its new arm flop was run at two crossings with the sign-off corners.
+These are listed in ``signoff/pending`` and were known before: the first TSPC stage misses 8 GHz at both slow crossings (``tspc_8ghz_slow``), the helper pump's 100 ps pulse delivers 55 to 64 % of its charge with slow transistors (``helper_pump_short_pulse``), and the reference buffer's edge moves by 115 to 206 fs per mV of supply (``ref_buffer_supply_sensitivity``). The gate's first pulse on its block bench's ideal clock is 31.8 % at slow and -40 C, which belongs to the open ``gate_pulse`` row. On the output buffer's clock in ``benches/gate.sp`` the gate closed only 27 times of 48 at slow and -40 C and its shortest pulse was 36.4 % at fast, 125 C and 1.14 V (``gate_crossings``). The pulse width of the pulser at the crossings is in the pulser row above; its new arm flop was run at two crossings with the sign-off corners.
 
 The pump's offset at the ends of the window reaches 1.8 uA at slow transistors with fast passives, 0.14 V of held differential at 12.5 uA/V, or about 5 ps of lock-point shift at 27.5 mV/ps. An offset only moves the lock point, so it is not trimmed.

@@ -40,7 +40,7 @@ XW5 ibias_helper vss cparasitic c=20f
 
 * crystal gate bias
 XM9 xo_diode pgate vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 5 uA
-XM10 xo_diode xo_diode vss vss sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; Vth plus about 0.15 V
+XM10 xo_diode xo_diode vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; the crystal NMOS's length, so vb_xo follows its threshold
 XR2 xo_diode vb_xo vss rhigh w=1u l=15u ; 20k source
 XW6 vb_xo vss cparasitic c=10f
 

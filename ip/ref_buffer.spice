@@ -22,13 +22,17 @@ XN5 ref xd vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52e-12 as=2.12e-12 pd=9.5
 XP5 ref xd vdd vdd sg13_lv_pmos w=80u l=0.13u ng=32 ad=1.52e-11 as=1.595e-11 pd=9.216e-05 ps=9.776e-05  ; ref rise under 30 ps at slow into the sampler, pulser, pfd, monitor and 20 fF of wire; 56u gave 30.1 ps there
 
 * reset timing
-XN6 xi xg vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06  ; long channel limits crossover current on the sine
-XP6 xi xg vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06  ; trip near vb_xo
-
-* The reset waits about 0.8 ns after the crystal falls, so XN1 is off when XP1
-* pulses and ref stays high for 3 ns or more at every corner.
-XD1 d0 xi vdd vss sg13g2_dlygate4sd3_1
-XD2 d1 d0 vdd vss sg13g2_dlygate4sd3_1
+* The reset is timed from the crystal itself, so that it falls at the same crystal
+* phase at every corner. A 24 degree lag puts it after the falling crossing, and a
+* comparator tripping exactly at vb_xo follows N1 off: XN7 copies the bias block's
+* diode current at vb_xo, and XN6 is XN7's twin on that current mirrored by XP6.
+XR2 xg xl vss rppd w=1u l=12u  ; 3.2 kOhm, lag on XC2
+XC2 xl vss cap_cmim w=21.6u l=3.1u  ; 100 fF, 0.35 ns with XR2, laid over it
+XN7 nref vb_xo vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=7.6e-13 as=1.36e-12 pd=4.76e-06 ps=9.36e-06  ; twice the bias diode, 10 uA
+XP7 nref nref vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06  ; long channel mirror
+XP6 xi nref vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06  ; as XP7
+XN6 xi xl vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=7.6e-13 as=1.36e-12 pd=4.76e-06 ps=9.36e-06  ; as XN7, trips at xl = vb_xo
+XD1 d1 xi vdd vss sg13g2_buf_1
 
 * pulse on the rising d1 for one delay
 XD3 d2 d1 vdd vss sg13g2_dlygate4sd2_1

@@ -435,12 +435,15 @@ def draw_ref_buffer(drawing):
     gap = 1.0
     strap_x = 1.9
 
-    # place the timing inverter, column 0
-    n6 = mos(drawing, top, "nmos", "0.5u", "0.5u", 1, x0, bottom=n_bottom)
-    p6 = mos(drawing, top, "pmos", "1u", "0.5u", 1, x0, top=p_top)
+    # place the bias copy, column A, and the reset comparator, column B
+    n7 = mos(drawing, top, "nmos", "4u", "0.13u", 2, x0, bottom=n_bottom)
+    p7 = mos(drawing, top, "pmos", "2u", "1u", 1, x0, top=p_top)
+    xb = max(n7.active.right, p7.active.right) + gap
+    n6 = mos(drawing, top, "nmos", "4u", "0.13u", 2, xb, bottom=n_bottom)
+    p6 = mos(drawing, top, "pmos", "2u", "1u", 1, xb, top=p_top)
 
     # place the crystal pull-down and pulsed pull-up, column 1
-    x1 = n6.active.right + gap
+    x1 = max(n6.active.right, p6.active.right) + gap
     n1 = mos(drawing, top, "nmos", "6u", "0.13u", 4, x1, bottom=n_bottom)
     p1 = mos(drawing, top, "pmos", "6u", "0.13u", 4, x1, top=p_top)
 
@@ -466,8 +469,8 @@ def draw_ref_buffer(drawing):
     n5 = mos(drawing, top, "nmos", "8u", "0.13u", 4, x5n, bottom=n_bottom)
     right = p5.active.right
 
-    nmos = [n6, n1, n2, n3, n4, n5]
-    pmos = [p6, p1, p2, p3, p4, p5]
+    nmos = [n7, n6, n1, n2, n3, n4, n5]
+    pmos = [p7, p6, p1, p2, p3, p4, p5]
 
     # draw the rails and the substrate tie
     box(top, "Metal1", strap_x - 0.3, vss_rail[0], right + 0.5, vss_rail[1])
@@ -480,12 +483,17 @@ def draw_ref_buffer(drawing):
     well_bottom = min(fingers.active.bottom for fingers in pmos) - 0.31
     box(top, "NWell", x0 - 0.5, well_bottom, right + 0.5, vdd_rail[1] + 0.3)
 
-    # join the xg gates of column 0 and N1
-    strap_0 = x0 - 0.32
-    gate_bar(drawing, top, n6, "top", left=strap_0 - 0.13)
-    gate_bar(drawing, top, p6, "bottom", left=strap_0 - 0.13)
+    # take xg to N1 alone
+    strap_0 = x1 - 0.32
     gate_bar(drawing, top, n1, "top", left=strap_0 - 0.13)
-    strap(drawing, top, "Metal1", strap_0, n6.active.top + 0.2, p6.active.bottom - 0.2)
+    strap(drawing, top, "Metal1", strap_0, n1.active.top + 0.2, track[1])
+
+    # gates of columns A and B: vb_xo on N7, xl on N6, nref on both PMOS
+    strap_a, strap_b = x0 - 0.32, xb - 0.32
+    vb_y = gate_bar(drawing, top, n7, "top", left=strap_a - 0.13)
+    xl_y = gate_bar(drawing, top, n6, "top", left=strap_b - 0.13)
+    nref_y = gate_bar(drawing, top, p7, "bottom", right=p6.gates[-1].center().x + 0.13)
+    gate_bar(drawing, top, p6, "bottom")
 
     # join the gates of P1 and columns 2 to 4
     pg_y = gate_bar(drawing, top, p1, "bottom")
@@ -514,9 +522,16 @@ def draw_ref_buffer(drawing):
     def p_via_y(fingers):
         return min(fingers.active.bottom + 0.3, fingers.active.center().y)
 
+    nref_x = p7.drains[0].center().x
+    drain_bar(drawing, top, n7.drains, n_via_y(n7), right=nref_x + 0.15)
+    drain_bar(drawing, top, p7.drains, p_via_y(p7))
+    strap(drawing, top, "Metal2", nref_x, n_via_y(n7) - 0.15, p_via_y(p7) + 0.15, 0.3)
+    nref_via = nref_x + 0.6
+    box(top, "Metal2", nref_x - 0.15, nref_y - 0.15, nref_via + 0.15, p_via_y(p7) + 0.15)
+    via(top, "Metal1", "Metal2", nref_via, nref_y)
     xi_x = n6.drains[0].center().x
     drain_bar(drawing, top, n6.drains, n_via_y(n6))
-    drain_bar(drawing, top, p6.drains, p_via_y(p6))
+    drain_bar(drawing, top, p6.drains, p_via_y(p6), left=xi_x - 0.15)
     x_x = n2.drains[0].center().x
     drain_bar(drawing, top, n1.drains, n_via_y(n1), right=x_x + 0.15)
     drain_bar(drawing, top, n2.drains, n_via_y(n2))
@@ -559,7 +574,7 @@ def draw_ref_buffer(drawing):
     # place the timing cells upside down, on the vdd rail
     row = []
     x = x0
-    for name in ("sg13g2_dlygate4sd3_1", "sg13g2_dlygate4sd3_1", "sg13g2_dlygate4sd2_1", "sg13g2_nand2b_1"):
+    for name in ("sg13g2_buf_1", "sg13g2_dlygate4sd2_1", "sg13g2_nand2b_1"):
         instance = drawing.standard_cell(top, name, x, row_vss, mirror=True)
         row.append(x)
         x += instance.cell.dbbox().width() - 0.48
@@ -573,11 +588,12 @@ def draw_ref_buffer(drawing):
     box(top, "Metal1", strap_x - 0.3, row_vss - 0.22, x0, row_vss + 0.22)
     box(top, "Metal1", strap_x - 0.3, vss_rail[0], strap_x + 0.3, row_vss + 0.22)
 
-    # route xi to the first delay
-    a_x, a_y = pin(0, 0.6, 1.745)
-    via(top, "Metal1", "Metal2", a_x, a_y)
-    box(top, "Metal2", a_x - 0.145, a_y - 0.1, xi_x + 0.15, a_y + 0.1)
-    strap(drawing, top, "Metal2", xi_x, n_via_y(n6) - 0.15, a_y + 0.1, 0.3)
+    # route xi to the buffer on Metal3, clear of d1's strap
+    a_x, a_y = pin(0, 0.53, 2.1)
+    stack(drawing, top, "Metal1", "Metal3", a_x, a_y)
+    via(top, "Metal2", "Metal3", xi_x, a_y)
+    box(top, "Metal3", a_x - 0.15, a_y - 0.15, xi_x + 0.15, a_y + 0.15)
+    strap(drawing, top, "Metal2", xi_x, n_via_y(n6) - 0.15, a_y + 0.15, 0.3)
 
     # route d0, d1 and d2 between the cells
     def link(source, targets, level):
@@ -591,12 +607,11 @@ def draw_ref_buffer(drawing):
             via(top, "Metal1", "Metal2", tx, ty)
             strap(drawing, top, "Metal2", tx, min(ty, level) - 0.1, max(ty, level) + 0.1, 0.2)
 
-    link(pin(0, 3.8375, 2.6), [pin(1, 0.6, 1.745)], row_vss - 1.745)
-    link(pin(1, 3.8375, 2.6), [pin(2, 0.52, 1.685), pin(3, 1.0225, 1.6825)], row_vss - 1.0)
-    link(pin(2, 3.5575, 2.35), [pin(3, 0.4475, 1.6825)], row_vss - 1.6825)
+    link(pin(0, 1.45, 2.51), [pin(1, 0.52, 1.685), pin(2, 1.0225, 1.6825)], row_vss - 1.0)
+    link(pin(1, 3.5575, 2.35), [pin(2, 0.4475, 1.6825)], row_vss - 1.6825)
 
     # route pg from the nand down to P1 on Metal3
-    y_x, y_y = pin(3, 1.9525, 0.9625)
+    y_x, y_y = pin(2, 1.9525, 0.9625)
     pg_level = row_vss - 0.55
     pg_x = p1.gates[0].center().x
     stack(drawing, top, "Metal1", "Metal3", y_x, y_y)
@@ -609,6 +624,40 @@ def draw_ref_buffer(drawing):
     # its own NWell and nBuLay, which left notches against the cells' well.
     tap(drawing, top, row_right + 0.6, vdd_rail[0] + 0.1, right, vdd_rail[1] - 0.1)
 
+    # place the lag resistor across the row and its MIM over it
+    # The resistor's xg end and the MIM's top plate leave on metal outside the
+    # MIM's bottom plate, which is vss.
+    lag_x, lag_y = row_right + 3.3, row_vss - 1.2
+    drawing.device(top, "rppd", {"w": "1u", "l": "12u"}, lag_x, lag_y + 0.5, rotation=270)
+    xg_end = lag_x - 0.28, lag_y
+    xl_end = lag_x + 12.28, lag_y
+    lag_cap_x = lag_x - 0.5
+    drawing.device(top, "cmim", {"w": "21.6u", "l": "3.1u"}, lag_cap_x, vdd_line + 0.34)
+    plate_right = lag_cap_x + 21.6 + 0.6
+
+    # take the resistor's xg end up to the input MIM's bottom plate
+    drop_x = lag_cap_x - 1.2
+    box(top, "Metal1", drop_x - 0.2, lag_y - 0.2, xg_end[0] + 0.15, lag_y + 0.2)
+    stack(drawing, top, "Metal1", "Metal5", drop_x, lag_y)
+    strap(drawing, top, "Metal5", drop_x, lag_y - 0.2, row_vss + 1.2, 0.4)
+
+    # tie the lag MIM's bottom plate to the row's vss rail
+    box(top, "Metal1", row_right - 0.5, row_vss - 0.22, plate_right, row_vss + 0.22)
+    stack(drawing, top, "Metal1", "Metal5", plate_right - 0.3, row_vss)
+
+    # take xl out past the plate to the top plate, and down to N6's gate on Metal4
+    stack(drawing, top, "Metal1", "Metal4", *xl_end)
+    riser_x = plate_right + 0.8
+    box(top, "Metal4", xl_end[0] - 0.2, lag_y - 0.2, riser_x + 0.2, lag_y + 0.2)
+    stack(drawing, top, "Metal4", "TopMetal1", riser_x, lag_y)
+    box(top, "TopMetal1", plate_right - 2.0, lag_y - 0.9, riser_x + 0.9, lag_y + 0.9)
+    xl_level = vdd_line + 1.05
+    strap(drawing, top, "Metal4", xl_end[0], xl_level - 0.2, lag_y + 0.2, 0.4)
+    box(top, "Metal4", strap_b - 0.2, xl_level - 0.2, xl_end[0] + 0.2, xl_level + 0.2)
+    strap(drawing, top, "Metal4", strap_b, xl_y, xl_level + 0.2, 0.4)
+    stack(drawing, top, "Metal1", "Metal4", strap_b, xl_y)
+
+
     # place the input MIM above the timing cells and the rhigh down the left side
     cap_y = row_vss + 1.5
     drawing.device(top, "cmim", {"w": "26u", "l": "26u"}, x0, cap_y)
@@ -618,6 +667,11 @@ def draw_ref_buffer(drawing):
     stack(drawing, top, "Metal1", "Metal5", *head)
     box(top, "Metal5", head[0] - 0.2, head[1] - 1.0, x0, head[1] + 0.2)
     drawing.label(top, "Metal1", "vb_xo", resistor_x + 0.25, 0.61 - 0.28)
+    foot = resistor_x + 0.25, 0.61 - 0.28
+    via(top, "Metal1", "Metal2", *foot)
+    box(top, "Metal2", foot[0] - 0.15, foot[1] - 0.15, strap_a + 0.15, foot[1] + 0.15)
+    strap(drawing, top, "Metal2", strap_a, foot[1] - 0.15, vb_y + 0.15, 0.3)
+    via(top, "Metal1", "Metal2", strap_a, vb_y)
 
     # route xg from the MIM's bottom plate down to column 0
     stack(drawing, top, "Metal3", "Metal5", strap_0, cap_y - 0.35)

@@ -99,12 +99,12 @@ The sampler's PMOS switches take the tank through 150 fF couplings and sit at 0.
 
 `layout/draw.py` draws the two blocks whose capacitance sets the reference spur, `sampler` and `ref_buffer`, from the kit's PCells, its standard cells and plain shapes, one GDS each in `build/gds/` (`make layout`; GDS and extraction output are never committed). Each has a configuration of kind analog that includes its locked row, `signoff/sampler.toml` and `signoff/ref_buffer.toml`, where `signoff` checks DRC with the kit's KLayout deck, LVS and a capacitance extraction, and runs the row's bench on the extracted netlist. The models configuration `signoff/alsspll.toml` gives both cells their `layout` with `parasitics = "c"`, so every bench of the loop simulates them extracted, and their schematics in `ip/` carry no estimated wire loads. All other blocks are still schematics with estimated wire loads.
 
-The sampler and its dummy are drawn as mirror images about the tank couplings: one quarter (track switch, hold capacitor, hold wire on TopMetal1 and gate wire) is drawn four times through mirrors, and the dummy's hold node carries a MIM copy of the pump's input where the sampler's goes to the pump. The bias wire `vb` runs down both sides clear of the couplings (`doc/failures/sampler-vb-under-tank-coupling.md`), and the sampler's hold strip runs as far as the dummy's (`doc/failures/sampler-hold-wire-extraction.md`). The reference buffer is its schematic in kit devices and standard cells, beside the 1 pF MIM that couples the crystal to its input.
+The sampler and its dummy are drawn as mirror images about the tank couplings: one quarter (track switch, hold capacitor, hold wire on TopMetal1 and gate wire) is drawn four times through mirrors, and the dummy's hold node carries a MIM copy of the pump's input where the sampler's goes to the pump. The bias wire `vb` runs down both sides clear of the couplings (`doc/failures/sampler-vb-under-tank-coupling.md`), and the sampler's hold strip runs as far as the dummy's (`doc/failures/sampler-hold-wire-extraction.md`). The reference buffer is its schematic in kit devices and standard cells, beside the 1 pF MIM that couples the crystal to its input, with the reset's lag MIM laid over its resistor beside the timing cells.
 
 | Cell | Area | Extracted wiring | DRC, LVS |
 |---|---|---|---|
 | sampler | 1778.8 um2 (24.4 x 72.9 um) | 73.4 fF | clean, match |
-| ref_buffer | 1453.4 um2 (35.3 x 41.2 um) | 76.4 fF | clean, match |
+| ref_buffer | 1584.5 um2 (38.4 x 41.2 um) | 87.4 fF | clean, match |
 
 Tank load over a reference cycle with the sampler tracking and with the dummy tracking, the balance bench on the extracted sampler with its pump as the load (`benches/blocks/sampler_balance.sp`, CI run of 8eded84):
 
@@ -116,7 +116,7 @@ Tank load over a reference cycle with the sampler tracking and with the dummy tr
 
 The two loads are those of the first copy, whose falling reference edge comes where the reference buffer puts it; the other three copies move that edge by an eighth of a tank period each.
 
-The reference edge at the sampler's gates, 10 to 90%, with the sampler, pulser, pfd and phase monitor as its load (`benches/edge.sp`, CI run of 8eded84): 22.26 ps at typical, 27.33 at slow and 18.63 at fast against 30, where the schematic read 22.68, 27.76 and 18.99.
+The reference edge at the sampler's gates, 10 to 90%, with the sampler, pulser, pfd and phase monitor as its load and `vb_xo` from the bias block (`benches/edge.sp`, extracted, `signoff sim signoff/ref_buffer.toml edge` at each corner): 22.66 ps at typical, 28.34 at slow and 18.94 at fast against 30.
 
 The spur bench closes the sub-sampling loop with the extracted sampler and reference buffer, the pulser, pump, filter, oscillator, coil, bias, output buffer and divider as transistors, the supply through the package and the crystal through 50 Ohm. It tunes the oscillator on the oscillator bench's deck and fits the open loop in runs of 15 to 18 ns on the same deck and step until the frequency is within 0.1 MHz and the held differential within 10 mV of zero; the eighth run closes whatever its check reads, and the stretch row `spur_fit` prints the fit's error. The loop then closes 2 ns before a reference edge, and after four reference cycles the bench takes the tank's zero crossings over eight more, fits a straight line and the phase at each of the 64 crossings of a reference cycle together, and prints `spur_dbc`, the larger first sideband of that reference-rate phase, and `held_spread_mv`, the peak-to-peak held differential read 1 ns after each reference edge. It leaves out the blocks that are off in lock (helper pump, tune monitor), the phase monitor and pfd, which only drive the logic and more than doubled a run's time, and the output gate, whose MIM of measured input stays on `clk_cmos` (`doc/failures/spur-closed-run-time.md`).
 
@@ -211,6 +211,7 @@ Corners are `typ_1p20V_27C` (tt), `slow_1p14V_125C` (ss, resistors, capacitors a
 | `spur` | command, `benches/spur.py`, 3 mismatch samples a corner | `spur_dbc`, `held_spread_mv`, `fit_error_mhz` and `fit_error_abs_mhz`, `closed_cpu_s`, from the closed loop described under Layout |
 | `balance` (`signoff/sampler.toml`) | deck, `benches/blocks/sampler_balance.sp` | `load_difference_ff`, the largest over four falling-edge phases of the difference between the tank load with the sampler tracking and with the dummy tracking, with a known 5 fF and 1 fF load on a fifth copy read within 10% |
 | `edge` (`signoff/ref_buffer.toml`) | deck, `benches/edge.sp` | `rise_ps`, 10 to 90% of `ref` at the sampler's gates, loaded by the sampler, pulser, pfd and phase monitor |
+| `ref_phase` | deck, `benches/ref_phase.sp` | `ref_low_ns`, the shortest low phase of `ref` over eight reference cycles that reaches 10% of the supply, and `pulse_errors`, the cycles without exactly one pump pulse, with the crystal at 0.6 V pp through 50 Ohm and 1 pF of pad, `vb_xo` from the bias block, and the top level's loads on `ref` (`benches/measures/ref_phases.inc`) |
 | `logic` | command, `benches/logic.py`, no corners | `failures` of the self-checking logic bench and `unknown_outputs` of the reset test |
 
 Every command bench prints `bench_cpu_s`, the CPU seconds of its own process and of every run it started, and a bench process runs at most two ngspice decks at once, the `model` bench four (`sim/ngspice.py`). No bench reads a file that another bench wrote.
@@ -229,14 +230,14 @@ Figures from each block's own bench in `benches/blocks/`, schematic, at typical 
 
 | Block | Design | Figures (schematic) |
 |---|---|---|
-| ref_buffer | modified inverter: crystal-driven N1, P1 pulsed by a timing circuit of Inv1, two kit delay cells and a nand2b, then a driver | `ref` high 3.55 ns (3.21 at fast, 4.15 at slow), rise 20 ps, 0.13 mW |
+| ref_buffer | modified inverter: crystal-driven N1, P1 pulsed by a comparator that trips at `vb_xo` on the crystal lagged 24 degrees by an `rppd` and MIM, then a kit buffer, delay cell and nand2b, then a driver | with `vb_xo` from the bias block, `ref` high 3.32 ns and low 1.68 ns at 0.6 V pp (3.64 and 1.36 at slow, 3.08 and 1.92 at fast), within 0.05 ns of that at 1.2 V pp, rise 22 ps, 0.16 mW (runs/ref_buffer/CORNER) |
 | sampler | PMOS track-and-holds on 5 fF MIM; the switches take the tank through 150 fF couplings and sit at 0.78 VDD from an `rhigh` divider; transmission gate to the sampler gates, inverter to the dummies, whose hold nodes carry 6.32 fF copies of the pump input | Kpd 36.1 mV/ps on the real oscillator (29.5 slow, 39.3 fast; `benches/sampler_kpd.py`, runs/kpd/final), 29.9 mV/ps at its held zero in the model fit's detector run at the lock band (18.8 slow, 36.4 fast) |
 | pulser | a kit flip-flop arms on the rising edge of `ref`, and two more pick the next full high phase of `div800`; both pulse edges come from `div800` | one pulse a reference cycle at every `div800` phase with `ref` high or low for as little as 0.9 ns, 1.0 to 2.35 ns after `ref` rises, width 0.607 to 0.622 ns against 0.625, 0.1 mW (runs/pulser_fix) |
 | ss_pump | NMOS pair degenerated by 55 kOhm of `rppd` with cascoded tails always on, folded into PMOS cascodes; one output steered into `vctrl` for the pulse, the other on a dump node that a follower holds at `vctrl`; no trim | gm 12.5 uA/V, 34 nA at zero input with `vctrl` at 0.6 V (0.48 uA at 0.3 V, -0.93 uA at 0.9 V), 7.08 fF input, 0.1 mW (runs/me/pump107) |
 | loop_filter | 10 kOhm `rppd` with 25 pF and 1.7 pF MIM, NMOS presets on both nodes | preset from 0.1 V to within 10 mV of `vmid` in 12.5 ns (35.5 at slow and -40 C) |
 | vco | complementary cross-coupled pair, 3 mA tail behind a 16 kOhm, 15 pF noise filter (a pole near 0.5 MHz), three varactor sections biased at VDD, 0.87 VDD and 0.58 VDD, 4-bit MIM bank | amplitude 0.48 V, 3.0 mW (runs/kpd/final); the tail gate settles within 0.8 mV 1.6 to 2.5 us after the bias turns on (runs/tail_noise), and the tank starts 0.54 us after it (0.71 slow, 0.41 fast; runs/start) |
 | coil | 1 nH with 4.02 Ohm in series (Q 10 at 6.4 GHz), 25 fF to substrate at each end | |
-| bias | constant-gm reference with start-up, four 20 uA outputs, `vmid` from a switched strong divider during presets, `vb_xo` | 19.6 uA (22.8 slow, 18.7 fast, 13.2 to 30.9 over the crossings), 0.16 mW |
+| bias | constant-gm reference with start-up, four 20 uA outputs, `vmid` from a switched strong divider during presets, `vb_xo` from a 5 uA diode of the crystal NMOS's length, so it follows that device's threshold (0.454 V at typical, 0.456 at slow, 0.439 at fast) | 19.6 uA (22.8 slow, 18.7 fast, 13.2 to 30.9 over the crossings), 0.16 mW |
 | output_buffer | three CML stages with `rppd` loads, AC-coupled, into a split-level driver with keepers | 11 mW at typical; at slow `clk_cmos` swings only 0.08 to 1.07 V |
 | clock_gate | two-flop synchroniser of `out_en`, enable latch open while the clock is low, clocked NAND and driver into 100 fF; `gate_reset` closes the gate through the synchroniser's input, a held reset clears the stored state while the clock is stopped, and the `open` output joins the power enable | 5.6 mW open (6.4 fast, 4.2 slow), 0.3 mW closed; 121 fF on `clk_cmos` open over a settled rising edge (108 slow, 130 fast; runs/gate_load) |
 | tspc_stage | nine-transistor TSPC divide-by-two with a width scale | divides to 6.91 GHz at typical and 5.12 GHz at slow through the output buffer with the open clock gate on `clk_cmos` (runs/divider_margin/typ_gate and slow_gate) |
