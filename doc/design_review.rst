@@ -241,6 +241,11 @@ The logic, the model and the corners were read as built, from the netlists, the 
      - serious
      - ``vb_xo`` from a diode of N1's length; the reset from a comparator at ``vb_xo`` on the lagged crystal.
      - ``ref_phase`` bench, rows ``ref_low_phase`` and ``ref_pulses``.
+   * - C13
+     - No document gave the crystal input, supply lead, output load or the band's hold over temperature under which the rows hold.
+     - moderate
+     - The README states them as conditions of use.
+     - Reading the README.
 
 Spur budget
 -----------

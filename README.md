@@ -2,6 +2,8 @@
 
 alsspll is a 6.4 GHz sub-sampling PLL on IHP SG13G2 that clocks a high-speed data converter. It multiplies a 200 MHz sine crystal reference by 32 at 1.2 V plus or minus 5%, from -40 to 125 C. A PMOS track-and-hold samples the LC tank directly at the rising reference edge, with no buffer and no divider in the locked loop, so detector and pump noise are not multiplied by N squared. Dummy samplers clocked by the inverted reference keep the tank load constant. A divider, PFD and pump form a frequency-locked helper that pulls the oscillator into range and is then switched off.
 
+The rows below hold under these conditions of use. The reference is a 200 MHz sine of 0.6 to 1.2 V peak to peak from a 50 Ohm source into the `xo` pad, AC-coupled on chip through 1 pF into the reference buffer, whose input is biased at `vb_xo`. The supply reaches the chip through at most 1 nH and 0.2 Ohm, with the 100 pF of on-chip decoupling, and `out` drives 100 fF. With a 0.5 Ohm lead, a close of the output gate at the fast corner can end in a short pulse on `out`, which fails the gate row.
+
 ```
  xo ──> ref_buffer ──ref──> sampler <══ tank_p/n ══ vco ═══ coil (pi model)
             │                  │ sample_p/n         │  ^ vctrl   ^ band[3:0]
@@ -38,7 +40,7 @@ The specification's rows and the project's own, from the `signoff run` in the `.
 | bandwidth, MHz | 2 to 6 | 4.40, 3.86 | 2.29, 2.02 | 5.00, 4.85 | loop equations, both ends of the lock range, `model` | met |
 | lock_time, us | at most 10 | 6.93 | 30.00 | 7.06 | model, `model` | pending at slow |
 | loss_of_reference, cycles | at most 16 | 6453.7 | 6509.6 | 10.5 | model, `model` | pending at typical and slow |
-| jitter, ps | at most 1.5, typical | 0.87 | | | estimate from `.noise` and the impulse sensitivity, `model` | met |
+| jitter, ps | at most 1.5, typical | 0.87 | | | estimate from `.noise` and the impulse sensitivity, crystal at 0.8 V pp, `model` | met |
 | pm_temperature, deg, at -40 C / 125 C | at least 50 | 58.7 worst of 4 | 58.9 worst of 4 | 57.2 worst of 4 | loop equations with the gain factors fitted at the temperature, worst end, `loop_gain` | met |
 | bw_temperature, MHz, at -40 C / 125 C | 2 to 6 | 3.20 to 5.04 | 2.30 to 3.40 | 3.01 to 5.09 | the same, both ends, `loop_gain` | met |
 | pump_tracking_charge, fC | at most 0.5 | 0.033 | 0.002 | 0.007 | schematic, `pump_tracking` | met |
@@ -53,7 +55,7 @@ The specification's rows and the project's own, from the `signoff run` in the `.
 
 The rows now read what the chip does at slow. The lock rows count `out` as well as the tank, and at slow the transistor run counts 320 tank cycles, 282 of `out` and 6 `fb` edges in ten reference cycles: the first TSPC stage skips cycles on the output buffer's rounded clock and the gate drops pulses. The `divider_margin` bench and the model fit now carry the real open clock gate on `clk_cmos`, whose clocked NAND pulls the clock's levels about 30 mV toward mid-supply, so the chain divides to 6.91 GHz at typical and 5.12 GHz at slow against 7.00 and 7.06 GHz at band 0 with `vctrl` at VDD. The model fit reads the chain's top as 6.76 GHz at typical and 5.01 GHz at slow, and above it the model's divider skips the share of cycles that the chain skips. At slow no cold start locks, and the model bench stops at its 30 us limit. At typical the 16 cases of the loss-of-reference bench that must first lock on band 0 never do, because the helper loop pulls the oscillator above the divider's top, `fb` runs slow and `vctrl` is held at the top rail until the sequencer fails. At slow none of its 32 LOCKED and HELPER cases locks. `lor_cycles` then reads the bench's never-flagged figure. The reference stopped in SEARCH is flagged within 7.8 to 10.5 reference cycles at typical, 11.8 to 15.7 at slow and 8.4 to 10.4 at fast, and every case at fast within 10.4 (model, CI run of f6406df). These rows stand in `signoff/pending` with the clock path, which is redesigned once the specification is built.
 
-The model's lock time is the worst of cold starts at 8 reference phases and relocks after a dropout in LOCKED with the reference returning at 8 phases. It includes the oscillator's start after the bias turns on (`vco_start_s`, 0.54 us at typical, 0.71 at slow and 0.41 at fast, fitted from the bias enable) and the 1.92 us of BIAS that follow it on `clk100`. The pump is fitted at the held common mode that the detector runs find, 1.18 V at typical and 1.12 V at slow, rather than at 0.65 V, and its gm falls by 7 to 11 %. That takes the bandwidth at slow and 125 C to 2.03 MHz at the top of the lock range, 1.5 % above the row's limit, and the loop equations' answer to a reference step at slow to 20.08 % from the settling run's, against 20 (`doc/failures/model-agreement-at-slow-pump-common-mode.md`). The jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient, and assumes the crystal's phase noise.
+The model's lock time is the worst of cold starts at 8 reference phases and relocks after a dropout in LOCKED with the reference returning at 8 phases. It includes the oscillator's start after the bias turns on (`vco_start_s`, 0.54 us at typical, 0.71 at slow and 0.41 at fast, fitted from the bias enable) and the 1.92 us of BIAS that follow it on `clk100`. The pump is fitted at the held common mode that the detector runs find, 1.18 V at typical and 1.12 V at slow, rather than at 0.65 V, and its gm falls by 7 to 11 %. That takes the bandwidth at slow and 125 C to 2.03 MHz at the top of the lock range, 1.5 % above the row's limit, and the loop equations' answer to a reference step at slow to 20.08 % from the settling run's, against 20 (`doc/failures/model-agreement-at-slow-pump-common-mode.md`). The jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient, and assumes the crystal's phase noise. It and the loop figures (the `loop`, `model`, `loop_gain`, `pump_tracking` and `spur` benches) are taken with the crystal at 0.8 V peak to peak through 50 Ohm. The reference path's share of the jitter grows as the inverse of the crystal's amplitude.
 
 At slow the model's lock range runs from 0.344 to 0.561 V, against 0.318 to 0.830 V in the `loop_gain` bench at the same corner and 125 C, and so its bandwidth at the top of the range reads 2.40 MHz against 2.03. The model's table comes from the band decks, where band 9 reads 6.3962 GHz at 0.84 V, 3.8 MHz short of 6.4 GHz, so it adds no lock point inside the window. The loop-gain bench's lock table is made of single-band decks, which read a few MHz higher at slow, and there band 9 reaches 6.4 GHz at 0.830 V, where the varactor's gain has fallen to 206 MHz/V (CI run of 885a05d, schematic). The `bw_temperature` row keeps that end, 2.03 MHz at slow and 125 C.
 
@@ -148,6 +150,8 @@ The logic in `rtl/` runs on `clk100`, which the divider makes from the oscillato
 | HOLD | on a missing reference, both pumps off, band and `vctrl` kept, output left as it was | reference valid again: HELPER if lock had been reached, else SEARCH; no timeout |
 | OFF | after `en` falls: `out_en` low, `gate_reset` 2 cycles later, `keep_on` low 2 cycles after that | `en` high: BIAS |
 | FAIL | `cal_fail`, helper off, band kept | the restart bit |
+
+The band is searched once, at start-up, and then held, and a held band covers only part of the temperature and supply range. A band found at one end of the temperature range does not reach 6.4 GHz at the other end within its control window: at the fast corner the bands that hold 6.4 GHz inside the window are 6 to 8 at -40 C and 2 to 3 at 125 C (lock table of the `loop_gain` bench, `signoff sim` at fast). A step of the supply from 1.14 to 1.26 V can also move 6.4 GHz out of the held band's window. After a large change of temperature or supply, restart the search with CONTROL bit 0. Otherwise the loop loses lock, the sequencer tries two relocks on the held band with `out` still running, and then searches again with `out_en` low, so `out` stops until lock returns.
 
 The registers sit behind a mode-0 SPI slave (`sclk` up to 25 MHz). A frame is 16 bits, MSB first: a read bit, a 7-bit address and a data byte. `miso` carries the data byte of a read and is low otherwise.
 
