@@ -39,6 +39,10 @@ FIT_TOLERANCE = 0.1e6
 # loop's lock point lies off the held zero by the pump's offset, which the fit
 # does not find (doc/failures/spur-held-drift-after-close.md).
 HELD_START = 10e-3
+# The deck's check and the bench's read interpolate the same crossings apart,
+# and were seen 8 kHz apart at the tolerance's edge. The decision is the
+# deck's, and a read further off than this fails the bench.
+READ_AGREEMENT = (20e3, 1e-3)
 HELD_LINEAR = 0.2
 HELD_SLOPE_GUESS = 35e-3 / 1e-12
 HELD_ZERO_GUESS = -6e-12
@@ -174,6 +178,8 @@ def decision_lines(start):
         "let held_difference = v(xdut.sample_p) - v(xdut.sample_n)",
         "meas tran fit_held find held_difference at=$&fit_read",
         f"let fit_error = {RATIO} / (fit_last - fit_first) - {F_OUT:.6e}",
+        "echo spur_fit_error = $&fit_error",
+        "echo spur_fit_held = $&fit_held",
         "let closing = 0",
         f"if abs(fit_error) < {FIT_TOLERANCE:.6e}",
         f"  if abs(fit_held) < {HELD_START:.6e}",
@@ -355,6 +361,31 @@ def run(setting, start, gate_side, buffer_delay, name, stop=None, force=False):
     return found[0] == "1", data, log, close
 
 
+def deck_check(log, name):
+    """Frequency error and held value that the deck's check printed"""
+    values = []
+    for key in ("spur_fit_error", "spur_fit_held"):
+        found = re.findall(rf"^{key} = (\S+)\s*$", log, re.MULTILINE)
+        if len(found) != 1:
+            raise measure.MeasureError(f"{name}: the deck's check printed {key} {len(found)} times")
+        try:
+            values.append(float(found[0]))
+        except ValueError:
+            raise measure.MeasureError(f"{name}: the deck's check printed {key} = {found[0]}") from None
+    if not all(np.isfinite(values)):
+        raise measure.MeasureError(f"{name}: the deck's check printed {values}")
+    return tuple(values)
+
+
+def check_within(checked, read, name):
+    """Whether the deck's check is inside the fit's tolerances, once the bench's read agrees with it"""
+    for deck_value, read_value, limit in zip(checked, read, READ_AGREEMENT):
+        if abs(deck_value - read_value) > limit:
+            raise measure.MeasureError(f"{name}: the deck's check ({checked[0]:.0f} Hz, {checked[1] * 1e3:.2f} mV) "
+                                       f"and the bench's read ({read[0]:.0f} Hz, {read[1] * 1e3:.2f} mV) differ")
+    return abs(checked[0]) < FIT_TOLERANCE and abs(checked[1]) < HELD_START
+
+
 def fit_and_close(setting, band, vctrl, gain, frequencies, gate_side):
     """Fit runs until one is within the tolerances at its check, which then runs on closed"""
     start = Start(band, vctrl, 0.0)
@@ -373,7 +404,7 @@ def fit_and_close(setting, band, vctrl, gain, frequencies, gate_side):
               f"{fit.frequency / 1e9:.6f} GHz, held {fit.held * 1e3:+.1f} mV, stable crossing "
               f"{fit.crossing * 1e12:+.2f} ps from the edge at {fit.edge * 1e9:.3f} ns, tail gate "
               f"{fit.tail_offset * 1e3:+.2f} mV from its mean" + (", loop closed" if closed else ""), flush=True)
-        within = abs(fit.frequency - F_OUT) < FIT_TOLERANCE and abs(fit.held) < HELD_START
+        within = check_within(deck_check(log, name), (fit.frequency - F_OUT, fit.held), name)
         if closed != (within or force):
             raise measure.MeasureError(f"{name}: the deck's check and the bench's read differ on the fit")
         if closed:

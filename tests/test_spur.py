@@ -185,3 +185,40 @@ def test_cycle_means_remove_the_ripple_of_whole_cycles():
         measure.cycle_means(time, value, edges[::-1])
     with pytest.raises(measure.MeasureError):
         measure.cycle_means(time, value, np.array([1e-9, 11e-9]))
+
+
+# the deck's check against the bench's read
+CHECK_LOG = "fit_held = -9.2e-03\nspur_fit_error = {error}\nspur_fit_held = {held}\nspur_closing = 0\n"
+
+
+def test_deck_check_reads_its_printed_values():
+    assert spur.deck_check(CHECK_LOG.format(error="102404", held="-0.0092034"), "spur4") == pytest.approx(
+        (102404.0, -0.0092034))
+
+
+@pytest.mark.parametrize("log", [CHECK_LOG.format(error="nan", held="-0.009"),
+                                 CHECK_LOG.format(error="1.0e5x", held="-0.009"),
+                                 "spur_fit_held = -0.009\nspur_closing = 0\n",
+                                 CHECK_LOG.format(error="1e5", held="1e-3") + "spur_fit_held = 2e-3\n"])
+def test_missing_twice_printed_or_garbled_check_fails(log):
+    with pytest.raises(measure.MeasureError):
+        spur.deck_check(log, "spur4")
+
+
+def test_decision_at_the_tolerance_edge_is_the_decks():
+    # the case seen: the deck read 102.4 kHz, the bench 94.1 kHz
+    assert spur.check_within((102.4e3, -9.2e-3), (94.1e3, -9.2e-3), "spur4") is False
+    assert spur.check_within((94.1e3, -9.2e-3), (102.4e3, -9.2e-3), "spur4") is True
+
+
+def test_held_outside_its_tolerance_is_not_within():
+    assert spur.check_within((10e3, -12e-3), (10e3, -12e-3), "spur4") is False
+    assert spur.check_within((10e3, 9e-3), (10e3, 9e-3), "spur4") is True
+
+
+@pytest.mark.parametrize("checked, read", [((50e3, 0.0), (80e3, 0.0)), ((80e3, 0.0), (50e3, 0.0)),
+                                           ((50e3, 2e-3), (50e3, 0.5e-3)), ((50e3, 0.5e-3), (50e3, 2e-3)),
+                                           ((50e3, 0.0), (-50e3, 0.0))])
+def test_a_read_that_disagrees_with_the_check_fails_in_either_order(checked, read):
+    with pytest.raises(measure.MeasureError):
+        spur.check_within(checked, read, "spur4")
