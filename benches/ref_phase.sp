@@ -66,6 +66,7 @@ Xfilter vctrl preset vmid vss loop_filter
 .control
 * Limit the step to 5 ps, as the edge bench does.
 tran 5p 62n 0 5p
+rusage time
 let cycles = 8
 
 * eight reference cycles after the first three

@@ -39,12 +39,12 @@ First review
      - An open-loop spur bench samples at an arbitrary phase, so the spur reads anywhere from -49.5 to -61.6 dBc.
      - serious
      - The spur bench closes the sub-sampling loop, measures after four reference cycles of settling and prints the held differential beside the spur.
-     - ``spur`` bench, three mismatch samples a corner on the extracted sampler and reference buffer: worst -64.73 dBc at typical, -67.21 at slow and -58.17 at fast (CI run of 8eded84). The held differential still moves by up to 107.5 mV over the window (``spur_held_spread`` in ``signoff/pending``).
+     - ``spur`` bench, three mismatch samples a corner on the extracted sampler and reference buffer: worst -64.64 dBc at typical, -71.34 at slow and -59.51 at fast (CI run of 148ab69). The held differential still moves by up to 128.9 mV over the window (``spur_held_spread`` in ``signoff/pending``).
    * - R6
      - Charge sharing of the holds at the falling reference edge was missing from the spur budget (-52 dBc with 15 fF holds).
      - moderate
      - 5 fF holds, dummy hold nodes copy the pump input, sampler and dummy loads equal within 0.25 fF.
-     - ``balance`` bench of ``signoff/sampler.toml`` on the extracted sampler with the real pump as load: 0.168 fF at typical, 0.130 at slow and 0.164 at fast against 0.25 (CI run of 8eded84), and the planted layout fault, the dummy's hold strip drawn 10 um longer, reads 0.512 fF at typical, 0.317 at slow and 0.466 at fast and is caught. The ``spur`` bench reads -58.17 dBc at worst.
+     - ``balance`` bench of ``signoff/sampler.toml`` on the extracted sampler with the real pump as load: 0.168 fF at typical, 0.130 at slow and 0.164 at fast against 0.25 (CI runs of 8eded84 and 148ab69), and the planted layout fault, the dummy's hold strip drawn 10 um longer, reads 0.512 fF at typical, 0.317 at slow and 0.466 at fast and is caught. The ``spur`` bench reads -59.51 dBc at worst (CI run of 148ab69).
    * - R7
      - A loop run that starts from a fitted ``vctrl`` carries an unknown frequency error, so a working loop fails the settling row.
      - serious
@@ -155,7 +155,7 @@ Review of the first loop
      - The spur bench could not start close enough to lock.
      - serious
      - The fit reaches 0.1 MHz on the same deck and step (the eighth fit run closes whatever it reads, and ``spur_fit`` prints the error); the spur is read from the tank's edge times over 8 reference cycles after 4 of settling, detrended by a line fitted together with the fold. The tail gate's start-up kick is taken off each fit run's start (``doc/failures/spur-tail-gate-relaxation.md``).
-     - In the CI run of 8eded84 eight of nine samples fitted within 0.1 MHz, one at slow closed 0.156 MHz off. The held differential moves by 8.2 to 107.5 mV over the window, because the loop's lock point lies where the pump's charge a cycle is nil, well off the held zero where the fit starts it; three attempts are recorded in ``doc/failures/spur-held-drift-after-close.md`` and the row stays in ``signoff/pending``. The 1 MHz-off start is a make target, ``make spur-offset``.
+     - In the CI run of 148ab69 all nine samples fitted within 0.1 MHz, one at fast at the eighth run. The held differential moves by 6.8 to 128.9 mV over the window, because the loop's lock point lies where the pump's charge a cycle is nil, well off the held zero where the fit starts it; three attempts are recorded in ``doc/failures/spur-held-drift-after-close.md`` and the row stays in ``signoff/pending``. The 1 MHz-off start is a make target, ``make spur-offset``.
    * - L10
      - ``rst_n`` bypassed the shut-down order, so ``gate_reset`` could cut the output at any phase.
      - serious
@@ -165,7 +165,7 @@ Review of the first loop
      - The spur bench overran CI.
      - moderate
      - Twelve reference cycles a sample; the closed run leaves out the blocks that are off in lock and the pfd and phase monitor, which more than doubled a run's time (``doc/failures/spur-closed-run-time.md``).
-     - The bench prints ``bench_cpu_s``: 490 to 635 s a sample alone (``signoff sim`` runs before CI), 533 to 881 s in the CI run of 8eded84 with the machine loaded, against 600.
+     - The bench prints ``bench_cpu_s``: 618 to 639 s a sample alone at typical (``signoff sim``), 532 to 1027 s in the CI run of 148ab69 with the machine loaded, against 600.
 
 Review of the corners
 ---------------------
@@ -220,7 +220,7 @@ The logic, the model and the corners were read as built, from the netlists, the 
      - The spur budget counted 5 fF holds, while each built hold node carries about 11 fF.
      - moderate
      - The budget below is redone with the built capacitances, -42.3 dBc against -40.
-     - ``spur`` bench on the extracted sampler: -58.17 dBc at worst over nine samples (CI run of 8eded84), 18 dB inside the binding row and 13 dB inside the stretch row, so the budget below is pessimistic.
+     - ``spur`` bench on the extracted sampler: -59.51 dBc at worst over nine samples (CI run of 148ab69), 19 dB inside the binding row and 14 dB inside the stretch row, so the budget below is pessimistic.
    * - C9
      - ``helper_en`` falls on a ``clk100`` edge that comes from the same ``q200`` edge as ``fb``, inside the PFD's reset pulse.
      - moderate
@@ -268,4 +268,4 @@ The reference spur is the sum of the reference-rate disturbances of the tank's p
    * - Amplitudes added, against -40 (stretch -45)
      - -42.3
 
-The budget leaves 2.3 dB to the binding row and misses the stretch row. The spur bench on the extracted sampler and reference buffer decides both: over three fixed-seed mismatch samples a corner it reads -64.73 dBc at worst at typical, -67.21 at slow and -58.17 at fast (CI run of 8eded84, extracted sampler and reference buffer, schematics elsewhere), so both rows are met. The balance bench puts the extracted load difference at 0.13 to 0.17 fF. The measured spur lies about 16 dB under the budget's sum; the bench does not split the spur by source, so which line the budget overstates is not known.
+The budget leaves 2.3 dB to the binding row and misses the stretch row. The spur bench on the extracted sampler and reference buffer decides both: over three fixed-seed mismatch samples a corner it reads -64.64 dBc at worst at typical, -71.34 at slow and -59.51 at fast (CI run of 148ab69, extracted sampler and reference buffer, schematics elsewhere), so both rows are met. The balance bench puts the extracted load difference at 0.13 to 0.17 fF. The measured spur lies about 17 dB under the budget's sum; the bench does not split the spur by source, so which line the budget overstates is not known.

@@ -22,68 +22,70 @@ Every analog block is a hand-written SPICE subcircuit of kit devices in `ip/`. T
 
 ## Results
 
-The specification's rows and the project's own, from the `signoff run` in the `.ci/run` of commit 8eded84 on a clean clone with an empty HOME (run folders `build/signoff/alsspll/spec/BENCH/CORNER`). The sampler and the reference buffer are simulated from their extracted layouts (capacitance only) in every bench; every other block is a schematic with estimated wire loads, so 'schematic' in the source column means the other blocks' schematics with those two cells extracted. The other sources are the loop bench's settling run (transistors with a behavioural oscillator and dividers) and the real-number model and loop equations fitted at the corner. The pm_temperature and bw_temperature cells give the worst and the range over both temperature ends and both ends of the lock range.
+The specification's rows and the project's own, from the `signoff run` in the `.ci/run` of commit 148ab69 on a clean clone with an empty HOME (run folders `build/signoff/alsspll/spec/BENCH/CORNER`). The sampler and the reference buffer are simulated from their extracted layouts (capacitance only) in every bench; every other block is a schematic with estimated wire loads, so 'schematic' in the source column means the other blocks' schematics with those two cells extracted. The other sources are the loop bench's settling run (transistors with a behavioural oscillator and dividers) and the real-number model and loop equations fitted at the corner. The pm_temperature and bw_temperature cells give the worst and the range over both temperature ends and both ends of the lock range.
 
 | Row | Limit | typical | slow | fast | Source, bench | State |
 |---|---|---|---|---|---|---|
 | band_low, GHz | at most 6.304 | 5.978 | 5.947 | 5.971 | schematic, `vco` | met |
 | band_high, GHz | at least 6.496 | 6.956 | 7.013 | 6.861 | schematic, `vco` | met |
 | band_overlap, % | at least 30 | 114.2 | 90.0 | 142.6 | schematic, `vco` | met |
-| gate_pulse, % | at least 40 | 43.1 | 3.6 | 48.6 | schematic, `gate` | pending at slow |
-| lock_typical, lock, output cycles against 320 | 0 | 0 | 38 | 0 | schematic, `loop` transistor run | pending at slow |
+| gate_pulse, % | at least 40 | 43.1 | 3.5 | 48.6 | schematic, `gate` | pending at slow |
+| lock_typical, lock, output cycles against 320 | 0 | 0 | 34 | 0 | schematic, `loop` transistor run | pending at slow |
 | divider_count, `fb` edges against 10 | 0 | 0 | 4 | 0 | schematic, `loop` transistor run | pending at slow |
 | lock_correction | at least 1 | 1 | 1 | 1 | schematic, `loop` transistor run | met |
 | power, mW | at most 36, typical | 21.4 | 17.5 | 24.8 | schematic, `loop` transistor run | met |
-| settling, ps | at most 1 | 0.149 | 0.126 | 0.178 | settling run, `loop` | met |
-| model_agreement, % | at most 20 | 8.21 | 32.50 | 11.43 | loop equations against the settling run, `loop` | pending at slow |
-| phase_margin, deg | at least 50 | 59.3, 59.5 | 58.9, 57.9 | 59.2, 59.2 | loop equations, both ends of the lock range, `model` | met |
-| bandwidth, MHz | 2 to 6 | 4.40, 3.86 | 2.29, 2.02 | 5.00, 4.85 | loop equations, both ends of the lock range, `model` | met |
-| lock_time, us | at most 10 | 6.93 | 30.00 | 7.06 | model, `model` | pending at slow |
+| settling, ps | at most 1 | 0.200 | 0.406 | 0.169 | settling run, `loop` | met |
+| model_agreement, % | at most 20 | 6.69 | 37.76 | 9.51 | loop equations against the settling run, `loop` | pending at slow |
+| phase_margin, deg | at least 50 | 59.3, 59.5 | 58.9, 57.9 | 59.2, 59.3 | loop equations, both ends of the lock range, `model` | met |
+| bandwidth, MHz | 2 to 6 | 4.40, 3.86 | 2.30, 2.02 | 5.00, 4.85 | loop equations, both ends of the lock range, `model` | met |
+| lock_time, us | at most 10 | 6.94 | 30.00 | 7.07 | model, `model` | pending at slow |
 | loss_of_reference, cycles | at most 16 | 6453.7 | 6509.6 | 10.5 | model, `model` | pending at typical and slow |
-| jitter, ps | at most 1.5, typical | 0.87 | | | estimate from `.noise` and the impulse sensitivity, crystal at 0.8 V pp, `model` | met |
+| jitter, ps | at most 1.5, typical | 0.86 | | | estimate from `.noise` and the impulse sensitivity, crystal at 0.8 V pp, `model` | met |
 | pm_temperature, deg, at -40 C / 125 C | at least 50 | 58.7 worst of 4 | 58.9 worst of 4 | 57.2 worst of 4 | loop equations with the gain factors fitted at the temperature, worst end, `loop_gain` | met |
-| bw_temperature, MHz, at -40 C / 125 C | 2 to 6 | 3.20 to 5.04 | 2.30 to 3.40 | 3.01 to 5.09 | the same, both ends, `loop_gain` | met |
-| pump_tracking_charge, fC | at most 0.5 | 0.033 | 0.002 | 0.007 | schematic, `pump_tracking` | met |
-| pump_tracking_gm | 0.9 to 1.1 | 1.018 | 0.930 | 0.944 | schematic, `pump_tracking` | met |
+| bw_temperature, MHz, at -40 C / 125 C | 2 to 6 | 3.20 to 5.04 | 2.30 to 3.96 | 3.01 to 5.09 | the same, both ends, `loop_gain` | met |
+| pump_tracking_charge, fC | at most 0.5 | 0.032 | 0.002 | 0.007 | schematic, `pump_tracking` | met |
+| pump_tracking_gm | 0.9 to 1.1 | 1.014 | 0.914 | 0.943 | schematic, `pump_tracking` | met |
 | divider_margin, % | at least 10 | -1.25 | -25.00 | 23.75 | schematic, `divider_margin` | pending at typical and slow |
 | logic_bench, failures | 0 | 0 | | | model with the fitted typical parameters, `logic`, three listed misses apart | met |
 | reset_test, unknown outputs | 0 | 0 | | | Icarus, `logic` | met |
-| spur, dBc | at most -40 | -64.73 | -67.21 | -58.17 | extracted sampler and reference buffer, schematic elsewhere, `spur`, worst of 3 mismatch samples | met |
-| spur_held_spread, mV | at most 20 | 107.54 | 64.95 | 89.57 | the same | pending |
-| spur_fit, MHz | at most 0.1 | 0.095 | 0.156 | 0.048 | the same | stretch, printed |
+| spur, dBc | at most -40 | -64.64 | -71.34 | -59.51 | extracted sampler and reference buffer, schematic elsewhere, `spur`, worst of 3 mismatch samples | met |
+| spur_held_spread, mV | at most 20 | 77.30 | 33.28 | 128.92 | the same | pending |
+| spur_fit, MHz | at most 0.1 | 0.091 | 0.019 | 0.065 | the same | stretch, printed |
+| ref_low_phase, ns | at least 0.9 | 1.59 | 1.25 | 1.85 | extracted reference buffer and sampler, schematic elsewhere, crystal at 0.6 V pp, `ref_phase` | met |
+| ref_pulses, cycles of 8 without one pump pulse | 0 | 0 | 0 | 0 | the same | met |
 | setup_slack, hold_slack, routing | | | | | need the OpenROAD flow of the logic | pending |
 
-The rows now read what the chip does at slow. The lock rows count `out` as well as the tank, and at slow the transistor run counts 320 tank cycles, 282 of `out` and 6 `fb` edges in ten reference cycles: the first TSPC stage skips cycles on the output buffer's rounded clock and the gate drops pulses. The `divider_margin` bench and the model fit now carry the real open clock gate on `clk_cmos`, whose clocked NAND pulls the clock's levels about 30 mV toward mid-supply, so the chain divides to 6.91 GHz at typical and 5.12 GHz at slow against 7.00 and 7.06 GHz at band 0 with `vctrl` at VDD. The model fit reads the chain's top as 6.76 GHz at typical and 5.01 GHz at slow, and above it the model's divider skips the share of cycles that the chain skips. At slow no cold start locks, and the model bench stops at its 30 us limit. At typical the 16 cases of the loss-of-reference bench that must first lock on band 0 never do, because the helper loop pulls the oscillator above the divider's top, `fb` runs slow and `vctrl` is held at the top rail until the sequencer fails. At slow none of its 32 LOCKED and HELPER cases locks. `lor_cycles` then reads the bench's never-flagged figure. The reference stopped in SEARCH is flagged within 7.8 to 10.5 reference cycles at typical, 11.8 to 15.7 at slow and 8.4 to 10.4 at fast, and every case at fast within 10.4 (model, CI run of f6406df). These rows stand in `signoff/pending` with the clock path, which is redesigned once the specification is built.
+The rows now read what the chip does at slow. The lock rows count `out` as well as the tank, and at slow the transistor run counts 320 tank cycles, 286 of `out` and 6 `fb` edges in ten reference cycles: the first TSPC stage skips cycles on the output buffer's rounded clock and the gate drops pulses. The `divider_margin` bench and the model fit now carry the real open clock gate on `clk_cmos`, whose clocked NAND pulls the clock's levels about 30 mV toward mid-supply, so the chain divides to 6.91 GHz at typical and 5.12 GHz at slow against 7.00 and 7.06 GHz at band 0 with `vctrl` at VDD. The model fit reads the chain's top as 6.76 GHz at typical and 5.01 GHz at slow, and above it the model's divider skips the share of cycles that the chain skips. At slow no cold start locks, and the model bench stops at its 30 us limit. At typical the 16 cases of the loss-of-reference bench that must first lock on band 0 never do, because the helper loop pulls the oscillator above the divider's top, `fb` runs slow and `vctrl` is held at the top rail until the sequencer fails. At slow none of its 32 LOCKED and HELPER cases locks. `lor_cycles` then reads the bench's never-flagged figure. The reference stopped in SEARCH is flagged within 7.8 to 10.5 reference cycles at typical, 11.8 to 15.7 at slow and 8.4 to 10.4 at fast, and every case at fast within 10.4 (model, CI run of f6406df). These rows stand in `signoff/pending` with the clock path, which is redesigned once the specification is built.
 
-The model's lock time is the worst of cold starts at 8 reference phases and relocks after a dropout in LOCKED with the reference returning at 8 phases. It includes the oscillator's start after the bias turns on (`vco_start_s`, 0.54 us at typical, 0.71 at slow and 0.41 at fast, fitted from the bias enable) and the 1.92 us of BIAS that follow it on `clk100`. The pump is fitted at the held common mode that the detector runs find, 1.18 V at typical and 1.12 V at slow, rather than at 0.65 V, and its gm falls by 7 to 11 %. That takes the bandwidth at slow and 125 C to 2.03 MHz at the top of the lock range, 1.5 % above the row's limit, and the loop equations' answer to a reference step at slow to 20.08 % from the settling run's, against 20 (`doc/failures/model-agreement-at-slow-pump-common-mode.md`). The jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient, and assumes the crystal's phase noise. It and the loop figures (the `loop`, `model`, `loop_gain`, `pump_tracking` and `spur` benches) are taken with the crystal at 0.8 V peak to peak through 50 Ohm. The reference path's share of the jitter grows as the inverse of the crystal's amplitude.
+The model's lock time is the worst of cold starts at 8 reference phases and relocks after a dropout in LOCKED with the reference returning at 8 phases. It includes the oscillator's start after the bias turns on (`vco_start_s`, 0.54 us at typical, 0.71 at slow and 0.41 at fast, fitted from the bias enable) and the 1.92 us of BIAS that follow it on `clk100`. The pump is fitted at the held common mode that the detector runs find, 1.18 V at typical and 1.12 V at slow, rather than at 0.65 V, and its gm falls by 7 to 11 %. That takes the bandwidth at slow and 125 C to 2.02 MHz at the top of the lock range, 1 % above the row's limit, and the loop equations' answer to a reference step at slow to 37.76 % from the settling run's in the CI run of 148ab69, against 20 (`doc/failures/model-agreement-at-slow-pump-common-mode.md`). The jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient, and assumes the crystal's phase noise. It and the loop figures (the `loop`, `model`, `loop_gain`, `pump_tracking` and `spur` benches) are taken with the crystal at 0.8 V peak to peak through 50 Ohm. The reference path's share of the jitter grows as the inverse of the crystal's amplitude.
 
 At slow the model's lock range runs from 0.344 to 0.561 V, against 0.318 to 0.830 V in the `loop_gain` bench at the same corner and 125 C, and so its bandwidth at the top of the range reads 2.40 MHz against 2.03. The model's table comes from the band decks, where band 9 reads 6.3962 GHz at 0.84 V, 3.8 MHz short of 6.4 GHz, so it adds no lock point inside the window. The loop-gain bench's lock table is made of single-band decks, which read a few MHz higher at slow, and there band 9 reaches 6.4 GHz at 0.830 V, where the varactor's gain has fallen to 206 MHz/V (CI run of 885a05d, schematic). The `bw_temperature` row keeps that end, 2.03 MHz at slow and 125 C.
 
-The settling run stepped the reference after 276 ns at typical, 286 ns at slow and 596 ns at fast, with 0.08, 0.18 and 0.23 ps of spread over the 16 cycles before the step. At fast it starts about 15 ps from its locked phase, because the open-loop fit that places it held values near the limit of the detector, and the slow tail of the loop (the time constant of the filter zero, about 190 ns) then sets the wait. Most of that wait comes from the sampler's hold capacitors, which the run's operating point leaves at about 0.46 V against 1.13 V in lock, so the sampler's bias node is pulled down 25 mV at the first track and recovers over about 0.1 us. A warm start from short runs stepped at the first check at every corner but raised the settling error to 0.144, 0.250 and 0.131 ps, so it was not taken (`doc/failures/loop-settling-cold-sampler-holds.md`).
+In the CI run of 148ab69 the settling run stepped the reference after 531 ns at typical, 276 ns at slow and 461 ns at fast, with 0.35, 0.22 and 0.28 ps of spread over the 16 cycles before the step. The slow tail of the loop (the time constant of the filter zero, about 190 ns) sets the wait from where the open-loop fit starts the run. Part of that wait comes from the sampler's hold capacitors, which the run's operating point leaves at about 0.46 V against 1.13 V in lock, so the sampler's bias node is pulled down 25 mV at the first track and recovers over about 0.1 us. A warm start from short runs stepped at the first check at every corner but raised the settling error to 0.144, 0.250 and 0.131 ps, so it was not taken (`doc/failures/loop-settling-cold-sampler-holds.md`).
 
 Each bench runs its own decks in its own run folder, and no bench reads a file that another wrote. The oscillator bench and the model fit step the 16 bands through one transient at each control voltage, the pump tracking bench runs its tank decks at T_TANK/25 and ends each run after its last counted edge, the divider bench and the fit's chain search end a round at its first failure and each run once every edge that the count judges is in, and the loop-gain and loop benches fit the detector without the two runs at the held peaks, which only the model's limit needs. In the fit, the detector's lead runs load the state that its first run saves 0.5 ns before their reference edge and resume from it. ngspice marks `snsave` and `snload` as experimental, so a lead run fails the fit when its hold capacitor reads differently from the first run's. The pulser run takes the three `div800` phases and the one reference cycle where the worst width and the latest start came at every corner and at both temperature ends, and the lock table's band search starts at band 8 and steps by the 60 MHz a band that the table predicts. The helper pump's currents come from an operating point, and the runs of the divider, reference buffer, pfd and tune monitor end after the figures that the fit reads. Each bench process runs at most two ngspice decks at once, and the `model` bench four.
 
-The `.ci/run` of commit 8eded84 on a clean clone with an empty HOME took 3919 s (65 minutes), with 28792 s (480 minutes) of user CPU and 116 s of system CPU, on this machine's 8 cores, against 45 minutes and 5 hours (`ci_time` in `signoff/pending`). It ended SIGNOFF OPEN for `signoff/alsspll.toml` and SIGNOFF PASS for `signoff/sampler.toml` and `signoff/ref_buffer.toml`, which ran beside it, and `.ci/run` exited with 0. The load average, read every 30 s, had a median of 12.7 and a peak of 19.9. The alsspll benches took 3452 s and its three faults 415 s after them; the sampler's configuration took 1052 s for its balance bench and 1338 s for its layout fault.
+The `.ci/run` of commit 148ab69 on a clean clone with an empty HOME took 4676 s (78 minutes), with 34335 s (572 minutes) of user CPU and 135 s of system CPU, on this machine's 8 cores, against 45 minutes and 5 hours (`ci_time` in `signoff/pending`). It ended SIGNOFF OPEN for `signoff/alsspll.toml` and SIGNOFF PASS for `signoff/sampler.toml` and `signoff/ref_buffer.toml`, which ran beside it, and `.ci/run` exited with 0. Nothing else ran on the machine. The load average, read every 30 s, had a median of 12.8 and a peak of 20.1. The alsspll benches took 4191 s and its three faults 428 s after them; the sampler's configuration took 1008 s for its balance bench and 1547 s for its layout fault.
 
-CPU minutes of each bench run of the alsspll configuration in that `.ci/run`, read from the `bench_cpu_s` that each command bench prints (for the `gate` deck, the sum of ngspice's analysis times), by `make cpu-table` (`doc/cpu_table.py`); the sampler's and reference buffer's configurations are not in it:
+CPU minutes of each bench run of the alsspll configuration in that `.ci/run`, read from the `bench_cpu_s` that each command bench prints (for the `gate` deck, the sum of ngspice's analysis times), by `doc/cpu_table.py`; the sampler's and reference buffer's configurations are not in it. The `ref_phase` deck printed no analysis time in that run and is left out of the table; it prints it now, and took 3.3 minutes at typical run alone (`signoff sim`).
 
 | Runs | Bench | typical | slow | fast | Total | CPU of |
 |---|---|---|---|---|---|---|
-| benches | divider_margin | 10.1 | 6.1 | 9.6 | 25.9 | process |
-| benches | gate | 3.8 | 5.0 | 5.9 | 14.7 | analysis |
-| benches | logic | 2.1 |  |  | 2.1 | process |
-| benches | loop | 40.3 | 36.1 | 40.7 | 117.1 | process |
-| benches | loop_gain | 2.3 / 2.3 | 2.5 / 2.4 | 2.7 / 2.3 | 14.6 | process |
-| benches | model | 26.8 | 21.3 | 22.9 | 71.0 | process |
-| benches | pump_tracking | 4.7 | 4.8 | 4.4 | 13.9 | process |
-| benches | spur | 9.0 / 12.6 / 11.7 | 11.4 / 9.9 / 8.9 | 10.9 / 12.1 / 14.7 | 101.1 | process |
-| benches | vco | 4.8 | 4.8 | 4.8 | 14.4 | process |
-| fault filter_resistor_short | loop_gain | 2.9 / 2.8 | 3.0 / 2.8 | 3.0 / 2.5 | 17.0 | process |
-| fault logic_gate_reset_early | logic | 2.3 |  |  | 2.3 | process |
-| fault pump_steering_swapped | pump_tracking | 5.3 | 5.3 | 4.5 | 15.1 | process |
-| all | | | | | 409.1 | |
+| benches | divider_margin | 14.5 | 9.2 | 14.6 | 38.3 | process |
+| benches | gate | 4.8 | 5.9 | 7.4 | 18.1 | analysis |
+| benches | logic | 2.4 |  |  | 2.4 | process |
+| benches | loop | 52.1 | 43.0 | 51.9 | 147.0 | process |
+| benches | loop_gain | 3.6 / 3.6 | 3.4 / 3.5 | 4.1 / 3.3 | 21.6 | process |
+| benches | model | 32.0 | 24.6 | 26.5 | 83.1 | process |
+| benches | pump_tracking | 6.7 | 7.1 | 7.0 | 20.9 | process |
+| benches | spur | 11.6 / 11.2 / 11.4 | 9.9 / 8.9 / 10.2 | 11.5 / 12.9 / 17.1 | 104.7 | process |
+| benches | vco | 4.5 | 4.4 | 4.5 | 13.4 | process |
+| fault filter_resistor_short | loop_gain | 3.0 / 2.9 | 3.1 / 3.0 | 2.9 / 2.5 | 17.5 | process |
+| fault logic_gate_reset_early | logic | 2.4 |  |  | 2.4 | process |
+| fault pump_steering_swapped | pump_tracking | 5.3 | 5.9 | 4.5 | 15.6 | process |
+| all | | | | | 485.1 | |
 
-The table adds up to 409 minutes of the run's 482 minutes of user and system CPU; the rest is not broken down here, and it holds the sampler's and reference buffer's configurations, which ran beside it. The spur bench's nine samples took 101 minutes.
+The table adds up to 485 minutes of the run's 575 minutes of user and system CPU; the rest is not broken down here, and it holds the `ref_phase` bench and the sampler's and reference buffer's configurations, which ran beside it. Against the CI run of 8eded84 the benches took from 7 % less (`vco`) to 50 % more (`pump_tracking`, `divider_margin` and `loop_gain`) CPU, and the planted faults 3 to 4 % more. The `divider_margin` bench, whose blocks changed only in the bias block's crystal diode, went from 25.9 to 38.3 minutes; the rise was not broken down further.
 
 ![Oscillator bands](doc/figures/tuning_curves.png)
 
@@ -108,7 +110,7 @@ The sampler and its dummy are drawn as mirror images about the tank couplings: o
 | sampler | 1778.8 um2 (24.4 x 72.9 um) | 73.4 fF | clean, match |
 | ref_buffer | 1584.5 um2 (38.4 x 41.2 um) | 87.4 fF | clean, match |
 
-Tank load over a reference cycle with the sampler tracking and with the dummy tracking, the balance bench on the extracted sampler with its pump as the load (`benches/blocks/sampler_balance.sp`, CI run of 8eded84):
+Tank load over a reference cycle with the sampler tracking and with the dummy tracking, the balance bench on the extracted sampler with its pump as the load (`benches/blocks/sampler_balance.sp`, CI run of 148ab69, which read the same as that of 8eded84):
 
 | Corner | sampler tracking, fF | dummy tracking, fF | difference at that phase, fF | load_difference_ff, worst of four falling-edge phases (at most 0.25) |
 |---|---|---|---|---|
@@ -118,17 +120,17 @@ Tank load over a reference cycle with the sampler tracking and with the dummy tr
 
 The two loads are those of the first copy, whose falling reference edge comes where the reference buffer puts it; the other three copies move that edge by an eighth of a tank period each.
 
-The reference edge at the sampler's gates, 10 to 90%, with the sampler, pulser, pfd and phase monitor as its load and `vb_xo` from the bias block (`benches/edge.sp`, extracted, `signoff sim signoff/ref_buffer.toml edge` at each corner): 22.66 ps at typical, 28.34 at slow and 18.94 at fast against 30.
+The reference edge at the sampler's gates, 10 to 90%, with the sampler, pulser, pfd and phase monitor as its load and `vb_xo` from the bias block (`benches/edge.sp`, extracted, CI run of 148ab69): 22.66 ps at typical, 28.34 at slow and 18.94 at fast against 30.
 
 The spur bench closes the sub-sampling loop with the extracted sampler and reference buffer, the pulser, pump, filter, oscillator, coil, bias, output buffer and divider as transistors, the supply through the package and the crystal through 50 Ohm. It tunes the oscillator on the oscillator bench's deck and fits the open loop in runs of 15 to 18 ns on the same deck and step until the frequency is within 0.1 MHz and the held differential within 10 mV of zero; the eighth run closes whatever its check reads, and the stretch row `spur_fit` prints the fit's error. The loop then closes 2 ns before a reference edge, and after four reference cycles the bench takes the tank's zero crossings over eight more, fits a straight line and the phase at each of the 64 crossings of a reference cycle together, and prints `spur_dbc`, the larger first sideband of that reference-rate phase, and `held_spread_mv`, the peak-to-peak held differential read 1 ns after each reference edge. It leaves out the blocks that are off in lock (helper pump, tune monitor), the phase monitor and pfd, which only drive the logic and more than doubled a run's time, and the output gate, whose MIM of measured input stays on `clk_cmos` (`doc/failures/spur-closed-run-time.md`).
 
 | Corner | spur_dbc of samples 1, 2, 3 | held_spread_mv | fit error, MHz | bench CPU, s |
 |---|---|---|---|---|
-| typical | -65.22, -67.53, -64.73 | 18.00, 107.54, 40.21 | +0.053, -0.023, +0.095 | 540, 756, 701 |
-| slow | -71.34, -67.97, -67.21 | 20.50, 64.95, 18.58 | +0.156 (the eighth run), -0.003, -0.053 | 681, 593, 533 |
-| fast | -58.17, -63.05, -68.27 | 8.24, 89.57, 31.01 | +0.048, +0.012, +0.003 | 654, 726, 881 |
+| typical | -70.31, -67.55, -64.64 | 8.87, 23.44, 77.30 | -0.090, +0.017, +0.091 | 694, 674, 685 |
+| slow | -72.68, -82.67, -71.34 | 24.48, 6.77, 33.28 | -0.008, -0.019, +0.000 | 594, 532, 615 |
+| fast | -59.51, -72.11, -64.61 | 29.88, 18.23, 128.92 | -0.005, -0.065, -0.062 (the eighth run) | 692, 772, 1027 |
 
-Extracted sampler and reference buffer, schematics elsewhere, CI run of 8eded84. Run alone, a sample took 490 to 635 s of CPU (`signoff sim` runs before that CI run, on the same netlists and seeds, which gave the same spurs); in the CI run, on a loaded machine, 533 to 881 s, against the 10 minutes that review L11 asks (`spur_cpu` in `signoff/pending`).
+Extracted sampler and reference buffer, schematics elsewhere, CI run of 148ab69. In the CI run, on a loaded machine, a sample took 532 to 1027 s of CPU, against the 10 minutes that review L11 asks (`spur_cpu` in `signoff/pending`); the three samples at typical took 618 to 639 s each run alone (`signoff sim`, the same netlists and seeds).
 
 The held differential does not hold still in the closed run: the loop's lock point lies where the pump's charge a cycle is nil, 130 to 380 mV of held from the held zero where the fit starts it, and the loop walks there at its 4 MHz bandwidth over the twelve cycles (`doc/failures/spur-held-drift-after-close.md`, `spur_held_spread` in `signoff/pending`).
 
@@ -226,7 +228,7 @@ The loop bench first tunes the oscillator on the oscillator bench's deck and fit
 - The settling run replaces the oscillator and dividers with a behavioural model fitted at the corner (`benches/models/oscillator.spice`); every other block of the loop is transistors. It stops every two reference cycles and steps the reference by 10 ps once the spread of the reference-to-output delay has stayed within 0.3 ps for 16 reference cycles, or at 1 us, then runs 0.5 us more. It prints `settling_wait_ns`, `settling_before_step_ps` and `settling_error_ps`, the spread over the last 16 cycles.
 - The model's factors of the loop gain (detector slope, pump gm, pulse, filter) are measured in short block runs, and `step_error_pct` is the largest difference between the loop equations' answer to the same step and the settling run's, as a share of the step.
 
-The measurements (`sim/measure.py`, the bench scripts, `benches/measures/`, `model/fit.py`, `model/loop.py`, `model/noise_budget.py`) are product code with their own tests in `tests/`. The planted faults are patches in `tests/faults/`, each caught by its row: `logic_gate_reset_early` by `logic_bench`, which counts every check of the logic bench but the three listed with their reasons in `model/tb/logic_bench_misses.txt` (a listed check that passes fails the bench), `filter_resistor_short` (the filter resistor a tenth of its length) by `pm_temperature`, the loop equations with the gain factors fitted at -40 C and 125 C, and `pump_steering_swapped` by `pump_tracking_charge`. The layout fault `sampler_dummy_hold_strip_long` in `signoff/sampler.toml` draws the dummy's hold strip 10 um longer, over the rails; `load_balance` reads 0.512 fF at typical, 0.317 at slow and 0.466 at fast with it and catches it (CI run of 8eded84).
+The measurements (`sim/measure.py`, the bench scripts, `benches/measures/`, `model/fit.py`, `model/loop.py`, `model/noise_budget.py`) are product code with their own tests in `tests/`. The planted faults are patches in `tests/faults/`, each caught by its row: `logic_gate_reset_early` by `logic_bench`, which counts every check of the logic bench but the three listed with their reasons in `model/tb/logic_bench_misses.txt` (a listed check that passes fails the bench), `filter_resistor_short` (the filter resistor a tenth of its length) by `pm_temperature`, the loop equations with the gain factors fitted at -40 C and 125 C, and `pump_steering_swapped` by `pump_tracking_charge`. The layout fault `sampler_dummy_hold_strip_long` in `signoff/sampler.toml` draws the dummy's hold strip 10 um longer, over the rails; `load_balance` reads 0.512 fF at typical, 0.317 at slow and 0.466 at fast with it and catches it (CI runs of 8eded84 and 148ab69).
 
 ## Blocks
 
