@@ -237,12 +237,12 @@ The logic, the model and the corners were read as built, from the netlists, the 
      - Each case measures only the pulses after its own event. On the bench's kit-inverter clock, which swings 0.26 to 0.89 V at typical, the ordered close leaves a 29.86 % pulse at typical and the gate gives no pulse at slow (``runs/clock_gate_stop``). On a sharp full-swing clock the gate's first pulse after opening is 46.46 % at typical, 39.07 % at slow and 48.27 % at fast (``benches/blocks/clock_gate.sp``, ``runs/clock_gate``), so at slow the gate itself misses 40 % and stands in ``signoff/pending`` for the clock-path redesign.
      - ``clock_gate_stop`` and ``clock_gate`` block benches; ``gate`` bench at every corner.
    * - C12
-     - At slow, on a 0.6 V pp crystal, ``ref`` stayed high 4.89 of 5 ns and the pump got no pulse.
+     - At slow on a 0.6 V pp crystal, ``ref`` stayed high 4.89 of 5 ns; no pump pulse.
      - serious
-     - ``vb_xo`` from a diode of N1's length; the reset from a comparator at ``vb_xo`` on the lagged crystal.
-     - ``ref_phase`` bench, rows ``ref_low_phase`` and ``ref_pulses``.
+     - ``vb_xo`` from a diode of N1's length; reset by a comparator at ``vb_xo`` on the lagged crystal.
+     - ``ref_phase`` bench.
    * - C13
-     - No document gave the crystal input, supply lead, output load or the band's hold over temperature under which the rows hold.
+     - No document gave the crystal input, supply lead, output load or the band's hold over temperature.
      - moderate
      - The README states them as conditions of use.
      - Reading the README.
