@@ -21,13 +21,20 @@ Rxa sxa xoa 50
 Vxb sxb 0 sin(0 0.6 200meg)
 Rxb sxb xob 50
 
-* bias block, for vb_xo, as in the block bench
+* a bias block for each buffer's vb_xo, as in the block bench
+* Each buffer's input resistor carries its crystal onto vb_xo, so a shared
+* vb_xo would put one crystal's ripple on the other buffer.
 Ven en 0 {vdd}
-Xbias en 0 ibias1 ibias2 ibias3 ibias4 vmid vb_xo vdd vss bias
-XMl1 ibias1 ibias1 vss vss sg13_lv_nmos w=2u l=1u
-XMl2 ibias2 ibias2 vss vss sg13_lv_nmos w=2u l=1u
-XMl3 ibias3 ibias3 vss vss sg13_lv_nmos w=2u l=1u
-XMl4 ibias4 ibias4 vss vss sg13_lv_nmos w=2u l=1u
+Xbias_a en 0 ia1 ia2 ia3 ia4 vmid_a vb_xo_a vdd vss bias
+Xbias_b en 0 ib1 ib2 ib3 ib4 vmid_b vb_xo_b vdd vss bias
+XMa1 ia1 ia1 vss vss sg13_lv_nmos w=2u l=1u
+XMa2 ia2 ia2 vss vss sg13_lv_nmos w=2u l=1u
+XMa3 ia3 ia3 vss vss sg13_lv_nmos w=2u l=1u
+XMa4 ia4 ia4 vss vss sg13_lv_nmos w=2u l=1u
+XMb1 ib1 ib1 vss vss sg13_lv_nmos w=2u l=1u
+XMb2 ib2 ib2 vss vss sg13_lv_nmos w=2u l=1u
+XMb3 ib3 ib3 vss vss sg13_lv_nmos w=2u l=1u
+XMb4 ib4 ib4 vss vss sg13_lv_nmos w=2u l=1u
 
 * divider outputs through kit buffers, 800, 400 and 200 MHz
 Vd800 d800_in 0 pulse(0 {vdd} 0.2n 30p 30p 0.595n 1.25n)
@@ -43,7 +50,7 @@ Vtp tank_p 0 sin(0.72 0.4 6.4g)
 Vtn tank_n 0 sin(0.72 -0.4 6.4g)
 
 * 0.6 V peak to peak: buffer, top-level wire and the blocks on ref
-Xbuffer_a xoa ref_a vb_xo vdd vss ref_buffer
+Xbuffer_a xoa ref_a vb_xo_a vdd vss ref_buffer
 XWref_a ref_a vss cparasitic c=20f
 Xsampler_a ref_a tank_p tank_n sample_pa sample_na vdd vss sampler
 Xpulser_a ref_a div800 ss_en pulse_a pulse_b_a vdd vss pulser
@@ -51,7 +58,7 @@ Xpfd_a ref_a fb up_a dn_a vdd vss pfd
 Xphase_a ref_a fb div400 ref_slow_a ref_missing_a in_window_a vdd vss phase_monitor
 
 * 1.2 V peak to peak, the same loads
-Xbuffer_b xob ref_b vb_xo vdd vss ref_buffer
+Xbuffer_b xob ref_b vb_xo_b vdd vss ref_buffer
 XWref_b ref_b vss cparasitic c=20f
 Xsampler_b ref_b tank_p tank_n sample_pb sample_nb vdd vss sampler
 Xpulser_b ref_b div800 ss_en pulse_b pulse_b_b vdd vss pulser

@@ -22,7 +22,8 @@ Rxa sxa xoa 50
 Vxb sxb 0 sin(0 0.6 200meg)
 Rxb sxb xob 50
 
-* bias blocks on the block supplies, for vb_xo
+* a bias block for each buffer, as on the chip, since each buffer's input
+* resistor carries its crystal onto vb_xo
 Ven en 0 {vdd}
 Xbias_a en 0 ia1 ia2 ia3 ia4 vmida vba vbiasa 0 bias
 Xbias_b en 0 ib1 ib2 ib3 ib4 vmidb vbb vbiasb 0 bias

@@ -120,7 +120,7 @@ Tank load over a reference cycle with the sampler tracking and with the dummy tr
 
 The two loads are those of the first copy, whose falling reference edge comes where the reference buffer puts it; the other three copies move that edge by an eighth of a tank period each.
 
-The reference edge at the sampler's gates, 10 to 90%, with the sampler, pulser, pfd and phase monitor as its load and `vb_xo` from the bias block (`benches/edge.sp`, extracted, CI run of 148ab69): 22.66 ps at typical, 28.34 at slow and 18.94 at fast against 30.
+The reference edge at the sampler's gates, 10 to 90%, with the sampler, pulser, pfd and phase monitor as its load and `vb_xo` from the bias block (`benches/edge.sp`, extracted, one bias block for each buffer, `signoff sim signoff/ref_buffer.toml edge` at each corner): 22.56 ps at typical, 28.34 at slow and 18.92 at fast against 30.
 
 The spur bench closes the sub-sampling loop with the extracted sampler and reference buffer, the pulser, pump, filter, oscillator, coil, bias, output buffer and divider as transistors, the supply through the package and the crystal through 50 Ohm. It tunes the oscillator on the oscillator bench's deck and fits the open loop in runs of 15 to 18 ns on the same deck and step until the frequency is within 0.1 MHz and the held differential within 10 mV of zero; the eighth run closes whatever its check reads, and the stretch row `spur_fit` prints the fit's error. The loop then closes 2 ns before a reference edge, and after four reference cycles the bench takes the tank's zero crossings over eight more, fits a straight line and the phase at each of the 64 crossings of a reference cycle together, and prints `spur_dbc`, the larger first sideband of that reference-rate phase, and `held_spread_mv`, the peak-to-peak held differential read 1 ns after each reference edge. It leaves out the blocks that are off in lock (helper pump, tune monitor), the phase monitor and pfd, which only drive the logic and more than doubled a run's time, and the output gate, whose MIM of measured input stays on `clk_cmos` (`doc/failures/spur-closed-run-time.md`).
 
