@@ -44,6 +44,18 @@ HELD_START = 10e-3
 # deck's, and a read further off than this fails the bench.
 READ_AGREEMENT = (20e3, 1e-3)
 HELD_LINEAR = 0.2
+# Near the lock point a fit run's frequency moved with the level at 138 to 178
+# MHz/V, 0.5 to 0.65 of the tuning's gain at mid-window (CI run of 5aea445), so
+# a step at the tuning's gain closed only half the error and one sample used
+# seven fit runs and passed its time-out. The step is taken at the secant of
+# the latest two runs on the band whose frequencies lie GAIN_READ_MIN apart,
+# ten times the 0.1 MHz that the read moves from run to run at one level, and
+# within GAIN_RANGE of the tuning's gain; else at the tuning's gain. The first
+# run is left out: it starts at crystal delay 0 and reads its frequency over a
+# window that ends near 10.3 ns against 15.1 to 15.3 ns for the later runs, and a
+# secant with it (86.6 MHz/V) sent a sample at fast 18 MHz below its target.
+GAIN_READ_MIN = 1e6
+GAIN_RANGE = (0.3, 1.5)
 HELD_SLOPE_GUESS = 35e-3 / 1e-12
 HELD_ZERO_GUESS = -6e-12
 BUFFER_DELAY_GUESS = 0.3e-9
@@ -273,6 +285,21 @@ def open_loop(data, start, vdd, gain, levels):
     return Fit(frequency, held, crossing, edge, buffer_delay, varactors, pairs, tail, float(gate[0] - diode[0]))
 
 
+def fit_gain(history, band, gain):
+    """Tuning gain, Hz/V, for the next fit run's level step: the secant of the latest usable pair of runs on band
+
+    history holds every fit run so far, the first one too, which is left out.
+    """
+    runs = [(entry_start.level, entry.frequency) for entry_start, entry in history[1:] if entry_start.band == band]
+    for (level_a, frequency_a), (level_b, frequency_b) in reversed(list(zip(runs, runs[1:]))):
+        if abs(frequency_b - frequency_a) < GAIN_READ_MIN or level_b == level_a:
+            continue
+        secant = (frequency_b - frequency_a) / (level_b - level_a)
+        if GAIN_RANGE[0] * gain <= secant <= GAIN_RANGE[1] * gain:
+            return secant
+    return gain
+
+
 def next_start(start, fit, history, gain, frequencies, vdd):
     """Control level, band and crystal delay for the next run, and the varactor nodes' start"""
     # The level aims at 6.4 GHz at the tuning's gain. A pull of the frequency by
@@ -280,7 +307,7 @@ def next_start(start, fit, history, gain, frequencies, vdd):
     # gate's relaxation as pull and held the fit 0.25 MHz off
     # (doc/failures/spur-tail-gate-relaxation.md).
     error = F_OUT - fit.frequency
-    level, band = start.level + error / gain, start.band
+    level, band = start.level + error / fit_gain(history, start.band, gain), start.band
     low, high = loop.WINDOW_MARGIN, vdd - loop.WINDOW_MARGIN
     if (level < low and band < 15) or (level > high and band > 0):
         neighbour = band + 1 if level < low else band - 1

@@ -222,3 +222,67 @@ def test_held_outside_its_tolerance_is_not_within():
 def test_a_read_that_disagrees_with_the_check_fails_in_either_order(checked, read):
     with pytest.raises(measure.MeasureError):
         spur.check_within(checked, read, "spur4")
+
+
+# the fit's level step
+class _Run:
+    def __init__(self, band, level, frequency):
+        self.band, self.level, self.frequency = band, level, frequency
+
+
+def _history(*runs):
+    return [(_Run(band, level, 0.0), _Run(band, level, frequency)) for band, level, frequency in runs]
+
+
+TUNING_GAIN = 281.5e6
+
+
+@pytest.mark.parametrize("first, second", [((0.86666, 6.390577e9), (0.90014, 6.395199e9)),
+                                           ((0.90014, 6.395199e9), (0.86666, 6.390577e9))])
+def test_fit_gain_is_the_secant_of_two_runs_in_either_order(first, second):
+    history = _history((8, 0.62264, 6.301641e9), (7,) + first, (7,) + second)
+    assert spur.fit_gain(history, 7, TUNING_GAIN) == pytest.approx(4.622e6 / 0.03348, rel=1e-3)
+
+
+def test_fit_gain_leaves_out_the_first_run():
+    # the case seen at fast: the first run and the second gave 86.6 MHz/V
+    history = _history((7, 0.69642, 6.414360e9), (7, 0.64050, 6.409516e9))
+    assert spur.fit_gain(history, 7, 256.8e6) == 256.8e6
+    history = _history((8, 0.5, 6.3e9), (7, 0.69642, 6.414360e9), (7, 0.64050, 6.409516e9))
+    assert spur.fit_gain(history, 7, 256.8e6) == pytest.approx(4.844e6 / 0.05592, rel=1e-3)
+
+
+def test_fit_gain_takes_the_latest_usable_pair():
+    history = _history((8, 0.5, 6.3e9), (7, 0.80, 6.380e9), (7, 0.85, 6.390e9), (7, 0.90, 6.398e9),
+                       (7, 0.901, 6.3981e9))
+    # the last pair is 0.1 MHz apart, under the read's limit; the pair before it reads 160 MHz/V
+    assert spur.fit_gain(history, 7, TUNING_GAIN) == pytest.approx(160e6)
+
+
+@pytest.mark.parametrize("runs", [[(7, 0.90, 6.3990e9), (7, 0.905, 6.3995e9)],
+                                  [(8, 0.60, 6.390e9), (8, 0.65, 6.398e9)],
+                                  [(7, 0.60, 6.390e9), (7, 0.65, 6.380e9)],
+                                  [(7, 0.60, 6.390e9), (7, 0.61, 6.400e9)],
+                                  [(7, 0.60, 6.390e9)]])
+def test_fit_gain_falls_back_to_the_tuning_gain(runs):
+    # under 1 MHz apart, another band, a falling secant, one 3.6 times the tuning gain, a single run
+    assert spur.fit_gain(_history((9, 0.5, 6.3e9), *runs), 7, TUNING_GAIN) == TUNING_GAIN
+
+
+def test_fit_steps_on_a_plant_at_0p6_of_the_tuning_gain_reach_the_tolerance_in_three_runs():
+    plant = 0.6 * TUNING_GAIN
+    lock = 0.9289
+
+    def frequency(level):
+        return spur.F_OUT + plant * (level - lock)
+
+    history, level = _history((8, 0.62264, 6.301641e9)), 0.8667
+    for run in range(3):
+        history.append((_Run(7, level, 0.0), _Run(7, level, frequency(level))))
+        level += (spur.F_OUT - frequency(level)) / spur.fit_gain(history, 7, TUNING_GAIN)
+    assert abs(frequency(level) - spur.F_OUT) < spur.FIT_TOLERANCE
+    # at the tuning's gain alone, the same three steps leave 0.4 cubed, 6 %, of the first 10.5 MHz
+    level = 0.8667
+    for run in range(3):
+        level += (spur.F_OUT - frequency(level)) / TUNING_GAIN
+    assert abs(frequency(level) - spur.F_OUT) > 6 * spur.FIT_TOLERANCE
