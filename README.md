@@ -65,27 +65,28 @@ In the CI run of 148ab69 the settling run stepped the reference after 531 ns at 
 
 Each bench runs its own decks in its own run folder, and no bench reads a file that another wrote. The oscillator bench and the model fit step the 16 bands through one transient at each control voltage, the pump tracking bench runs its tank decks at T_TANK/25 and ends each run after its last counted edge, the divider bench and the fit's chain search end a round at its first failure and each run once every edge that the count judges is in, and the loop-gain and loop benches fit the detector without the two runs at the held peaks, which only the model's limit needs. In the fit, the detector's lead runs load the state that its first run saves 0.5 ns before their reference edge and resume from it. ngspice marks `snsave` and `snload` as experimental, so a lead run fails the fit when its hold capacitor reads differently from the first run's. The pulser run takes the three `div800` phases and the one reference cycle where the worst width and the latest start came at every corner and at both temperature ends, and the lock table's band search starts at band 8 and steps by the 60 MHz a band that the table predicts. The helper pump's currents come from an operating point, and the runs of the divider, reference buffer, pfd and tune monitor end after the figures that the fit reads. Each bench process runs at most two ngspice decks at once, and the `model` bench four.
 
-The `.ci/run` of commit 148ab69 on a clean clone with an empty HOME took 4676 s (78 minutes), with 34335 s (572 minutes) of user CPU and 135 s of system CPU, on this machine's 8 cores, against 45 minutes and 5 hours (`ci_time` in `signoff/pending`). It ended SIGNOFF OPEN for `signoff/alsspll.toml` and SIGNOFF PASS for `signoff/sampler.toml` and `signoff/ref_buffer.toml`, which ran beside it, and `.ci/run` exited with 0. Nothing else ran on the machine. The load average, read every 30 s, had a median of 12.8 and a peak of 20.1. The alsspll benches took 4191 s and its three faults 428 s after them; the sampler's configuration took 1008 s for its balance bench and 1547 s for its layout fault.
+The `.ci/run` of commit 6ee6d46 on a clean clone with an empty HOME took 5291 s (88 minutes), with 39161 s (653 minutes) of user CPU and 125 s of system CPU, on this machine's 8 cores, against 45 minutes and 5 hours (`ci_time` in `signoff/pending`). It ended SIGNOFF OPEN for `signoff/alsspll.toml` and SIGNOFF PASS for `signoff/sampler.toml` and `signoff/ref_buffer.toml`, which ran beside it, and `.ci/run` exited with 0. Nothing else ran on the machine. The load average, read every 30 s, had a median of 13.2 and a peak of 20.4. The alsspll benches took 4798 s and its three faults 435 s after them; the sampler's configuration took 1700 s for its balance bench and 1797 s for its layout fault. The run of 5aea445 before it ended SIGNOFF FAIL: a spur sample at fast passed the bench's 30-minute time-out (`doc/failures/spur-fit-slow-steps-and-time-out.md`).
 
-CPU minutes of each bench run of the alsspll configuration in that `.ci/run`, read from the `bench_cpu_s` that each command bench prints (for the `gate` deck, the sum of ngspice's analysis times), by `doc/cpu_table.py`; the sampler's and reference buffer's configurations are not in it. The `ref_phase` deck printed no analysis time in that run and is left out of the table; it prints it now, and took 3.3 minutes at typical run alone (`signoff sim`).
+CPU minutes of each bench run of the alsspll configuration in that `.ci/run`, read from the `bench_cpu_s` that each command bench prints (for the `gate` and `ref_phase` decks, the sum of ngspice's analysis times), by `doc/cpu_table.py`; the sampler's and reference buffer's configurations are not in it.
 
 | Runs | Bench | typical | slow | fast | Total | CPU of |
 |---|---|---|---|---|---|---|
-| benches | divider_margin | 14.5 | 9.2 | 14.6 | 38.3 | process |
-| benches | gate | 4.8 | 5.9 | 7.4 | 18.1 | analysis |
-| benches | logic | 2.4 |  |  | 2.4 | process |
-| benches | loop | 52.1 | 43.0 | 51.9 | 147.0 | process |
-| benches | loop_gain | 3.6 / 3.6 | 3.4 / 3.5 | 4.1 / 3.3 | 21.6 | process |
-| benches | model | 32.0 | 24.6 | 26.5 | 83.1 | process |
-| benches | pump_tracking | 6.7 | 7.1 | 7.0 | 20.9 | process |
-| benches | spur | 11.6 / 11.2 / 11.4 | 9.9 / 8.9 / 10.2 | 11.5 / 12.9 / 17.1 | 104.7 | process |
-| benches | vco | 4.5 | 4.4 | 4.5 | 13.4 | process |
-| fault filter_resistor_short | loop_gain | 3.0 / 2.9 | 3.1 / 3.0 | 2.9 / 2.5 | 17.5 | process |
-| fault logic_gate_reset_early | logic | 2.4 |  |  | 2.4 | process |
-| fault pump_steering_swapped | pump_tracking | 5.3 | 5.9 | 4.5 | 15.6 | process |
-| all | | | | | 485.1 | |
+| benches | divider_margin | 12.7 | 7.3 | 12.5 | 32.5 | process |
+| benches | gate | 5.6 | 6.0 | 7.7 | 19.3 | analysis |
+| benches | logic | 3.3 |  |  | 3.3 | process |
+| benches | loop | 48.4 | 41.8 | 47.8 | 137.9 | process |
+| benches | loop_gain | 2.8 / 3.1 | 3.4 / 3.4 | 3.9 / 3.4 | 19.9 | process |
+| benches | model | 34.3 | 28.2 | 30.1 | 92.5 | process |
+| benches | pump_tracking | 5.4 | 5.8 | 5.1 | 16.3 | process |
+| benches | ref_phase | 5.4 | 5.3 | 5.5 | 16.2 | analysis |
+| benches | spur | 16.9 / 18.4 / 18.5 | 16.1 / 14.7 / 16.0 | 17.4 / 17.0 / 17.1 | 152.1 | process |
+| benches | vco | 7.0 | 7.0 | 7.2 | 21.1 | process |
+| fault filter_resistor_short | loop_gain | 2.8 / 2.8 | 3.0 / 3.0 | 3.2 / 2.7 | 17.5 | process |
+| fault logic_gate_reset_early | logic | 2.9 |  |  | 2.9 | process |
+| fault pump_steering_swapped | pump_tracking | 5.4 | 6.3 | 4.9 | 16.6 | process |
+| all | | | | | 548.2 | |
 
-The table adds up to 485 minutes of the run's 575 minutes of user and system CPU; the rest is not broken down here, and it holds the `ref_phase` bench and the sampler's and reference buffer's configurations, which ran beside it. Against the CI run of 8eded84 the benches took from 7 % less (`vco`) to 50 % more (`pump_tracking`, `divider_margin` and `loop_gain`) CPU, and the planted faults 3 to 4 % more. The `divider_margin` bench, whose blocks changed only in the bias block's crystal diode, went from 25.9 to 38.3 minutes; the rise was not broken down further.
+The table adds up to 548 minutes of the run's 655 minutes of user and system CPU; the rest, not broken down here, holds the sampler's and reference buffer's configurations, which ran beside it. The spur bench's nine samples took 48 runs of the deck, closing runs counted, against 52 in the CI run of 5aea445, where one did not finish; yet against the CI run of 148ab69 the bench took 152 CPU minutes against 105, and the `vco` bench, whose blocks did not change, 21.1 against 13.4: the same work read more CPU seconds in this run. The cause was not examined.
 
 ![Oscillator bands](doc/figures/tuning_curves.png)
 
@@ -122,15 +123,15 @@ The two loads are those of the first copy, whose falling reference edge comes wh
 
 The reference edge at the sampler's gates, 10 to 90%, with the sampler, pulser, pfd and phase monitor as its load and `vb_xo` from the bias block (`benches/edge.sp`, extracted, one bias block for each buffer, `signoff sim signoff/ref_buffer.toml edge` at each corner): 22.56 ps at typical, 28.34 at slow and 18.92 at fast against 30.
 
-The spur bench closes the sub-sampling loop with the extracted sampler and reference buffer, the pulser, pump, filter, oscillator, coil, bias, output buffer and divider as transistors, the supply through the package and the crystal through 50 Ohm. It tunes the oscillator on the oscillator bench's deck and fits the open loop in runs of 15 to 18 ns on the same deck and step until the frequency is within 0.1 MHz and the held differential within 10 mV of zero; the eighth run closes whatever its check reads, and the stretch row `spur_fit` prints the fit's error. The loop then closes 2 ns before a reference edge, and after four reference cycles the bench takes the tank's zero crossings over eight more, fits a straight line and the phase at each of the 64 crossings of a reference cycle together, and prints `spur_dbc`, the larger first sideband of that reference-rate phase, and `held_spread_mv`, the peak-to-peak held differential read 1 ns after each reference edge. It leaves out the blocks that are off in lock (helper pump, tune monitor), the phase monitor and pfd, which only drive the logic and more than doubled a run's time, and the output gate, whose MIM of measured input stays on `clk_cmos` (`doc/failures/spur-closed-run-time.md`).
+The spur bench closes the sub-sampling loop with the extracted sampler and reference buffer, the pulser, pump, filter, oscillator, coil, bias, output buffer and divider as transistors, the supply through the package and the crystal through 50 Ohm. It tunes the oscillator on the oscillator bench's deck and fits the open loop in runs of 15 to 18 ns on the same deck and step until the frequency is within 0.1 MHz and the held differential within 10 mV of zero. A run steps the control level by the frequency error over the secant of the latest two runs on its band whose frequencies lie at least 1 MHz apart, the first run left out, or else over the tuning's gain, because near the lock point the runs' frequency moves at 0.5 to 0.65 of that gain (`doc/failures/spur-fit-slow-steps-and-time-out.md`). The eighth run closes whatever its check reads, and the stretch row `spur_fit` prints the fit's error. The loop then closes 2 ns before a reference edge, and after four reference cycles the bench takes the tank's zero crossings over eight more, fits a straight line and the phase at each of the 64 crossings of a reference cycle together, and prints `spur_dbc`, the larger first sideband of that reference-rate phase, and `held_spread_mv`, the peak-to-peak held differential read 1 ns after each reference edge. It leaves out the blocks that are off in lock (helper pump, tune monitor), the phase monitor and pfd, which only drive the logic and more than doubled a run's time, and the output gate, whose MIM of measured input stays on `clk_cmos` (`doc/failures/spur-closed-run-time.md`).
 
-| Corner | spur_dbc of samples 1, 2, 3 | held_spread_mv | fit error, MHz | bench CPU, s |
-|---|---|---|---|---|
-| typical | -70.31, -67.55, -64.64 | 8.87, 23.44, 77.30 | -0.090, +0.017, +0.091 | 694, 674, 685 |
-| slow | -72.68, -82.67, -71.34 | 24.48, 6.77, 33.28 | -0.008, -0.019, +0.000 | 594, 532, 615 |
-| fast | -59.51, -72.11, -64.61 | 29.88, 18.23, 128.92 | -0.005, -0.065, -0.062 (the eighth run) | 692, 772, 1027 |
+| Corner | spur_dbc of samples 1, 2, 3 | held_spread_mv | fit error, MHz | fit runs | bench CPU, s |
+|---|---|---|---|---|---|
+| typical | -69.18, -67.21, -64.64 | 6.53, 30.74, 77.30 | +0.078, -0.045, +0.091 | 5, 6, 6 | 1013, 1104, 1111 |
+| slow | -72.72, -78.75, -71.29 | 24.50, 9.19, 33.72 | -0.010, -0.020, -0.009 | 5, 5, 5 | 968, 884, 958 |
+| fast | -59.54, -70.64, -64.58 | 28.16, 26.32, 123.12 | -0.036, +0.064, -0.022 | 5, 5, 6 | 1043, 1018, 1025 |
 
-Extracted sampler and reference buffer, schematics elsewhere, CI run of 148ab69. In the CI run, on a loaded machine, a sample took 532 to 1027 s of CPU, against the 10 minutes that review L11 asks (`spur_cpu` in `signoff/pending`); the three samples at typical took 618 to 639 s each run alone (`signoff sim`, the same netlists and seeds).
+Extracted sampler and reference buffer, schematics elsewhere, CI run of 6ee6d46; the fit runs count the closing run. In the CI run, on a loaded machine, a sample took 884 to 1111 s of CPU and 22 to 29 minutes of wall time, against the 10 minutes of CPU that review L11 asks (`spur_cpu` in `signoff/pending`). Run alone three at a time at fast (`signoff sim`, the same netlists and seeds), the samples took 907 to 983 s.
 
 The held differential does not hold still in the closed run: the loop's lock point lies where the pump's charge a cycle is nil, 130 to 380 mV of held from the held zero where the fit starts it, and the loop walks there at its 4 MHz bandwidth over the twelve cycles (`doc/failures/spur-held-drift-after-close.md`, `spur_held_spread` in `signoff/pending`).
 
