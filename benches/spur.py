@@ -302,7 +302,7 @@ def fit_gain(history, band, gain):
 
 def next_start(start, fit, history, gain, frequencies, vdd):
     """Control level, band and crystal delay for the next run, and the varactor nodes' start"""
-    # The level aims at 6.4 GHz at the tuning's gain. A pull of the frequency by
+    # The level aims at 6.4 GHz at the fit runs' own gain (fit_gain). A pull of the frequency by
     # the held value, read between runs, was fitted once; it read the tail
     # gate's relaxation as pull and held the fit 0.25 MHz off
     # (doc/failures/spur-tail-gate-relaxation.md).
