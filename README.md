@@ -65,28 +65,28 @@ In the CI run of 148ab69 the settling run stepped the reference after 531 ns at 
 
 Each bench runs its own decks in its own run folder, and no bench reads a file that another wrote. The oscillator bench and the model fit step the 16 bands through one transient at each control voltage, the pump tracking bench runs its tank decks at T_TANK/25 and ends each run after its last counted edge, the divider bench and the fit's chain search end a round at its first failure and each run once every edge that the count judges is in, and the loop-gain and loop benches fit the detector without the two runs at the held peaks, which only the model's limit needs. In the fit, the detector's lead runs load the state that its first run saves 0.5 ns before their reference edge and resume from it. ngspice marks `snsave` and `snload` as experimental, so a lead run fails the fit when its hold capacitor reads differently from the first run's. The pulser run takes the three `div800` phases and the one reference cycle where the worst width and the latest start came at every corner and at both temperature ends, and the lock table's band search starts at band 8 and steps by the 60 MHz a band that the table predicts. The helper pump's currents come from an operating point, and the runs of the divider, reference buffer, pfd and tune monitor end after the figures that the fit reads. Each bench process runs at most two ngspice decks at once, and the `model` bench four.
 
-The `.ci/run` of commit 6ee6d46 on a clean clone with an empty HOME took 5291 s (88 minutes), with 39161 s (653 minutes) of user CPU and 125 s of system CPU, on this machine's 8 cores, against 45 minutes and 5 hours (`ci_time` in `signoff/pending`). It ended SIGNOFF OPEN for `signoff/alsspll.toml` and SIGNOFF PASS for `signoff/sampler.toml` and `signoff/ref_buffer.toml`, which ran beside it, and `.ci/run` exited with 0. Nothing else ran on the machine. The load average, read every 30 s, had a median of 13.2 and a peak of 20.4. The alsspll benches took 4798 s and its three faults 435 s after them; the sampler's configuration took 1700 s for its balance bench and 1797 s for its layout fault. The run of 5aea445 before it ended SIGNOFF FAIL: a spur sample at fast passed the bench's 30-minute time-out (`doc/failures/spur-fit-slow-steps-and-time-out.md`).
+The `.ci/run` of commit 35f4870 on a clean clone with an empty HOME took 4259 s (71 minutes), with 31173 s (520 minutes) of user CPU and 87 s of system CPU, on this machine's 8 cores, against 45 minutes and 5 hours (`ci_time` in `signoff/pending`). It ended SIGNOFF OPEN for `signoff/alsspll.toml` and SIGNOFF PASS for `signoff/sampler.toml` and `signoff/ref_buffer.toml`, which ran beside it, and `.ci/run` exited with 0. Nothing else ran on the machine. The load average, read every 30 s, had a median of 13.2 and a peak of 21.4. The alsspll benches took 3769 s and its three faults 440 s after them; the sampler's configuration took 1195 s for its balance bench and 1376 s for its layout fault, and the reference buffer's 376 s for its edge bench. Every row read the same figures as in the run of 6ee6d46 (5291 s on this machine), which on another machine ended SIGNOFF FAIL for the sampler: its faulted balance deck passed the bench's 30-minute time-out, now 60 minutes (`doc/failures/sampler-balance-time-out.md`).
 
 CPU minutes of each bench run of the alsspll configuration in that `.ci/run`, read from the `bench_cpu_s` that each command bench prints (for the `gate` and `ref_phase` decks, the sum of ngspice's analysis times), by `doc/cpu_table.py`; the sampler's and reference buffer's configurations are not in it.
 
 | Runs | Bench | typical | slow | fast | Total | CPU of |
 |---|---|---|---|---|---|---|
-| benches | divider_margin | 12.7 | 7.3 | 12.5 | 32.5 | process |
-| benches | gate | 5.6 | 6.0 | 7.7 | 19.3 | analysis |
-| benches | logic | 3.3 |  |  | 3.3 | process |
-| benches | loop | 48.4 | 41.8 | 47.8 | 137.9 | process |
-| benches | loop_gain | 2.8 / 3.1 | 3.4 / 3.4 | 3.9 / 3.4 | 19.9 | process |
-| benches | model | 34.3 | 28.2 | 30.1 | 92.5 | process |
-| benches | pump_tracking | 5.4 | 5.8 | 5.1 | 16.3 | process |
-| benches | ref_phase | 5.4 | 5.3 | 5.5 | 16.2 | analysis |
-| benches | spur | 16.9 / 18.4 / 18.5 | 16.1 / 14.7 / 16.0 | 17.4 / 17.0 / 17.1 | 152.1 | process |
-| benches | vco | 7.0 | 7.0 | 7.2 | 21.1 | process |
-| fault filter_resistor_short | loop_gain | 2.8 / 2.8 | 3.0 / 3.0 | 3.2 / 2.7 | 17.5 | process |
-| fault logic_gate_reset_early | logic | 2.9 |  |  | 2.9 | process |
-| fault pump_steering_swapped | pump_tracking | 5.4 | 6.3 | 4.9 | 16.6 | process |
-| all | | | | | 548.2 | |
+| benches | divider_margin | 10.8 | 6.9 | 10.6 | 28.3 | process |
+| benches | gate | 4.1 | 4.3 | 5.7 | 14.2 | analysis |
+| benches | logic | 2.5 |  |  | 2.5 | process |
+| benches | loop | 43.2 | 38.1 | 42.8 | 124.1 | process |
+| benches | loop_gain | 2.5 / 2.4 | 2.5 / 2.5 | 2.9 / 2.5 | 15.3 | process |
+| benches | model | 27.9 | 21.6 | 23.2 | 72.7 | process |
+| benches | pump_tracking | 5.2 | 5.3 | 4.7 | 15.2 | process |
+| benches | ref_phase | 4.0 | 4.5 | 4.5 | 13.1 | analysis |
+| benches | spur | 11.5 / 12.6 / 12.8 | 11.1 / 10.0 / 11.0 | 12.0 / 11.5 / 12.5 | 104.8 | process |
+| benches | vco | 5.1 | 5.0 | 5.2 | 15.4 | process |
+| fault filter_resistor_short | loop_gain | 2.8 / 2.7 | 3.1 / 3.1 | 3.3 / 2.8 | 17.8 | process |
+| fault logic_gate_reset_early | logic | 2.7 |  |  | 2.7 | process |
+| fault pump_steering_swapped | pump_tracking | 5.2 | 6.0 | 5.5 | 16.6 | process |
+| all | | | | | 442.8 | |
 
-The table adds up to 548 minutes of the run's 655 minutes of user and system CPU; the rest, not broken down here, holds the sampler's and reference buffer's configurations, which ran beside it. The spur bench's nine samples took 48 runs of the deck, closing runs counted, against 52 in the CI run of 5aea445, where one did not finish; yet against the CI run of 148ab69 the bench took 152 CPU minutes against 105, and the `vco` bench, whose blocks did not change, 21.1 against 13.4: the same work read more CPU seconds in this run. The cause was not examined.
+The table adds up to 443 minutes of the run's 521 minutes of user and system CPU; the rest, not broken down here, holds the sampler's and reference buffer's configurations, which ran beside it. The spur bench's nine samples took 48 runs of the deck, closing runs counted, as in the CI run of 6ee6d46, and read the same figures; yet the bench took 105 CPU minutes against 152 there, and the `vco` bench 15.4 against 21.1: the same work read fewer CPU seconds in this run. The cause was not examined.
 
 ![Oscillator bands](doc/figures/tuning_curves.png)
 
@@ -127,11 +127,11 @@ The spur bench closes the sub-sampling loop with the extracted sampler and refer
 
 | Corner | spur_dbc of samples 1, 2, 3 | held_spread_mv | fit error, MHz | fit runs | bench CPU, s |
 |---|---|---|---|---|---|
-| typical | -69.18, -67.21, -64.64 | 6.53, 30.74, 77.30 | +0.078, -0.045, +0.091 | 5, 6, 6 | 1013, 1104, 1111 |
-| slow | -72.72, -78.75, -71.29 | 24.50, 9.19, 33.72 | -0.010, -0.020, -0.009 | 5, 5, 5 | 968, 884, 958 |
-| fast | -59.54, -70.64, -64.58 | 28.16, 26.32, 123.12 | -0.036, +0.064, -0.022 | 5, 5, 6 | 1043, 1018, 1025 |
+| typical | -69.18, -67.21, -64.64 | 6.53, 30.74, 77.30 | +0.078, -0.045, +0.091 | 5, 6, 6 | 688, 753, 766 |
+| slow | -72.72, -78.75, -71.29 | 24.50, 9.19, 33.72 | -0.010, -0.020, -0.009 | 5, 5, 5 | 664, 597, 660 |
+| fast | -59.54, -70.64, -64.58 | 28.16, 26.32, 123.12 | -0.036, +0.064, -0.022 | 5, 5, 6 | 719, 692, 751 |
 
-Extracted sampler and reference buffer, schematics elsewhere, CI run of 6ee6d46; the fit runs count the closing run. In the CI run, on a loaded machine, a sample took 884 to 1111 s of CPU and 22 to 29 minutes of wall time, against the 10 minutes of CPU that review L11 asks (`spur_cpu` in `signoff/pending`). Run alone three at a time at fast (`signoff sim`, the same netlists and seeds), the samples took 907 to 983 s.
+Extracted sampler and reference buffer, schematics elsewhere, CI run of 35f4870, which read the same figures and fit runs as that of 6ee6d46; the fit runs count the closing run. In the CI run, on a loaded machine, a sample took 597 to 766 s of CPU (884 to 1111 s in the run of 6ee6d46) and 16 to 22 minutes of wall time, against the 10 minutes of CPU that review L11 asks (`spur_cpu` in `signoff/pending`). Run alone three at a time at fast (`signoff sim`, the same netlists and seeds), the samples took 907 to 983 s.
 
 The held differential does not hold still in the closed run: the loop's lock point lies where the pump's charge a cycle is nil, 130 to 380 mV of held from the held zero where the fit starts it, and the loop walks there at its 4 MHz bandwidth over the twelve cycles (`doc/failures/spur-held-drift-after-close.md`, `spur_held_spread` in `signoff/pending`).
 
